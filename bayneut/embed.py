@@ -1,0 +1,277 @@
+"""Complex neutralization of the output stage: half-circuit Y equations and the sweep.
+
+The output stage is a differential npn13G2 pair with a cross-coupled Cneu and series base
+and collector inductances Lg and Ld of finite Q (Complex Device Neutralization thesis,
+sections 2.1.4 to 2.2.2, Figures 18, 21 and 22). Its differential half circuit is a chain:
+
+    port 1 --[z1 = Lg]-- base  (device ym)  collector --[z2 = Ld]-- port 2
+    with z3 = Cneu from port 1 to port 2 through the half circuit's -1 (crossed)
+
+Eliminating the base and collector nodes gives the thesis's eq. (2.8) to (2.11). As printed,
+eq. (2.10) repeats y21z1 and Appendix A uses y21m in Y12; this module uses the cascade as
+derived (design review, finding R3):
+
+    det = (y22m + y11z2)(y11m + y22z1) - y12m y21m
+    Y11 = y11z1 - y12z1 y21z1 (y22m + y11z2) / det + y11z3
+    Y22 = y22z2 - y21z2 y12z2 (y11m + y22z1) / det + y22z3
+    Y21 = y21m y21z1 y21z2 / det + y21z3
+    Y12 = y12m y12z1 y12z2 / det + y12z3
+
+(Y11 and Y22 multiplied out are the thesis's eq. (2.8) and (2.9).) A series impedance Z has
+y11 = y22 = 1/Z and y12 = y21 = -1/Z; the crossed Cneu, seen from one half, has
+y11 = y22 = y12 = y21 = +jwC, since the far side's voltage is the negative of this side's.
+
+Gains (eq. 2.1 to 2.5): Gma where K >= 1, MSG = |Y21/Y12|, Mason's U, and
+Gmax = (2U - 1) + 2 sqrt(U (U - 1)), which nears 4U. The inductors use the Q = 15 R-L
+ladder of spice/passives.spice (bayneut.passives), the same model that SPICE simulates.
+
+Run: python -m bayneut.embed --band 76e9 81e9 --q 15
+It runs benches/embed_half.sp (one side of the output pair at its 9 mA bias) in ngspice at
+each corner named, reads the Touchstone files, sweeps Lg, Ld and Cneu, and prints Gma, MSG,
+U, K, where the embedded Gma nears Gmax (about 4U), and the network it picks: the largest
+band-minimum Gma at the first corner with K >= 1.2 across the band at every corner run.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bayneut import corners, passives, twoport
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "embed_half.sp"
+SIDES = {"out": ROOT / "benches" / "embed_side_out.sp", "drv": ROOT / "benches" / "embed_side_drv.sp"}
+OUT = ROOT / "build" / "embed"
+K_AIM = 1.2           # each half circuit's K across the band at the first corner (architecture, Budgets)
+K_ALL = 1.0           # and at every other corner run: unconditionally stable there
+L_MIN = 10e-12        # Lg and Ld of the output stage: at least the routing that reaches the pair
+NEAR_DB = 1.0         # "Gma nears Gmax": within this many dB
+RDC_L = 0.05          # ohm: DC resistance of Lg and Ld (short TopMetal2 traces), as in spice/bayneut.spice
+
+# Sweep grids: inductances from a short trace to about half a resonator's worth at 79 GHz,
+# Cneu around the side's Cbc (about 14 fF for 8 units, from Im(Y12) at 79 GHz).
+LG_GRID = np.arange(0.0, 121e-12, 5e-12)
+LD_GRID = np.arange(0.0, 121e-12, 5e-12)
+C_GRID = np.arange(6e-15, 36.25e-15, 0.5e-15)
+
+
+def series_y(z: np.ndarray) -> np.ndarray:
+    """Two-port Y of a series impedance z (array over frequency)."""
+    y = 1.0 / np.asarray(z, dtype=complex)
+    out = np.empty(y.shape + (2, 2), dtype=complex)
+    out[..., 0, 0] = y
+    out[..., 1, 1] = y
+    out[..., 0, 1] = -y
+    out[..., 1, 0] = -y
+    return out
+
+
+def crossed_y(y: np.ndarray) -> np.ndarray:
+    """Half-circuit Y of an admittance y crossed to the other side (the -1 of Figure 21)."""
+    y = np.asarray(y, dtype=complex)
+    out = np.empty(y.shape + (2, 2), dtype=complex)
+    out[..., :, :] = y[..., None, None]
+    return out
+
+
+def half_circuit_y(ym, yz1, yz2, yz3) -> np.ndarray:
+    """Eq. (2.8) to (2.11) as derived (R3). All arguments (..., 2, 2); broadcasting allowed."""
+    ym, yz1, yz2, yz3 = (np.asarray(a, dtype=complex) for a in (ym, yz1, yz2, yz3))
+    y11m, y12m, y21m, y22m = ym[..., 0, 0], ym[..., 0, 1], ym[..., 1, 0], ym[..., 1, 1]
+    a11, a12, a21, a22 = yz1[..., 0, 0], yz1[..., 0, 1], yz1[..., 1, 0], yz1[..., 1, 1]
+    b11, b12, b21, b22 = yz2[..., 0, 0], yz2[..., 0, 1], yz2[..., 1, 0], yz2[..., 1, 1]
+    det = (y22m + b11) * (y11m + a22) - y12m * y21m
+    shape = np.broadcast_shapes(det.shape, yz3.shape[:-2])
+    out = np.empty(shape + (2, 2), dtype=complex)
+    out[..., 0, 0] = a11 - a12 * a21 * (y22m + b11) / det + yz3[..., 0, 0]
+    out[..., 1, 1] = b22 - b21 * b12 * (y11m + a22) / det + yz3[..., 1, 1]
+    out[..., 1, 0] = y21m * a21 * b21 / det + yz3[..., 1, 0]
+    out[..., 0, 1] = y12m * a12 * b12 / det + yz3[..., 0, 1]
+    return out
+
+
+_COEFFS = {}
+
+
+def _coeffs() -> dict:
+    """The ladder's coefficients, read once from spice/passives.spice."""
+    if not _COEFFS:
+        _COEFFS.update(passives.read_coefficients())
+    return _COEFFS
+
+
+def embedded_y(f, ym, lg, ld, cneu, rdc_g=RDC_L, rdc_d=RDC_L) -> np.ndarray:
+    """The output half circuit with Lg, Ld (Q = 15 ladder plus DC resistance) and crossed Cneu."""
+    f = np.asarray(f, dtype=float)
+    w = 2 * np.pi * f
+    c = _coeffs()
+    yz1 = series_y(passives.z_ind(f, lg, rdc_g, c))   # L = 0 leaves the DC resistance alone
+    yz2 = series_y(passives.z_ind(f, ld, rdc_d, c))
+    yz3 = crossed_y(1j * w * cneu)
+    return half_circuit_y(ym, yz1, yz2, yz3)
+
+
+def gains(y: np.ndarray) -> dict:
+    """Gma, MSG, U, K and Gmax (linear) of Y arrays at 50 ohm, through bayneut.twoport."""
+    s = twoport.y2s(y)
+    g = twoport.figures(s)
+    u = g["u"]
+    gmax = (2 * u - 1) + 2 * np.sqrt(np.maximum(u * (u - 1), 0.0))
+    return {"gma": g["gma"], "msg": g["msg"], "u": u, "k": g["k"], "gmax": gmax}
+
+
+def db(x):
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return 10 * np.log10(np.asarray(x, dtype=float))
+
+
+def run_half(corner: str, workdir: Path, stage: str = "out") -> Path:
+    """Run benches/embed_half.sp on STAGE's side at CORNER in ngspice; return the Touchstone path."""
+    ng = shutil.which("ngspice")
+    if ng is None:
+        raise RuntimeError("embed: ngspice not found on PATH")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("embed: PDK_ROOT is not set")
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
+    deck = workdir / "half.sp"
+    deck.write_text(corners.header(corner) + SIDES[stage].read_text() + DECK.read_text())
+    s2p = workdir / "half.s2p"
+    if s2p.exists():
+        s2p.unlink()
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    r = subprocess.run([ng, "-b", str(deck)], cwd=workdir, env=env, capture_output=True, text=True, timeout=600)
+    (workdir / "half.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or not s2p.exists() or "rror" in r.stdout + r.stderr:
+        raise RuntimeError(f"embed: ngspice failed at {corner}; see {workdir / 'half.log'}")
+    return s2p
+
+
+def sweep(f, ym_by_corner: dict, band, lg_grid=LG_GRID, ld_grid=LD_GRID, c_grid=C_GRID):
+    """Every (Lg, Ld, Cneu): band-minimum Gma at the first corner, band-minimum K at each."""
+    inb = (f >= band[0]) & (f <= band[1])
+    if not inb.any():
+        raise ValueError("embed: no data points inside the band")
+    fb = f[inb]
+    names = list(ym_by_corner)
+    rows = []
+    for lg in lg_grid:
+        for ld in ld_grid:
+            kmins, gmin = {}, None
+            for name in names:
+                y = embedded_y(fb, ym_by_corner[name][inb], lg, ld, c_grid[:, None])
+                g = gains(y)
+                kmins[name] = np.min(g["k"], axis=-1)
+                if gmin is None:
+                    gm = np.where(np.isnan(g["gma"]), 0.0, g["gma"])
+                    gmin = np.min(gm, axis=-1)
+            for i, c in enumerate(c_grid):
+                rows.append((lg, ld, c, float(gmin[i]), {n: float(kmins[n][i]) for n in names}))
+    return rows
+
+
+def pick(rows, k_aim=K_AIM, k_all=K_ALL, l_min=0.0):
+    """The largest band-minimum Gma at the first corner with K >= k_aim there and K >= k_all at
+    every corner, Lg and Ld at least l_min. Where no network reaches k_aim, the aim steps down
+    by 0.01 to the highest one that some network reaches (at least k_all); returns
+    (row, k_first_held) or (None, None)."""
+    first = None
+    ok = []
+    for r in rows:
+        if r[0] >= l_min and r[1] >= l_min and r[3] > 0 and all(k >= k_all for k in r[4].values()):
+            ok.append(r)
+    if not ok:
+        return None, None
+    first = next(iter(ok[0][4]))
+    reach = max(r[4][first] for r in ok)
+    held = k_aim if reach >= k_aim else np.floor(reach * 100) / 100
+    best = max((r for r in ok if r[4][first] >= held), key=lambda r: r[3])
+    return best, float(held)
+
+
+def report(f, ym_by_corner, band, choice, k_held, l_min, out=sys.stdout) -> dict:
+    lg, ld, c = choice[0], choice[1], choice[2]
+    first = next(iter(ym_by_corner))
+    summary = {"lg_h": lg, "ld_h": ld, "cneu_f": c, "k_first_held": k_held, "corners": {}}
+    print(f"picked network: Lg = {lg * 1e12:.1f} pH, Ld = {ld * 1e12:.1f} pH, Cneu = {c * 1e15:.1f} fF"
+          f" (Q = 15 ladder): the largest band-minimum Gma at {first} with K >= {k_held:.2f} across the band"
+          f" there and K >= {K_ALL} at every corner run; Lg, Ld >= {l_min * 1e12:.0f} pH", file=out)
+    if k_held < K_AIM:
+        print(f"note: no network of the grid holds K >= {K_AIM} at {first} with K >= {K_ALL} at every corner;"
+              f" the highest K held at {first} is {k_held:.2f}", file=out)
+    inb = (f >= band[0]) & (f <= band[1])
+    for name, ym in ym_by_corner.items():
+        bare = gains(ym)
+        g = gains(embedded_y(f, ym, lg, ld, c))
+        near = f[(db(g["gma"]) >= db(g["gmax"]) - NEAR_DB) & (g["k"] >= 1)]
+        print(f"\ncorner {name}:  f/GHz  Gma/dB  MSG/dB  U/dB  Gmax/dB  K   (bare device: MSG/dB U/dB K)", file=out)
+        for fx in (60e9, 70e9, 76e9, 78.5e9, 81e9, 90e9, 100e9):
+            i = int(np.argmin(abs(f - fx)))
+            print(f"  {f[i] / 1e9:6.1f} {db(g['gma'][i]):7.2f} {db(g['msg'][i]):7.2f} {db(g['u'][i]):6.2f}"
+                  f" {db(g['gmax'][i]):7.2f} {g['k'][i]:5.2f}   ({db(bare['msg'][i]):5.2f} {db(bare['u'][i]):5.2f}"
+                  f" {bare['k'][i]:5.2f})", file=out)
+        span = f"{near.min() / 1e9:.1f} to {near.max() / 1e9:.1f} GHz" if near.size else "nowhere"
+        gb = np.nan_to_num(g["gma"][inb], nan=0.0)
+        print(f"  band: Gma min {db(gb.min()):.2f} dB, K min {g['k'][inb].min():.2f};"
+              f" Gma within {NEAR_DB} dB of Gmax (about 4U) from {span}", file=out)
+        summary["corners"][name] = {"gma_band_min_db": float(db(gb.min())), "k_band_min": float(g["k"][inb].min()),
+                                    "u_79_db": float(db(g["u"][int(np.argmin(abs(f - 79e9)))]))}
+    return summary
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m bayneut.embed", description=__doc__.split("\n")[0])
+    ap.add_argument("--band", nargs=2, type=float, required=True, metavar=("F1", "F2"))
+    ap.add_argument("--q", type=float, required=True, help="inductor Q; must be the ladder's (spice/passives.spice)")
+    ap.add_argument("--corners", nargs="+", default=["tt", "fast", "skew_under", "slow"],
+                    help="first one picks the gain; K is held at all")
+    ap.add_argument("--stage", choices=["out", "drv"], default="out",
+                    help="out: the output stage, Lg, Ld and Cneu swept; drv: the driver, plain crossed Cn1 (Lg = Ld = 0)")
+    ap.add_argument("--touchstone", nargs="+", metavar="S2P",
+                    help="use these half-circuit files (one per corner, same order) instead of running ngspice")
+    a = ap.parse_args(argv)
+    if abs(a.q - 15.0) > 1e-9:
+        print(f"embed: the ladder in spice/passives.spice is fitted for Q = 15 (+-10 %), not {a.q}",
+              file=sys.stderr)
+        return 2
+    band = (min(a.band), max(a.band))
+    try:
+        if a.touchstone:
+            if len(a.touchstone) != len(a.corners):
+                raise ValueError("embed: give one Touchstone file per corner")
+            files = dict(zip(a.corners, map(Path, a.touchstone)))
+        else:
+            files = {c: run_half(c, OUT / a.stage / c, a.stage) for c in a.corners}
+        nets = {c: twoport.read_touchstone(p) for c, p in files.items()}
+    except (RuntimeError, ValueError, KeyError, FileNotFoundError) as e:
+        print(str(e), file=sys.stderr)
+        return 1
+    f = next(iter(nets.values())).f
+    for c, n in nets.items():
+        if n.f.shape != f.shape or not np.allclose(n.f, f):
+            print(f"embed: {c}'s frequencies differ from the first corner's", file=sys.stderr)
+            return 1
+    ym = {c: n.y for c, n in nets.items()}
+    grids = {} if a.stage == "out" else {"lg_grid": [0.0], "ld_grid": [0.0]}
+    l_min = L_MIN if a.stage == "out" else 0.0
+    choice, held = pick(sweep(f, ym, band, **grids), l_min=l_min)
+    if choice is None:
+        print(f"embed: no network in the grid keeps K >= {K_ALL} across the band at every corner", file=sys.stderr)
+        return 1
+    OUT.mkdir(parents=True, exist_ok=True)
+    summary = report(f, ym, band, choice, held, l_min)
+    summary["stage"] = a.stage
+    (OUT / f"choice_{a.stage}.json").write_text(json.dumps(summary, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

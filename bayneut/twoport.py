@@ -1,0 +1,205 @@
+"""Two-port figures of merit, and Touchstone in and out, through scikit-rf.
+
+All figures are taken on S-parameters at a 50 ohm reference, frequency first:
+an array of shape (N, 2, 2) or any (..., 2, 2). With D = S11 S22 - S12 S21:
+
+    K   = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|)     Rollett's stability factor
+    B1  = 1 + |S11|^2 - |S22|^2 - |D|^2                       unconditionally stable: K > 1 and B1 > 0
+    MSG = |S21 / S12|                                         maximum stable gain
+    Gma = MSG (K - sqrt(K^2 - 1)) where K >= 1                maximum available gain (NaN where K < 1)
+    U   = |S21/S12 - 1|^2 / (2 K |S21/S12| - 2 Re(S21/S12))   Mason's unilateral power gain
+
+K, MSG, Gma and U come from scikit-rf's Network (stability, max_stable_gain,
+max_gain, unilateral_gain); D and B1, which it does not give, are written out
+here. The tests hold each of them against the formulas above and against
+Mason's U in Y-parameters, |y21 - y12|^2 / (4 (g11 g22 - g12 g21)).
+"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+Z0 = 50.0  # ohm, the reference of every figure here
+
+
+class TouchstoneError(ValueError):
+    """A Touchstone file that is missing, garbled, or not a two-port."""
+
+
+# ---------------------------------------------------------------- conversions
+
+def s2y(s, z0=Z0):
+    """Y-parameters (siemens) of S-parameters at the real reference z0; shape (..., 2, 2)."""
+    flat, lead = _flat(s)
+    return skrf.network.s2y(flat, z0).reshape(*lead, 2, 2)
+
+
+def y2s(y, z0=Z0):
+    """S-parameters at the real reference z0 of Y-parameters (siemens); shape (..., 2, 2)."""
+    flat, lead = _flat(y)
+    return skrf.network.y2s(flat, z0).reshape(*lead, 2, 2)
+
+
+def db10(x):
+    """A power ratio in dB: 10 log10(x); NaN where x is negative or NaN."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return 10.0 * np.log10(x)
+
+
+def db20(x):
+    """A voltage ratio (or an S-parameter's magnitude) in dB: 20 log10|x|."""
+    with np.errstate(divide="ignore"):
+        return 20.0 * np.log10(np.abs(x))
+
+
+# ------------------------------------------------------------------- figures
+
+def figures(s):
+    """K, B1, D, U, MSG and Gma of S-parameters at 50 ohm, of shape (..., 2, 2).
+
+    Returns a dict of arrays of the leading shape (one value per two-port):
+    k, b1, delta (complex), u, msg, gma (linear power ratios) and u_db,
+    msg_db, gma_db. Gma is NaN where K < 1, where no simultaneous conjugate
+    match exists; it is the maximum available gain of an unconditionally
+    stable two-port only where B1 > 0 as well, which the caller reads from b1.
+    A two-port with S12 = 0 exactly gets K and MSG infinite and U NaN.
+    """
+    flat, lead = _flat(s)
+    network = skrf.Network(s=flat, f=np.arange(1, len(flat) + 1, dtype=float), f_unit="Hz", z0=Z0)
+    s11, s12, s21, s22 = flat[:, 0, 0], flat[:, 0, 1], flat[:, 1, 0], flat[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    b1 = 1 + np.abs(s11) ** 2 - np.abs(s22) ** 2 - np.abs(delta) ** 2
+    k = network.stability
+    with np.errstate(divide="ignore", invalid="ignore"):
+        msg, u = network.max_stable_gain, network.unilateral_gain
+        # scikit-rf's max_gain is MSG / (K + sqrt(K^2 - 1)) = MSG (K - sqrt(K^2 - 1))
+        # where K >= 1, and MSG where K < 1: there, no maximum available gain exists.
+        gma = np.where(k >= 1, network.max_gain, np.nan)
+    found = {"k": k, "b1": b1, "delta": delta, "u": u, "msg": msg, "gma": gma}
+    found = {name: value.reshape(lead) for name, value in found.items()}
+    found.update(u_db=db10(found["u"]), msg_db=db10(found["msg"]), gma_db=db10(found["gma"]))
+    return found
+
+
+def _flat(m):
+    """Two-port matrices of shape (..., 2, 2) as (N, 2, 2), and the leading shape."""
+    m = np.asarray(m, dtype=complex)
+    if m.ndim < 2 or m.shape[-2:] != (2, 2):
+        raise ValueError(f"expected two-port parameters of shape (..., 2, 2), got {m.shape}")
+    return m.reshape(-1, 2, 2), m.shape[:-2]
+
+
+# ---------------------------------------------------------------- Touchstone
+
+def write_touchstone(path, f, s):
+    """Write S-parameters at 50 ohm (frequencies f in Hz, s of shape (N, 2, 2)) as a Touchstone .s2p, real/imaginary."""
+    path = Path(path)
+    if path.suffix.lower() != ".s2p":
+        raise ValueError(f"{path}: a two-port Touchstone file is named .s2p")
+    network = skrf.Network(s=_flat(s)[0], f=np.asarray(f, dtype=float), f_unit="Hz", z0=Z0)
+    network.write_touchstone(filename=path.stem, dir=path.parent, form="ri", skrf_comment=False)
+    return path
+
+
+def read_touchstone(path, z0=Z0):
+    """A two-port Network from a Touchstone file (version 1, or 2.0), at the reference z0.
+
+    Raises TouchstoneError for a missing file, a garbled one (a word where a
+    number belongs, a line with the wrong count of numbers, a value that is
+    not finite, frequencies out of order, fewer points than the file's lines
+    hold), or a network that is not a two-port. A file cut exactly at the end
+    of a line can't be told from a shorter sweep, except in version 2.0,
+    which states its count of frequencies. A file at another reference is
+    renormalized to z0.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise TouchstoneError(f"{path}: no such Touchstone file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TouchstoneError(f"{path}: can't be read as text ({error})") from None
+    points = _scan(path, text)
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:  # scikit-rf raises ValueError, IndexError and others on bad files
+        raise TouchstoneError(f"{path}: scikit-rf can't read it ({type(error).__name__}: {error})") from None
+    if network.nports != 2:
+        raise TouchstoneError(f"{path}: a {network.nports}-port network, not a two-port")
+    if len(network.f) != points:
+        raise TouchstoneError(f"{path}: the file holds {points} frequency points, scikit-rf read {len(network.f)}")
+    if not np.all(np.isfinite(network.s)):
+        raise TouchstoneError(f"{path}: S-parameters that are not finite")
+    if not np.allclose(network.z0, z0):
+        network.renormalize(z0)
+    return network
+
+
+_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+
+
+def _scan(path, text):
+    """Check a Touchstone file line by line; return its count of frequency points."""
+    version2 = bool(re.search(r"(?im)^\s*\[version\]\s*2", text))
+    if not version2:
+        ports = re.fullmatch(r"\.s(\d+)p", path.suffix.lower())
+        if not ports:
+            raise TouchstoneError(f"{path}: a Touchstone version 1 file is named .sNp")
+        if int(ports[1]) != 2:
+            raise TouchstoneError(f"{path}: a {ports[1]}-port network, not a two-port")
+    stated, section, numbers, rows, noise = {}, "network data" if not version2 else None, [], [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("!", 1)[0].strip()
+        if not line or line.startswith("#"):
+            continue
+        keyword = re.match(r"\[([^\]]+)\]\s*(.*)", line)
+        if keyword:
+            name = keyword[1].strip().lower()
+            stated[name] = keyword[2].strip()
+            if name in ("network data", "noise data"):
+                section = name
+            elif name == "end":
+                section = None
+            continue
+        words = line.split()
+        bad = [word for word in words if not _NUMBER.match(word)]
+        if bad:
+            raise TouchstoneError(f"{path}, line {number}: {bad[0]!r} is not a number")
+        values = [float(word) for word in words]
+        if version2:
+            if section == "network data":
+                numbers.extend(values)
+            elif section == "noise data":
+                noise.append(values)
+            else:
+                raise TouchstoneError(f"{path}, line {number}: numbers outside [Network Data] and [Noise Data]")
+            continue
+        # Version 1: a two-port's line is a frequency and four pairs; noise data, five numbers, may follow.
+        if not noise and len(values) == 9:
+            if rows and values[0] <= rows[-1]:
+                raise TouchstoneError(f"{path}, line {number}: frequency {words[0]} does not rise")
+            rows.append(values[0])
+        elif rows and len(values) == 5 and (noise or values[0] <= rows[-1]):
+            noise.append(values)
+        else:
+            raise TouchstoneError(f"{path}, line {number}: {len(values)} numbers; a two-port's line holds 9")
+    if version2:
+        if stated.get("number of ports", "").split()[:1] != ["2"]:
+            raise TouchstoneError(f"{path}: [Number of Ports] is {stated.get('number of ports', 'missing')}, not 2")
+        try:
+            points = int(stated["number of frequencies"].split()[0])
+        except (KeyError, IndexError, ValueError):
+            raise TouchstoneError(f"{path}: no [Number of Frequencies]") from None
+        if len(numbers) != 9 * points:
+            raise TouchstoneError(f"{path}: {len(numbers)} numbers of network data; {points} frequencies take {9 * points}")
+        rows = numbers[::9]
+        if any(b <= a for a, b in zip(rows, rows[1:])):
+            raise TouchstoneError(f"{path}: frequencies that do not rise")
+    if not rows:
+        raise TouchstoneError(f"{path}: no network data")
+    if not all(map(math.isfinite, rows)):
+        raise TouchstoneError(f"{path}: a frequency that is not finite")
+    return len(rows)

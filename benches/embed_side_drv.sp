@@ -1,0 +1,10 @@
+* Driver-pair side for benches/embed_half.sp: 5 npn13G2 Nx=1 unit instances, as in driver,
+* at the output pair's current density (5 x 1.125 mA).
+.param iside=5.625e-3
+.subckt side c b
+xq1 c b 0 0 npn13G2 Nx=1
+xq2 c b 0 0 npn13G2 Nx=1
+xq3 c b 0 0 npn13G2 Nx=1
+xq4 c b 0 0 npn13G2 Nx=1
+xq5 c b 0 0 npn13G2 Nx=1
+.ends side

@@ -1,0 +1,13 @@
+* Output-pair side for benches/embed_half.sp: 8 npn13G2 Nx=1 unit instances, as in outstage,
+* at 9 mA (the pair's trimmed 18 mA).
+.param iside=9e-3
+.subckt side c b
+xq1 c b 0 0 npn13G2 Nx=1
+xq2 c b 0 0 npn13G2 Nx=1
+xq3 c b 0 0 npn13G2 Nx=1
+xq4 c b 0 0 npn13G2 Nx=1
+xq5 c b 0 0 npn13G2 Nx=1
+xq6 c b 0 0 npn13G2 Nx=1
+xq7 c b 0 0 npn13G2 Nx=1
+xq8 c b 0 0 npn13G2 Nx=1
+.ends side

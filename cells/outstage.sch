@@ -1,0 +1,139 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=inp}
+C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=inn}
+C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=bp}
+C {devices/iopin.sym} -400 -510 0 0 {name=p4 lab=bn}
+C {devices/iopin.sym} -400 -480 0 0 {name=p5 lab=cp}
+C {devices/iopin.sym} -400 -450 0 0 {name=p6 lab=cn}
+C {devices/iopin.sym} -400 -420 0 0 {name=p7 lab=outp}
+C {devices/iopin.sym} -400 -390 0 0 {name=p8 lab=outn}
+C {devices/iopin.sym} -400 -360 0 0 {name=p9 lab=gnd}
+T {outstage: complex-neutralized differential common-emitter pair. Cneu runs from each Lg outer node (inp, inn) to the far side's Ld outer node (outn, outp); Lg (inp-bp) and Ld (cp-outp) are lumped outside the cell} -400 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q2a1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=cp}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=bp}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=gnd}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=gnd}
+T {8 unit npn13G2 Nx=1 a side, each its own instance (own mismatch draw); emitters to gnd} -40 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q2a2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 120 -30 0 0 {name=l5 lab=cp}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l6 lab=bp}
+C {devices/lab_pin.sym} 120 30 0 0 {name=l7 lab=gnd}
+C {devices/lab_pin.sym} 120 0 0 0 {name=l8 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2a3 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l9 lab=cp}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l10 lab=bp}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l11 lab=gnd}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l12 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2a4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l13 lab=cp}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l14 lab=bp}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l15 lab=gnd}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l16 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2a5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=cp}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=bp}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=gnd}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=Q2a6 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l21 lab=cp}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l22 lab=bp}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l23 lab=gnd}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l24 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q2a7 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l25 lab=cp}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l26 lab=bp}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l27 lab=gnd}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l28 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q2a8 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l29 lab=cp}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l30 lab=bp}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l31 lab=gnd}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l32 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q2b1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l33 lab=cn}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l34 lab=bn}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l35 lab=gnd}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l36 lab=gnd}
+T {8 unit npn13G2 Nx=1 a side, each its own instance (own mismatch draw); emitters to gnd} -40 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 200 0 0 {name=Q2b2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 120 170 0 0 {name=l37 lab=cn}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l38 lab=bn}
+C {devices/lab_pin.sym} 120 230 0 0 {name=l39 lab=gnd}
+C {devices/lab_pin.sym} 120 200 0 0 {name=l40 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q2b3 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 170 0 0 {name=l41 lab=cn}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l42 lab=bn}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l43 lab=gnd}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l44 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 300 200 0 0 {name=Q2b4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l45 lab=cn}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l46 lab=bn}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l47 lab=gnd}
+C {devices/lab_pin.sym} 320 200 0 0 {name=l48 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 200 0 0 {name=Q2b5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l49 lab=cn}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l50 lab=bn}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l51 lab=gnd}
+C {devices/lab_pin.sym} 420 200 0 0 {name=l52 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 500 200 0 0 {name=Q2b6 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 520 170 0 0 {name=l53 lab=cn}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l54 lab=bn}
+C {devices/lab_pin.sym} 520 230 0 0 {name=l55 lab=gnd}
+C {devices/lab_pin.sym} 520 200 0 0 {name=l56 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 600 200 0 0 {name=Q2b7 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 170 0 0 {name=l57 lab=cn}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l58 lab=bn}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l59 lab=gnd}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l60 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 700 200 0 0 {name=Q2b8 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 720 170 0 0 {name=l61 lab=cn}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l62 lab=bn}
+C {devices/lab_pin.sym} 720 230 0 0 {name=l63 lab=gnd}
+C {devices/lab_pin.sym} 720 200 0 0 {name=l64 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2a model=cap_cmim w=3.82e-06 l=3.82e-06 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l65 lab=inp}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l66 lab=outn}
+T {Cneu 22.5 fF: with Lg and Ld, from make embed (largest band-minimum Gma with K >= 1.2)} 920 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=C2b model=cap_cmim w=3.82e-06 l=3.82e-06 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 170 0 0 {name=l67 lab=inn}
+C {devices/lab_pin.sym} 900 230 0 0 {name=l68 lab=outp}
+T {Cneu 22.5 fF: with Lg and Ld, from make embed (largest band-minimum Gma with K >= 1.2)} 920 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=Cw1 model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l69 lab=bp}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l70 lab=gnd}
+T {estimated wire load} 1220 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1350 0 0 0 {name=Cw2 model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 1350 -30 0 0 {name=l71 lab=bn}
+C {devices/lab_pin.sym} 1350 30 0 0 {name=l72 lab=gnd}
+T {estimated wire load} 1370 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=Cw3 model=cparasitic C=6f spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l73 lab=cp}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l74 lab=gnd}
+T {estimated wire load} 1520 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1650 0 0 0 {name=Cw4 model=cparasitic C=6f spiceprefix=X}
+C {devices/lab_pin.sym} 1650 -30 0 0 {name=l75 lab=cn}
+C {devices/lab_pin.sym} 1650 30 0 0 {name=l76 lab=gnd}
+T {estimated wire load} 1670 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=Cw5 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l77 lab=inp}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l78 lab=gnd}
+T {estimated wire load} 1820 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1950 0 0 0 {name=Cw6 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1950 -30 0 0 {name=l79 lab=inn}
+C {devices/lab_pin.sym} 1950 30 0 0 {name=l80 lab=gnd}
+T {estimated wire load} 1970 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=Cw7 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -30 0 0 {name=l81 lab=outp}
+C {devices/lab_pin.sym} 2100 30 0 0 {name=l82 lab=gnd}
+T {estimated wire load} 2120 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2250 0 0 0 {name=Cw8 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2250 -30 0 0 {name=l83 lab=outn}
+C {devices/lab_pin.sym} 2250 30 0 0 {name=l84 lab=gnd}
+T {estimated wire load} 2270 -10 0 0 0.2 0.2 {}
+T {written by scripts/pairs_sch.py} -400 -750 0 0 0.2 0.2 {}

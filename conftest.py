@@ -1,0 +1,1 @@
+# Lets pytest import the bayneut package from the project's root.

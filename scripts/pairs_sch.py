@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Writes the xschem cells of the two differential pairs, cells/driver.sch and
+cells/outstage.sch, with their symbols. The pairs are rows of unit npn13G2 instances,
+each its own instance (the kit's mismatch gives every instance its own 10 % sigma(area)
+draw whatever its Nx; copies made with m share one draw), so the sizes live here:
+run `python3 scripts/pairs_sch.py` after changing them, and commit both the script and
+the cells it writes. Every size carries its reason beside it in the schematic.
+"""
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# --- sizes and their reasons -------------------------------------------------------
+DRIVER = dict(
+    units=5,   # 5 a side at the output pair's density (1.125 mA a unit): 11.25 mA, within the 12 mA budget
+    cn_w=2.26e-6, cn_l=2.26e-6,  # Cn1 8.0 fF a side: `make embed` (driver stage, tt pick, K >= 1.2)
+    wire_b=3e-15, wire_c=4e-15,  # estimated wire loads: base and collector buses across 5 units
+)
+OUTSTAGE = dict(
+    units=8,   # 8 a side at 1.125 mA (18 mA for the pair), near peak fT and under ikf (2.25 mA a unit)
+    cn_w=3.82e-6, cn_l=3.82e-6,  # Cneu 22.5 fF a side, with Lg 15 pH and Ld 40 pH: `make embed` (output stage, tt pick)
+    wire_b=4e-15, wire_c=6e-15, wire_x=3e-15,  # wire loads: base, collector buses; Cneu's crossing
+)
+
+
+def cmim_ff(w, l):
+    """cap_cmim value at typical: 1.5 fF/um2 area plus 40 aF/um perimeter (kit model card)."""
+    return 1.5 * w * l * 1e12 + 0.04 * 2 * (w + l) * 1e6
+
+
+def header():
+    return "v {xschem version=3.4.8RC file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+
+def lab(x, y, net, n):
+    return f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{n} lab={net}}}\n"
+
+
+def text(s, x, y):
+    return f"T {{{s}}} {x} {y} 0 0 0.2 0.2 {{}}\n"
+
+
+class Sheet:
+    def __init__(self):
+        self.body = header()
+        self.n = 0
+
+    def label(self, x, y, net):
+        self.n += 1
+        self.body += lab(x, y, net, self.n)
+
+    def npn(self, name, x, y, c, b, e, note=None):
+        self.body += (f"C {{sg13g2_pr/npn13G2.sym}} {x} {y} 0 0 "
+                      f"{{name={name} model=npn13G2 spiceprefix=X Nx=1}}\n")
+        self.label(x + 20, y - 30, c)
+        self.label(x - 20, y, b)
+        self.label(x + 20, y + 30, e)
+        self.label(x + 20, y, "gnd")   # substrate
+        if note:
+            self.body += text(note, x - 40, y + 45)
+
+    def cmim(self, name, x, y, top, bot, w, l, note):
+        self.body += (f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
+                      f"{{name={name} model=cap_cmim w={w:.3g} l={l:.3g} m=1 spiceprefix=X}}\n")
+        self.label(x, y - 30, top)
+        self.label(x, y + 30, bot)
+        self.body += text(note, x + 20, y - 10)
+
+    def cpara(self, name, x, y, net, c, note):
+        self.body += (f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 "
+                      f"{{name={name} model=cparasitic C={c * 1e15:.3g}f spiceprefix=X}}\n")
+        self.label(x, y - 30, net)
+        self.label(x, y + 30, "gnd")
+        self.body += text(note, x + 20, y - 10)
+
+    def pins(self, ports):
+        for i, p in enumerate(ports):
+            self.body += f"C {{devices/iopin.sym}} -400 {-600 + 30 * i} 0 0 {{name=p{i + 1} lab={p}}}\n"
+
+
+def symbol(name, ports, descr):
+    """A box with the ports in SPICE order, down the left side."""
+    h = 20 * len(ports) + 20
+    s = ("v {xschem version=3.4.8RC file_version=1.2}\nG {}\n"
+         f"K {{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}}\n"
+         "V {}\nS {}\nE {}\n"
+         f"L 4 -60 -20 60 -20 {{}}\nL 4 -60 {h - 20} 60 {h - 20} {{}}\n"
+         f"L 4 -60 -20 -60 {h - 20} {{}}\nL 4 60 -20 60 {h - 20} {{}}\n")
+    for i, p in enumerate(ports):
+        y = 20 * i
+        s += f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name={p} dir=inout sim_pinnumber={i + 1}}}\n"
+        s += f"L 4 -80 {y} -60 {y} {{}}\n"
+        s += f"T {{{p}}} -55 {y - 6} 0 0 0.15 0.15 {{}}\n"
+    s += f"T {{@symname}} -50 {h - 15} 0 0 0.2 0.2 {{}}\nT {{@name}} -50 -40 0 0 0.2 0.2 {{}}\n"
+    s += f"T {{{descr}}} -50 {h} 0 0 0.12 0.12 {{}}\n"
+    return s
+
+
+def pair(sh, p, bases, cols, prefix):
+    for side, (b, c) in enumerate(zip(bases, cols)):
+        for i in range(p["units"]):
+            note = None
+            if i == 0:
+                note = (f"{p['units']} unit npn13G2 Nx=1 a side, each its own instance "
+                        f"(own mismatch draw); emitters to gnd")
+            sh.npn(f"Q{prefix}{'ab'[side]}{i + 1}", 100 * i, 200 * side, c, b, "gnd", note)
+
+
+def driver():
+    p = DRIVER
+    sh = Sheet()
+    ports = ["bp", "bn", "cp", "cn", "gnd"]
+    sh.pins(ports)
+    sh.body += text("driver: differential common-emitter pair with plain cross-coupled cap_cmim "
+                    "neutralization (Cn1 from each base to the far collector)", -400, -700)
+    pair(sh, p, ["bp", "bn"], ["cp", "cn"], "1")
+    c = cmim_ff(p["cn_w"], p["cn_l"])
+    why = f"Cn1 {c:.1f} fF: cancels the side's Cbc; value from make embed (driver stage)"
+    sh.cmim("C1a", 700, 0, "bp", "cn", p["cn_w"], p["cn_l"], why)
+    sh.cmim("C1b", 700, 200, "bn", "cp", p["cn_w"], p["cn_l"], why)
+    for i, (net, cc) in enumerate([("bp", p["wire_b"]), ("bn", p["wire_b"]), ("cp", p["wire_c"]), ("cn", p["wire_c"])]):
+        sh.cpara(f"Cw{i + 1}", 1000 + 150 * i, 0, net, cc, "estimated wire load")
+    return sh.body, ports, "driver pair, Cn1 crossed"
+
+
+def outstage():
+    p = OUTSTAGE
+    sh = Sheet()
+    ports = ["inp", "inn", "bp", "bn", "cp", "cn", "outp", "outn", "gnd"]
+    sh.pins(ports)
+    sh.body += text("outstage: complex-neutralized differential common-emitter pair. Cneu runs from each "
+                    "Lg outer node (inp, inn) to the far side's Ld outer node (outn, outp); Lg (inp-bp) and "
+                    "Ld (cp-outp) are lumped outside the cell", -400, -700)
+    pair(sh, p, ["bp", "bn"], ["cp", "cn"], "2")
+    c = cmim_ff(p["cn_w"], p["cn_l"])
+    why = f"Cneu {c:.1f} fF: with Lg and Ld, from make embed (largest band-minimum Gma with K >= 1.2)"
+    sh.cmim("C2a", 900, 0, "inp", "outn", p["cn_w"], p["cn_l"], why)
+    sh.cmim("C2b", 900, 200, "inn", "outp", p["cn_w"], p["cn_l"], why)
+    loads = [("bp", p["wire_b"]), ("bn", p["wire_b"]), ("cp", p["wire_c"]), ("cn", p["wire_c"]),
+             ("inp", p["wire_x"]), ("inn", p["wire_x"]), ("outp", p["wire_x"]), ("outn", p["wire_x"])]
+    for i, (net, cc) in enumerate(loads):
+        sh.cpara(f"Cw{i + 1}", 1200 + 150 * i, 0, net, cc, "estimated wire load")
+    return sh.body, ports, "output pair, Cneu crossed"
+
+
+def main():
+    for name, fn in (("driver", driver), ("outstage", outstage)):
+        body, ports, descr = fn()
+        (ROOT / "cells" / f"{name}.sch").write_text(
+            body + text(f"written by scripts/pairs_sch.py", -400, -750))
+        (ROOT / "cells" / f"{name}.sym").write_text(symbol(name, ports, descr))
+        print(f"wrote cells/{name}.sch, cells/{name}.sym")
+
+
+if __name__ == "__main__":
+    main()

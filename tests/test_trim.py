@@ -1,0 +1,170 @@
+"""The trim search on a synthetic DAC, the trim figures, and the bench's own text handling."""
+
+import re
+
+import numpy as np
+import pytest
+
+from bayneut.trim import (LSB, THRESHOLD, BenchError, Point, control, iq_drift_pct, iq_err_pct,
+                          iq_pre_err_pct, patch_header, read_log, search)
+
+MA = 1e-3
+
+
+def dac(i_die):
+    """A die's I(VCCO) against code: 0.8x its own current at code 0 to 1.2x at code 15, linear."""
+    return lambda code: i_die * (0.8 + 0.4 * code / 15)
+
+
+def best(i_die):
+    """The largest code whose current is at most the threshold, by trying all 16 (0 where none is)."""
+    return max([c for c in range(16) if dac(i_die)(c) <= THRESHOLD], default=0)
+
+
+def test_constants():
+    assert LSB == pytest.approx(0.48 * MA, rel=1e-12)
+    assert THRESHOLD == pytest.approx(18.24 * MA, rel=1e-12)
+
+
+def test_search_is_msb_first_and_keeps_a_bit_while_the_compare_is_1():
+    # 18 / (0.8 + 0.4 * 5 / 15) = 19.2857 mA: I(5) = 18.000, I(6) = 18.514, I(4) = 17.486 mA
+    code, trace = search(dac(19.2857 * MA))
+    assert code == 5
+    assert [s.code for s in trace] == [0b1000, 0b0100, 0b0110, 0b0101]
+    assert [s.compare for s in trace] == [0, 1, 0, 1]
+    assert trace[3].current == pytest.approx(18.000 * MA, rel=1e-5)
+
+
+def test_die_that_needs_code_0():
+    # 22.5 mA x 0.8 = 18.00 mA at code 0; 22.5 x (0.8 + 0.4/15) = 18.60 mA at code 1
+    code, trace = search(dac(22.5 * MA))
+    assert code == 0
+    assert [s.code for s in trace] == [8, 4, 2, 1]
+    assert [s.compare for s in trace] == [0, 0, 0, 0]
+    assert search(dac(25.0 * MA))[0] == 0  # 20 mA at code 0: past the DAC's reach, still code 0
+
+
+def test_die_that_needs_code_15():
+    # 15 mA x 1.2 = 18.00 mA at code 15
+    code, trace = search(dac(15.0 * MA))
+    assert code == 15
+    assert [s.code for s in trace] == [8, 12, 14, 15]
+    assert [s.compare for s in trace] == [1, 1, 1, 1]
+    assert search(dac(14.0 * MA))[0] == 15  # 16.8 mA at code 15: below reach, still code 15
+
+
+def test_a_current_equal_to_the_threshold_keeps_its_bit():
+    code, trace = search(lambda c: THRESHOLD if c == 8 else (THRESHOLD * 1.01 if c > 8 else 0.0))
+    assert code == 8
+    assert trace[0].compare == 1
+
+
+@pytest.mark.parametrize("target", range(16))
+def test_currents_0_4_lsb_either_side_of_the_threshold(target):
+    # A die whose current at code `target` sits 0.4 of its own LSB (i_die 0.4 / 15) below the
+    # threshold ends there; one whose current there sits 0.4 LSB above ends one code lower.
+    below = THRESHOLD / (0.8 + 0.4 * (target + 0.4) / 15)
+    assert dac(below)(target) == pytest.approx(THRESHOLD - 0.4 * below * 0.4 / 15, rel=1e-12)
+    assert search(dac(below))[0] == target
+    above = THRESHOLD / (0.8 + 0.4 * (target - 0.4) / 15)
+    assert dac(above)(target) == pytest.approx(THRESHOLD + 0.4 * above * 0.4 / 15, rel=1e-12)
+    assert search(dac(above))[0] == max(target - 1, 0)
+
+
+def test_the_result_rounds_to_within_half_an_lsb():
+    for i_die in np.linspace(15.01, 22.49, 400) * MA:  # every die that the DAC can bring to 18 mA
+        code = search(dac(i_die))[0]
+        assert code == best(i_die)
+        i = dac(i_die)(code)
+        assert THRESHOLD - i_die * 0.4 / 15 < i <= THRESHOLD  # within one of the die's own steps below
+    for i_die in np.linspace(15.01, 17.99, 200) * MA:  # dies whose step is at most the nominal LSB
+        assert abs(dac(i_die)(search(dac(i_die))[0]) - 18 * MA) <= LSB / 2 * (1 + 1e-9)
+
+
+def test_a_reading_that_is_not_a_number_stops_the_search():
+    with pytest.raises(ValueError, match="not a measurement"):
+        search(lambda code: float("nan"))
+
+
+def test_iq_err_pct_fails_both_sides_and_a_dead_stage():
+    assert iq_err_pct(16.85 * MA) == pytest.approx(6.388889, rel=1e-6)  # below the window
+    assert iq_err_pct(18.9 * MA) == pytest.approx(5.0, rel=1e-9)  # above it
+    assert iq_err_pct(16.85 * MA) > 4 and iq_err_pct(18.9 * MA) > 4
+    assert iq_err_pct(0.0) == pytest.approx(100.0)
+    assert iq_err_pct(17.5 * MA) == pytest.approx(2.777778, rel=1e-6)  # inside: passes 4 %
+    with pytest.raises(ValueError):
+        iq_err_pct(float("nan"))
+
+
+def test_iq_pre_err_pct_is_signed():
+    assert iq_pre_err_pct(17.1 * MA) == pytest.approx(-5.0, rel=1e-9)
+    assert iq_pre_err_pct(19.8 * MA) == pytest.approx(10.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("cold, hot, drift", [
+    (18.9, 17.46, 5.0),     # cold +5 %, hot -3 %
+    (17.46, 18.9, 5.0),     # cold -3 %, hot +5 %
+    (17.1, 18.54, -5.0),    # cold -5 %, hot +3 %
+    (18.54, 17.1, -5.0),    # cold +3 %, hot -5 %
+])
+def test_iq_drift_pct_keeps_the_larger_excursion_and_its_sign(cold, hot, drift):
+    assert iq_drift_pct(cold * MA, hot * MA, 18.0 * MA) == pytest.approx(drift, rel=1e-9)
+
+
+def test_iq_drift_pct_on_a_tie_takes_the_cold_one():
+    assert iq_drift_pct(1.25, 0.75, 1.0) == 25.0  # +25 % and -25 %, exact in binary
+    assert iq_drift_pct(0.75, 1.25, 1.0) == -25.0
+
+
+def test_iq_drift_pct_needs_a_live_stage():
+    with pytest.raises(ValueError):
+        iq_drift_pct(1 * MA, 1 * MA, 0.0)
+
+
+def test_header_gets_27_c_and_1_1_v():
+    header = (".lib /kit/cornerHBT.lib hbt_wcs_mismatch\n.option seed=7 reltol=1e-4\n"
+              ".temp 125\n.param vdd=1.045\n.PARAM VDD = {1.155} other=2\n")
+    patched = patch_header(header)
+    assert ".temp 27\n" in patched and ".temp 125" not in patched
+    assert ".param vdd=1.1\n" in patched and ".PARAM vdd=1.1 other=2\n" in patched
+    assert ".lib /kit/cornerHBT.lib hbt_wcs_mismatch\n.option seed=7 reltol=1e-4\n" in patched
+    assert patch_header(".option seed=3\n", vdd=1.155, temp=-40) == ".option seed=3\n.temp -40\n.param vdd=1.155\n"
+
+
+def test_control_sets_each_bit_on_its_own_pin():
+    text = control([Point(0b1010, 1.045, 125)])
+    levels = dict(re.findall(r"alter @(v\w+)\[pwl\] = \[ 0 0 1e-9 (\S+) \]", text))
+    assert levels == {"vvcc": "1.045", "vvcco": "1.045", "vd3": "1.045", "vd2": "0", "vd1": "1.045", "vd0": "0"}
+    assert "option temp=125\n" in text
+
+
+LOG = """\
+No. of Data Rows : 315
+ivcco_0             =  -1.823450e-02 from=  2.000000e-07 to=  3.000000e-07
+ivcc_0              =  -1.098901e-02 from=  2.000000e-07 to=  3.000000e-07
+viref_0             =  4.975124e-01 from=  2.000000e-07 to=  3.000000e-07
+early_0             =  -1.823460e-02 from=  2.000000e-07 to=  2.505872e-07
+late_0              =  -1.823440e-02 from=  2.500000e-07 to=  3.000000e-07
+ngspice-45 done
+"""
+
+
+def test_read_log_takes_the_pin_currents():
+    (reading,) = read_log(LOG, 1)
+    assert reading.i_vcco == pytest.approx(18.2345 * MA, rel=1e-9)  # the source's current, negated
+    assert reading.i_vcc == pytest.approx(10.98901 * MA, rel=1e-9)
+    assert reading.v_iref == pytest.approx(0.4975124, rel=1e-9)
+    assert reading.settle == pytest.approx(-0.2e-6, rel=1e-6)  # late 18.2344 less early 18.2346 mA
+
+
+@pytest.mark.parametrize("log, why", [
+    (LOG.replace("ivcco_0 ", "ivcco_9 "), "ivcco_0 is missing"),
+    (LOG.replace("-1.823450e-02", "nan"), r"ivcco_0 is \[nan\]"),
+    (LOG.replace("-1.823450e-02", "failed"), "not a number"),
+    (LOG + "Error: measure  ivcco_1  :  out of interval\n", "ngspice reported"),
+    (LOG + "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n", "ngspice reported"),
+    (LOG, "ivcco_1 is missing"),  # two points asked, one measured
+])
+def test_read_log_fails_on_a_broken_run(log, why):
+    with pytest.raises(BenchError, match=why):
+        read_log(log, 2 if "ivcco_1 is" in why else 1)
