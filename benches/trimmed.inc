@@ -7,6 +7,7 @@
 * are restored and the code stays on the pins. Prints trim_code (decimal).
 * Needs benches/harness.inc (sources vsupco, vd3..vd0, parameters vdd, dlev3..dlev0, riref).
 .csparam vdd_corner={vdd}
+.save i(vsupco)
 .control
 set num_threads=1
 op
