@@ -1,11 +1,4 @@
-* codestep: bias stability after the trim code's major carry, D[3:0] 0111 -> 1000 (each pin
-* through 1 kohm with a 100 ps edge, all at once at 400 ns, after start-up has settled).
-* RF idle (50 ohm on rfin and rfout). Figures:
-*   overshoot  largest excursion of I(VCCO) beyond its final value, in the step's direction,
-*              as a share of the step (0 when it never passes the final value)
-*   settle_ns  time from the code edge until I(VCCO) stays within 10 % of the step of its
-*              final value (the mean of the last 50 ns, 750 to 800 ns)
-*   step_ma    the step itself, I(1000) - I(0111)
+* bayneut trim code step 0111 to 1000
 .include benches/harness.inc
 rsrc rfin  0 50
 rld  rfout 0 50

@@ -1,12 +1,6 @@
-* dc: idle supply currents of the whole macro at its trimmed code, from a transient (RF idle:
-* rfin and rfout terminated in 50 ohm). Figures:
-*   pdc_mw   DC power from both supplies and the IREF source (all three fed from {vdd})
-*   iq_ma    output-stage current, I(VCCO)
-*   idrv_ma  driver current, through the interstage balun's centre tap (from VCC)
-*   icc_ma   everything else on VCC: bias, DAC, detector, driver, and the IREF source
-*   v_iref   voltage of the IREF pin
-*   iq_dvdd_pct  change of the trimmed I(VCCO) from 1.045 V to 1.155 V (rise positive), as a
-*                share of its value at the corner's supply (design review, finding R5)
+* bayneut idle currents
+* Read every current from a transient, because a failed operating point silently becomes a
+* transient one and leaves the bias wherever it stalled.
 .include benches/harness.inc
 rsrc rfin  0 50
 rld  rfout 0 50

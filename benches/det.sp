@@ -1,10 +1,6 @@
-* det: the power detector against output power at 79 GHz, the macro at its trimmed code.
-* rfin is driven from a 50 ohm source whose 79 GHz sine steps through five drive levels,
-* 10 ns each (the detector's filter settles in about 3 time constants of 3 ns), chosen from a
-* first small-signal run so that rfout lands near -12, -8, -4, 0 and +3 dBm. In each step
-* the output power comes from the last 1 ns (a Fourier sum at 79 GHz) and VDET - VDREF from
-* the mean of its last 2 ns. The RF transients start from the operating point (ramp = 0). Figures (VDET - VDREF in mV, interpolated in output power):
-*   vdet_m10dbm_mv, vdet_0dbm_mv, vdet_2dbm_mv, and vdref_mv (VDREF alone, idle reference)
+* bayneut power detector at 79 GHz
+* One transient steps the drive through five 10 ns levels (the filter's time constant is 3 ns)
+* with the step held to 0.1 ps, as in the compression bench.
 .include benches/harness.inc
 .param frf=79e9 rfon=0 a1=0 a2=0 a3=0 a4=0 a5=0
 * a bench signal source: amplitude (V, open circuit) a1..a5 in 10 ns steps from 1 ns on
@@ -12,7 +8,7 @@ bsig rfs 0 v = {rfon} * pwl(time, 0, 0, 1n, {a1}, 11n, {a1}, 11.02n, {a2}, 21n, 
 + 31n, {a3}, 31.02n, {a4}, 41n, {a4}, 41.02n, {a5}, 60n, {a5}) * sin(2 * 3.14159265358979 * frf * time)
 rsrc rfs rfin 50
 rld  rfout 0 50
-.save v(rfout) v(vdet) v(vdref)
+.save i(vsupco) v(rfout) v(vdet) v(vdref)
 .include benches/trimmed.inc
 .control
 set wrf = 4.96371639e11
@@ -26,7 +22,7 @@ alterparam a3 = $&asmall
 alterparam a4 = $&asmall
 alterparam a5 = $&asmall
 reset
-tran 0.5p 4n 3n
+tran 0.5p 4n 3n 0.1p
 let vc = v(rfout) * cos($wrf * time)
 let vs = v(rfout) * sin($wrf * time)
 meas tran m_ac integ vc from=3n to=4n
@@ -50,7 +46,7 @@ alterparam a3 = $&a3
 alterparam a4 = $&a4
 alterparam a5 = $&a5
 reset
-tran 0.8p 51n 0.5n
+tran 0.8p 51n 0.5n 0.1p
 let vc = v(rfout) * cos($wrf * time)
 let vs = v(rfout) * sin($wrf * time)
 let vd = (v(vdet) - v(vdref)) * 1e3
@@ -69,7 +65,9 @@ foreach tend 11n 21n 31n 41n 51n
   meas tran m_vd avg vd from=$&tm to=$&te
   let pk[k] = 10 * log10(((2 * m_ac / 1n)^2 + (2 * m_as / 1n)^2) / 100 / 1e-3)
   let dk[k] = m_vd
-  echo "step: pout $&pk[k] dBm, vdet - vdref $&dk[k] mV"
+  let pnow = pk[k]
+  let dnow = dk[k]
+  echo "step: pout $&pnow dBm, vdet - vdref $&dnow mV"
   let k = k + 1
 end
 * interpolate VDET - VDREF at -10, 0 and 2 dBm out between the steps around each
@@ -96,9 +94,12 @@ repeat 3
   end
   let j = j + 1
 end
-echo "vdet_m10dbm_mv = $&got[0]"
-echo "vdet_0dbm_mv = $&got[1]"
-echo "vdet_2dbm_mv = $&got[2]"
+let vdet_m10dbm_mv = got[0]
+let vdet_0dbm_mv = got[1]
+let vdet_2dbm_mv = got[2]
+echo "vdet_m10dbm_mv = $&vdet_m10dbm_mv"
+echo "vdet_0dbm_mv = $&vdet_0dbm_mv"
+echo "vdet_2dbm_mv = $&vdet_2dbm_mv"
 echo "vdref_mv = $&vdref_mv"
 .endc
 .end

@@ -1,11 +1,6 @@
-* One side of a differential pair as a two-port for the neutralization sweep (make embed):
-* subcircuit `side c b` (the pair's unit instances of one side, emitters grounded; from
-* benches/embed_side_out.sp or benches/embed_side_drv.sp), base = port 1, collector =
-* port 2, biased through bias tees at the side's current {iside} and Vce = the corner's
-* supply. bayneut.embed puts the kit's models, .temp and .param vdd in front of this deck
-* with the side's file, and reads half.s2p from the run folder.
-* The bias tees (1 H, 1 F) are a characterisation fixture around the device,
-* not part of the IP.
+* one pair side as a two-port
+* The 1 H and 1 F bias tees are a characterisation fixture around the device, not part of
+* the IP.
 .param vbe0=0.88
 .csparam iside_v={iside}
 vbias vb 0 {vbe0}

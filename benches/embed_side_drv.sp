@@ -1,5 +1,4 @@
-* Driver-pair side for benches/embed_half.sp: 5 npn13G2 Nx=1 unit instances, as in driver,
-* at the output pair's current density (5 x 1.125 mA).
+* driver pair side, 5 units
 .param iside=5.625e-3
 .subckt side c b
 xq1 c b 0 0 npn13G2 Nx=1

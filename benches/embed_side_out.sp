@@ -1,5 +1,4 @@
-* Output-pair side for benches/embed_half.sp: 8 npn13G2 Nx=1 unit instances, as in outstage,
-* at 9 mA (the pair's trimmed 18 mA).
+* output pair side, 8 units
 .param iside=9e-3
 .subckt side c b
 xq1 c b 0 0 npn13G2 Nx=1

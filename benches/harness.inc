@@ -1,15 +1,7 @@
-* Bench harness shared by the whole-circuit decks (sp, compress, dc, cmkick, det, codestep):
-* the macro between its supplies, bias reference and trim pins, as the architecture's Ports
-* section drives them. Each deck adds its own RF ports on rfin and rfout.
-*  - VCC and VCCO each from {vdd} through 0.1 ohm of feed (a supply's real source impedance),
-*    ramped from 0 in 1 ns (ramp = 1: a transient that starts the macro from cold and reads its
-*    idle currents once start-up has settled); an RF transient sets ramp = 0 and starts from
-*    the operating point at full supply. The DC value serves the .sp operating point.
-*  - IREF: 100 uA from a bench source with 1 Mohm in parallel (riref), from the VCC rail.
-*    riref also serves as the deck's thermometer (@riref[temp]).
-*  - D[3:0]: CMOS levels through 1 kohm; benches/trimmed.inc sets them to the trimmed code
-*    (dlevN). A deck that steps the code sets dnewN and tsw: each pin moves from dlevN to
-*    dnewN at tsw with a 100 ps edge (by default tsw lies past any run: static levels).
+* bayneut bench harness
+* Ramp the supplies and IREF from 0 in 1 ns for idle transients (ramp = 1), because the HBT's
+* self-heating stalls when started cold at zero current. RF transients set ramp = 0 and start
+* from the operating point. riref doubles as the deck's thermometer (@riref[temp]).
 .include spice/passives.spice
 .include spice/core.spice
 .include spice/bayneut.spice

@@ -1,9 +1,4 @@
-* sp: S-parameters of the whole macro at its trimmed code, 1 to 200 GHz in 0.5 GHz steps.
-* Port 1 = rfin, port 2 = rfout, 50 ohm each. Figures (architecture, Benches and figures):
-*   s21_min_db, s11_max_db, ripple_db, s21_79_db across 76 to 81 GHz;
-*   k_min, b1_min from 1 to 200 GHz, with
-*   K = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|), B1 = 1 + |S11|^2 - |S22|^2 - |D|^2,
-*   D = S11 S22 - S12 S21.
+* bayneut S-parameters, 1 to 200 GHz
 .include benches/harness.inc
 vp1 rfin  0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50

@@ -1,13 +1,7 @@
-* The product's trim, run first in every whole-circuit deck that includes this file, so that
-* the bench measures the macro at the code its own die would ship with (architecture, Trim
-* procedure): at 27 C and 1.1 V, RF idle, a four-step binary search of D[3:0], MSB first from
-* 0000; each step sets the next bit, waits 400 ns (start-up and the bias's settling), and
-* reads the compare bit I(VCCO) <= 18.24 mA from the mean over the last 100 ns; the bit
-* stays set while the compare bit is 1. Then the deck's own corner temperature and supply
-* are restored and the code stays on the pins. Prints trim_code (decimal).
-* Needs benches/harness.inc (sources vsupco, vd3..vd0, parameters vdd, dlev3..dlev0, riref).
+* trim at 27 C and 1.1 V before measuring
+* Keep .save lines out of this file, because one drops the S-parameters of every deck that
+* includes it. A deck with its own .save lists i(vsupco) there.
 .csparam vdd_corner={vdd}
-.save i(vsupco)
 .control
 set num_threads=1
 op

@@ -99,11 +99,11 @@ C {devices/lab_pin.sym} 720 200 0 0 {name=l64 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2a model=cap_cmim w=3.82e-06 l=3.82e-06 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l65 lab=inp}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l66 lab=outn}
-T {Cneu 22.5 fF: with Lg and Ld, from make embed (largest band-minimum Gma with K >= 1.2)} 920 -10 0 0 0.2 0.2 {}
+T {Cneu 22.5 fF: with Lg and Ld, from make embed (largest band-minimum Gma holding K >= 1.1 at tt; no grid point held 1.2)} 920 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=C2b model=cap_cmim w=3.82e-06 l=3.82e-06 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l67 lab=inn}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l68 lab=outp}
-T {Cneu 22.5 fF: with Lg and Ld, from make embed (largest band-minimum Gma with K >= 1.2)} 920 190 0 0 0.2 0.2 {}
+T {Cneu 22.5 fF: with Lg and Ld, from make embed (largest band-minimum Gma holding K >= 1.1 at tt; no grid point held 1.2)} 920 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=Cw1 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l69 lab=bp}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l70 lab=gnd}

@@ -18,7 +18,7 @@ DRIVER = dict(
 )
 OUTSTAGE = dict(
     units=8,   # 8 a side at 1.125 mA (18 mA for the pair), near peak fT and under ikf (2.25 mA a unit)
-    cn_w=3.82e-6, cn_l=3.82e-6,  # Cneu 22.5 fF a side, with Lg 15 pH and Ld 40 pH: `make embed` (output stage, tt pick)
+    cn_w=3.82e-6, cn_l=3.82e-6,  # Cneu 22.5 fF a side, with Lg 15 pH and Ld 40 pH: `make embed` (output stage, tt pick, K >= 1.1)
     wire_b=4e-15, wire_c=6e-15, wire_x=3e-15,  # wire loads: base, collector buses; Cneu's crossing
 )
 
@@ -133,7 +133,7 @@ def outstage():
                     "Ld (cp-outp) are lumped outside the cell", -400, -700)
     pair(sh, p, ["bp", "bn"], ["cp", "cn"], "2")
     c = cmim_ff(p["cn_w"], p["cn_l"])
-    why = f"Cneu {c:.1f} fF: with Lg and Ld, from make embed (largest band-minimum Gma with K >= 1.2)"
+    why = f"Cneu {c:.1f} fF: with Lg and Ld, from make embed (largest band-minimum Gma holding K >= 1.1 at tt; no grid point held 1.2)"
     sh.cmim("C2a", 900, 0, "inp", "outn", p["cn_w"], p["cn_l"], why)
     sh.cmim("C2b", 900, 200, "inn", "outp", p["cn_w"], p["cn_l"], why)
     loads = [("bp", p["wire_b"]), ("bn", p["wire_b"]), ("cp", p["wire_c"]), ("cn", p["wire_c"]),

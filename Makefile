@@ -1,0 +1,65 @@
+# bayneut build and checks
+SHELL  := /bin/bash
+PY     := .venv/bin/python
+CFG    := signoff/bayneut.toml
+BENCHES_TYP := sp dc compress codestep cmkick det trim
+
+.PHONY: all venv netlist embed embed-drv typ corners mc test check core trim compress model clean
+
+all: typ
+
+# Python packages
+venv: .venv/.done
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+# leaf cell netlists
+netlist:
+	bash scripts/netlist.sh
+
+# output stage network
+embed: venv netlist
+	$(PY) -m bayneut.embed --band 76e9 81e9 --q 15 --stage out
+
+# driver neutralization
+embed-drv: venv netlist
+	$(PY) -m bayneut.embed --band 76e9 81e9 --q 15 --stage drv
+
+# every bench at tt
+typ: venv netlist
+	signoff sim $(CFG) $(BENCHES_TYP) --corner tt
+
+# gain and stability at every corner
+corners: venv netlist
+	signoff sim $(CFG) sp cmkick --corner tt,slow,fast,slow_cold,skew_under
+
+# trim over 20 fixed-seed dies
+mc: venv netlist
+	signoff sim $(CFG) trim --corner tt,slow,fast,skew_under --samples 20
+
+# compression at slow and fast
+compress: venv netlist
+	signoff sim $(CFG) compress --corner slow,fast
+
+test: venv
+	$(PY) -m pytest -q tests
+
+# tests, sign-off, open rows
+check: test netlist
+	set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$c"; signoff run $$c -j $$(nproc); done
+	@echo "== open rows (signoff/pending)"; cat signoff/pending
+
+core:
+	@echo "core: the drawn and extracted core is not built yet (signoff/pending: core-layout)"; exit 1
+
+trim:
+	@echo "trim: the trim flow (make trim DIE=n, trim sequencer) is not built yet (signoff/pending: trimseq, flow)"; exit 1
+
+model:
+	@echo "model: the Verilog-A model is not built yet (signoff/pending: model)"; exit 1
+
+clean:
+	rm -rf build

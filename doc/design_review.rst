@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, and again on the
+first circuit, simulated. The table keeps each finding: its failing case in short, its
+severity, the fix, and the test or run that covers it. The figures quoted are from
+``signoff sim signoff/bayneut.toml BENCH --corner CORNER`` on the schematic with wire
+loads, unless another run is named. "Open" findings are rows of ``signoff/pending``.
+
+Severity: high means a binding row fails or the part does not work; medium means a row
+passes for the wrong reason or with too little margin; low means a figure is flattered or
+unprinted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - One centre tap on the interstage balun leaves the driver's collectors unfed.
+     - high
+     - A centre tap on each winding: primary to VCC, secondary to VBO; ``core`` has a
+       ``vbo`` port.
+     - dc at tt: driver 11.16 mA through the interstage centre tap, output stage
+       17.77 mA; sp at tt: S21 21.0 dB.
+   * - R2
+     - The trim read a current that no pin carries.
+     - high
+     - The output stage has its own pin VCCO; the trim reads I(VCCO).
+     - trim bench: I(VCCO) through the bench's VCCO source.
+   * - R3
+     - The printed eq. (2.10) and Appendix A give a wrong Y21 and Y12.
+     - high
+     - ``embed`` uses the cascade as derived, with the same Q = 15 ladder as SPICE.
+     - pytest ``test_half_circuit_equals_nodal_solve`` and
+       ``test_printed_eq_2_10_is_caught``. The ngspice comparison within 0.3 dB is open.
+   * - R4
+     - A compare at 17.76 mA truncates the trim to -4.0 % to -1.33 %.
+     - high
+     - The DAC rises with code, the compare is I(VCCO) <= 18.24 mA, MSB first.
+     - pytest ``test_die_that_needs_code_0``, ``..._code_15`` and
+       ``test_currents_0_4_lsb_either_side_of_the_threshold``; trim bench. The
+       sequencer's bench is not built yet.
+   * - R5
+     - Self-heating makes the supply term of the trim budget +-1.7 to 2.2 %.
+     - medium
+     - Supply term at most +-1.5 %, or a reference that heats as the pair does.
+     - trim bench at 1.045 and 1.155 V: worst 2.18 % at tt over 20 dies; dc at tt:
+       iq_dvdd_pct 1.02 %.
+   * - R6
+     - A 100 uA reference feeding every base current spreads the current by -37 % to
+       +24 %; one reference device spreads it by +-20 %.
+     - high
+     - Reference of four unit npn13G2 at the pair's density, fed by a PMOS mirror.
+     - trim bench: iq_pre_err_pct -5.9 % to +13.8 % over 20 dies at tt.
+   * - R7
+     - The corners reached only over-neutralization.
+     - medium
+     - Corners fast (over) and skew_under (under) are locked.
+     - sp at fast and skew_under. Open: K = -1.64 at fast, 0.22 at skew_under.
+   * - R8
+     - A fixed series R gives Q = 1.9 at 10 GHz and invents damping below the band.
+     - medium
+     - An R-L ladder holding Q = 15 +-10 % from 10 to 200 GHz, plus the DC resistance.
+     - pytest ``test_model_q_is_15`` and ``test_spice_q_is_15_and_matches_model`` at 10,
+       79 and 200 GHz.
+   * - R9
+     - The slow corner loses about 3.3 dB a stage and s21_band fails.
+     - high
+     - Gain budgeted from slow upward; ``embed`` runs on slow data.
+     - sp at slow: 9.43 dB, open. ``make embed`` at slow: output stage Gma 12.9 dB at
+       the band's low edge.
+   * - R10
+     - Base ballast sized at beta_max triples its drop at beta_min.
+     - medium
+     - Ballast sized from beta's lower end.
+     - dc bench at each corner; trim bench spread.
+   * - R11
+     - A 130 ohm load swings the collectors past 1.6 V at fast.
+     - medium
+     - Differential collector load at most about 115 ohm; compress prints peak Vce.
+     - compress at tt prints vce_peak_v. ``make compress`` at slow and fast is not
+       built yet.
+   * - R12
+     - The whole amplifier is unstable at fast although each output half circuit holds
+       K >= 2.
+     - high
+     - Cn1 and the interstage chosen against the whole chain at fast and skew_under.
+     - sp and cmkick at fast. Open.
+   * - R13
+     - A 20 dB peak near 25 GHz gives K = 0.74 at tt and -40 C.
+     - high
+     - Damp every resonance below the band.
+     - sp at every corner and at tt from -40 to 125 C. Open.
+   * - R14
+     - Bias current is no gain lever; the wcs HBT at 125 C costs 6 dB.
+     - high
+     - Networks chosen against the slow device, regeneration held down.
+     - sp at slow and fast. Open.
+   * - R15
+     - The chain loses 11.6 dB from tt to slow against the device's 2 to 3.4 dB a stage.
+     - high
+     - Budget from slow upward; reverse gain at most -37 dB at fast.
+     - sp at slow and fast. Open.
+   * - R16
+     - A centre-tap resistor cannot damp the differential 25 GHz mode.
+     - high
+     - Damp the differential mode across the interstage primary.
+     - sp at every corner and at tt over temperature. Open.
+   * - R17
+     - The DAC's reach is -21 % to +18 % about code 1000, not symmetric.
+     - medium
+     - Untrimmed spread budget at code 1000 of -17 % to +23 %.
+     - trim bench at every trim corner and 20 dies (iq_pre_err_pct).
+   * - R18
+     - The sequencer never runs against the transistors; a reversed D[3:0] passes.
+     - high
+     - A whole-circuit trim bench runs the sequencer through d_cosim.
+     - Not built yet.
+   * - C1
+     - Benches at a fixed mid code measure a die other than the one shipped.
+     - high
+     - Every whole-circuit bench runs at its own trimmed code.
+     - sp, dc, cmkick, compress and det print trim_code (7 at tt).
+   * - C2
+     - Outer-port K and a common-mode kick cannot see a differential loop inside.
+     - high
+     - cmkick kicks each stage in common mode and differentially; the worst decay is
+       cm_decay.
+     - cmkick at every corner: 4.3e-5 at tt, 2.03 at fast (open).
+   * - C3
+     - A stale compare bit from code 0000 gives 1111.
+     - high
+     - Request and compare-valid handshake in the sequencer.
+     - Not built yet.
+   * - C4
+     - A signed iq_err_pct passes a die out of range low or a dead stage.
+     - high
+     - iq_err_pct is a magnitude.
+     - pytest ``test_iq_err_pct_fails_both_sides_and_a_dead_stage``.

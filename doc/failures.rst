@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry is a failure met while building bayneut, with its cause and its fix. Figures
+name the run that showed them. Entries that are still open are also rows of
+``signoff/pending``.
+
+Common-mode oscillation near 30 GHz
+   What failed: the whole amplifier oscillated in common mode near 30 GHz at tt from its
+   operating point, in both stages.
+   Cause: the crossed Cn1 and Cneu act as plain base-collector capacitance in common
+   mode, and both stages see inductive base and collector loads there.
+   Fix: 30 ohm of rppd between each balun secondary's centre tap and the bias's decoupled
+   VBD and VBO (``xrcmd`` and ``xrcmo`` in the top level). Differential current does not
+   flow in a centre tap, so the differential gain is untouched.
+
+Transient gain read 1.7 dB low
+   What failed: at ngspice's own time-step choice, the 79 GHz transient of the compress
+   bench gave 1.7 dB less gain than .sp.
+   Cause: gear integration damps a carrier sampled too coarsely.
+   Fix: every RF transient holds its step to 0.1 ps (0.03 dB against 0.05 ps).
+
+No S-parameters in the sp bench
+   What failed: ``signoff sim signoff/bayneut.toml sp --corner tt`` stopped with
+   ``RHS "db(s_2_1)" invalid``.
+   Cause: the shared trim include held a ``.save i(vsupco)`` line, which switches off the
+   default saves of every analysis in the deck, the .sp analysis too.
+   Fix: the include holds no ``.save``; a deck with its own ``.save`` lists
+   ``i(vsupco)`` there.
+
+Trim bench stopped at an unknown subcircuit
+   What failed: every trim run ended with ``unknown subckt ... driver``.
+   Cause: the command bench listed only the bias cell, so ``$SIGNOFF_NETLIST`` held only
+   that cell.
+   Fix: the bench lists every leaf cell.
+
+Compression bench too long for CI
+   What failed: 20 drive levels of 6 ns took 853 s at one corner, and 3 ns levels from
+   10 dB below the 2 dBm point still took about 10 minutes at tt.
+   Cause: each level is a 0.1 ps-step transient of about 30 s, and the output stage
+   compresses gently (0.36 dB at 3.6 dBm out at tt).
+   Fix: the sweep starts 1.5 dB below the 2 dBm point, steps 1 dB until 2 dBm is passed
+   and 2 dB after that until 1 dB of compression. Full sweeps belong to ``make compress``.
+
+Detector bench printed no figure
+   What failed: ``signoff sim signoff/bayneut.toml det --corner tt`` ran its 51 ns
+   transient and then stopped at ``&pk[k]: no such variable``.
+   Cause: ngspice's ``$&`` substitution takes a vector's name, not an indexed element.
+   Fix: copy each element into a scalar vector before it is printed.
+
+Unstable at the fast corner (open)
+   What failed: ``signoff sim signoff/bayneut.toml sp --corner fast`` gives K = -1.64,
+   B1 = -1.58, S11 = -2.9 dB and S21 up to 33 dB in the band; cmkick at fast rings up
+   (decay 2.03).
+   Cause: the loop closes between the stages or through the driver. Each output half
+   circuit alone holds K >= 2.0 in the band at fast (``make embed``).
+   Fix: not made yet. Cn1 and the interstage network are to be chosen against the whole
+   chain at fast and skew_under.
+
+Differential mode near 25 GHz (open)
+   What failed: ``signoff sim signoff/bayneut.toml sp --corner skew_under`` gives
+   K = 0.22 near 25 GHz.
+   Cause: the interstage primary (795 pH) resonates with the driver's collectors in
+   differential mode, where a centre-tap resistor carries no current.
+   Fix: not made yet. The primary is to be damped in differential mode, or made smaller
+   with the tuning moved into MIM.
+
+Too little gain at the slow corner (open)
+   What failed: ``signoff sim signoff/bayneut.toml sp --corner slow`` gives S21 9.43 dB
+   at its lowest point in the band, against 10 dB.
+   Cause: the chain loses 11.6 dB from tt to slow, while the device's own gain falls 2 to
+   3.4 dB a stage. The networks were tuned at tt, where the chain regenerates.
+   Fix: not made yet. The networks are to be chosen against the slow device, with the
+   regeneration at tt and cold held down.
+
+No output network holds K >= 1.2 at every corner
+   What failed: ``make embed`` found no Lg, Ld and Cneu in its grid with K >= 1.2 across
+   the band at tt and K >= 1.0 at every corner run.
+   Cause: at slow the embedded half circuit's K reaches only 1.00 in the band.
+   Fix: the pick holds K >= 1.1 at tt (Lg = 15 pH, Ld = 40 pH, Cneu = 22.5 fF) and says
+   so. The whole amplifier's K, not the half circuit's, is the arbiter.

@@ -1,0 +1,89 @@
+# bayneut
+
+bayneut is a hard macro for a 77 GHz automotive radar transmitter on IHP SG13G2. It is a
+two-stage differential npn13G2 driver amplifier from 76 to 81 GHz, 50 ohm single-ended in
+and out, for supplies of 1.045 to 1.155 V and -40 to 125 C. The output stage uses complex
+neutralization: a cross-coupled Cneu with series base and collector inductances Lg and Ld
+of finite Q (Complex Device Neutralization thesis, sections 2.1.4 to 2.2.2). The bias is
+set by a 4-bit trim of the output stage's current at 27 C, and a detector reports the
+output power.
+
+```
+ RFIN 50R  input balun    driver             interstage balun      output stage                 output balun   RFOUT 50R
+ --------- )||( -------- Q1a/Q1b + Cn1 ---- )||( ----- Lg ----- Q2a/Q2b ----- Ld ------------- )||( ---------
+           Q = 15        crossed cap_cmim   c.t. VCC | VBO   |  Cneu crossed from Lg's outer    c.t. VCCO   |
+           c.t. VBD                                          |  node to the far side's Ld one               +-- detector: VDET, VDREF
+ IREF 100 uA --> bias: HV NMOS mirror -> PMOS mirror -> 4-unit HBT reference -> VBO, VBD (rppd ballast)
+ D[3:0] -------> trim DAC: binary-weighted sg13_hv sinks beside the NMOS mirror, current rising with code
+                 drawn core (not drawn yet) = output stage + bias; baluns, Lg and Ld are lumped Q = 15 models
+```
+
+## Results
+
+Every figure below is on the schematic with estimated wire loads, at the code that the
+trim gives the corner's own die at 27 C and 1.1 V. Each comes from
+`signoff sim signoff/bayneut.toml BENCH --corner CORNER` with the bench named. Rows that
+are not met stand in `signoff/pending` with their reasons.
+
+| row | limit | tt | worst corner | bench | state |
+|---|---|---|---|---|---|
+| s21_band_typ: S21, 76 to 81 GHz | at least 10 dB at tt | 21.0 dB | | sp | met |
+| s21_band: S21, 76 to 81 GHz | at least 10 dB | 21.0 dB | 9.43 dB at slow | sp | open |
+| k_1_200: Rollett K, 1 to 200 GHz | above 1 | 1.32 | -1.64 at fast, 0.22 at skew_under | sp | open |
+| b1_1_200: B1, 1 to 200 GHz | above 0 | 0.018 | -1.58 at fast | sp | open |
+| s11_band: S11, 76 to 81 GHz | at most -7 dB | -13.0 dB | -2.9 dB at fast | sp | open |
+| compression_79g: at 2 dBm out | under 1 dB at tt | 0.23 dB | | compress | met |
+| iq_trimmed: I(VCCO) after trim, 20 dies | within 4 % of 18 mA | 2.18 % | see below | trim | see below |
+| pdc_typ: DC power | at most 62 mW at tt | 37.0 mW | | dc | met |
+| bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.0017 | 0.097 at fast | codestep | met |
+| cm_stability: kick decay | at most 0.1 | 4.3e-5 | 2.03 at fast | cmkick | open |
+| model_s21_79g | within 1 dB | | | model | not built |
+| logic rows | | | | logic, flow | not built |
+
+Printed figures at tt: S21 at 79 GHz 22.6 dB, gain ripple 3.25 dB (stretch limit 2 dB),
+output P1dB 6.2 dBm with a peak collector voltage of 1.59 V there, output-stage current
+17.77 mA at code 7, driver current 11.16 mA, IREF pin at 0.864 V, and the trimmed current
+1.02 % higher at 1.155 V than at 1.045 V. Over 20 dies at tt the current at code 1000
+before trim spans -5.9 % to +13.8 % of 18 mA, and the trimmed current drifts 0.56 % from
+27 C to the ends of the temperature range.
+
+## Commands
+
+You need ngspice 45, xschem, Python 3.11 or newer, the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`, the sign-off command installed on the machine, which judges every row. Only
+a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make typ` | the whole amplifier at typical: every bench at tt |
+| `make check` | the test command that CI runs: pytest, then `signoff run` on each configuration in `signoff/`, then the open rows |
+| `make embed` | the output stage's Lg, Ld and Cneu from the half circuit's .sp data at tt, fast, skew_under and slow |
+| `make embed-drv` | the same sweep for the driver's plain crossed Cn1 |
+| `make corners` | sp and cmkick at every locked corner |
+| `make mc` | the trim bench at its four corners with 20 fixed-seed dies |
+| `make netlist` | the xschem leaf cells to `build/netlist/` |
+
+`.ci/run` installs the Python packages into `.venv` and calls `make check`.
+
+## Benches
+
+| bench | what it measures | figures |
+|---|---|---|
+| sp | .sp from 1 to 200 GHz in 0.5 GHz steps, 50 ohm ports | s21_min_db, s11_max_db, ripple_db, s21_79_db in the band; k_min, b1_min from 1 to 200 GHz |
+| dc | idle currents from a transient | pdc_mw (both supplies and IREF), iq_ma (VCCO), idrv_ma, icc_ma, v_iref, iq_dvdd_pct (trimmed I(VCCO) from 1.045 to 1.155 V) |
+| compress | 79 GHz transients at rising drive | gss_db, comp_db at 2 dBm out, op1db_dbm, vce_peak_v at the first level past 1 dB |
+| codestep | D[3:0] from 0111 to 1000 at 400 ns | overshoot (beyond the final current, as a share of the step), settle_ns (to within 10 % of the step), step_ma |
+| cmkick | a 20 ps, 200 uA kick into each stage's bases, in common mode and differentially | cm_decay, the worst late (2.0 to 2.5 ns after) over early peak-to-peak of the kicked stage's collectors |
+| det | five 79 GHz drive levels | vdet_m10dbm_mv, vdet_0dbm_mv, vdet_2dbm_mv (VDET - VDREF at the output power named), vdref_mv |
+| trim | the trim procedure on one die, then its current at the run's supply | iq_err_pct (a magnitude), iq_pre_err_pct (at code 1000), iq_drift_pct, code |
+
+Every whole-circuit deck first runs the product's trim at 27 C and 1.1 V and prints
+trim_code, then measures at its own corner. The supplies come from `{vdd}` through
+0.1 ohm, IREF is a 100 uA source with 1 Mohm beside it, and D[3:0] are driven through
+1 kohm with 100 ps edges.
+
+## Documents
+
+`doc/design_review.rst` holds the review findings with the test or run that covers each,
+and `doc/failures.rst` the design failures met so far.
