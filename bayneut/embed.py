@@ -30,12 +30,18 @@ It runs benches/embed_half.sp (one side of the output pair at its 9 mA bias) in 
 each corner named, reads the Touchstone files, sweeps Lg, Ld and Cneu, and prints Gma, MSG,
 U, K, where the embedded Gma nears Gmax (about 4U), and the network it picks: the largest
 band-minimum Gma at the first corner with K >= 1.2 across the band at every corner run.
+It then checks the pick at the first corner against ngspice with both sides drawn out
+(benches/embed_diff.sp: Lg and Ld as ind_q15, Cneu as the kit's cap_cmim, a four-port
+reduced to its differential mode) and exits 1 if Gma differs by more than 0.3 dB anywhere
+in the band (design review, finding R3).
 """
 from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -54,6 +60,13 @@ K_ALL = 1.0           # and at every other corner run: unconditionally stable th
 L_MIN = 10e-12        # Lg and Ld of the output stage: at least the routing that reaches the pair
 NEAR_DB = 1.0         # "Gma nears Gmax": within this many dB
 RDC_L = 0.05          # ohm: DC resistance of Lg and Ld (short TopMetal2 traces), as in spice/bayneut.spice
+DIFF = ROOT / "benches" / "embed_diff.sp"
+PASSIVES = ROOT / "spice" / "passives.spice"
+KIT_MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
+BAR_DB = 0.3          # largest Gma difference, equations against the SPICE circuit (design review, finding R3)
+AREA_ONLY_TOL = 0.01  # cap_cmim sized by its area term alone while that lands within 1 % of C
+BIAS_TOL = 0.005      # each side's Ic in the four-port run against the half deck's
+CHECK_AT = (76e9, 79e9, 81e9)
 
 # Sweep grids: inductances from a short trace to about half a resonator's worth at 79 GHz,
 # Cneu around the side's Cbc (about 14 fF for 8 units, from Im(Y12) at 79 GHz).
@@ -107,14 +120,16 @@ def _coeffs() -> dict:
     return _COEFFS
 
 
-def embedded_y(f, ym, lg, ld, cneu, rdc_g=RDC_L, rdc_d=RDC_L) -> np.ndarray:
-    """The output half circuit with Lg, Ld (Q = 15 ladder plus DC resistance) and crossed Cneu."""
+def embedded_y(f, ym, lg, ld, cneu, rdc_g=RDC_L, rdc_d=RDC_L, rneu=0.0) -> np.ndarray:
+    """The output half circuit with Lg, Ld (Q = 15 ladder plus DC resistance) and crossed Cneu
+    (an ideal capacitor, or with rneu ohm in series)."""
     f = np.asarray(f, dtype=float)
     w = 2 * np.pi * f
     c = _coeffs()
     yz1 = series_y(passives.z_ind(f, lg, rdc_g, c))   # L = 0 leaves the DC resistance alone
     yz2 = series_y(passives.z_ind(f, ld, rdc_d, c))
-    yz3 = crossed_y(1j * w * cneu)
+    yneu = 1j * w * cneu if rneu == 0 else 1 / (rneu + 1 / (1j * w * cneu))
+    yz3 = crossed_y(yneu)
     return half_circuit_y(ym, yz1, yz2, yz3)
 
 
@@ -132,26 +147,38 @@ def db(x):
         return 10 * np.log10(np.asarray(x, dtype=float))
 
 
-def run_half(corner: str, workdir: Path, stage: str = "out") -> Path:
-    """Run benches/embed_half.sp on STAGE's side at CORNER in ngspice; return the Touchstone path."""
-    ng = shutil.which("ngspice")
-    if ng is None:
-        raise RuntimeError("embed: ngspice not found on PATH")
+def _kit() -> Path:
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise RuntimeError("embed: PDK_ROOT is not set")
+    return Path(pdk)
+
+
+def _ngspice(deck: Path, text: str, result: Path, corner: str) -> str:
+    """Write DECK, run it in ngspice beside the kit's .spiceinit, and return its log; RESULT must appear."""
+    ng = shutil.which("ngspice")
+    if ng is None:
+        raise RuntimeError("embed: ngspice not found on PATH")
+    workdir = deck.parent
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
-    deck = workdir / "half.sp"
-    deck.write_text(corners.header(corner) + SIDES[stage].read_text() + DECK.read_text())
-    s2p = workdir / "half.s2p"
-    if s2p.exists():
-        s2p.unlink()
+    shutil.copy(_kit() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
+    deck.write_text(text)
+    if result.exists():
+        result.unlink()
     env = dict(os.environ, PDK="ihp-sg13g2")
     r = subprocess.run([ng, "-b", str(deck)], cwd=workdir, env=env, capture_output=True, text=True, timeout=600)
-    (workdir / "half.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or not s2p.exists() or "rror" in r.stdout + r.stderr:
-        raise RuntimeError(f"embed: ngspice failed at {corner}; see {workdir / 'half.log'}")
+    log = deck.with_suffix(".log")
+    log.write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or not result.exists() or "rror" in r.stdout + r.stderr:
+        raise RuntimeError(f"embed: ngspice failed at {corner}; see {log}")
+    return r.stdout
+
+
+def run_half(corner: str, workdir: Path, stage: str = "out") -> Path:
+    """Run benches/embed_half.sp on STAGE's side at CORNER in ngspice; return the Touchstone path."""
+    s2p = workdir / "half.s2p"
+    text = corners.header(corner) + SIDES[stage].read_text() + DECK.read_text()
+    _ngspice(workdir / "half.sp", text, s2p, corner)
     return s2p
 
 
@@ -227,6 +254,148 @@ def report(f, ym_by_corner, band, choice, k_held, l_min, out=sys.stdout) -> dict
     return summary
 
 
+def cmim_terms(cap: str) -> tuple[float, float]:
+    """Area (F/um2) and perimeter (F/um) terms of the kit's cap_cmim in its corner section cap_CAP."""
+    models = _kit() / KIT_MODELS
+    try:
+        corner_text = (models / "cornerCAP.lib").read_text()
+        card_text = (models / "capacitors_mod.lib").read_text()
+    except OSError as error:
+        raise RuntimeError(f"embed: the kit's capacitor models can't be read ({error})") from None
+    section = re.search(rf"(?ims)^\.lib\s+cap_{re.escape(cap)}\s*$(.*?)^\.endl", corner_text)
+    area = section and re.search(r"(?im)^\.param\s+cap_carea\s*=\s*([0-9.eE+*-]+)\s*$", section[1])
+    perimeter = re.search(r"(?i)\.model\s+cmim_core\s+C\s*\([^)]*\bCJSW\s*=\s*([0-9.eE+-]+)", card_text)
+    if not area or not perimeter:
+        raise RuntimeError(f"embed: no cap_carea for cap_{cap} or no CJSW of cmim_core in {models}")
+    return math.prod(float(x) for x in area[1].split("*")), float(perimeter[1])
+
+
+def cmim_size(c: float, cap: str) -> dict:
+    """Side w = l (um) of a square cap_cmim of C farads: the area term alone, as the project's
+    benches size it, unless the perimeter term puts that more than 1 % off C."""
+    area, perimeter = cmim_terms(cap)
+
+    def model(w):
+        return area * w * w + 4 * perimeter * w
+
+    plain = math.sqrt(c / area)
+    sized = (math.sqrt(4 * perimeter ** 2 + area * c) - 2 * perimeter) / area
+    off = model(plain) / c - 1
+    w = plain if abs(off) <= AREA_ONLY_TOL else sized
+    return {"w_um": w, "c_model_f": model(w), "w_area_only_um": plain, "c_area_only_f": model(plain),
+            "area_only_off": off, "perimeter_sized": w != plain, "area_f_um2": area, "perimeter_f_um": perimeter}
+
+
+def _echoed(log: str, name: str, where: Path) -> float:
+    found = re.search(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
+    if not found:
+        raise RuntimeError(f"embed: no {name} in {where}")
+    return float(found[1])
+
+
+def run_diff(corner: str, workdir: Path, stage: str, lg: float, ld: float, w_um: float, vbe: float, fb):
+    """Run benches/embed_diff.sp with the picked network at CORNER; return f, S (N, 4, 4) and the echoed values."""
+    def series(name, value):
+        if value > 0:
+            element = f"x1 a b ind_q15 L={value:.9g} RDC={RDC_L:.9g}"
+        else:
+            element = f"r1 a b {max(RDC_L, passives.RDC_MIN):.9g}"
+        return f".subckt {name} a b\n{element}\n.ends {name}\n"
+
+    network = "".join([
+        f"* picked network: Lg {lg * 1e12:.1f} pH, Ld {ld * 1e12:.1f} pH, Cneu w = l = {w_um:.4f} um\n",
+        f'.include "{PASSIVES}"\n',
+        series("lg", lg),
+        series("ld", ld),
+        f".param vbe0={vbe:.9g} wneu={w_um * 1e-6:.9g}\n",
+        f".param sp_n={len(fb)} sp_f1={fb[0]:.12g} sp_f2={fb[-1]:.12g}\n",
+    ])
+    text = corners.header(corner) + SIDES[stage].read_text() + network + DIFF.read_text()
+    table = workdir / "diff_s.txt"
+    log = _ngspice(workdir / "diff.sp", text, table, corner)
+    where = workdir / "diff.log"
+    echoed = {name: _echoed(log, name, where) for name in ("diff_ic_p_ma", "diff_ic_n_ma", "diff_cneu_ff", "diff_rneu_ohm")}
+    f, s = twoport.read_wrdata(table, 4)
+    return f, s, echoed
+
+
+def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out=sys.stdout) -> dict:
+    """Gma and K of the picked network from the equations and from ngspice on both sides drawn out."""
+    lg, ld, c = choice[0], choice[1], choice[2]
+    inb = (f >= band[0]) & (f <= band[1])
+    fb = f[inb]
+
+    # take the half deck's bias
+    log_path = workdir / "half.log"
+    if not log_path.is_file():
+        raise RuntimeError(f"embed: spice check at {corner}: no {log_path} to take the bias from")
+    half_log = log_path.read_text()
+    vbe = _echoed(half_log, "half_vbe_v", log_path)
+    ic_half = _echoed(half_log, "half_ic_ma", log_path)
+
+    # size Cneu, run both sides
+    size = cmim_size(c, corners.load()[corner]["cap"])
+    fs, s4, echoed = run_diff(corner, workdir, stage, lg, ld, size["w_um"], vbe, fb)
+    if fs.shape != fb.shape or not np.allclose(fs, fb, rtol=1e-9, atol=0):
+        raise RuntimeError(f"embed: spice check at {corner}: ngspice swept other frequencies than the half circuit's band")
+    for side in ("p", "n"):
+        ic = echoed[f"diff_ic_{side}_ma"]
+        if abs(ic / ic_half - 1) > BIAS_TOL:
+            raise RuntimeError(f"embed: spice check at {corner}: side {side} at {ic:.4f} mA, the half deck at {ic_half:.4f} mA")
+    if abs(echoed["diff_cneu_ff"] * 1e-15 / size["c_model_f"] - 1) > 1e-3:
+        raise RuntimeError(f"embed: spice check at {corner}: cap_cmim is {echoed['diff_cneu_ff']:.3f} fF in ngspice,"
+                           f" {size['c_model_f'] * 1e15:.3f} fF by the kit's card")
+
+    # compare with the differential mode
+    sdd = twoport.mixed_mode(s4, plus=(0, 1), minus=(2, 3))["dd"]
+    spice = twoport.figures(sdd)
+    eq = gains(embedded_y(fb, ym[inb], lg, ld, c))
+    eq_r = gains(embedded_y(fb, ym[inb], lg, ld, c, rneu=echoed["diff_rneu_ohm"]))
+    gma_eq, gma_spice, gma_eq_r = db(eq["gma"]), db(spice["gma"]), db(eq_r["gma"])
+    with np.errstate(invalid="ignore"):
+        diff = np.nan_to_num(np.abs(gma_spice - gma_eq), nan=np.inf)
+        diff_r = np.nan_to_num(np.abs(gma_spice - gma_eq_r), nan=np.inf)
+    worst = int(np.argmax(diff))
+    k_worst = float(np.max(np.abs(spice["k"] - eq["k"])))
+
+    # print the comparison
+    print(f"\nspice check at {corner}: both sides in ngspice ({DIFF.name}), 50 ohm ports on the Lg and Ld outer"
+          f" nodes, Sdd at 100 ohm against the equations on the half circuit's data", file=out)
+    print(f"  bias: Vbe {vbe:.6f} V from the half deck's search; Ic {echoed['diff_ic_p_ma']:.3f} and"
+          f" {echoed['diff_ic_n_ma']:.3f} mA a side (half deck {ic_half:.3f} mA)", file=out)
+    if size["perimeter_sized"]:
+        print(f"  Cneu: cap_cmim w = l = {size['w_um']:.3f} um, {echoed['diff_cneu_ff']:.2f} fF in the model;"
+              f" sized with the perimeter term ({size['perimeter_f_um'] * 1e18:.0f} aF/um), since w = l ="
+              f" {size['w_area_only_um']:.3f} um from the area term alone gives {size['c_area_only_f'] * 1e15:.2f} fF,"
+              f" {100 * size['area_only_off']:+.1f} % off {c * 1e15:.1f} fF", file=out)
+    else:
+        print(f"  Cneu: cap_cmim w = l = {size['w_um']:.3f} um, {echoed['diff_cneu_ff']:.2f} fF in the model", file=out)
+    print("   f/GHz  Gma eq/dB  Gma ngspice/dB  diff/dB   K eq  K ngspice", file=out)
+    for fx in CHECK_AT:
+        i = int(np.argmin(abs(fb - fx)))
+        print(f"  {fb[i] / 1e9:6.1f} {gma_eq[i]:10.3f} {gma_spice[i]:15.3f} {gma_spice[i] - gma_eq[i]:8.3f}"
+              f" {eq['k'][i]:6.3f} {spice['k'][i]:10.3f}", file=out)
+    i79 = int(np.argmin(abs(fb - 79e9)))
+    print(f"spice check at {corner}: Gma {fb[i79] / 1e9:.0f} GHz equations {gma_eq[i79]:.3f} dB, ngspice"
+          f" {gma_spice[i79]:.3f} dB, difference {gma_spice[i79] - gma_eq[i79]:+.3f} dB", file=out)
+    print(f"spice check at {corner}: largest Gma difference from {fb[0] / 1e9:.1f} to {fb[-1] / 1e9:.1f} GHz"
+          f" {diff[worst]:.3f} dB at {fb[worst] / 1e9:.1f} GHz (bar {BAR_DB} dB, design review, finding R3);"
+          f" largest K difference {k_worst:.4f}", file=out)
+    print(f"  cap_cmim is not an ideal capacitor: it has {echoed['diff_rneu_ohm'] * 1e3:.0f} mohm in series;"
+          f" with that in the equations the largest Gma difference is {diff_r.max():.3f} dB", file=out)
+    passed = bool(diff.max() <= BAR_DB)
+    if passed:
+        print(f"spice check at {corner}: PASS", file=out)
+    else:
+        print(f"spice check at {corner}: FAIL, the equations miss the SPICE circuit by more than {BAR_DB} dB", file=out)
+    return {"corner": corner, "pass": passed, "bar_db": BAR_DB, "gma_diff_max_db": float(diff.max()),
+            "gma_diff_max_f_hz": float(fb[worst]), "k_diff_max": k_worst, "vbe_v": vbe,
+            "cneu_w_um": size["w_um"], "cneu_model_ff": echoed["diff_cneu_ff"],
+            "at": {f"{fb[i] / 1e9:.1f}": {"gma_eq_db": float(gma_eq[i]), "gma_spice_db": float(gma_spice[i]),
+                                          "k_eq": float(eq["k"][i]), "k_spice": float(spice["k"][i])}
+                   for i in (int(np.argmin(abs(fb - fx))) for fx in CHECK_AT)}}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m bayneut.embed", description=__doc__.split("\n")[0])
     ap.add_argument("--band", nargs=2, type=float, required=True, metavar=("F1", "F2"))
@@ -269,8 +438,20 @@ def main(argv=None) -> int:
     OUT.mkdir(parents=True, exist_ok=True)
     summary = report(f, ym, band, choice, held, l_min)
     summary["stage"] = a.stage
+
+    # check the pick in ngspice
+    first = a.corners[0]
+    workdir = OUT / a.stage / first
+    try:
+        if a.touchstone:
+            run_half(first, workdir, a.stage)
+        summary["spice_check"] = spice_check(first, f, ym[first], band, choice, a.stage, workdir)
+    except (RuntimeError, ValueError, KeyError) as e:
+        summary["spice_check"] = {"corner": first, "pass": False, "error": str(e)}
+        print(f"spice check at {first}: FAIL, it could not run: {e}", file=sys.stderr)
+
     (OUT / f"choice_{a.stage}.json").write_text(json.dumps(summary, indent=1))
-    return 0
+    return 0 if summary["spice_check"]["pass"] else 1
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Two-port figures of merit, and Touchstone in and out, through scikit-rf.
 
+Also the mixed-mode S of a differential four-port, and ngspice wrdata tables of S.
+
 All figures are taken on S-parameters at a 50 ohm reference, frequency first:
 an array of shape (N, 2, 2) or any (..., 2, 2). With D = S11 S22 - S12 S21:
 
@@ -29,6 +31,10 @@ class TouchstoneError(ValueError):
     """A Touchstone file that is missing, garbled, or not a two-port."""
 
 
+class WrdataError(ValueError):
+    """An ngspice wrdata table of S-parameters that is missing, garbled, or of other ports."""
+
+
 # ---------------------------------------------------------------- conversions
 
 def s2y(s, z0=Z0):
@@ -41,6 +47,31 @@ def y2s(y, z0=Z0):
     """S-parameters at the real reference z0 of Y-parameters (siemens); shape (..., 2, 2)."""
     flat, lead = _flat(y)
     return skrf.network.y2s(flat, z0).reshape(*lead, 2, 2)
+
+
+def mixed_mode(s, plus, minus):
+    """Mixed-mode S of a 2n-port whose pair k is ports plus[k] and minus[k] (0-based).
+
+    Returns a dict of (..., n, n) blocks dd, dc, cd and cc. The differential reference is
+    twice the single-ended one and the common-mode reference half of it, so Sdd of a
+    50 ohm four-port is the half circuit's S at 50 ohm.
+    """
+    s = np.asarray(s, dtype=complex)
+    n = len(plus)
+    if len(minus) != n or s.ndim < 2 or s.shape[-2:] != (2 * n, 2 * n):
+        raise ValueError(f"mixed_mode: {n} pairs need (..., {2 * n}, {2 * n}) S-parameters, got {s.shape}")
+    if sorted(list(plus) + list(minus)) != list(range(2 * n)):
+        raise ValueError(f"mixed_mode: pairs {list(plus)} and {list(minus)} must use each port once")
+
+    # build the mode basis, differential rows first
+    m = np.zeros((2 * n, 2 * n))
+    for k, (p, q) in enumerate(zip(plus, minus)):
+        m[k, p], m[k, q] = 1 / math.sqrt(2), -1 / math.sqrt(2)
+        m[n + k, p], m[n + k, q] = 1 / math.sqrt(2), 1 / math.sqrt(2)
+
+    mixed = m @ s @ m.T
+    return {"dd": mixed[..., :n, :n], "dc": mixed[..., :n, n:],
+            "cd": mixed[..., n:, :n], "cc": mixed[..., n:, n:]}
 
 
 def db10(x):
@@ -203,3 +234,53 @@ def _scan(path, text):
     if not all(map(math.isfinite, rows)):
         raise TouchstoneError(f"{path}: a frequency that is not finite")
     return len(rows)
+
+
+# ------------------------------------------------------------ ngspice wrdata
+
+def read_wrdata(path, nports):
+    """Frequencies (N,) and S (N, nports, nports) from an ngspice wrdata table.
+
+    The table is what `set wr_singlescale`, `set wr_vecnames` and `wrdata FILE S_1_1 ...`
+    write: a header of frequency and each S_i_j twice (its real and imaginary columns),
+    then one row a frequency. Raises WrdataError for a missing file, a header that names
+    other vectors, a word where a number belongs, a row of the wrong length, a value that
+    is not finite, frequencies out of order, or no rows.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WrdataError(f"{path}: no such wrdata table")
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise WrdataError(f"{path}: can't be read as text ({error})") from None
+    if not lines:
+        raise WrdataError(f"{path}: empty")
+
+    # check the header
+    names = [f"S_{i}_{j}" for i in range(1, nports + 1) for j in range(1, nports + 1)]
+    want = ["frequency"] + [name for name in names for _ in (0, 1)]
+    if [word.lower() for word in lines[0]] != [word.lower() for word in want]:
+        raise WrdataError(f"{path}: header {' '.join(lines[0][:6])} ... is not frequency and "
+                          f"S_1_1 to S_{nports}_{nports} (real, imaginary)")
+
+    # read the rows
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        bad = [word for word in words if not _NUMBER.match(word)]
+        if bad:
+            raise WrdataError(f"{path}, line {number}: {bad[0]!r} is not a number")
+        if len(words) != len(want):
+            raise WrdataError(f"{path}, line {number}: {len(words)} numbers; a row holds {len(want)}")
+        rows.append([float(word) for word in words])
+    if not rows:
+        raise WrdataError(f"{path}: no rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise WrdataError(f"{path}: values that are not finite")
+    f = table[:, 0]
+    if np.any(np.diff(f) <= 0):
+        raise WrdataError(f"{path}: frequencies that do not rise")
+
+    s = (table[:, 1::2] + 1j * table[:, 2::2]).reshape(len(f), nports, nports)
+    return f, s
