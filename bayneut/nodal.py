@@ -1,10 +1,4 @@
-"""A small nodal (MNA) solver for linear AC networks, vectorised over frequency.
-
-Used to check the closed-form half-circuit equations of bayneut.embed against a direct
-solve of the differential circuit. Elements: two-terminal admittances, ground-referenced
-Y-parameter blocks (devices), and sets of coupled branches given by an impedance matrix.
-Port admittances come from eliminating every other unknown (Kron reduction).
-"""
+"""Nodal AC solver"""
 from __future__ import annotations
 
 import numpy as np
@@ -13,6 +7,8 @@ GROUND = "0"
 
 
 class Network:
+    """Linear network solved at nfreq frequencies at once."""
+
     def __init__(self, nfreq: int):
         self.n = nfreq
         self.nodes: list[str] = []
@@ -29,15 +25,16 @@ class Network:
         return np.broadcast_to(y, (self.n,)).copy()
 
     def admittance(self, a: str, b: str, y) -> None:
-        """Admittance y (scalar or array over frequency) between nodes a and b."""
-        self._node(a); self._node(b)
+        """Admittance y, a scalar or an array over frequency, between nodes a and b."""
+        self._node(a)
+        self._node(b)
         self._adm.append((a, b, self._vec(y)))
 
     def impedance(self, a: str, b: str, z) -> None:
         self.admittance(a, b, 1.0 / np.asarray(z, dtype=complex))
 
     def block(self, nodes: list[str], y: np.ndarray) -> None:
-        """Ground-referenced Y block (shape (n, k, k)) on the k nodes given."""
+        """Ground-referenced Y block of shape (n, k, k) on the k nodes given."""
         y = np.asarray(y, dtype=complex)
         if y.shape != (self.n, len(nodes), len(nodes)):
             raise ValueError(f"block: Y has shape {y.shape}, expected {(self.n, len(nodes), len(nodes))}")
@@ -46,12 +43,13 @@ class Network:
         self._blocks.append((list(nodes), y))
 
     def branches(self, pairs: list[tuple[str, str]], z: np.ndarray) -> None:
-        """Coupled branches (p_k, n_k): V(p_k) - V(n_k) = sum_l Z[k, l] I_l, I_l flowing p_l -> n_l."""
+        """Coupled branches (p_k, n_k) with V(p_k) - V(n_k) = sum_l Z[k, l] I_l, I_l flowing p_l -> n_l."""
         z = np.asarray(z, dtype=complex)
         if z.shape != (self.n, len(pairs), len(pairs)):
             raise ValueError(f"branches: Z has shape {z.shape}, expected {(self.n, len(pairs), len(pairs))}")
         for p, q in pairs:
-            self._node(p); self._node(q)
+            self._node(p)
+            self._node(q)
         self._branches.append((list(pairs), z))
 
     def port_y(self, ports: list[str]) -> np.ndarray:
@@ -59,11 +57,15 @@ class Network:
         for p in ports:
             if p not in self.nodes:
                 raise KeyError(f"port_y: no node {p!r}")
+
+        # Order ports first
         order = list(ports) + [x for x in self.nodes if x not in ports]
         idx = {name: i for i, name in enumerate(order)}
         nb = sum(len(p) for p, _ in self._branches)
         size = len(order) + nb
         m = np.zeros((self.n, size, size), dtype=complex)
+
+        # Stamp the admittances
         for a, b, y in self._adm:
             for u, s in ((a, 1), (b, -1)):
                 if u == GROUND:
@@ -72,11 +74,15 @@ class Network:
                     if v == GROUND:
                         continue
                     m[:, idx[u], idx[v]] += s * t * y
+
+        # Stamp the device blocks
         for nodes, y in self._blocks:
             ii = [idx[x] for x in nodes]
             for r, i in enumerate(ii):
                 for c, j in enumerate(ii):
                     m[:, i, j] += y[:, r, c]
+
+        # Stamp the coupled branches
         k = len(order)
         for pairs, z in self._branches:
             for r, (p, q) in enumerate(pairs):
@@ -84,11 +90,14 @@ class Network:
                 for u, s in ((p, 1), (q, -1)):
                     if u == GROUND:
                         continue
-                    m[:, idx[u], row] += s          # branch current leaves p, enters q
-                    m[:, row, idx[u]] += s          # V(p) - V(q) ...
+                    # Add the current from p to q and its row V(p) - V(q) - sum Z I = 0
+                    m[:, idx[u], row] += s
+                    m[:, row, idx[u]] += s
                 for c in range(len(pairs)):
-                    m[:, row, k + c] -= z[:, r, c]  # ... - sum Z I = 0
+                    m[:, row, k + c] -= z[:, r, c]
             k += len(pairs)
+
+        # Kron-reduce onto the ports
         p = len(ports)
         mpp, mpi = m[:, :p, :p], m[:, :p, p:]
         mip, mii = m[:, p:, :p], m[:, p:, p:]

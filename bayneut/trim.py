@@ -1,38 +1,4 @@
-"""The product's trim procedure, its figures, and the trim bench.
-
-The procedure (the architecture, section "Trim procedure"; the design review,
-finding R4): at 27 C and 1.1 V, RF idle, a four-step binary search of
-D[3:0], MSB first, starting from 0000. Each step sets the next bit, waits,
-and reads the compare bit, I(VCCO) <= 18.24 mA: the 18 mA target plus half a
-nominal LSB. The DAC spans 0.8x of the die's current at code 0 to 1.2x at
-code 15, so a nominal LSB is 0.4 / 15 of 18 mA = 0.48 mA. The bit stays set
-while the compare bit is 1. The current rises with code, so the search ends
-on the largest code whose current is at most 18.24 mA.
-
-`python -m bayneut.trim` is the trim bench, a command bench run once for each
-corner and mismatch sample. It reads SIGNOFF_HEADER (the kit's models, .temp,
-.param vdd and the sample's seed), SIGNOFF_NETLIST (the listed cells),
-SIGNOFF_DIR (its work folder), SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER.
-It writes its ngspice decks into SIGNOFF_DIR: the header and the cells, then
-the project's SPICE above them (spice/passives.spice, spice/core.spice,
-spice/bayneut.spice, from the project's root, the folder that it starts in),
-and the top cell `bayneut` in an idle bench. It trims at 27 C and 1.1 V (a
-copy of the header with those two lines replaced), then measures the trimmed
-code at the run's own supply and temperature, and at 1.1 V at -40 C, 27 C and
-125 C. It prints, and prints only:
-
-    iq_err_pct      |I(VCCO) - 18 mA| / 18 mA in %, trimmed, at the run's supply and temperature
-    iq_pre_err_pct  (I(VCCO) - 18 mA) / 18 mA in %, at mid code 1000, 27 C and 1.1 V, before trim
-    iq_drift_pct    the trimmed current's larger excursion at -40 C or 125 C from 27 C, at 1.1 V, in %
-    code            the trimmed code, in decimal
-    iq_ma           the trimmed I(VCCO) at the run's supply and temperature, in mA
-    iq_pre_ma       I(VCCO) at code 1000, 27 C and 1.1 V, in mA
-
-Each measurement is a transient: the supplies ramp from 0 in 1 ns, and the
-current is the average over 200 to 300 ns. Its decks, logs and the search's
-trace (trim_report.txt) stay in SIGNOFF_DIR. It exits non-zero, and prints no
-figure that it did not measure, when a simulation fails or a value can't be read.
-"""
+"""Trim procedure and bench"""
 
 import argparse
 import math
@@ -43,30 +9,42 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
-I_TARGET = 18e-3                     # A, the output stage's current
-LSB = 0.4 / 15 * I_TARGET            # A, a nominal step of the DAC: 0.8x to 1.2x in 15 steps = 0.48 mA
-THRESHOLD = I_TARGET + LSB / 2       # A, the compare bit's threshold: 18.24 mA
+# Trim at 27 C and 1.1 V with RF idle, by a four-step binary search of D[3:0] from 0000
+# (architecture, section "Trim procedure", and design review, finding R4). The compare
+# bit trips at the 18 mA target plus half a nominal LSB, 18.24 mA.
+I_TARGET = 18e-3
 BITS = 4
-MID_CODE = 1 << (BITS - 1)           # 1000, where the spread before trim is read
-TRIM_VDD, TRIM_TEMP = 1.1, 27.0      # V, C: where the product is trimmed
-DRIFT_TEMPS = (-40.0, 125.0)         # C, the ends of the temperature range
+TRIM_VDD, TRIM_TEMP = 1.1, 27.0
+
+# The DAC spans 0.8x to 1.2x of the die's current in 15 steps, so a nominal LSB is 0.48 mA.
+LSB = 0.4 / 15 * I_TARGET
+THRESHOLD = I_TARGET + LSB / 2
+
+# Read pre-trim spread here
+MID_CODE = 1 << (BITS - 1)
+
+# Take drift at the range ends
+DRIFT_TEMPS = (-40.0, 125.0)
 
 Step = namedtuple("Step", "code current compare")
 Point = namedtuple("Point", "code vdd temp")
 Reading = namedtuple("Reading", "i_vcco i_vcc v_iref settle")
 
 
-# ------------------------------------------------------------- the procedure
+# Search and figures
 
 def search(measure, bits=BITS, threshold=THRESHOLD):
-    """The binary search, MSB first, from code 0: returns (code, trace).
+    """Binary search from code 0, MSB first. Returns (code, trace).
 
-    measure(code) returns I(VCCO) in amperes at that code. Each step sets the
-    next bit, reads the compare bit (current <= threshold) and keeps the bit
-    while it is 1. The trace holds one Step(code, current, compare) a step.
+    measure(code) gives I(VCCO) in amperes. Each step sets the next bit and keeps it while
+    the current is at most threshold. The current must rise with code, so that the search
+    ends on the largest code at or below threshold. The trace holds one Step a step.
+    Raises ValueError on a reading that is not finite.
     """
     if bits < 1:
         raise ValueError("the search needs at least one bit")
+
+    # Try each bit
     code, trace = 0, []
     for bit in reversed(range(bits)):
         trial = code | 1 << bit
@@ -81,25 +59,23 @@ def search(measure, bits=BITS, threshold=THRESHOLD):
 
 
 def iq_err_pct(i):
-    """The trimmed current's error, a magnitude: 100 |I - 18 mA| / 18 mA (I in amperes).
+    """Trimmed error magnitude 100 |I - 18 mA| / 18 mA in %, with I in amperes.
 
-    A current below the window fails as one above it does; a dead stage (0 A) gives 100.
+    A current below 18 mA fails as one above does, and a dead stage at 0 A gives 100.
     """
     return 100.0 * abs(_finite(i) - I_TARGET) / I_TARGET
 
 
 def iq_pre_err_pct(i):
-    """The spread before trim, signed: 100 (I - 18 mA) / 18 mA, where I (in amperes) is
-    taken at mid code 1000, at 27 C and 1.1 V."""
+    """Signed spread 100 (I - 18 mA) / 18 mA in %, with I in amperes at code 1000, 27 C and 1.1 V."""
     return 100.0 * (_finite(i) - I_TARGET) / I_TARGET
 
 
 def iq_drift_pct(i_cold, i_hot, i_27):
-    """The trimmed current's drift over temperature, signed, in %.
+    """Signed drift in % of the trimmed current from its 27 C value, at -40 C or 125 C.
 
-    Of the two excursions from the 27 C current, 100 (I(-40 C) - I(27 C)) / I(27 C)
-    and 100 (I(125 C) - I(27 C)) / I(27 C), the one of larger magnitude, with its
-    sign; on an exact tie, the cold one. All three currents at the same code and supply.
+    Returns the larger of the two excursions with its sign, the cold one on an exact tie.
+    All three currents are at the same code and supply. Raises ValueError if i_27 <= 0.
     """
     i_27 = _finite(i_27)
     if i_27 <= 0:
@@ -116,12 +92,17 @@ def _finite(i):
     return i
 
 
-# ------------------------------------------------------------------ the bench
+# Bench
 
+# Resolve these from the working folder, so start the bench in the project's root.
 SPICE = ("spice/passives.spice", "spice/core.spice", "spice/bayneut.spice")
-TRAN = "tran 0.1n 300n 0 1n"         # 300 ns: ramp 1 ns, settle, then the window
-WINDOW = (200e-9, 300e-9)            # s, where the idle current is averaged
-MINUTES = 20                         # the longest that one ngspice run may take
+
+# Ramp, settle, then average
+TRAN = "tran 0.1n 300n 0 1n"
+WINDOW = (200e-9, 300e-9)
+
+# Limit one ngspice run
+MINUTES = 20
 
 BENCH = """\
 * The models, seed, .temp 27 and .param vdd=1.1, then the cells, then the levels above them.
@@ -157,7 +138,7 @@ Rvdref vdref 0 1meg
 Xdut rfin rfout vdet vdref iref d3 d2 d1 d0 vcc vcco 0 bayneut
 """
 
-# The lines of an ngspice log that void its results.
+# Log lines that void a run
 _ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|"
                     r"no such (command|vector)|is not a valid .* line|^\s*undefined parameter|unable to open|"
                     r"cannot open|^\s*too (few|many) parameters for subcircuit|unknown subckt")
@@ -169,7 +150,7 @@ class BenchError(RuntimeError):
 
 
 def patch_header(text, vdd=TRIM_VDD, temp=TRIM_TEMP):
-    """A copy of a SPICE header with its .temp line and its .param vdd set to temp and vdd."""
+    """A copy of a SPICE header with its .temp and .param vdd set, or added where missing."""
     lines, found_temp, found_vdd = [], False, False
     for line in text.splitlines():
         if re.match(r"(?i)\s*\.temp\b", line):
@@ -188,11 +169,14 @@ def control(points):
     """The .control block that measures each point in turn, in one ngspice run."""
     lines = [".control", "set num_threads=1", "save vvcco#branch vvcc#branch iref"]
     for n, (code, vdd, temp) in enumerate(points):
+        # Set supplies, code and temperature
         lines += [f"* point {n}: code {code:04b}, {vdd:g} V, {temp:g} C",
                   f"alter @vvcc[pwl] = [ 0 0 1e-9 {vdd:g} ]",
                   f"alter @vvcco[pwl] = [ 0 0 1e-9 {vdd:g} ]"]
         lines += [f"alter @vd{bit}[pwl] = [ 0 0 1e-9 {vdd if code >> bit & 1 else 0:g} ]" for bit in range(BITS - 1, -1, -1)]
         lines += [f"option temp={temp:g}", TRAN]
+
+        # Average window and halves
         start, stop, middle = WINDOW[0], WINDOW[1], sum(WINDOW) / 2
         lines += [f"meas tran ivcco_{n} avg i(vvcco) from={start:g} to={stop:g}",
                   f"meas tran ivcc_{n} avg i(vvcc) from={start:g} to={stop:g}",
@@ -204,16 +188,23 @@ def control(points):
 
 
 def read_log(text, count):
-    """The Readings of a run's log, one a point; BenchError if the log holds an error or misses a value."""
+    """The Readings of a run's log, one a point.
+
+    Raises BenchError if the log holds an error or misses a value.
+    """
     errors = [line.strip() for line in text.splitlines() if _ERROR.search(line)]
     if errors:
         raise BenchError(f"ngspice reported: {errors[0][:160]}")
+
+    # Collect the measures
     found = {}
     for name, value in _MEASURE.findall(text):
         try:
             found.setdefault(name.lower(), []).append(float(value))
         except ValueError:
             raise BenchError(f"measure {name} gave {value!r}, not a number") from None
+
+    # Take one reading a point
     readings = []
     for n in range(count):
         values = []
@@ -222,14 +213,15 @@ def read_log(text, count):
             if len(got) != 1 or not math.isfinite(got[0]):
                 raise BenchError(f"measure {name}_{n} is {'missing' if not got else got}")
             values.append(got[0])
-        # A supply source's current is negative when it delivers; the pin's current is its negative.
+
+        # Negate the source currents, since a source that delivers reads negative.
         i_vcco, i_vcc, v_iref, early, late = -values[0], -values[1], values[2], -values[3], -values[4]
         readings.append(Reading(i_vcco, i_vcc, v_iref, late - early))
     return readings
 
 
 class Bench:
-    """The idle bench around the top cell; measure() runs ngspice once for a list of points."""
+    """The idle bench around the top cell. measure() runs ngspice once for a list of points."""
 
     def __init__(self, folder, header, netlist, spice):
         self.folder = Path(folder).resolve()
@@ -237,8 +229,12 @@ class Bench:
         for path in (header, netlist, *spice):
             if not Path(path).is_file():
                 raise BenchError(f"no such file: {path}")
+
+        # Set 27 C and 1.1 V
         trim_header = self.folder / "trim_header.spice"
         trim_header.write_text(patch_header(Path(header).read_text()))
+
+        # Build the circuit
         self.circuit = BENCH.format(header=trim_header, netlist=Path(netlist).resolve(),
                                     spice="\n".join(f'.include "{Path(path).resolve()}"' for path in spice))
         self.readings, self.runs = {}, 0
@@ -250,10 +246,13 @@ class Bench:
             self.runs += 1
             name = f"trim_run{self.runs}"
             purpose = "; ".join(f"code {p.code:04b} at {p.vdd:g} V, {p.temp:g} C" for p in new)
-            # Below the title, the circuit's text is the same in every run, so that every run
-            # draws the same mismatch from the header's seed; the runs differ in .control alone.
+
+            # Keep the circuit text below the title the same in every run, so that each run
+            # draws the same mismatch from the header's seed. Only the .control block differs.
             deck = self.folder / f"{name}.sp"
             deck.write_text(f"* Trim bench (bayneut.trim): {purpose}\n{self.circuit}{control(new)}")
+
+            # Run ngspice
             log = self.folder / f"{name}.log"
             try:
                 with open(log, "w") as out:
@@ -263,6 +262,8 @@ class Bench:
                 raise BenchError("ngspice is not on the PATH") from None
             except subprocess.TimeoutExpired:
                 raise BenchError(f"ngspice ran past {MINUTES} minutes on {deck}") from None
+
+            # Read the log
             text = log.read_text(errors="replace")
             if done.returncode != 0:
                 raise BenchError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
@@ -284,7 +285,7 @@ def _environment(name):
 
 
 def run(spice=SPICE):
-    """Trim one sample and measure it; returns the figures, in the order printed."""
+    """Trim one sample and measure it. Returns (name, figure) pairs in the order printed."""
     folder = _environment("SIGNOFF_DIR")
     try:
         vdd, temp = float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_TEMP"))
@@ -293,15 +294,18 @@ def run(spice=SPICE):
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     bench = Bench(folder, _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"), spice)
 
-    # The search, one run a step; its first step is code 1000 at 27 C and 1.1 V, the
-    # reading before trim, which the bench keeps rather than simulate twice.
+    # Search with one ngspice run a step. The first step, code 1000 at 27 C and 1.1 V, is
+    # also the reading before trim, which the bench keeps rather than simulate twice.
     code, trace = search(lambda trial: bench.current(Point(trial, TRIM_VDD, TRIM_TEMP)))
+
+    # Measure the trimmed code
     trimmed = Point(code, vdd, temp)
     at_27, cold, hot = (Point(code, TRIM_VDD, t) for t in (TRIM_TEMP, *DRIFT_TEMPS))
     bench.measure([trimmed, at_27, cold, hot])
     pre = bench.current(Point(MID_CODE, TRIM_VDD, TRIM_TEMP))
     i_trimmed = bench.current(trimmed)
 
+    # Write the report
     report = [f"trim bench, corner {corner}, run at {vdd:g} V and {temp:g} C; trimmed at {TRIM_VDD:g} V, {TRIM_TEMP:g} C",
               f"threshold {THRESHOLD * 1e3:.4f} mA; {bench.runs} ngspice runs", "search:"]
     report += [f"  step {n + 1}: code {s.code:04b}  I(VCCO) {s.current * 1e3:.5f} mA  compare {s.compare}"
@@ -310,6 +314,8 @@ def run(spice=SPICE):
                "I(VCCO) over 250-300 ns less 200-250 ns in uA):"]
     report += [f"  {p.code:04b} {p.vdd:g} {p.temp:g}: {r.i_vcco * 1e3:.5f} {r.i_vcc * 1e3:.5f} {r.v_iref:.4f} {r.settle * 1e6:.3f}"
                for p, r in bench.readings.items()]
+
+    # Warn on unsettled points
     unsettled = [p for p, r in bench.readings.items() if abs(r.settle) > 0.05 * LSB]
     if unsettled:
         report.append("not settled within 0.05 LSB over the window: " + ", ".join(f"{p.code:04b} {p.vdd:g} V {p.temp:g} C" for p in unsettled))
@@ -317,6 +323,8 @@ def run(spice=SPICE):
               f"see {bench.folder / 'trim_report.txt'}", file=sys.stderr)
     (bench.folder / "trim_report.txt").write_text("\n".join(report) + "\n")
 
+    # Take each figure only when it is printed, so that one that can't be taken is left out
+    # and the others still print.
     figures = [("iq_err_pct", lambda: iq_err_pct(i_trimmed)),
                ("iq_pre_err_pct", lambda: iq_pre_err_pct(pre)),
                ("iq_drift_pct", lambda: iq_drift_pct(bench.current(cold), bench.current(hot), bench.current(at_27))),
@@ -326,16 +334,42 @@ def run(spice=SPICE):
     return figures
 
 
+EPILOG = """\
+Run under signoff, once a corner and mismatch sample. It reads SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER, trims at
+27 C and 1.1 V, and measures the trimmed code at the run's supply and temperature and
+at 1.1 V at -40, 27 and 125 C. Decks, logs and trim_report.txt stay in SIGNOFF_DIR.
+
+Its standard output is these lines only, each as "name = number".
+  iq_err_pct      |I(VCCO) - 18 mA| / 18 mA in %, trimmed, at the run's supply and temperature
+  iq_pre_err_pct  (I(VCCO) - 18 mA) / 18 mA in %, at code 1000, 27 C and 1.1 V, before trim
+  iq_drift_pct    larger excursion of the trimmed current at -40 or 125 C from 27 C, in %
+  code            trimmed code, in decimal
+  iq_ma           trimmed I(VCCO) at the run's supply and temperature, in mA
+  iq_pre_ma       I(VCCO) at code 1000, 27 C and 1.1 V, in mA
+
+It exits 1, and prints no figure it did not measure, when a run fails or a value
+can't be read.
+"""
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bayneut.trim", description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(prog="python -m bayneut.trim",
+                                     description="Trim one die by the four-step search on I(VCCO), "
+                                                 "then measure it and print its figures.",
+                                     epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--spice", action="append", metavar="FILE",
                         help="SPICE above the cells, in order (repeat); default: " + " ".join(SPICE))
     args = parser.parse_args(argv)
+
+    # Run the bench
     try:
         figures = run(tuple(args.spice) if args.spice else SPICE)
     except (BenchError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+
+    # Print the figures
     failed = False
     for name, figure in figures:
         try:

@@ -1,30 +1,36 @@
 #!/usr/bin/env python3
-"""Writes the xschem cells of the two differential pairs, cells/driver.sch and
-cells/outstage.sch, with their symbols. The pairs are rows of unit npn13G2 instances,
-each its own instance (the kit's mismatch gives every instance its own 10 % sigma(area)
-draw whatever its Nx; copies made with m share one draw), so the sizes live here:
-run `python3 scripts/pairs_sch.py` after changing them, and commit both the script and
-the cells it writes. Every size carries its reason beside it in the schematic.
-"""
+"""Differential pair schematics"""
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# --- sizes and their reasons -------------------------------------------------------
+# Change the sizes here, not in the cells, which this script writes with each size's reason
+# beside it. Rerun it after a change and commit the cells with it.
 DRIVER = dict(
-    units=5,   # 5 a side at the output pair's density (1.125 mA a unit): 11.25 mA, within the 12 mA budget
-    cn_w=2.26e-6, cn_l=2.26e-6,  # Cn1 8.0 fF a side: `make embed` (driver stage, tt pick, K >= 1.2)
-    wire_b=3e-15, wire_c=4e-15,  # estimated wire loads: base and collector buses across 5 units
+    # 5 a side at the output pair's density of 1.125 mA a unit make 11.25 mA, within the 12 mA budget
+    units=5,
+
+    # Cn1 8.0 fF a side, from `make embed` (driver stage, tt pick, K >= 1.2)
+    cn_w=2.26e-6, cn_l=2.26e-6,
+
+    # Estimated wire loads of the base and collector buses across 5 units
+    wire_b=3e-15, wire_c=4e-15,
 )
 OUTSTAGE = dict(
-    units=8,   # 8 a side at 1.125 mA (18 mA for the pair), near peak fT and under ikf (2.25 mA a unit)
-    cn_w=3.82e-6, cn_l=3.82e-6,  # Cneu 22.5 fF a side, with Lg 15 pH and Ld 40 pH: `make embed` (output stage, tt pick, K >= 1.1)
-    wire_b=4e-15, wire_c=6e-15, wire_x=3e-15,  # wire loads: base, collector buses; Cneu's crossing
+    # 8 a side at 1.125 mA make 18 mA for the pair, near peak fT and under ikf (2.25 mA a unit)
+    units=8,
+
+    # Cneu 22.5 fF a side with Lg 15 pH and Ld 40 pH, from `make embed` (output stage, tt pick, K >= 1.1)
+    cn_w=3.82e-6, cn_l=3.82e-6,
+
+    # Wire loads of the base and collector buses, and of Cneu's crossing
+    wire_b=4e-15, wire_c=6e-15, wire_x=3e-15,
 )
 
 
 def cmim_ff(w, l):
-    """cap_cmim value at typical: 1.5 fF/um2 area plus 40 aF/um perimeter (kit model card)."""
+    """cap_cmim capacitance in fF at typical, for w and l in metres."""
+    # Take 1.5 fF/um2 of area and 40 aF/um of perimeter from the kit model card
     return 1.5 * w * l * 1e12 + 0.04 * 2 * (w + l) * 1e6
 
 
@@ -55,7 +61,9 @@ class Sheet:
         self.label(x + 20, y - 30, c)
         self.label(x - 20, y, b)
         self.label(x + 20, y + 30, e)
-        self.label(x + 20, y, "gnd")   # substrate
+
+        # Tie the substrate to gnd
+        self.label(x + 20, y, "gnd")
         if note:
             self.body += text(note, x - 40, y + 45)
 
@@ -97,6 +105,8 @@ def symbol(name, ports, descr):
 
 
 def pair(sh, p, bases, cols, prefix):
+    # Draw every unit as its own Nx=1 instance, never as copies made with m. The kit gives each
+    # instance its own 10 % sigma(area) mismatch draw whatever its Nx, but m copies share one.
     for side, (b, c) in enumerate(zip(bases, cols)):
         for i in range(p["units"]):
             note = None
@@ -111,13 +121,19 @@ def driver():
     sh = Sheet()
     ports = ["bp", "bn", "cp", "cn", "gnd"]
     sh.pins(ports)
+
+    # Draw the pair
     sh.body += text("driver: differential common-emitter pair with plain cross-coupled cap_cmim "
                     "neutralization (Cn1 from each base to the far collector)", -400, -700)
     pair(sh, p, ["bp", "bn"], ["cp", "cn"], "1")
+
+    # Cross Cn1 to far collectors
     c = cmim_ff(p["cn_w"], p["cn_l"])
     why = f"Cn1 {c:.1f} fF: cancels the side's Cbc; value from make embed (driver stage)"
     sh.cmim("C1a", 700, 0, "bp", "cn", p["cn_w"], p["cn_l"], why)
     sh.cmim("C1b", 700, 200, "bn", "cp", p["cn_w"], p["cn_l"], why)
+
+    # Add the wire loads
     for i, (net, cc) in enumerate([("bp", p["wire_b"]), ("bn", p["wire_b"]), ("cp", p["wire_c"]), ("cn", p["wire_c"])]):
         sh.cpara(f"Cw{i + 1}", 1000 + 150 * i, 0, net, cc, "estimated wire load")
     return sh.body, ports, "driver pair, Cn1 crossed"
@@ -128,14 +144,20 @@ def outstage():
     sh = Sheet()
     ports = ["inp", "inn", "bp", "bn", "cp", "cn", "outp", "outn", "gnd"]
     sh.pins(ports)
+
+    # Draw the pair
     sh.body += text("outstage: complex-neutralized differential common-emitter pair. Cneu runs from each "
                     "Lg outer node (inp, inn) to the far side's Ld outer node (outn, outp); Lg (inp-bp) and "
                     "Ld (cp-outp) are lumped outside the cell", -400, -700)
     pair(sh, p, ["bp", "bn"], ["cp", "cn"], "2")
+
+    # Cross Cneu between outer nodes
     c = cmim_ff(p["cn_w"], p["cn_l"])
     why = f"Cneu {c:.1f} fF: with Lg and Ld, from make embed (largest band-minimum Gma holding K >= 1.1 at tt; no grid point held 1.2)"
     sh.cmim("C2a", 900, 0, "inp", "outn", p["cn_w"], p["cn_l"], why)
     sh.cmim("C2b", 900, 200, "inn", "outp", p["cn_w"], p["cn_l"], why)
+
+    # Add the wire loads
     loads = [("bp", p["wire_b"]), ("bn", p["wire_b"]), ("cp", p["wire_c"]), ("cn", p["wire_c"]),
              ("inp", p["wire_x"]), ("inn", p["wire_x"]), ("outp", p["wire_x"]), ("outn", p["wire_x"])]
     for i, (net, cc) in enumerate(loads):
@@ -147,7 +169,7 @@ def main():
     for name, fn in (("driver", driver), ("outstage", outstage)):
         body, ports, descr = fn()
         (ROOT / "cells" / f"{name}.sch").write_text(
-            body + text(f"written by scripts/pairs_sch.py", -400, -750))
+            body + text("written by scripts/pairs_sch.py", -400, -750))
         (ROOT / "cells" / f"{name}.sym").write_text(symbol(name, ports, descr))
         print(f"wrote cells/{name}.sch, cells/{name}.sym")
 

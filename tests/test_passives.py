@@ -1,8 +1,4 @@
-"""The Q = 15 passives (the design review, finding R8): the Python model and the SPICE netlist.
-
-Q at 10, 79 and 200 GHz must be 15 +-10 % from bayneut.passives.z_ind and from an ngspice
-AC run of spice/passives.spice itself. ngspice missing is a failure, not a skip.
-"""
+"""Q = 15 passives tests"""
 from __future__ import annotations
 
 import re
@@ -16,18 +12,23 @@ import pytest
 from bayneut import passives
 
 F_CHECK = np.array([10e9, 79e9, 200e9])
-L_VALUES = (30e-12, 1.5e-9)        # a short Lg and a large winding: 50x apart
+
+# Take short Lg to large winding
+L_VALUES = (30e-12, 1.5e-9)
 
 
+# Hold Q to 15 (design review, finding R8) within 10 %
 def q_ok(q) -> bool:
     return bool(np.all(np.abs(np.asarray(q) / 15.0 - 1.0) <= 0.10))
 
 
 def ngspice_z(spice_file: Path, tmp: Path, element: str, freqs) -> np.ndarray:
-    """Z (ohm) at freqs of `element` (an instance line with nodes a 0) from ngspice AC:
-    1 A into node a, read back V(a)."""
+    """Z in ohm at freqs of element, an instance line on nodes a and 0, from ngspice AC."""
+    # Fail rather than skip without ngspice, since the SPICE netlist is half of what is checked.
     ng = shutil.which("ngspice")
     assert ng, "ngspice not found on PATH: the SPICE netlist of the passives cannot be checked"
+
+    # Drive 1 A, write V(a)
     tmp.mkdir(parents=True, exist_ok=True)
     shutil.copy(spice_file, tmp / "passives.spice")
     lines = ["* passives AC check", ".include passives.spice", "i1 0 a dc 0 ac 1", element,
@@ -36,7 +37,12 @@ def ngspice_z(spice_file: Path, tmp: Path, element: str, freqs) -> np.ndarray:
         lines += [f"ac lin 1 {f:.6e} {f:.6e}", f"wrdata z{k}.txt real(v(a)) imag(v(a))"]
     lines += [".endc", ".end", ""]
     (tmp / "q.cir").write_text("\n".join(lines))
+
+    # Run ngspice
+    print(f"ngspice AC: {element}")
     run = subprocess.run([ng, "-b", "q.cir"], cwd=tmp, capture_output=True, text=True, timeout=120)
+
+    # Read Z back
     z = []
     for k, f in enumerate(freqs):
         out = tmp / f"z{k}.txt"
@@ -51,7 +57,8 @@ def ngspice_z(spice_file: Path, tmp: Path, element: str, freqs) -> np.ndarray:
 def test_model_q_is_15(L):
     q = passives.q_ind(F_CHECK, L)
     assert q_ok(q), f"L = {L}: Q {q} at {F_CHECK / 1e9} GHz"
-    # never more loss than Q = 15 anywhere from 10 to 200 GHz
+
+    # Allow no more loss than Q = 15 from 10 to 200 GHz
     qb = passives.q_ind(np.geomspace(10e9, 200e9, 500), L)
     assert qb.min() >= 15.0 and qb.max() <= 16.5
 
@@ -78,7 +85,7 @@ def test_spice_q_is_15_and_matches_model(L, tmp_path):
 
 
 def _perturbed(src: Path, dst: Path, factor_r: float, factor_l: float) -> Path:
-    """A copy of passives.spice with the ladder's section coefficients scaled."""
+    """A copy of passives.spice with the sections' q15_r and q15_l scaled."""
     def scale(m):
         k = m.group(1).lower()
         fac = factor_r if k.startswith("q15_r") else (factor_l if k != "q15_l0" else 1.0)
@@ -90,38 +97,41 @@ def _perturbed(src: Path, dst: Path, factor_r: float, factor_l: float) -> Path:
 
 @pytest.mark.parametrize("factor_r,factor_l", [(0.5, 1.0), (0.5, 0.5), (1.0, 0.5)])
 def test_check_catches_a_factor_of_two(factor_r, factor_l, tmp_path):
-    """A ladder with its resistances, its section inductances, or whole sections halved must
-    fail the same Q check, both in SPICE and through the coefficient reader."""
     bad = _perturbed(passives.SPICE, tmp_path / "bad.spice", factor_r, factor_l)
+
+    # Check in SPICE
     z = ngspice_z(bad, tmp_path / "run", "x1 a 0 ind_q15 L=1e-10 RDC=0", F_CHECK)
     assert not q_ok(z.imag / z.real), f"perturbed ladder passed: Q {z.imag / z.real}"
+
+    # Check through the reader
     c = passives.read_coefficients(bad)
     assert not q_ok(passives.q_ind(F_CHECK, 1e-10, coeffs=c))
 
 
 def test_scaled_resistances_caught_by_model_match(tmp_path):
-    """Scaling every r_i alike shifts the ladder along frequency; a constant-Q element is
-    scale-free, so doubled r_i keep Q near 15 inside the band (16.5 at 10 GHz) and the Q
-    check alone passes them. The element-for-element match of SPICE to z_ind catches it."""
+    # Doubling every r_i only slides the ladder along frequency, which keeps Q near 15 in
+    # band (16.5 at 10 GHz) and passes the Q check. Only the match to z_ind catches it.
     bad = _perturbed(passives.SPICE, tmp_path / "bad.spice", 2.0, 1.0)
     z = ngspice_z(bad, tmp_path / "run", "x1 a 0 ind_q15 L=1e-10 RDC=0", F_CHECK)
     assert not np.allclose(z, passives.z_ind(F_CHECK, 1e-10), rtol=1e-3, atol=0)
 
 
 def test_balun_winding_is_ind_q15_and_coupling_is_km(tmp_path):
-    """Each winding end to end is ind_q15 of LP whatever KH; the open-circuit secondary
-    voltage gives M = KM sqrt(LP LS)."""
     lp, ls, km, kh = 200e-12, 300e-12, 0.8, 0.2
     el = f"x1 a 0 ct s1 s2 0 balun_q15 LP={lp} LS={ls} KM={km} KH={kh} RDCP=0.4 RDCS=0.6"
+
+    # Match the primary to ind_q15 of LP
     z = ngspice_z(passives.SPICE, tmp_path, el, F_CHECK)
     assert np.allclose(z, passives.z_ind(F_CHECK, lp, rdc=0.4), rtol=1e-6, atol=0)
     assert q_ok(passives.q_ind(F_CHECK, lp))
-    # secondary: same deck, read V(s1) - V(s2)
+
+    # Read M from the secondary
     ng = shutil.which("ngspice")
     deck = tmp_path / "m.cir"
     deck.write_text("\n".join(["* balun mutual", ".include passives.spice", "i1 0 a dc 0 ac 1", el,
                                ".control", "set numdgt=12", "ac lin 1 79e9 79e9",
                                "wrdata m.txt imag(v(s1)-v(s2))", ".endc", ".end", ""]))
+    print("ngspice AC: balun secondary")
     run = subprocess.run([ng, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert (tmp_path / "m.txt").is_file(), run.stdout + run.stderr
     m = float((tmp_path / "m.txt").read_text().split()[1]) / (2 * np.pi * 79e9)
@@ -148,9 +158,10 @@ def test_reader_garbled_file(tmp_path, edit, msg):
 
 
 def test_fit_reproduces_the_file():
-    """The numbers in passives.spice are those that the fit makes (to their 6 digits)."""
     fitted = passives.fit()
     stored = passives.read_coefficients()
     assert set(fitted) == set(stored)
+
+    # Allow for the 6 digits that the file keeps
     for k in stored:
         assert abs(fitted[k] / stored[k] - 1) < 1e-5, k

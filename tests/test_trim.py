@@ -1,4 +1,4 @@
-"""The trim search on a synthetic DAC, the trim figures, and the bench's own text handling."""
+"""Trim search and bench tests"""
 
 import re
 
@@ -12,12 +12,12 @@ MA = 1e-3
 
 
 def dac(i_die):
-    """A die's I(VCCO) against code: 0.8x its own current at code 0 to 1.2x at code 15, linear."""
+    """A die's I(VCCO) in A against code, linear from 0.8x i_die at code 0 to 1.2x at code 15."""
     return lambda code: i_die * (0.8 + 0.4 * code / 15)
 
 
 def best(i_die):
-    """The largest code whose current is at most the threshold, by trying all 16 (0 where none is)."""
+    """The largest code whose current is at most the threshold, or 0 where none is."""
     return max([c for c in range(16) if dac(i_die)(c) <= THRESHOLD], default=0)
 
 
@@ -27,7 +27,7 @@ def test_constants():
 
 
 def test_search_is_msb_first_and_keeps_a_bit_while_the_compare_is_1():
-    # 18 / (0.8 + 0.4 * 5 / 15) = 19.2857 mA: I(5) = 18.000, I(6) = 18.514, I(4) = 17.486 mA
+    # Pick 19.2857 mA so that I(4), I(5) and I(6) are 17.486, 18.000 and 18.514 mA
     code, trace = search(dac(19.2857 * MA))
     assert code == 5
     assert [s.code for s in trace] == [0b1000, 0b0100, 0b0110, 0b0101]
@@ -36,21 +36,25 @@ def test_search_is_msb_first_and_keeps_a_bit_while_the_compare_is_1():
 
 
 def test_die_that_needs_code_0():
-    # 22.5 mA x 0.8 = 18.00 mA at code 0; 22.5 x (0.8 + 0.4/15) = 18.60 mA at code 1
+    # Pick 22.5 mA so that I(0) is 18.00 mA and I(1) is 18.60 mA
     code, trace = search(dac(22.5 * MA))
     assert code == 0
     assert [s.code for s in trace] == [8, 4, 2, 1]
     assert [s.compare for s in trace] == [0, 0, 0, 0]
-    assert search(dac(25.0 * MA))[0] == 0  # 20 mA at code 0: past the DAC's reach, still code 0
+
+    # Stay at code 0 past reach
+    assert search(dac(25.0 * MA))[0] == 0
 
 
 def test_die_that_needs_code_15():
-    # 15 mA x 1.2 = 18.00 mA at code 15
+    # Pick 15 mA so that I(15) is 18.00 mA
     code, trace = search(dac(15.0 * MA))
     assert code == 15
     assert [s.code for s in trace] == [8, 12, 14, 15]
     assert [s.compare for s in trace] == [1, 1, 1, 1]
-    assert search(dac(14.0 * MA))[0] == 15  # 16.8 mA at code 15: below reach, still code 15
+
+    # Stay at code 15 below reach
+    assert search(dac(14.0 * MA))[0] == 15
 
 
 def test_a_current_equal_to_the_threshold_keeps_its_bit():
@@ -61,23 +65,27 @@ def test_a_current_equal_to_the_threshold_keeps_its_bit():
 
 @pytest.mark.parametrize("target", range(16))
 def test_currents_0_4_lsb_either_side_of_the_threshold(target):
-    # A die whose current at code `target` sits 0.4 of its own LSB (i_die 0.4 / 15) below the
-    # threshold ends there; one whose current there sits 0.4 LSB above ends one code lower.
+    # End on target 0.4 LSB below
     below = THRESHOLD / (0.8 + 0.4 * (target + 0.4) / 15)
     assert dac(below)(target) == pytest.approx(THRESHOLD - 0.4 * below * 0.4 / 15, rel=1e-12)
     assert search(dac(below))[0] == target
+
+    # End lower 0.4 LSB above
     above = THRESHOLD / (0.8 + 0.4 * (target - 0.4) / 15)
     assert dac(above)(target) == pytest.approx(THRESHOLD + 0.4 * above * 0.4 / 15, rel=1e-12)
     assert search(dac(above))[0] == max(target - 1, 0)
 
 
 def test_the_result_rounds_to_within_half_an_lsb():
-    for i_die in np.linspace(15.01, 22.49, 400) * MA:  # every die that the DAC can bring to 18 mA
+    # Check every reachable die
+    for i_die in np.linspace(15.01, 22.49, 400) * MA:
         code = search(dac(i_die))[0]
         assert code == best(i_die)
         i = dac(i_die)(code)
-        assert THRESHOLD - i_die * 0.4 / 15 < i <= THRESHOLD  # within one of the die's own steps below
-    for i_die in np.linspace(15.01, 17.99, 200) * MA:  # dies whose step is at most the nominal LSB
+        assert THRESHOLD - i_die * 0.4 / 15 < i <= THRESHOLD
+
+    # Check dies with small steps
+    for i_die in np.linspace(15.01, 17.99, 200) * MA:
         assert abs(dac(i_die)(search(dac(i_die))[0]) - 18 * MA) <= LSB / 2 * (1 + 1e-9)
 
 
@@ -87,11 +95,16 @@ def test_a_reading_that_is_not_a_number_stops_the_search():
 
 
 def test_iq_err_pct_fails_both_sides_and_a_dead_stage():
-    assert iq_err_pct(16.85 * MA) == pytest.approx(6.388889, rel=1e-6)  # below the window
-    assert iq_err_pct(18.9 * MA) == pytest.approx(5.0, rel=1e-9)  # above it
+    # Fail both sides, dead stage
+    assert iq_err_pct(16.85 * MA) == pytest.approx(6.388889, rel=1e-6)
+    assert iq_err_pct(18.9 * MA) == pytest.approx(5.0, rel=1e-9)
     assert iq_err_pct(16.85 * MA) > 4 and iq_err_pct(18.9 * MA) > 4
     assert iq_err_pct(0.0) == pytest.approx(100.0)
-    assert iq_err_pct(17.5 * MA) == pytest.approx(2.777778, rel=1e-6)  # inside: passes 4 %
+
+    # Pass inside 4 %
+    assert iq_err_pct(17.5 * MA) == pytest.approx(2.777778, rel=1e-6)
+
+    # Reject a NaN
     with pytest.raises(ValueError):
         iq_err_pct(float("nan"))
 
@@ -112,7 +125,8 @@ def test_iq_drift_pct_keeps_the_larger_excursion_and_its_sign(cold, hot, drift):
 
 
 def test_iq_drift_pct_on_a_tie_takes_the_cold_one():
-    assert iq_drift_pct(1.25, 0.75, 1.0) == 25.0  # +25 % and -25 %, exact in binary
+    # Use +25 % and -25 %, which are exact in binary
+    assert iq_drift_pct(1.25, 0.75, 1.0) == 25.0
     assert iq_drift_pct(0.75, 1.25, 1.0) == -25.0
 
 
@@ -151,10 +165,12 @@ ngspice-45 done
 
 def test_read_log_takes_the_pin_currents():
     (reading,) = read_log(LOG, 1)
-    assert reading.i_vcco == pytest.approx(18.2345 * MA, rel=1e-9)  # the source's current, negated
+    assert reading.i_vcco == pytest.approx(18.2345 * MA, rel=1e-9)
     assert reading.i_vcc == pytest.approx(10.98901 * MA, rel=1e-9)
     assert reading.v_iref == pytest.approx(0.4975124, rel=1e-9)
-    assert reading.settle == pytest.approx(-0.2e-6, rel=1e-6)  # late 18.2344 less early 18.2346 mA
+
+    # Take late less early
+    assert reading.settle == pytest.approx(-0.2e-6, rel=1e-6)
 
 
 @pytest.mark.parametrize("log, why", [
@@ -163,8 +179,9 @@ def test_read_log_takes_the_pin_currents():
     (LOG.replace("-1.823450e-02", "failed"), "not a number"),
     (LOG + "Error: measure  ivcco_1  :  out of interval\n", "ngspice reported"),
     (LOG + "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n", "ngspice reported"),
-    (LOG, "ivcco_1 is missing"),  # two points asked, one measured
+    (LOG, "ivcco_1 is missing"),
 ])
 def test_read_log_fails_on_a_broken_run(log, why):
+    # Ask for a second point, which the log lacks, in the ivcco_1 case
     with pytest.raises(BenchError, match=why):
         read_log(log, 2 if "ivcco_1 is" in why else 1)
