@@ -5,10 +5,8 @@
 .csparam sp_f1={sp_f1}
 .csparam sp_f2={sp_f2}
 
-* Feed each side's base and collector straight from the bias tees (1 H, 1 F), as the half
+* Feed each side's base and collector straight from the bias tees (1 H, 1 nF), as the half
 * deck does, so that Lg and Ld carry no DC current and both sides sit at its Vbe and Vce = vdd.
-* Keep the half deck's 1 F blocks though ngspice loses digits at them (5e11 S at 79 GHz;
-* the half deck's S21 moves by about 1 % against 1 nF blocks): both runs carry one fixture.
 vbias vb 0 {vbe0}
 vcolp vcp 0 {vdd}
 vcoln vcn 0 {vdd}
@@ -36,10 +34,10 @@ v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 v3 p3 0 dc 0 ac 1 portnum 3 z0 50
 v4 p4 0 dc 0 ac 1 portnum 4 z0 50
-cbt1 p1 gp 1
-cbt2 p2 dp 1
-cbt3 p3 gn 1
-cbt4 p4 dn 1
+cbt1 p1 gp 1n
+cbt2 p2 dp 1n
+cbt3 p3 gn 1n
+cbt4 p4 dn 1n
 
 .control
 set num_threads=1

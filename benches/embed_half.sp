@@ -1,6 +1,7 @@
 * one pair side as a two-port
-* The 1 H and 1 F bias tees are a characterisation fixture around the device, not part of
-* the IP.
+* The 1 H and 1 nF bias tees are a characterisation fixture around the device, not part of
+* the IP. Keep the blocks at 1 nF, because at 1 F (5e11 S at 79 GHz) ngspice loses digits
+* and S21 moves by about 1 %.
 .param vbe0=0.88
 .csparam iside_v={iside}
 vbias vb 0 {vbe0}
@@ -9,8 +10,8 @@ lbt vb b 1
 lct vc c 1
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
-cbt p1 b 1
-cct p2 c 1
+cbt p1 b 1n
+cct p2 c 1n
 xside c b side
 .control
 set num_threads=1

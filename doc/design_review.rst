@@ -37,7 +37,9 @@ unprinted.
      - high
      - ``embed`` uses the cascade as derived, with the same Q = 15 ladder as SPICE.
      - pytest ``test_half_circuit_equals_nodal_solve`` and
-       ``test_printed_eq_2_10_is_caught``. The ngspice comparison within 0.3 dB is open.
+       ``test_printed_eq_2_10_is_caught``; ``make embed`` simulates the picked network on
+       both sides in ngspice and fails above 0.3 dB: 0.009 dB at tt (0.003 dB for the
+       driver in ``make embed-drv``).
    * - R4
      - A compare at 17.76 mA truncates the trim to -4.0 % to -1.33 %.
      - high

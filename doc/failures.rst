@@ -73,9 +73,17 @@ Too little gain at the slow corner (open)
    Fix: not made yet. The networks are to be chosen against the slow device, with the
    regeneration at tt and cold held down.
 
+Half-circuit data lost digits
+   What failed: the half circuit's S21 from the embed deck was about 1 % off, and the
+   equations missed ngspice's four-port simulation of the same network by 0.028 dB at tt
+   (0.16 dB for another network near K = 1).
+   Cause: the bias tees' 1 F blocks (5e11 S at 79 GHz) cost ngspice its precision.
+   Fix: 1 nF blocks in both embed decks. The difference is now 0.009 dB, and the pick is
+   unchanged.
+
 No output network holds K >= 1.2 at every corner
    What failed: ``make embed`` found no Lg, Ld and Cneu in its grid with K >= 1.2 across
    the band at tt and K >= 1.0 at every corner run.
    Cause: at slow the embedded half circuit's K reaches only 1.00 in the band.
-   Fix: the pick holds K >= 1.1 at tt (Lg = 15 pH, Ld = 40 pH, Cneu = 22.5 fF) and says
+   Fix: the pick holds K >= 1.11 at tt (Lg = 15 pH, Ld = 40 pH, Cneu = 22.5 fF) and says
    so. The whole amplifier's K, not the half circuit's, is the arbiter.

@@ -45,7 +45,8 @@ output P1dB 6.2 dBm with a peak collector voltage of 1.59 V there, output-stage 
 17.77 mA at code 7, driver current 11.16 mA, IREF pin at 0.864 V, and the trimmed current
 1.02 % higher at 1.155 V than at 1.045 V. Over 20 dies at tt the current at code 1000
 before trim spans -5.9 % to +13.8 % of 18 mA, and the trimmed current drifts 0.56 % from
-27 C to the ends of the temperature range.
+27 C to the ends of the temperature range. VDET - VDREF reads 13.0 mV at -10 dBm output
+power, 76.3 mV at 0 dBm and 106.1 mV at 2 dBm (det).
 
 ## Commands
 
