@@ -1,19 +1,10 @@
-* bayneut lumped passives: the Q = 15 inductor and the centre-tapped balun (the design
-* review, finding R8). Include this file; it needs nothing from the kit.
-*
-* Every winding is an R-L ladder fitted to constant Q, in series with its DC resistance:
-*
-*   a --[ L*q15_l0 ]--[ L*q15_r1 || L*q15_l1 ]-- ... --[ L*q15_r4 || L*q15_l4 ]--[ RDC ]-- b
-*
-* Normalised to L = 1 H the coefficients are fixed: q15_l* are shares of L, q15_r* ohm per
-* henry, so one set serves every L. L is the inductance Im(Z)/(2 pi f) at 79 GHz; the DC
-* inductance is 1.186 L and the 200 GHz one 0.96 L (a causal constant-Q element's inductance
-* falls slowly with frequency). The ladder alone holds Q = 15.09 to 15.11 from 10 to 200 GHz:
-* never more loss than Q = 15 there, and less outside the band (Q rises below 10 GHz and above
-* 200 GHz), so the model invents no damping below the band as a fixed series R would.
-* RDC adds to the loss: it lowers Q by about RDC/(2 pi f L) x 15 at f, so give each winding
-* its drawn DC resistance (TopMetal2: about 11 mohm a square).
-*
+* lumped Q = 15 passives
+* Every winding is an R-L ladder fitted to constant Q in series with its DC resistance.
+* Normalised to L = 1 H the coefficients are fixed (q15_l* are shares of L, q15_r* ohm per
+* henry), so one set serves every L, and L is the inductance at 79 GHz. The ladder alone holds
+* Q = 15.09 to 15.11 from 10 to 200 GHz and rises outside that band, so it adds no damping
+* below the band as a fixed series R would. RDC lowers Q by about RDC/(2 pi f L) x 15, so give
+* each winding its drawn DC resistance.
 * The ladder's coefficients below were made by `python -m bayneut.passives --fit`
 * (least squares on log(Q/15.1) from 9 to 220 GHz, 4 sections, then scaled to L(79 GHz) = 1).
 * bayneut/passives.py reads them back from this file: keep the lines in this form.
