@@ -1,40 +1,4 @@
-"""Complex neutralization of the output stage: half-circuit Y equations and the sweep.
-
-The output stage is a differential npn13G2 pair with a cross-coupled Cneu and series base
-and collector inductances Lg and Ld of finite Q (Complex Device Neutralization thesis,
-sections 2.1.4 to 2.2.2, Figures 18, 21 and 22). Its differential half circuit is a chain:
-
-    port 1 --[z1 = Lg]-- base  (device ym)  collector --[z2 = Ld]-- port 2
-    with z3 = Cneu from port 1 to port 2 through the half circuit's -1 (crossed)
-
-Eliminating the base and collector nodes gives the thesis's eq. (2.8) to (2.11). As printed,
-eq. (2.10) repeats y21z1 and Appendix A uses y21m in Y12; this module uses the cascade as
-derived (design review, finding R3):
-
-    det = (y22m + y11z2)(y11m + y22z1) - y12m y21m
-    Y11 = y11z1 - y12z1 y21z1 (y22m + y11z2) / det + y11z3
-    Y22 = y22z2 - y21z2 y12z2 (y11m + y22z1) / det + y22z3
-    Y21 = y21m y21z1 y21z2 / det + y21z3
-    Y12 = y12m y12z1 y12z2 / det + y12z3
-
-(Y11 and Y22 multiplied out are the thesis's eq. (2.8) and (2.9).) A series impedance Z has
-y11 = y22 = 1/Z and y12 = y21 = -1/Z; the crossed Cneu, seen from one half, has
-y11 = y22 = y12 = y21 = +jwC, since the far side's voltage is the negative of this side's.
-
-Gains (eq. 2.1 to 2.5): Gma where K >= 1, MSG = |Y21/Y12|, Mason's U, and
-Gmax = (2U - 1) + 2 sqrt(U (U - 1)), which nears 4U. The inductors use the Q = 15 R-L
-ladder of spice/passives.spice (bayneut.passives), the same model that SPICE simulates.
-
-Run: python -m bayneut.embed --band 76e9 81e9 --q 15
-It runs benches/embed_half.sp (one side of the output pair at its 9 mA bias) in ngspice at
-each corner named, reads the Touchstone files, sweeps Lg, Ld and Cneu, and prints Gma, MSG,
-U, K, where the embedded Gma nears Gmax (about 4U), and the network it picks: the largest
-band-minimum Gma at the first corner with K >= 1.2 across the band at every corner run.
-It then checks the pick at the first corner against ngspice with both sides drawn out
-(benches/embed_diff.sp: Lg and Ld as ind_q15, Cneu as the kit's cap_cmim, a four-port
-reduced to its differential mode) and exits 1 if Gma differs by more than 0.3 dB anywhere
-in the band (design review, finding R3).
-"""
+"""Complex neutralization sweep"""
 from __future__ import annotations
 
 import argparse
@@ -55,28 +19,47 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "embed_half.sp"
 SIDES = {"out": ROOT / "benches" / "embed_side_out.sp", "drv": ROOT / "benches" / "embed_side_drv.sp"}
 OUT = ROOT / "build" / "embed"
-K_AIM = 1.2           # each half circuit's K across the band at the first corner (architecture, Budgets)
-K_ALL = 1.0           # and at every other corner run: unconditionally stable there
-L_MIN = 10e-12        # Lg and Ld of the output stage: at least the routing that reaches the pair
-NEAR_DB = 1.0         # "Gma nears Gmax": within this many dB
-RDC_L = 0.05          # ohm: DC resistance of Lg and Ld (short TopMetal2 traces), as in spice/bayneut.spice
+
+# Hold K >= 1.2 across the band at the first corner (architecture, section "Budgets").
+K_AIM = 1.2
+
+# Stable at other corners
+K_ALL = 1.0
+
+# Keep the output stage's Lg and Ld at least as long as the routing that reaches the pair.
+L_MIN = 10e-12
+
+# Gma near Gmax
+NEAR_DB = 1.0
+
+# Give Lg and Ld 0.05 ohm of DC resistance, as the short TopMetal2 traces have in spice/bayneut.spice.
+RDC_L = 0.05
+
 DIFF = ROOT / "benches" / "embed_diff.sp"
 PASSIVES = ROOT / "spice" / "passives.spice"
 KIT_MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
-BAR_DB = 0.3          # largest Gma difference, equations against the SPICE circuit (design review, finding R3)
-AREA_ONLY_TOL = 0.01  # cap_cmim sized by its area term alone while that lands within 1 % of C
-BIAS_TOL = 0.005      # each side's Ic in the four-port run against the half deck's
+
+# Fail the spice check where Gma from the equations misses ngspice by more than 0.3 dB
+# (design review, finding R3).
+BAR_DB = 0.3
+
+# Size cap_cmim by its area term alone while that lands within 1 % of C.
+AREA_ONLY_TOL = 0.01
+
+# Ic match to the half deck
+BIAS_TOL = 0.005
+
 CHECK_AT = (76e9, 79e9, 81e9)
 
-# Sweep grids: inductances from a short trace to about half a resonator's worth at 79 GHz,
-# Cneu around the side's Cbc (about 14 fF for 8 units, from Im(Y12) at 79 GHz).
+# Sweep Lg and Ld from a short trace to about half a resonator's worth at 79 GHz, and Cneu
+# around the side's Cbc, which Im(Y12) at 79 GHz puts near 14 fF for 8 units.
 LG_GRID = np.arange(0.0, 121e-12, 5e-12)
 LD_GRID = np.arange(0.0, 121e-12, 5e-12)
 C_GRID = np.arange(6e-15, 36.25e-15, 0.5e-15)
 
 
 def series_y(z: np.ndarray) -> np.ndarray:
-    """Two-port Y of a series impedance z (array over frequency)."""
+    """Two-port Y of a series impedance z, an array over frequency."""
     y = 1.0 / np.asarray(z, dtype=complex)
     out = np.empty(y.shape + (2, 2), dtype=complex)
     out[..., 0, 0] = y
@@ -87,19 +70,37 @@ def series_y(z: np.ndarray) -> np.ndarray:
 
 
 def crossed_y(y: np.ndarray) -> np.ndarray:
-    """Half-circuit Y of an admittance y crossed to the other side (the -1 of Figure 21)."""
+    """Half-circuit Y of an admittance y crossed to the other side, the -1 of Figure 21."""
+    # Put +y in all four entries, not -y off the diagonal, since the far side's voltage is
+    # the negative of this side's.
     y = np.asarray(y, dtype=complex)
     out = np.empty(y.shape + (2, 2), dtype=complex)
     out[..., :, :] = y[..., None, None]
     return out
 
 
+# The half circuit is port 1, z1 = Lg, the device ym from base to collector, z2 = Ld, port 2,
+# with z3 = Cneu crossed from port 1 to port 2 (Complex Device Neutralization thesis,
+# sections 2.1.4 to 2.2.2, Figures 18, 21 and 22). Use the cascade as derived rather than
+# as printed, since the printed eq. (2.10) repeats y21z1 where y21z2 belongs and Appendix A
+# puts y21m in Y12 where y12m belongs (design review, finding R3).
+#
+#     det = (y22m + y11z2)(y11m + y22z1) - y12m y21m
+#     Y11 = y11z1 - y12z1 y21z1 (y22m + y11z2) / det + y11z3
+#     Y22 = y22z2 - y21z2 y12z2 (y11m + y22z1) / det + y22z3
+#     Y21 = y21m y21z1 y21z2 / det + y21z3
+#     Y12 = y12m y12z1 y12z2 / det + y12z3
+#
+# Y11 and Y22 multiplied out are the thesis's eq. (2.8) and (2.9).
 def half_circuit_y(ym, yz1, yz2, yz3) -> np.ndarray:
-    """Eq. (2.8) to (2.11) as derived (R3). All arguments (..., 2, 2); broadcasting allowed."""
+    """Eq. (2.8) to (2.11) as derived. All arguments are (..., 2, 2) and broadcast."""
+    # Split the two-ports
     ym, yz1, yz2, yz3 = (np.asarray(a, dtype=complex) for a in (ym, yz1, yz2, yz3))
     y11m, y12m, y21m, y22m = ym[..., 0, 0], ym[..., 0, 1], ym[..., 1, 0], ym[..., 1, 1]
     a11, a12, a21, a22 = yz1[..., 0, 0], yz1[..., 0, 1], yz1[..., 1, 0], yz1[..., 1, 1]
     b11, b12, b21, b22 = yz2[..., 0, 0], yz2[..., 0, 1], yz2[..., 1, 0], yz2[..., 1, 1]
+
+    # Eliminate base and collector
     det = (y22m + b11) * (y11m + a22) - y12m * y21m
     shape = np.broadcast_shapes(det.shape, yz3.shape[:-2])
     out = np.empty(shape + (2, 2), dtype=complex)
@@ -121,23 +122,29 @@ def _coeffs() -> dict:
 
 
 def embedded_y(f, ym, lg, ld, cneu, rdc_g=RDC_L, rdc_d=RDC_L, rneu=0.0) -> np.ndarray:
-    """The output half circuit with Lg, Ld (Q = 15 ladder plus DC resistance) and crossed Cneu
-    (an ideal capacitor, or with rneu ohm in series)."""
+    """The output half circuit with Lg and Ld as the Q = 15 ladder plus DC resistance, and Cneu
+    crossed, an ideal capacitor or one with rneu ohm in series. f in Hz, L in H, C in F."""
     f = np.asarray(f, dtype=float)
     w = 2 * np.pi * f
     c = _coeffs()
-    yz1 = series_y(passives.z_ind(f, lg, rdc_g, c))   # L = 0 leaves the DC resistance alone
+
+    # Build Lg and Ld. L = 0 leaves the DC resistance alone.
+    yz1 = series_y(passives.z_ind(f, lg, rdc_g, c))
     yz2 = series_y(passives.z_ind(f, ld, rdc_d, c))
+
+    # Cross Cneu
     yneu = 1j * w * cneu if rneu == 0 else 1 / (rneu + 1 / (1j * w * cneu))
     yz3 = crossed_y(yneu)
     return half_circuit_y(ym, yz1, yz2, yz3)
 
 
 def gains(y: np.ndarray) -> dict:
-    """Gma, MSG, U, K and Gmax (linear) of Y arrays at 50 ohm, through bayneut.twoport."""
+    """Gma, MSG, U, K and Gmax as linear power ratios of Y arrays at 50 ohm."""
     s = twoport.y2s(y)
     g = twoport.figures(s)
     u = g["u"]
+
+    # Take Gmax from U, which nears 4U (Complex Device Neutralization thesis, eq. 2.1 to 2.5)
     gmax = (2 * u - 1) + 2 * np.sqrt(np.maximum(u * (u - 1), 0.0))
     return {"gma": g["gma"], "msg": g["msg"], "u": u, "k": g["k"], "gmax": gmax}
 
@@ -155,18 +162,27 @@ def _kit() -> Path:
 
 
 def _ngspice(deck: Path, text: str, result: Path, corner: str) -> str:
-    """Write DECK, run it in ngspice beside the kit's .spiceinit, and return its log; RESULT must appear."""
+    """Write deck, run it in ngspice beside the kit's .spiceinit and return its standard output.
+
+    Raises RuntimeError if ngspice fails, logs an error or leaves no result file.
+    """
     ng = shutil.which("ngspice")
     if ng is None:
         raise RuntimeError("embed: ngspice not found on PATH")
+
+    # Set up the folder
     workdir = deck.parent
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(_kit() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
     deck.write_text(text)
     if result.exists():
         result.unlink()
+
+    # Run ngspice
     env = dict(os.environ, PDK="ihp-sg13g2")
     r = subprocess.run([ng, "-b", str(deck)], cwd=workdir, env=env, capture_output=True, text=True, timeout=600)
+
+    # Keep the log
     log = deck.with_suffix(".log")
     log.write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not result.exists() or "rror" in r.stdout + r.stderr:
@@ -175,7 +191,7 @@ def _ngspice(deck: Path, text: str, result: Path, corner: str) -> str:
 
 
 def run_half(corner: str, workdir: Path, stage: str = "out") -> Path:
-    """Run benches/embed_half.sp on STAGE's side at CORNER in ngspice; return the Touchstone path."""
+    """Run benches/embed_half.sp on the stage's side at corner in ngspice. Returns the Touchstone path."""
     s2p = workdir / "half.s2p"
     text = corners.header(corner) + SIDES[stage].read_text() + DECK.read_text()
     _ngspice(workdir / "half.sp", text, s2p, corner)
@@ -183,7 +199,10 @@ def run_half(corner: str, workdir: Path, stage: str = "out") -> Path:
 
 
 def sweep(f, ym_by_corner: dict, band, lg_grid=LG_GRID, ld_grid=LD_GRID, c_grid=C_GRID):
-    """Every (Lg, Ld, Cneu): band-minimum Gma at the first corner, band-minimum K at each."""
+    """Rows (Lg, Ld, Cneu, band-minimum Gma at the first corner, {corner: band-minimum K}).
+
+    Gma counts as 0 where it is NaN. Raises ValueError if no point of f lies in band.
+    """
     inb = (f >= band[0]) & (f <= band[1])
     if not inb.any():
         raise ValueError("embed: no data points inside the band")
@@ -192,6 +211,7 @@ def sweep(f, ym_by_corner: dict, band, lg_grid=LG_GRID, ld_grid=LD_GRID, c_grid=
     rows = []
     for lg in lg_grid:
         for ld in ld_grid:
+            # Take every Cneu at once
             kmins, gmin = {}, None
             for name in names:
                 y = embedded_y(fb, ym_by_corner[name][inb], lg, ld, c_grid[:, None])
@@ -200,26 +220,35 @@ def sweep(f, ym_by_corner: dict, band, lg_grid=LG_GRID, ld_grid=LD_GRID, c_grid=
                 if gmin is None:
                     gm = np.where(np.isnan(g["gma"]), 0.0, g["gma"])
                     gmin = np.min(gm, axis=-1)
+
+            # Add one row a Cneu
             for i, c in enumerate(c_grid):
                 rows.append((lg, ld, c, float(gmin[i]), {n: float(kmins[n][i]) for n in names}))
     return rows
 
 
 def pick(rows, k_aim=K_AIM, k_all=K_ALL, l_min=0.0):
-    """The largest band-minimum Gma at the first corner with K >= k_aim there and K >= k_all at
-    every corner, Lg and Ld at least l_min. Where no network reaches k_aim, the aim steps down
-    by 0.01 to the highest one that some network reaches (at least k_all); returns
-    (row, k_first_held) or (None, None)."""
-    first = None
+    """The row with the largest band-minimum Gma at the first corner, and the K held there.
+
+    The row has K >= k_aim at the first corner, K >= k_all at every corner, and Lg and Ld of
+    at least l_min. Where no row reaches k_aim, the aim steps down in steps of 0.01 to the
+    highest K that some row holds. Returns (row, k_held), or (None, None) where no row holds
+    k_all at every corner.
+    """
+    # Keep stable rows
     ok = []
     for r in rows:
         if r[0] >= l_min and r[1] >= l_min and r[3] > 0 and all(k >= k_all for k in r[4].values()):
             ok.append(r)
     if not ok:
         return None, None
+
+    # Step the aim down
     first = next(iter(ok[0][4]))
     reach = max(r[4][first] for r in ok)
     held = k_aim if reach >= k_aim else np.floor(reach * 100) / 100
+
+    # Take the best Gma
     best = max((r for r in ok if r[4][first] >= held), key=lambda r: r[3])
     return best, float(held)
 
@@ -228,12 +257,16 @@ def report(f, ym_by_corner, band, choice, k_held, l_min, out=sys.stdout) -> dict
     lg, ld, c = choice[0], choice[1], choice[2]
     first = next(iter(ym_by_corner))
     summary = {"lg_h": lg, "ld_h": ld, "cneu_f": c, "k_first_held": k_held, "corners": {}}
+
+    # Print the pick
     print(f"picked network: Lg = {lg * 1e12:.1f} pH, Ld = {ld * 1e12:.1f} pH, Cneu = {c * 1e15:.1f} fF"
           f" (Q = 15 ladder): the largest band-minimum Gma at {first} with K >= {k_held:.2f} across the band"
           f" there and K >= {K_ALL} at every corner run; Lg, Ld >= {l_min * 1e12:.0f} pH", file=out)
     if k_held < K_AIM:
         print(f"note: no network of the grid holds K >= {K_AIM} at {first} with K >= {K_ALL} at every corner;"
               f" the highest K held at {first} is {k_held:.2f}", file=out)
+
+    # Print each corner
     inb = (f >= band[0]) & (f <= band[1])
     for name, ym in ym_by_corner.items():
         bare = gains(ym)
@@ -245,6 +278,8 @@ def report(f, ym_by_corner, band, choice, k_held, l_min, out=sys.stdout) -> dict
             print(f"  {f[i] / 1e9:6.1f} {db(g['gma'][i]):7.2f} {db(g['msg'][i]):7.2f} {db(g['u'][i]):6.2f}"
                   f" {db(g['gmax'][i]):7.2f} {g['k'][i]:5.2f}   ({db(bare['msg'][i]):5.2f} {db(bare['u'][i]):5.2f}"
                   f" {bare['k'][i]:5.2f})", file=out)
+
+        # Sum up the band
         span = f"{near.min() / 1e9:.1f} to {near.max() / 1e9:.1f} GHz" if near.size else "nowhere"
         gb = np.nan_to_num(g["gma"][inb], nan=0.0)
         print(f"  band: Gma min {db(gb.min()):.2f} dB, K min {g['k'][inb].min():.2f};"
@@ -255,13 +290,16 @@ def report(f, ym_by_corner, band, choice, k_held, l_min, out=sys.stdout) -> dict
 
 
 def cmim_terms(cap: str) -> tuple[float, float]:
-    """Area (F/um2) and perimeter (F/um) terms of the kit's cap_cmim in its corner section cap_CAP."""
+    """Area term in F/um2 and perimeter term in F/um of the kit's cap_cmim in corner section cap_{cap}."""
+    # Read the kit's cards
     models = _kit() / KIT_MODELS
     try:
         corner_text = (models / "cornerCAP.lib").read_text()
         card_text = (models / "capacitors_mod.lib").read_text()
     except OSError as error:
         raise RuntimeError(f"embed: the kit's capacitor models can't be read ({error})") from None
+
+    # Find both terms
     section = re.search(rf"(?ims)^\.lib\s+cap_{re.escape(cap)}\s*$(.*?)^\.endl", corner_text)
     area = section and re.search(r"(?im)^\.param\s+cap_carea\s*=\s*([0-9.eE+*-]+)\s*$", section[1])
     perimeter = re.search(r"(?i)\.model\s+cmim_core\s+C\s*\([^)]*\bCJSW\s*=\s*([0-9.eE+-]+)", card_text)
@@ -271,13 +309,14 @@ def cmim_terms(cap: str) -> tuple[float, float]:
 
 
 def cmim_size(c: float, cap: str) -> dict:
-    """Side w = l (um) of a square cap_cmim of C farads: the area term alone, as the project's
-    benches size it, unless the perimeter term puts that more than 1 % off C."""
+    """Side w = l in um of a square cap_cmim of c farads, at corner section cap_{cap}."""
     area, perimeter = cmim_terms(cap)
 
     def model(w):
         return area * w * w + 4 * perimeter * w
 
+    # Size by the area term alone, as the project's benches do, unless the perimeter term
+    # puts that more than 1 % off C. Then solve the quadratic with both terms.
     plain = math.sqrt(c / area)
     sized = (math.sqrt(4 * perimeter ** 2 + area * c) - 2 * perimeter) / area
     off = model(plain) / c - 1
@@ -294,7 +333,11 @@ def _echoed(log: str, name: str, where: Path) -> float:
 
 
 def run_diff(corner: str, workdir: Path, stage: str, lg: float, ld: float, w_um: float, vbe: float, fb):
-    """Run benches/embed_diff.sp with the picked network at CORNER; return f, S (N, 4, 4) and the echoed values."""
+    """Run benches/embed_diff.sp with the picked network at corner.
+
+    Returns f, S of shape (N, 4, 4) and the values that the deck echoes.
+    """
+    # Draw L = 0 as RDC alone
     def series(name, value):
         if value > 0:
             element = f"x1 a b ind_q15 L={value:.9g} RDC={RDC_L:.9g}"
@@ -302,6 +345,7 @@ def run_diff(corner: str, workdir: Path, stage: str, lg: float, ld: float, w_um:
             element = f"r1 a b {max(RDC_L, passives.RDC_MIN):.9g}"
         return f".subckt {name} a b\n{element}\n.ends {name}\n"
 
+    # Write the network
     network = "".join([
         f"* picked network: Lg {lg * 1e12:.1f} pH, Ld {ld * 1e12:.1f} pH, Cneu w = l = {w_um:.4f} um\n",
         f'.include "{PASSIVES}"\n',
@@ -310,9 +354,13 @@ def run_diff(corner: str, workdir: Path, stage: str, lg: float, ld: float, w_um:
         f".param vbe0={vbe:.9g} wneu={w_um * 1e-6:.9g}\n",
         f".param sp_n={len(fb)} sp_f1={fb[0]:.12g} sp_f2={fb[-1]:.12g}\n",
     ])
+
+    # Run both sides
     text = corners.header(corner) + SIDES[stage].read_text() + network + DIFF.read_text()
     table = workdir / "diff_s.txt"
     log = _ngspice(workdir / "diff.sp", text, table, corner)
+
+    # Read the results
     where = workdir / "diff.log"
     echoed = {name: _echoed(log, name, where) for name in ("diff_ic_p_ma", "diff_ic_n_ma", "diff_cneu_ff", "diff_rneu_ohm")}
     f, s = twoport.read_wrdata(table, 4)
@@ -320,12 +368,16 @@ def run_diff(corner: str, workdir: Path, stage: str, lg: float, ld: float, w_um:
 
 
 def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out=sys.stdout) -> dict:
-    """Gma and K of the picked network from the equations and from ngspice on both sides drawn out."""
+    """Gma and K of the picked network from the equations and from ngspice on both sides drawn out.
+
+    Raises RuntimeError where the run can't be made or doesn't match the half deck's bias,
+    frequencies or Cneu.
+    """
     lg, ld, c = choice[0], choice[1], choice[2]
     inb = (f >= band[0]) & (f <= band[1])
     fb = f[inb]
 
-    # take the half deck's bias
+    # Take the half deck's bias
     log_path = workdir / "half.log"
     if not log_path.is_file():
         raise RuntimeError(f"embed: spice check at {corner}: no {log_path} to take the bias from")
@@ -333,9 +385,11 @@ def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out
     vbe = _echoed(half_log, "half_vbe_v", log_path)
     ic_half = _echoed(half_log, "half_ic_ma", log_path)
 
-    # size Cneu, run both sides
+    # Size Cneu, run both sides
     size = cmim_size(c, corners.load()[corner]["cap"])
     fs, s4, echoed = run_diff(corner, workdir, stage, lg, ld, size["w_um"], vbe, fb)
+
+    # Check frequencies, bias, Cneu
     if fs.shape != fb.shape or not np.allclose(fs, fb, rtol=1e-9, atol=0):
         raise RuntimeError(f"embed: spice check at {corner}: ngspice swept other frequencies than the half circuit's band")
     for side in ("p", "n"):
@@ -346,7 +400,7 @@ def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out
         raise RuntimeError(f"embed: spice check at {corner}: cap_cmim is {echoed['diff_cneu_ff']:.3f} fF in ngspice,"
                            f" {size['c_model_f'] * 1e15:.3f} fF by the kit's card")
 
-    # compare with the differential mode
+    # Compare with the differential mode
     sdd = twoport.mixed_mode(s4, plus=(0, 1), minus=(2, 3))["dd"]
     spice = twoport.figures(sdd)
     eq = gains(embedded_y(fb, ym[inb], lg, ld, c))
@@ -358,7 +412,7 @@ def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out
     worst = int(np.argmax(diff))
     k_worst = float(np.max(np.abs(spice["k"] - eq["k"])))
 
-    # print the comparison
+    # Print the setup
     print(f"\nspice check at {corner}: both sides in ngspice ({DIFF.name}), 50 ohm ports on the Lg and Ld outer"
           f" nodes, Sdd at 100 ohm against the equations on the half circuit's data", file=out)
     print(f"  bias: Vbe {vbe:.6f} V from the half deck's search; Ic {echoed['diff_ic_p_ma']:.3f} and"
@@ -370,6 +424,8 @@ def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out
               f" {100 * size['area_only_off']:+.1f} % off {c * 1e15:.1f} fF", file=out)
     else:
         print(f"  Cneu: cap_cmim w = l = {size['w_um']:.3f} um, {echoed['diff_cneu_ff']:.2f} fF in the model", file=out)
+
+    # Print the comparison
     print("   f/GHz  Gma eq/dB  Gma ngspice/dB  diff/dB   K eq  K ngspice", file=out)
     for fx in CHECK_AT:
         i = int(np.argmin(abs(fb - fx)))
@@ -383,6 +439,8 @@ def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out
           f" largest K difference {k_worst:.4f}", file=out)
     print(f"  cap_cmim is not an ideal capacitor: it has {echoed['diff_rneu_ohm'] * 1e3:.0f} mohm in series;"
           f" with that in the equations the largest Gma difference is {diff_r.max():.3f} dB", file=out)
+
+    # Judge against the bar
     passed = bool(diff.max() <= BAR_DB)
     if passed:
         print(f"spice check at {corner}: PASS", file=out)
@@ -396,9 +454,29 @@ def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out
                    for i in (int(np.argmin(abs(fb - fx))) for fx in CHECK_AT)}}
 
 
+EPILOG = """\
+It runs benches/embed_half.sp, one side of the stage's pair at its bias, in ngspice at each
+corner named, unless --touchstone gives the files, and sweeps Lg, Ld and Cneu over the
+half-circuit equations (Cneu alone for the driver). At each corner it prints Gma, MSG, U,
+Gmax and K with the bare side's MSG, U and K beside them, and where the embedded Gma comes
+within 1 dB of Gmax (about 4U). The network it picks has the largest band-minimum Gma at
+the first corner with K >= 1.2 across the band there and K >= 1 at every corner run. Where
+no network holds 1.2, it aims at the highest K that one holds, rounded down to 0.01.
+
+It then simulates the pick at the first corner with both sides drawn out in
+benches/embed_diff.sp, Lg and Ld as ind_q15 and Cneu as the kit's cap_cmim, and reduces
+that four-port to its differential mode. It exits 1 if Gma there misses the equations by
+more than 0.3 dB anywhere in the band (design review, finding R3). The pick and the
+check's figures go to build/embed/choice_STAGE.json.
+"""
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m bayneut.embed", description=__doc__.split("\n")[0])
-    ap.add_argument("--band", nargs=2, type=float, required=True, metavar=("F1", "F2"))
+    ap = argparse.ArgumentParser(prog="python -m bayneut.embed",
+                                 description="Pick the neutralization network of a differential npn13G2 pair "
+                                             "over the band and check it in ngspice.",
+                                 epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--band", nargs=2, type=float, required=True, metavar=("F1", "F2"), help="band edges in Hz")
     ap.add_argument("--q", type=float, required=True, help="inductor Q; must be the ladder's (spice/passives.spice)")
     ap.add_argument("--corners", nargs="+", default=["tt", "fast", "skew_under", "slow"],
                     help="first one picks the gain; K is held at all")
@@ -407,11 +485,15 @@ def main(argv=None) -> int:
     ap.add_argument("--touchstone", nargs="+", metavar="S2P",
                     help="use these half-circuit files (one per corner, same order) instead of running ngspice")
     a = ap.parse_args(argv)
+
+    # Refuse another Q
     if abs(a.q - 15.0) > 1e-9:
         print(f"embed: the ladder in spice/passives.spice is fitted for Q = 15 (+-10 %), not {a.q}",
               file=sys.stderr)
         return 2
     band = (min(a.band), max(a.band))
+
+    # Read or run the half circuits
     try:
         if a.touchstone:
             if len(a.touchstone) != len(a.corners):
@@ -423,11 +505,15 @@ def main(argv=None) -> int:
     except (RuntimeError, ValueError, KeyError, FileNotFoundError) as e:
         print(str(e), file=sys.stderr)
         return 1
+
+    # Check the frequencies agree
     f = next(iter(nets.values())).f
     for c, n in nets.items():
         if n.f.shape != f.shape or not np.allclose(n.f, f):
             print(f"embed: {c}'s frequencies differ from the first corner's", file=sys.stderr)
             return 1
+
+    # Sweep and pick
     ym = {c: n.y for c, n in nets.items()}
     grids = {} if a.stage == "out" else {"lg_grid": [0.0], "ld_grid": [0.0]}
     l_min = L_MIN if a.stage == "out" else 0.0
@@ -439,7 +525,7 @@ def main(argv=None) -> int:
     summary = report(f, ym, band, choice, held, l_min)
     summary["stage"] = a.stage
 
-    # check the pick in ngspice
+    # Check the pick in ngspice
     first = a.corners[0]
     workdir = OUT / a.stage / first
     try:
@@ -450,6 +536,7 @@ def main(argv=None) -> int:
         summary["spice_check"] = {"corner": first, "pass": False, "error": str(e)}
         print(f"spice check at {first}: FAIL, it could not run: {e}", file=sys.stderr)
 
+    # Save the summary
     (OUT / f"choice_{a.stage}.json").write_text(json.dumps(summary, indent=1))
     return 0 if summary["spice_check"]["pass"] else 1
 

@@ -1,5 +1,4 @@
-"""embed's half-circuit Y (corrected eq. 2.8 to 2.11) against a direct nodal solve of the
-differential circuit (design review, finding R3), and the CLI's failure on bad input."""
+"""Half-circuit equation tests"""
 import numpy as np
 import pytest
 
@@ -10,7 +9,7 @@ F = np.array([10e9, 40e9, 79e9, 150e9])
 
 
 def random_device(n):
-    """A made-up active two-port: passive-looking Y11, Y22, a large Y21, a small Y12."""
+    """A made-up active two-port with passive-looking Y11 and Y22, a large Y21 and a small Y12."""
     y = np.empty((n, 2, 2), complex)
     y[:, 0, 0] = RNG.uniform(1e-3, 1e-2, n) + 1j * RNG.uniform(5e-3, 4e-2, n)
     y[:, 1, 1] = RNG.uniform(1e-4, 3e-3, n) + 1j * RNG.uniform(2e-3, 2e-2, n)
@@ -20,8 +19,12 @@ def random_device(n):
 
 
 def differential_solve(ym, z1, z2, y3):
-    """Both sides drawn out: Z1 from A to B, device B-C, Z2 from C to D, y3 from A+ to D- and A- to D+.
-    Returns the differential-mode half-circuit Y at (A, D)."""
+    """The differential-mode half-circuit Y at (A, D) of both sides drawn out.
+
+    Each side has Z1 from A to B, the device from B to C and Z2 from C to D, and y3 runs from
+    A+ to D- and from A- to D+.
+    """
+    # Draw both sides
     n = nodal.Network(len(F))
     for s in "pn":
         n.impedance(f"a{s}", f"b{s}", z1)
@@ -30,8 +33,9 @@ def differential_solve(ym, z1, z2, y3):
     n.admittance("ap", "dn", y3)
     n.admittance("an", "dp", y3)
     y4 = n.port_y(["ap", "dp", "an", "dn"])
+
+    # Drive +v on the p side and -v on the n side, and take the current into the p side's ports
     half = np.empty((len(F), 2, 2), complex)
-    # drive +v on the p side and -v on the n side; the current into the p side's ports
     half[:, 0, 0] = y4[:, 0, 0] - y4[:, 0, 2]
     half[:, 0, 1] = y4[:, 0, 1] - y4[:, 0, 3]
     half[:, 1, 0] = y4[:, 1, 0] - y4[:, 1, 2]
@@ -39,6 +43,7 @@ def differential_solve(ym, z1, z2, y3):
     return half
 
 
+# Hold the corrected eq. 2.8 to 2.11 to a nodal solve (design review, finding R3)
 @pytest.mark.parametrize("trial", range(5))
 def test_half_circuit_equals_nodal_solve(trial):
     ym = random_device(len(F))
@@ -51,21 +56,25 @@ def test_half_circuit_equals_nodal_solve(trial):
 
 
 def test_printed_eq_2_10_is_caught():
-    """The thesis's printed Y21 repeats y21z1 where y21z2 belongs: with unequal Lg and Ld the
-    nodal solve tells the two apart, so the comparison above would catch that typo."""
+    # Use unequal Lg and Ld, so that the nodal solve tells the thesis's printed Y21, which
+    # repeats y21z1 where y21z2 belongs, from the right one.
     ym = random_device(len(F))
     z1 = 1 + 1j * 2 * np.pi * F * 30e-12
     z2 = 2 + 1j * 2 * np.pi * F * 70e-12
     y1, y2 = embed.series_y(z1), embed.series_y(z2)
+
+    # Build the printed Y21
     det = (ym[:, 1, 1] + y2[:, 0, 0]) * (ym[:, 0, 0] + y1[:, 1, 1]) - ym[:, 0, 1] * ym[:, 1, 0]
     printed = ym[:, 1, 0] * y1[:, 1, 0] * y1[:, 1, 0] / det
+
+    # Tell it from the solve
     want = differential_solve(ym, z1, z2, 0 * F)[:, 1, 0]
     assert not np.allclose(printed, want, rtol=1e-3)
 
 
 def test_crossed_cap_sign():
-    """A crossed capacitor adds +jwC to the half circuit's Y12 (a plain feedback capacitor
-    would add -jwC): the nodal solve of the two sides says so, and so does crossed_y."""
+    # Expect +jwC in the half circuit's Y12 from a crossed capacitor, where a plain feedback
+    # capacitor would add -jwC.
     y3 = 1j * 2 * np.pi * F * 20e-15
     idle = np.zeros((len(F), 2, 2), complex) + 1e-12
     got = differential_solve(idle, 1e-6 + 0 * F, 1e-6 + 0 * F, y3)[:, 0, 1]
@@ -74,7 +83,6 @@ def test_crossed_cap_sign():
 
 
 def test_embedded_y_uses_the_q15_ladder():
-    """embedded_y with the passives' ladder equals the nodal solve with the same impedances."""
     ym = random_device(len(F))
     lg, ld, c = 37e-12, 61e-12, 19e-15
     got = embed.embedded_y(F, ym, lg, ld, c)

@@ -1,4 +1,4 @@
-"""The spice check of embed: mixed-mode S, wrdata tables, and the comparison."""
+"""Spice check tests"""
 import numpy as np
 import pytest
 import skrf
@@ -33,23 +33,27 @@ def test_uncoupled_copies_give_the_two_port_back():
 
 
 def test_resistor_across_the_pair():
-    # 300 ohm from port 1 to port 3 (50 ohm ports), ports 2 and 4 open:
+    # Put 300 ohm from port 1 to port 3 of 50 ohm ports, with ports 2 and 4 open, so that
     #   S11 = S33 = 300 / 400 = 0.75,  S13 = S31 = 100 / 400 = 0.25,  S22 = S44 = 1
-    #   differential: each half sees 150 ohm to the virtual ground, (150 - 50) / (150 + 50) = 0.5
-    #   common mode: no current in the resistor, an open, 1
-    # A swapped sign gives Sdd11 = 1, a lost factor of 1/2 gives Sdd11 = 1 and Scc11 = 2.
+    #   Sdd11 = (150 - 50) / (150 + 50) = 0.5, each half seeing 150 ohm to the virtual ground
+    #   Scc11 = 1, no current in the resistor
+    # A swapped sign gives Sdd11 = 1, and a lost factor of 1/2 gives Sdd11 = 1 and Scc11 = 2.
     s4 = np.zeros((1, 4, 4), complex)
     s4[0, 0, 0] = s4[0, 2, 2] = 0.75
     s4[0, 0, 2] = s4[0, 2, 0] = 0.25
     s4[0, 1, 1] = s4[0, 3, 3] = 1.0
+
+    # Split the modes
     modes = mixed_mode(s4, plus=(0, 1), minus=(2, 3))
     assert modes["dd"][0] == pytest.approx(np.array([[0.5, 0], [0, 1]]), abs=1e-12)
     assert modes["cc"][0] == pytest.approx(np.array([[1, 0], [0, 1]]), abs=1e-12)
 
 
 def crossed_pair_s4(ym, z1, z2, y3):
-    """S at 50 ohm of both sides drawn out, ports ordered as in the spice check: Lg outer p,
-    Ld outer p, Lg outer n, Ld outer n."""
+    """S at 50 ohm of both sides drawn out.
+
+    The ports are in the spice check's order, the outer nodes of Lg p, Ld p, Lg n and Ld n.
+    """
     n = nodal.Network(len(ym))
     for side in "pn":
         n.impedance(f"g{side}", f"b{side}", z1)
@@ -61,6 +65,7 @@ def crossed_pair_s4(ym, z1, z2, y3):
 
 
 def test_crossed_pair_gives_the_half_circuit():
+    # Draw a side near the output pair's
     ym = np.empty((len(F), 2, 2), complex)
     ym[:, 0, 0] = 6e-3 + 2.5e-2j
     ym[:, 1, 1] = 1e-3 + 1.2e-2j
@@ -69,12 +74,14 @@ def test_crossed_pair_gives_the_half_circuit():
     z1 = 0.3 + 2j * np.pi * F * 15e-12
     z2 = 0.6 + 2j * np.pi * F * 40e-12
     y3 = 2j * np.pi * F * 22.5e-15
+
+    # Match Sdd to the equations
     s4 = crossed_pair_s4(ym, z1, z2, y3)
     want = twoport.y2s(embed.half_circuit_y(ym, embed.series_y(z1), embed.series_y(z2), embed.crossed_y(y3)))
     got = mixed_mode(s4, plus=(0, 1), minus=(2, 3))["dd"]
     assert np.allclose(got, want, rtol=1e-9, atol=1e-12)
 
-    # show that a swapped sign or a lost 1/2 would not pass
+    # Fail wrong signs and pairings
     pp, pn, np_, nn = s4[:, :2, :2], s4[:, :2, 2:], s4[:, 2:, :2], s4[:, 2:, 2:]
     assert not np.allclose(0.5 * (pp + pn + np_ + nn), want, rtol=1e-3)
     assert not np.allclose(pp - pn - np_ + nn, want, rtol=1e-3)
@@ -100,17 +107,23 @@ def table_text(f, s4):
 
 
 def test_wrdata_read_back(tmp_path):
+    # Write a table
     s4 = side_by_side(random_two_port(len(F)))
     s4[:, 0, 3] = 0.1 - 0.2j
     path = tmp_path / "diff_s.txt"
     path.write_text(table_text(F, s4))
+
+    # Read it back
     f, s = read_wrdata(path, 4)
     assert f == pytest.approx(F, rel=1e-12)
     assert np.allclose(s, s4, rtol=1e-7, atol=1e-9)
-    assert s[1, 0, 3] == pytest.approx(0.1 - 0.2j)  # S_1_4 where S_1_4 belongs
+
+    # Find S_1_4 in place
+    assert s[1, 0, 3] == pytest.approx(0.1 - 0.2j)
 
 
 def garble(text, how):
+    """A copy of a table's text broken in the way that how names."""
     lines = text.splitlines()
     if how == "word":
         lines[2] = lines[2].replace(lines[2].split()[5], "nan?", 1)
@@ -153,6 +166,8 @@ def test_two_port_table_read_as_four_port_fails(tmp_path):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(WrdataError, match="no such wrdata table"):
         read_wrdata(tmp_path / "absent.txt", 4)
+
+    # Refuse an empty file
     path = tmp_path / "empty.txt"
     path.write_text("")
     with pytest.raises(WrdataError, match="empty"):
@@ -176,14 +191,17 @@ def fake_check(tmp_path, monkeypatch, cneu_drawn=22.5e-15, garbled=None):
     ym = side_near_79ghz(f)
     lg, ld, c = 15e-12, 40e-12, 22.5e-15
     band = f[(f >= 76e9) & (f <= 81e9)]
+
+    # Draw both sides with cneu_drawn
     z1 = passives.z_ind(band, lg, embed.RDC_L)
     z2 = passives.z_ind(band, ld, embed.RDC_L)
     s4 = crossed_pair_s4(side_near_79ghz(band), z1, z2, 2j * np.pi * band * cneu_drawn)
 
-    # stand in for the half deck's log and for ngspice
+    # Stand in for the half deck and kit
     (tmp_path / "half.log").write_text("half_ic_ma = 9.00001\nhalf_vbe_v = 0.882098\n")
     monkeypatch.setattr(embed, "cmim_terms", lambda cap: (1.5e-15, 40e-18))
 
+    # Stand in for ngspice
     def ngspice(deck, text, result, corner):
         assert ".param vbe0=0.882098" in text and "L=1.5e-11" in text and "L=4e-11" in text
         table = table_text(band, s4)
@@ -191,6 +209,9 @@ def fake_check(tmp_path, monkeypatch, cneu_drawn=22.5e-15, garbled=None):
         return "diff_ic_p_ma = 9.00001\ndiff_ic_n_ma = 9.00001\ndiff_cneu_ff = 22.5\ndiff_rneu_ohm = 0.055\n"
 
     monkeypatch.setattr(embed, "_ngspice", ngspice)
+
+    # Run the check
+    print(f"spice check on a nodal stand-in, Cneu {cneu_drawn * 1e15:.1f} fF drawn, table {garbled or 'clean'}")
     return embed.spice_check("tt", f, ym, (76e9, 81e9), (lg, ld, c), "out", tmp_path)
 
 

@@ -1,4 +1,4 @@
-"""Two-port figures on two-ports worked out by hand, and Touchstone that must fail."""
+"""Two-port figure tests"""
 
 from pathlib import Path
 
@@ -9,9 +9,11 @@ from bayneut.twoport import (TouchstoneError, db10, db20, figures, read_touchsto
                              write_touchstone, y2s)
 
 CASES = Path(__file__).parent / "cases"
-REL = 1e-5  # the hand values below carry 6 to 7 digits
 
-# Two-port A, in S at 50 ohm: S11 = 0.6, S12 = 0.1, S21 = 2j, S22 = 0.3.
+# Hold to the hand values' 6 to 7 digits
+REL = 1e-5
+
+# Work out two-port A by hand, in S at 50 ohm with S11 = 0.6, S12 = 0.1, S21 = 2j, S22 = 0.3.
 #   D   = S11 S22 - S12 S21 = 0.18 - 0.2j,  |D|^2 = 0.0324 + 0.04 = 0.0724
 #   K   = (1 - 0.36 - 0.09 + 0.0724) / (2 * 0.1 * 2) = 0.6224 / 0.4 = 1.556
 #   B1  = 1 + 0.36 - 0.09 - 0.0724 = 1.1976
@@ -19,24 +21,24 @@ REL = 1e-5  # the hand values below carry 6 to 7 digits
 #   U   = |20j - 1|^2 / (2 K 20 - 2 Re(20j)) = 401 / 62.24 = 6.442802
 #   Gma = 20 (1.556 - sqrt(1.556^2 - 1)) = 20 (1.556 - sqrt(1.421136))
 #       = 20 (1.556 - 1.192114) = 20 * 0.363886 = 7.277718
-# Ports swapped: S11 = 0.3, S12 = 2j, S21 = 0.1, S22 = 0.6. D and K are unchanged,
+# With the ports swapped, S11 = 0.3, S12 = 2j, S21 = 0.1, S22 = 0.6. D and K are unchanged,
 #   B1  = 1 + 0.09 - 0.36 - 0.0724 = 0.6576, MSG = 0.1 / 2 = 0.05,
 #   U   = |-0.05j - 1|^2 / (2 K 0.05 - 0) = 1.0025 / 0.1556 = 6.442802 (unchanged),
 #   Gma = 0.05 * 0.363886 = 0.0181943.
 S_A = np.array([[0.6, 0.1], [2j, 0.3]])
 
-# Two-port B, in Y: y11 = 2 mS, y12 = -0.1 mS, y21 = 40 mS, y22 = 1 mS.
+# Work out two-port B by hand, in Y with y11 = 2 mS, y12 = -0.1 mS, y21 = 40 mS, y22 = 1 mS.
 #   K   = (2 g11 g22 - Re(y12 y21)) / |y12 y21| = (4e-6 + 4e-6) / 4e-6 = 2
 #   U   = |y21 - y12|^2 / (4 (g11 g22 - g12 g21)) = 0.0401^2 / (4 (2e-6 + 4e-6))
 #       = 1.60801e-3 / 2.4e-5 = 67.00042
 #   MSG = |y21 / y12| = 400,  Gma = 400 (2 - sqrt(3)) = 400 * 0.2679492 = 107.1797
-#   At 50 ohm, normalized y11 = 0.1, y12 = -0.005, y21 = 2, y22 = 0.05:
+#   At 50 ohm, normalized y11 = 0.1, y12 = -0.005, y21 = 2, y22 = 0.05, so
 #   det = (1 + 0.1)(1 + 0.05) - (-0.005)(2) = 1.165
 #   S11 = ((1 - 0.1)(1 + 0.05) + y12 y21) / det = (0.945 - 0.01) / 1.165 = 0.935 / 1.165
 #   S22 = ((1 + 0.1)(1 - 0.05) + y12 y21) / det = (1.045 - 0.01) / 1.165 = 1.035 / 1.165
 #   D   = ((1 - 0.1)(1 - 0.05) - y12 y21) / det = (0.855 + 0.01) / 1.165 = 0.865 / 1.165
 #   B1  = 1 + (0.935^2 - 1.035^2 - 0.865^2) / 1.165^2 = 1 - 0.945225 / 1.357225 = 0.303561
-#   swapped: B1 = 1 + (1.035^2 - 0.935^2 - 0.865^2) / 1.165^2 = 1 - 0.551225 / 1.357225 = 0.593859
+#   Swapped, B1 = 1 + (1.035^2 - 0.935^2 - 0.865^2) / 1.165^2 = 1 - 0.551225 / 1.357225 = 0.593859
 Y_B = np.array([[2e-3, -0.1e-3], [40e-3, 1e-3]])
 
 
@@ -76,10 +78,13 @@ def test_two_port_from_y_ports_swapped():
 
 
 def test_scikit_rf_agrees_with_the_formulas():
+    # Add gain, so that both K < 1 and K > 1 occur
     rng = np.random.default_rng(7)
     s = 0.4 * (rng.normal(size=(200, 2, 2)) + 1j * rng.normal(size=(200, 2, 2)))
-    s[:, 1, 0] *= 6  # gain, so that both K < 1 and K > 1 occur
+    s[:, 1, 0] *= 6
     got = figures(s)
+
+    # Write out the formulas
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     d = s11 * s22 - s12 * s21
     k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(d) ** 2) / (2 * abs(s12 * s21))
@@ -89,6 +94,8 @@ def test_scikit_rf_agrees_with_the_formulas():
     msg = abs(s21 / s12)
     stable = k >= 1
     assert 20 < stable.sum() < 180
+
+    # Compare each figure
     assert got["k"] == pytest.approx(k, rel=1e-9)
     assert got["delta"] == pytest.approx(d, rel=1e-9)
     assert got["b1"] == pytest.approx(1 + abs(s11) ** 2 - abs(s22) ** 2 - abs(d) ** 2, rel=1e-9, abs=1e-12)
@@ -99,8 +106,8 @@ def test_scikit_rf_agrees_with_the_formulas():
 
 
 def test_gma_is_nan_below_k_1():
-    # S11 = S22 = 0.9, S21 = 3, S12 = 0.3: D = 0.81 - 0.9 = -0.09,
-    # K = (1 - 0.81 - 0.81 + 0.0081) / (2 * 0.9) = -0.6119 / 1.8 = -0.339944
+    # Take S11 = S22 = 0.9, S21 = 3, S12 = 0.3, so that D = 0.81 - 0.9 = -0.09 and
+    # K = (1 - 0.81 - 0.81 + 0.0081) / (2 * 0.9) = -0.6119 / 1.8 = -0.339944.
     got = figures(np.array([[0.9, 0.3], [3.0, 0.9]]))
     assert got["k"] == pytest.approx(-0.339944, rel=REL)
     assert np.isnan(got["gma"])
@@ -108,7 +115,7 @@ def test_gma_is_nan_below_k_1():
 
 
 def test_stacks_of_two_ports_keep_their_shape():
-    # A (2, 3) grid of two-ports, as a sweep of element values over frequency passes them.
+    # Pass a (2, 3) grid, as a sweep of element values does
     s = np.stack([np.stack([S_A, swap(S_A), y2s(Y_B)])] * 2)
     got = figures(s)
     assert got["k"].shape == (2, 3)
@@ -117,8 +124,9 @@ def test_stacks_of_two_ports_keep_their_shape():
 
 
 def test_db_helpers():
+    # Take 10 log10(20) for MSG
     got = figures(S_A)
-    assert got["msg_db"] == pytest.approx(13.0103, rel=REL)  # 10 log10(20)
+    assert got["msg_db"] == pytest.approx(13.0103, rel=REL)
     assert got["u_db"] == pytest.approx(10 * np.log10(6.442802), rel=REL)
     assert db10(100.0) == pytest.approx(20.0)
     assert db20(-0.1) == pytest.approx(-20.0)
@@ -131,7 +139,9 @@ def test_touchstone_written_and_read_back(tmp_path):
     network = read_touchstone(path)
     assert network.f == pytest.approx(f, rel=1e-12)
     assert network.s == pytest.approx(s, rel=1e-12, abs=1e-15)
-    assert network.s[0, 1, 0] == pytest.approx(2j)  # S21 where S21 belongs, not S12
+
+    # Find S21 in place
+    assert network.s[0, 1, 0] == pytest.approx(2j)
     assert figures(network.s)["k"] == pytest.approx([1.556, 1.556, 2.0], rel=REL)
 
 
