@@ -51,14 +51,15 @@ unprinted.
      - Self-heating makes the supply term of the trim budget +-1.7 to 2.2 %.
      - medium
      - Supply term at most +-1.5 %, or a reference that heats as the pair does.
-     - trim bench at 1.045 and 1.155 V: worst 2.18 % at tt over 20 dies; dc at tt:
-       iq_dvdd_pct 1.02 %.
+     - trim bench at 1.045 and 1.155 V over 20 dies: worst 2.51 % at fast (2.18 % at
+       tt); dc: iq_dvdd_pct 1.02 % at tt, 2.11 % at fast.
    * - R6
      - A 100 uA reference feeding every base current spreads the current by -37 % to
        +24 %; one reference device spreads it by +-20 %.
      - high
      - Reference of four unit npn13G2 at the pair's density, fed by a PMOS mirror.
-     - trim bench: iq_pre_err_pct -5.9 % to +13.8 % over 20 dies at tt.
+     - trim bench: iq_pre_err_pct -5.9 % to +13.8 % over 20 dies at tt, -8.1 % to
+       +16.8 % over tt, slow, fast and skew_under.
    * - R7
      - The corners reached only over-neutralization.
      - medium
@@ -80,7 +81,8 @@ unprinted.
      - Base ballast sized at beta_max triples its drop at beta_min.
      - medium
      - Ballast sized from beta's lower end.
-     - dc bench at each corner; trim bench spread.
+     - dc at every corner: output stage 17.77 to 18.41 mA at the trimmed code; trim
+       bench spread as in R6.
    * - R11
      - A 130 ohm load swings the collectors past 1.6 V at fast.
      - medium
@@ -117,7 +119,8 @@ unprinted.
      - The DAC's reach is -21 % to +18 % about code 1000, not symmetric.
      - medium
      - Untrimmed spread budget at code 1000 of -17 % to +23 %.
-     - trim bench at every trim corner and 20 dies (iq_pre_err_pct).
+     - trim bench at every trim corner and 20 dies (iq_pre_err_pct): -8.1 % to +16.8 %,
+       inside -17 % to +23 %.
    * - R18
      - The sequencer never runs against the transistors; a reversed D[3:0] passes.
      - high

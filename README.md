@@ -22,8 +22,9 @@ output power.
 
 Every figure below is on the schematic with estimated wire loads, at the code that the
 trim gives the corner's own die at 27 C and 1.1 V. Each comes from
-`signoff sim signoff/bayneut.toml BENCH --corner CORNER` with the bench named. Rows that
-are not met stand in `signoff/pending` with their reasons.
+`signoff sim signoff/bayneut.toml BENCH --corner CORNER` with the bench named, and the
+same figures came out of `make check` on a clean clone (about 17 minutes on 8 cores).
+Rows that are not met stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
@@ -33,7 +34,7 @@ are not met stand in `signoff/pending` with their reasons.
 | b1_1_200: B1, 1 to 200 GHz | above 0 | 0.018 | -1.58 at fast | sp | open |
 | s11_band: S11, 76 to 81 GHz | at most -7 dB | -13.0 dB | -2.9 dB at fast | sp | open |
 | compression_79g: at 2 dBm out | under 1 dB at tt | 0.23 dB | | compress | met |
-| iq_trimmed: I(VCCO) after trim, 20 dies | within 4 % of 18 mA | 2.18 % | see below | trim | see below |
+| iq_trimmed: I(VCCO) after trim, 20 dies, both supply ends | within 4 % of 18 mA | 2.18 % | 2.51 % at fast, 1.155 V, die 19 | trim | met |
 | pdc_typ: DC power | at most 62 mW at tt | 37.0 mW | | dc | met |
 | bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.0017 | 0.097 at fast | codestep | met |
 | cm_stability: kick decay | at most 0.1 | 4.3e-5 | 2.03 at fast | cmkick | open |
@@ -43,9 +44,10 @@ are not met stand in `signoff/pending` with their reasons.
 Printed figures at tt: S21 at 79 GHz 22.6 dB, gain ripple 3.25 dB (stretch limit 2 dB),
 output P1dB 6.2 dBm with a peak collector voltage of 1.59 V there, output-stage current
 17.77 mA at code 7, driver current 11.16 mA, IREF pin at 0.864 V, and the trimmed current
-1.02 % higher at 1.155 V than at 1.045 V. Over 20 dies at tt the current at code 1000
-before trim spans -5.9 % to +13.8 % of 18 mA, and the trimmed current drifts 0.56 % from
-27 C to the ends of the temperature range. VDET - VDREF reads 13.0 mV at -10 dBm output
+1.02 % higher at 1.155 V than at 1.045 V. Over 20 dies at each of tt, slow, fast and
+skew_under the current at code 1000 before trim spans -8.1 % to +16.8 % of 18 mA (-5.9 % to
++13.8 % at tt), and the nominal die's trimmed current drifts 0.56 % from 27 C to the ends
+of the temperature range at tt and 1.84 % at slow. VDET - VDREF reads 13.0 mV at -10 dBm output
 power, 76.3 mV at 0 dBm and 106.1 mV at 2 dBm (det).
 
 ## Commands
