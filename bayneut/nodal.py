@@ -102,3 +102,24 @@ class Network:
         mpp, mpi = m[:, :p, :p], m[:, :p, p:]
         mip, mii = m[:, p:, :p], m[:, p:, p:]
         return mpp - mpi @ np.linalg.solve(mii, mip)
+
+
+def crossed_pair_y(ym: np.ndarray, z1, z2, y3) -> np.ndarray:
+    """Four-port Y of a differential pair with both sides drawn out.
+
+    Each side runs from its input node through z1, the device ym (base to collector) and z2
+    to its output node, and y3 crosses from each input to the other side's output. The ports
+    are input p, output p, input n, output n.
+    """
+    network = Network(len(ym))
+
+    # Draw both sides
+    for side in "pn":
+        network.impedance(f"in{side}", f"b{side}", z1)
+        network.impedance(f"c{side}", f"out{side}", z2)
+        network.block([f"b{side}", f"c{side}"], ym)
+
+    # Cross the admittance
+    network.admittance("inp", "outn", y3)
+    network.admittance("inn", "outp", y3)
+    return network.port_y(["inp", "outp", "inn", "outn"])

@@ -24,15 +24,7 @@ def differential_solve(ym, z1, z2, y3):
     Each side has Z1 from A to B, the device from B to C and Z2 from C to D, and y3 runs from
     A+ to D- and from A- to D+.
     """
-    # Draw both sides
-    n = nodal.Network(len(F))
-    for s in "pn":
-        n.impedance(f"a{s}", f"b{s}", z1)
-        n.impedance(f"c{s}", f"d{s}", z2)
-        n.block([f"b{s}", f"c{s}"], ym)
-    n.admittance("ap", "dn", y3)
-    n.admittance("an", "dp", y3)
-    y4 = n.port_y(["ap", "dp", "an", "dn"])
+    y4 = nodal.crossed_pair_y(ym, z1, z2, y3)
 
     # Drive +v on the p side and -v on the n side, and take the current into the p side's ports
     half = np.empty((len(F), 2, 2), complex)

@@ -54,14 +54,7 @@ def crossed_pair_s4(ym, z1, z2, y3):
 
     The ports are in the spice check's order, the outer nodes of Lg p, Ld p, Lg n and Ld n.
     """
-    n = nodal.Network(len(ym))
-    for side in "pn":
-        n.impedance(f"g{side}", f"b{side}", z1)
-        n.impedance(f"c{side}", f"d{side}", z2)
-        n.block([f"b{side}", f"c{side}"], ym)
-    n.admittance("gp", "dn", y3)
-    n.admittance("gn", "dp", y3)
-    return skrf.network.y2s(n.port_y(["gp", "dp", "gn", "dn"]), twoport.Z0)
+    return skrf.network.y2s(nodal.crossed_pair_y(ym, z1, z2, y3), twoport.Z0)
 
 
 def test_crossed_pair_gives_the_half_circuit():
