@@ -95,7 +95,7 @@ def _finite(i):
 # Bench
 
 # Resolve these from the working folder, so start the bench in the project's root.
-SPICE = ("spice/passives.spice", "spice/core.spice", "spice/bayneut.spice")
+SPICE = ("spice/passives.spice", "spice/bayneut.spice")
 
 # Ramp, settle, then average
 TRAN = "tran 0.1n 300n 0 1n"

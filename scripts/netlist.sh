@@ -10,6 +10,9 @@ export PDK=ihp-sg13g2
 rc="$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc"
 [ -f "$rc" ] || { echo "netlist: $rc not found" >&2; exit 1; }
 
+# Find the project's own symbols (core places outstage and bias)
+export XSCHEM_USER_LIBRARY_PATH="$PWD/cells"
+
 # Make output and xschem folders
 mkdir -p build/netlist "${HOME:-/tmp}/.xschem"
 
