@@ -1,10 +1,11 @@
 # bayneut build and checks
 SHELL  := /bin/bash
 PY     := .venv/bin/python
+KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
 CFG    := signoff/bayneut.toml
 BENCHES_TYP := sp dc compress codestep cmkick det trim
 
-.PHONY: all venv netlist embed embed-drv typ corners mc test check core trim compress model clean
+.PHONY: all venv netlist embed embed-drv typ corners mc test check core core-gds core-png trim compress model clean
 
 all: typ
 
@@ -47,13 +48,21 @@ test: venv
 	$(PY) -m pytest -q tests
 
 # tests, sign-off, open rows
-check: test netlist
+check: test netlist core
 	set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$c"; signoff run $$c -j $$(nproc); done
 	@echo "== open rows (signoff/pending)"; cat signoff/pending
 
-core:
-	@echo "core: the drawn and extracted core is not built yet (signoff/pending: core-layout)"; exit 1
+# draw the core, then match and extract it
+core-gds: netlist
+	$(KLAYOUT_PY) scripts/core_gds.py build/gds/core.gds
+
+core: core-gds
+	signoff extract signoff/core.toml core
+
+# picture of the core for the docs
+core-png: core
+	$(KLAYOUT_PY) scripts/core_png.py build/gds/core.gds doc/core.png
 
 trim:
 	@echo "trim: the trim flow (make trim DIE=n, trim sequencer) is not built yet (signoff/pending: trimseq, flow)"; exit 1

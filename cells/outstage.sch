@@ -104,36 +104,4 @@ C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=C2b model=cap_cmim w=3.82e-06 l=3.8
 C {devices/lab_pin.sym} 900 170 0 0 {name=l67 lab=inn}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l68 lab=outp}
 T {Cneu 22.5 fF: with Lg and Ld, from make embed (largest band-minimum Gma holding K >= 1.1 at tt; no grid point held 1.2)} 920 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=Cw1 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l69 lab=bp}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l70 lab=gnd}
-T {estimated wire load} 1220 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1350 0 0 0 {name=Cw2 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 1350 -30 0 0 {name=l71 lab=bn}
-C {devices/lab_pin.sym} 1350 30 0 0 {name=l72 lab=gnd}
-T {estimated wire load} 1370 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=Cw3 model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l73 lab=cp}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l74 lab=gnd}
-T {estimated wire load} 1520 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1650 0 0 0 {name=Cw4 model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 1650 -30 0 0 {name=l75 lab=cn}
-C {devices/lab_pin.sym} 1650 30 0 0 {name=l76 lab=gnd}
-T {estimated wire load} 1670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=Cw5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l77 lab=inp}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l78 lab=gnd}
-T {estimated wire load} 1820 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1950 0 0 0 {name=Cw6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1950 -30 0 0 {name=l79 lab=inn}
-C {devices/lab_pin.sym} 1950 30 0 0 {name=l80 lab=gnd}
-T {estimated wire load} 1970 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=Cw7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l81 lab=outp}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l82 lab=gnd}
-T {estimated wire load} 2120 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 0 0 0 {name=Cw8 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2250 -30 0 0 {name=l83 lab=outn}
-C {devices/lab_pin.sym} 2250 30 0 0 {name=l84 lab=gnd}
-T {estimated wire load} 2270 -10 0 0 0.2 0.2 {}
 T {written by scripts/pairs_sch.py} -400 -750 0 0 0.2 0.2 {}

@@ -87,3 +87,30 @@ No output network holds K >= 1.2 at every corner
    Cause: at slow the embedded half circuit's K reaches only 1.00 in the band.
    Fix: the pick holds K >= 1.11 at tt (Lg = 15 pH, Ld = 40 pH, Cneu = 22.5 fF) and says
    so. The whole amplifier's K, not the half circuit's, is the arbiter.
+
+Core layout: itrim shorted to gnd
+   What failed: the first ``signoff extract signoff/core.toml core`` reported the ports
+   itrim and gnd shorted.
+   Cause: each NMOS row's body tap ran above the channel with its via at the tap's left
+   end, right under the first drain strap of MS2, whose finger pitch is only 0.51 um.
+   Fix: the tap starts 1 um left of the device and its via sits there, clear of every
+   drain strap.
+
+Core layout: gate contacts off the poly bar
+   What failed: the kit's DRC deck found two contacts outside GatPoly (Cnt.g) and one
+   short of Metal1 (Cnt.h, M1.c, M1.c1) at the ends of MS2's gate bar.
+   Cause: a 0.16 um contact on a 0.13 um finger overhangs the finger, and the poly and
+   Metal1 bars ended at the outer fingers.
+   Fix: both bars run 0.1 um and 0.15 um past the outer fingers.
+
+Extracted core lost 8.5 dB of S21
+   What failed: with the extracted core, the sp bench at tt gave S21 12.5 dB (21.0 on
+   the schematic) and K 1.07.
+   Cause: the p and n collector buses, and the base buses, ran side by side at 0.4 um
+   spacing along the 134 um row, about 13 fF between each pair, which loads the pair
+   differentially at twice that. Each RF net held 22 to 30 fF against the 4 to 6 fF
+   that the schematic had estimated.
+   Fix: the buses sit 2.5 um apart with the reference's bus between p and n, which
+   leaves about 13 to 16 fF a net and 0.9 fF between them: S21 17.8 dB, K 1.20 at tt.
+   The networks are not yet retuned to the extracted loads (``core-layout`` in
+   ``signoff/pending``).

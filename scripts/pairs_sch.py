@@ -23,8 +23,7 @@ OUTSTAGE = dict(
     # Cneu 22.5 fF a side with Lg 15 pH and Ld 40 pH, from `make embed` (output stage, tt pick, K >= 1.1)
     cn_w=3.82e-6, cn_l=3.82e-6,
 
-    # Wire loads of the base and collector buses, and of Cneu's crossing
-    wire_b=4e-15, wire_c=6e-15, wire_x=3e-15,
+    # No estimated wire loads: the stage is drawn in the core, whose extraction gives them
 )
 
 
@@ -156,12 +155,6 @@ def outstage():
     why = f"Cneu {c:.1f} fF: with Lg and Ld, from make embed (largest band-minimum Gma holding K >= 1.1 at tt; no grid point held 1.2)"
     sh.cmim("C2a", 900, 0, "inp", "outn", p["cn_w"], p["cn_l"], why)
     sh.cmim("C2b", 900, 200, "inn", "outp", p["cn_w"], p["cn_l"], why)
-
-    # Add the wire loads
-    loads = [("bp", p["wire_b"]), ("bn", p["wire_b"]), ("cp", p["wire_c"]), ("cn", p["wire_c"]),
-             ("inp", p["wire_x"]), ("inn", p["wire_x"]), ("outp", p["wire_x"]), ("outn", p["wire_x"])]
-    for i, (net, cc) in enumerate(loads):
-        sh.cpara(f"Cw{i + 1}", 1200 + 150 * i, 0, net, cc, "estimated wire load")
     return sh.body, ports, "output pair, Cneu crossed"
 
 

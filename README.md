@@ -15,7 +15,7 @@ output power.
            c.t. VBD                                          |  node to the far side's Ld one               +-- detector: VDET, VDREF
  IREF 100 uA --> bias: HV NMOS mirror -> PMOS mirror -> 4-unit HBT reference -> VBO, VBD (rppd ballast)
  D[3:0] -------> trim DAC: binary-weighted sg13_hv sinks beside the NMOS mirror, current rising with code
-                 drawn core (not drawn yet) = output stage + bias; baluns, Lg and Ld are lumped Q = 15 models
+                 drawn core = output stage + bias; baluns, Lg and Ld are lumped Q = 15 models
 ```
 
 ## Results
@@ -52,7 +52,8 @@ power, 76.3 mV at 0 dBm and 106.1 mV at 2 dBm (det).
 
 ## Commands
 
-You need ngspice 45, xschem, Python 3.11 or newer, the IHP SG13G2 kit under `$PDK_ROOT`,
+You need ngspice 45, xschem, Magic, KLayout (with its Python module in `$PYTHON_EXE`),
+netgen, Python 3.11 or newer, the IHP SG13G2 kit under `$PDK_ROOT`,
 and `signoff`, the sign-off command installed on the machine, which judges every row. Only
 a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`.
@@ -66,8 +67,38 @@ that failed stands in `signoff/pending`.
 | `make corners` | sp and cmkick at every locked corner |
 | `make mc` | the trim bench at its four corners with 20 fixed-seed dies |
 | `make netlist` | the xschem leaf cells to `build/netlist/` |
+| `make core` | draws the core (output stage and bias) to `build/gds/core.gds`, then matches and extracts it to `build/extracted/core.spice` |
+| `make core-png` | redraws `doc/core.png`, the picture of the core's layout |
 
 `.ci/run` installs the Python packages into `.venv` and calls `make check`.
+
+## Layout
+
+The core is drawn by `scripts/core_gds.py` from the sizes in the xschem netlist, so a new
+Cneu or ballast value needs no edit of the script. The 16 pair units and the 4 reference
+units are the kit's npn13G2 cell in one row of 20, in a mirror-symmetric order
+(`abarbabrab` and its reverse), which gives both sides and the reference one centroid. The
+two Cneu cross above the pair, each bottom plate running to the far side, and the crossing
+is symmetric under a half turn. The ballast rppd (RR, RBO, RBD) share one width and lie in a
+row below the pair. The bias MOS, rppd and MIM are the kit's PCells. Every net leaves its
+row on a Metal3 bar, and bars of one net meet on a Metal4 trunk at the left.
+
+| figure | value |
+|---|---|
+| area | 45,092 um2 (195 by 230 um) |
+| DRC (kit deck) | no errors |
+| LVS | matched |
+| wiring | 1,570 fF in all; bp 12.6, bn 15.4, cp 12.8, cn 16.1 fF |
+| S21 at tt, 76 to 81 GHz | 17.8 dB extracted, 21.0 dB on the schematic |
+| K at tt, 1 to 200 GHz | 1.20 extracted, 1.32 on the schematic |
+
+The figures above came from `make core`, `signoff run signoff/core.toml` and
+`signoff sim signoff/bayneut.toml sp dc --corner tt`. DC power and the pair's current do
+not move (37.0 mW, 17.77 mA). `signoff/core.toml` holds one row on the core alone, the
+pair's current with IREF at 100 uA and a fixed 20 uA trim sink, and a planted layout fault
+that LVS catches.
+
+![core layout](doc/core.png)
 
 ## Benches
 
@@ -80,6 +111,7 @@ that failed stands in `signoff/pending`.
 | cmkick | a 20 ps, 200 uA kick into each stage's bases, in common mode and differentially | cm_decay, the worst late (2.0 to 2.5 ns after) over early peak-to-peak of the kicked stage's collectors |
 | det | five 79 GHz drive levels | vdet_m10dbm_mv, vdet_0dbm_mv, vdet_2dbm_mv (VDET - VDREF at the output power named), vdref_mv |
 | trim | the trim procedure on one die, then its current at the run's supply | iq_err_pct (a magnitude), iq_pre_err_pct (at code 1000), iq_drift_pct, code |
+| corebias (core.toml) | the core alone: IREF 100 uA, a fixed 20 uA trim sink, collectors at the supply | ipair_ma, iref_v |
 
 Every whole-circuit deck first runs the product's trim at 27 C and 1.1 V and prints
 trim_code, then measures at its own corner. The supplies come from `{vdd}` through
