@@ -10,8 +10,11 @@ DRIVER = dict(
     # 5 a side at the output pair's density of 1.125 mA a unit make 11.25 mA, within the 12 mA budget
     units=5,
 
-    # Cn1 8.0 fF a side, from `make embed` (driver stage, tt pick, K >= 1.2)
-    cn_w=2.26e-6, cn_l=2.26e-6,
+    # Cn1 with rsil in series and a base resistor a side, from `make embed-drv` (K >= 1.3 and
+    # B1 > 0 at every corner from 70 to 200 GHz, largest Gma at slow)
+    cn_w=2.35e-6, cn_l=2.35e-6,
+    rn_w=1e-6, rn_l=3.75e-6,
+    rb_w=4e-6, rb_l=0.5e-6,
 
     # Estimated wire loads of the base and collector buses across 5 units
     wire_b=3e-15, wire_c=4e-15,
@@ -20,8 +23,11 @@ OUTSTAGE = dict(
     # 8 a side at 1.125 mA make 18 mA for the pair, near peak fT and under ikf (2.25 mA a unit)
     units=8,
 
-    # Cneu 22.5 fF a side with Lg 15 pH and Ld 40 pH, from `make embed` (output stage, tt pick, K >= 1.1)
-    cn_w=3.82e-6, cn_l=3.82e-6,
+    # Cneu with rsil in series, Lg and Ld 10 pH, and a base resistor a side, from `make embed`
+    # (K >= 1.3 and B1 > 0 at every corner from 70 to 200 GHz, largest Gma at slow)
+    cn_w=3.162e-6, cn_l=3.162e-6,
+    rn_w=1e-6, rn_l=3.75e-6,
+    rb_w=2e-6, rb_l=0.5e-6,
 
     # No estimated wire loads: the stage is drawn in the core, whose extraction gives them
 )
@@ -73,6 +79,13 @@ class Sheet:
         self.label(x, y + 30, bot)
         self.body += text(note, x + 20, y - 10)
 
+    def rsil(self, name, x, y, a, b, w, l, note):
+        self.body += (f"C {{sg13g2_pr/rsil.sym}} {x} {y} 0 0 "
+                      f"{{name={name} model=rsil spiceprefix=X w={w:.3g} l={l:.3g} m=1 b=0 body=gnd}}\n")
+        self.label(x, y - 30, a)
+        self.label(x, y + 30, b)
+        self.body += text(note, x + 20, y - 10)
+
     def cpara(self, name, x, y, net, c, note):
         self.body += (f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 "
                       f"{{name={name} model=cparasitic C={c * 1e15:.3g}f spiceprefix=X}}\n")
@@ -115,6 +128,20 @@ def pair(sh, p, bases, cols, prefix):
             sh.npn(f"Q{prefix}{'ab'[side]}{i + 1}", 100 * i, 200 * side, c, b, "gnd", note)
 
 
+def base_resistors(sh, p, prefix, x):
+    # Put a base resistor a side inside the neutralization loop, between the port and the
+    # pair, because capacitive neutralization alone leaves K near 1 at the corners.
+    why = "base resistor: raises K across the corners (make embed)"
+    sh.rsil(f"RB{prefix}a", x, 0, "bp", "qbp", p["rb_w"], p["rb_l"], why)
+    sh.rsil(f"RB{prefix}b", x, 200, "bn", "qbn", p["rb_w"], p["rb_l"], why)
+
+
+def neutral_resistors(sh, p, prefix, x, far):
+    why = "in series with the crossed capacitor: damps the neutralizing branch (make embed)"
+    sh.rsil(f"RN{prefix}a", x, 0, "neutp", far[0], p["rn_w"], p["rn_l"], why)
+    sh.rsil(f"RN{prefix}b", x, 200, "neutn", far[1], p["rn_w"], p["rn_l"], why)
+
+
 def driver():
     p = DRIVER
     sh = Sheet()
@@ -124,16 +151,18 @@ def driver():
     # Draw the pair
     sh.body += text("driver: differential common-emitter pair with plain cross-coupled cap_cmim "
                     "neutralization (Cn1 from each base to the far collector)", -400, -700)
-    pair(sh, p, ["bp", "bn"], ["cp", "cn"], "1")
+    pair(sh, p, ["qbp", "qbn"], ["cp", "cn"], "1")
+    base_resistors(sh, p, "1", 500)
 
     # Cross Cn1 to far collectors
     c = cmim_ff(p["cn_w"], p["cn_l"])
-    why = f"Cn1 {c:.1f} fF: cancels the side's Cbc; value from make embed (driver stage)"
-    sh.cmim("C1a", 700, 0, "bp", "cn", p["cn_w"], p["cn_l"], why)
-    sh.cmim("C1b", 700, 200, "bn", "cp", p["cn_w"], p["cn_l"], why)
+    why = f"Cn1 {c:.1f} fF: cancels the side's Cbc; value from make embed-drv"
+    sh.cmim("C1a", 700, 0, "bp", "neutp", p["cn_w"], p["cn_l"], why)
+    sh.cmim("C1b", 700, 200, "bn", "neutn", p["cn_w"], p["cn_l"], why)
+    neutral_resistors(sh, p, "1", 850, ["cn", "cp"])
 
     # Add the wire loads
-    for i, (net, cc) in enumerate([("bp", p["wire_b"]), ("bn", p["wire_b"]), ("cp", p["wire_c"]), ("cn", p["wire_c"])]):
+    for i, (net, cc) in enumerate([("qbp", p["wire_b"]), ("qbn", p["wire_b"]), ("cp", p["wire_c"]), ("cn", p["wire_c"])]):
         sh.cpara(f"Cw{i + 1}", 1000 + 150 * i, 0, net, cc, "estimated wire load")
     return sh.body, ports, "driver pair, Cn1 crossed"
 
@@ -148,13 +177,15 @@ def outstage():
     sh.body += text("outstage: complex-neutralized differential common-emitter pair. Cneu runs from each "
                     "Lg outer node (inp, inn) to the far side's Ld outer node (outn, outp); Lg (inp-bp) and "
                     "Ld (cp-outp) are lumped outside the cell", -400, -700)
-    pair(sh, p, ["bp", "bn"], ["cp", "cn"], "2")
+    pair(sh, p, ["qbp", "qbn"], ["cp", "cn"], "2")
+    base_resistors(sh, p, "2", 800)
 
     # Cross Cneu between outer nodes
     c = cmim_ff(p["cn_w"], p["cn_l"])
-    why = f"Cneu {c:.1f} fF: with Lg and Ld, from make embed (largest band-minimum Gma holding K >= 1.1 at tt; no grid point held 1.2)"
-    sh.cmim("C2a", 900, 0, "inp", "outn", p["cn_w"], p["cn_l"], why)
-    sh.cmim("C2b", 900, 200, "inn", "outp", p["cn_w"], p["cn_l"], why)
+    why = f"Cneu {c:.1f} fF: with Lg, Ld and its series rsil, from make embed"
+    sh.cmim("C2a", 900, 0, "inp", "neutp", p["cn_w"], p["cn_l"], why)
+    sh.cmim("C2b", 900, 200, "inn", "neutn", p["cn_w"], p["cn_l"], why)
+    neutral_resistors(sh, p, "2", 1050, ["outn", "outp"])
     return sh.body, ports, "output pair, Cneu crossed"
 
 
