@@ -20,11 +20,12 @@ DECK = ROOT / "benches" / "embed_half.sp"
 SIDES = {"out": ROOT / "benches" / "embed_side_out.sp", "drv": ROOT / "benches" / "embed_side_drv.sp"}
 OUT = ROOT / "build" / "embed"
 
-# Hold K >= 1.2 across the band at the first corner (architecture, section "Budgets").
-K_AIM = 1.2
-
-# Stable at other corners
+# Hold K >= 1.3 and B1 >= 0.05 at every corner from 70 to 200 GHz. K alone is not enough:
+# the first pick held K >= 1.1 with |D| > 1 (B1 < 0), and the amplifier oscillated at fast.
+K_AIM = 1.3
 K_ALL = 1.0
+B1_MIN = 0.05
+STABLE_FROM = 70e9
 
 # Keep the output stage's Lg and Ld at least as long as the routing that reaches the pair.
 L_MIN = 10e-12
@@ -53,9 +54,17 @@ CHECK_AT = (76e9, 79e9, 81e9)
 
 # Sweep Lg and Ld from a short trace to about half a resonator's worth at 79 GHz, and Cneu
 # around the side's Cbc, which Im(Y12) at 79 GHz puts near 14 fF for 8 units.
-LG_GRID = np.arange(0.0, 121e-12, 5e-12)
-LD_GRID = np.arange(0.0, 121e-12, 5e-12)
-C_GRID = np.arange(6e-15, 36.25e-15, 0.5e-15)
+LG_GRID = np.arange(10e-12, 41e-12, 10e-12)
+LD_GRID = np.arange(10e-12, 41e-12, 10e-12)
+C_GRID = np.arange(8e-15, 26.25e-15, 0.5e-15)
+
+# Base resistor and the resistor in series with Cneu, in ohm
+RB_GRID = (0.0, 1.0, 2.0, 3.0, 4.0, 6.0)
+RN_GRID = (0.0, 5.0, 10.0, 15.0, 25.0, 35.0, 50.0)
+
+# Driver: plain crossed Cn1, no Lg or Ld
+DRV_GRIDS = {"lg_grid": [0.0], "ld_grid": [0.0], "c_grid": np.arange(3e-15, 12.1e-15, 0.25e-15),
+             "rb_grid": (0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0)}
 
 
 def series_y(z: np.ndarray) -> np.ndarray:
@@ -139,14 +148,14 @@ def embedded_y(f, ym, lg, ld, cneu, rdc_g=RDC_L, rdc_d=RDC_L, rneu=0.0) -> np.nd
 
 
 def gains(y: np.ndarray) -> dict:
-    """Gma, MSG, U, K and Gmax as linear power ratios of Y arrays at 50 ohm."""
+    """Gma, MSG, U, K, B1 and Gmax (power ratios) of Y arrays at 50 ohm."""
     s = twoport.y2s(y)
     g = twoport.figures(s)
     u = g["u"]
 
     # Take Gmax from U, which nears 4U (Complex Device Neutralization thesis, eq. 2.1 to 2.5)
     gmax = (2 * u - 1) + 2 * np.sqrt(np.maximum(u * (u - 1), 0.0))
-    return {"gma": g["gma"], "msg": g["msg"], "u": u, "k": g["k"], "gmax": gmax}
+    return {"gma": g["gma"], "msg": g["msg"], "u": u, "k": g["k"], "b1": g["b1"], "gmax": gmax}
 
 
 def db(x):
@@ -198,82 +207,93 @@ def run_half(corner: str, workdir: Path, stage: str = "out") -> Path:
     return s2p
 
 
-def sweep(f, ym_by_corner: dict, band, lg_grid=LG_GRID, ld_grid=LD_GRID, c_grid=C_GRID):
-    """Rows (Lg, Ld, Cneu, band-minimum Gma at the first corner, {corner: band-minimum K}).
+def sweep(f, ym_by_corner: dict, band, lg_grid=LG_GRID, ld_grid=LD_GRID, c_grid=C_GRID,
+          rb_grid=RB_GRID, rn_grid=RN_GRID, stable_from=STABLE_FROM):
+    """Rows (Lg, Ld, Cneu, Rb, Rneu, band-minimum Gma at the first corner, {corner: K min},
+    {corner: B1 min}), K and B1 taken from stable_from to the last frequency.
 
     Gma counts as 0 where it is NaN. Raises ValueError if no point of f lies in band.
     """
     inb = (f >= band[0]) & (f <= band[1])
     if not inb.any():
         raise ValueError("embed: no data points inside the band")
-    fb = f[inb]
+    keep = (f >= min(stable_from, band[0]))
+    fk = f[keep]
+    stab = fk >= stable_from
+    band_k = (fk >= band[0]) & (fk <= band[1])
+    c_grid = np.asarray(c_grid)
     names = list(ym_by_corner)
     rows = []
-    for lg in lg_grid:
-        for ld in ld_grid:
-            # Take every Cneu at once
-            kmins, gmin = {}, None
-            for name in names:
-                y = embedded_y(fb, ym_by_corner[name][inb], lg, ld, c_grid[:, None])
-                g = gains(y)
-                kmins[name] = np.min(g["k"], axis=-1)
-                if gmin is None:
-                    gm = np.where(np.isnan(g["gma"]), 0.0, g["gma"])
-                    gmin = np.min(gm, axis=-1)
+    for rb in rb_grid:
+        for rn in rn_grid:
+            for lg in lg_grid:
+                for ld in ld_grid:
+                    # Take every Cneu at once
+                    kmins, b1mins, gmin = {}, {}, None
+                    for name in names:
+                        y = embedded_y(fk, ym_by_corner[name][keep], lg, ld, c_grid[:, None],
+                                       rdc_g=RDC_L + rb, rneu=rn)
+                        g = gains(y)
+                        kmins[name] = np.min(g["k"][:, stab], axis=-1)
+                        b1mins[name] = np.min(g["b1"][:, stab], axis=-1)
+                        if gmin is None:
+                            gm = np.where(np.isnan(g["gma"][:, band_k]), 0.0, g["gma"][:, band_k])
+                            gmin = np.min(gm, axis=-1)
 
-            # Add one row a Cneu
-            for i, c in enumerate(c_grid):
-                rows.append((lg, ld, c, float(gmin[i]), {n: float(kmins[n][i]) for n in names}))
+                    # Add one row a Cneu
+                    for i, c in enumerate(c_grid):
+                        rows.append((lg, ld, c, rb, rn, float(gmin[i]), {n: float(kmins[n][i]) for n in names},
+                                     {n: float(b1mins[n][i]) for n in names}))
     return rows
 
 
-def pick(rows, k_aim=K_AIM, k_all=K_ALL, l_min=0.0):
-    """The row with the largest band-minimum Gma at the first corner, and the K held there.
+def pick(rows, k_aim=K_AIM, k_all=K_ALL, b1_min=B1_MIN, l_min=0.0):
+    """The row with the largest band-minimum Gma at the first corner, and the K held.
 
-    The row has K >= k_aim at the first corner, K >= k_all at every corner, and Lg and Ld of
-    at least l_min. Where no row reaches k_aim, the aim steps down in steps of 0.01 to the
-    highest K that some row holds. Returns (row, k_held), or (None, None) where no row holds
-    k_all at every corner.
+    The row has K >= k_aim and B1 >= b1_min at every corner, and Lg and Ld of at least l_min.
+    Where no row reaches k_aim, the aim steps down in steps of 0.01 to the highest K that
+    some row holds at every corner. Returns (row, k_held), or (None, None) where no row
+    holds k_all and b1_min at every corner.
     """
     # Keep stable rows
-    ok = []
-    for r in rows:
-        if r[0] >= l_min and r[1] >= l_min and r[3] > 0 and all(k >= k_all for k in r[4].values()):
-            ok.append(r)
+    ok = [r for r in rows if r[0] >= l_min and r[1] >= l_min and r[5] > 0
+          and all(k >= k_all for k in r[6].values()) and all(b >= b1_min for b in r[7].values())]
     if not ok:
         return None, None
 
     # Step the aim down
-    first = next(iter(ok[0][4]))
-    reach = max(r[4][first] for r in ok)
+    reach = max(min(r[6].values()) for r in ok)
     held = k_aim if reach >= k_aim else np.floor(reach * 100) / 100
 
     # Take the best Gma
-    best = max((r for r in ok if r[4][first] >= held), key=lambda r: r[3])
+    best = max((r for r in ok if min(r[6].values()) >= held), key=lambda r: r[5])
     return best, float(held)
 
 
 def report(f, ym_by_corner, band, choice, k_held, l_min, out=sys.stdout) -> dict:
-    lg, ld, c = choice[0], choice[1], choice[2]
+    lg, ld, c, rb, rn = choice[:5]
     first = next(iter(ym_by_corner))
-    summary = {"lg_h": lg, "ld_h": ld, "cneu_f": c, "k_first_held": k_held, "corners": {}}
+    summary = {"lg_h": lg, "ld_h": ld, "cneu_f": c, "rb_ohm": rb, "rneu_ohm": rn, "k_held": k_held, "corners": {}}
 
     # Print the pick
-    print(f"picked network: Lg = {lg * 1e12:.1f} pH, Ld = {ld * 1e12:.1f} pH, Cneu = {c * 1e15:.1f} fF"
-          f" (Q = 15 ladder): the largest band-minimum Gma at {first} with K >= {k_held:.2f} across the band"
-          f" there and K >= {K_ALL} at every corner run; Lg, Ld >= {l_min * 1e12:.0f} pH", file=out)
+    print(f"picked network: Lg = {lg * 1e12:.1f} pH, Ld = {ld * 1e12:.1f} pH, Cneu = {c * 1e15:.2f} fF"
+          f" with {rn:.0f} ohm in series, base resistor {rb:.0f} ohm (Q = 15 ladder): the largest band-minimum"
+          f" Gma at {first} with K >= {k_held:.2f} and B1 >= {B1_MIN} from {STABLE_FROM / 1e9:.0f} to"
+          f" {f[-1] / 1e9:.0f} GHz at every corner run; Lg, Ld >= {l_min * 1e12:.0f} pH", file=out)
     if k_held < K_AIM:
-        print(f"note: no network of the grid holds K >= {K_AIM} at {first} with K >= {K_ALL} at every corner;"
-              f" the highest K held at {first} is {k_held:.2f}", file=out)
+        print(f"note: no network of the grid holds K >= {K_AIM} at every corner; the highest K held is {k_held:.2f}",
+              file=out)
 
     # Print each corner
     inb = (f >= band[0]) & (f <= band[1])
+    stab = f >= STABLE_FROM
     for name, ym in ym_by_corner.items():
         bare = gains(ym)
-        g = gains(embedded_y(f, ym, lg, ld, c))
+        g = gains(embedded_y(f, ym, lg, ld, c, rdc_g=RDC_L + rb, rneu=rn))
+        b1 = g["b1"]
         near = f[(db(g["gma"]) >= db(g["gmax"]) - NEAR_DB) & (g["k"] >= 1)]
         print(f"\ncorner {name}:  f/GHz  Gma/dB  MSG/dB  U/dB  Gmax/dB  K   (bare device: MSG/dB U/dB K)", file=out)
-        for fx in (60e9, 70e9, 76e9, 78.5e9, 81e9, 90e9, 100e9):
+        for fx in (60e9, 70e9, 76e9, 78.5e9, 81e9, 90e9, 100e9, 150e9, 200e9):
             i = int(np.argmin(abs(f - fx)))
             print(f"  {f[i] / 1e9:6.1f} {db(g['gma'][i]):7.2f} {db(g['msg'][i]):7.2f} {db(g['u'][i]):6.2f}"
                   f" {db(g['gmax'][i]):7.2f} {g['k'][i]:5.2f}   ({db(bare['msg'][i]):5.2f} {db(bare['u'][i]):5.2f}"
@@ -282,9 +302,11 @@ def report(f, ym_by_corner, band, choice, k_held, l_min, out=sys.stdout) -> dict
         # Sum up the band
         span = f"{near.min() / 1e9:.1f} to {near.max() / 1e9:.1f} GHz" if near.size else "nowhere"
         gb = np.nan_to_num(g["gma"][inb], nan=0.0)
-        print(f"  band: Gma min {db(gb.min()):.2f} dB, K min {g['k'][inb].min():.2f};"
-              f" Gma within {NEAR_DB} dB of Gmax (about 4U) from {span}", file=out)
-        summary["corners"][name] = {"gma_band_min_db": float(db(gb.min())), "k_band_min": float(g["k"][inb].min()),
+        print(f"  band: Gma min {db(gb.min()):.2f} dB; from {STABLE_FROM / 1e9:.0f} GHz up: K min"
+              f" {g['k'][stab].min():.2f}, B1 min {b1[stab].min():.3f}; Gma within {NEAR_DB} dB of Gmax"
+              f" (about 4U) from {span}", file=out)
+        summary["corners"][name] = {"gma_band_min_db": float(db(gb.min())), "k_min": float(g["k"][stab].min()),
+                                    "b1_min": float(b1[stab].min()),
                                     "u_79_db": float(db(g["u"][int(np.argmin(abs(f - 79e9)))]))}
     return summary
 
@@ -332,26 +354,27 @@ def _echoed(log: str, name: str, where: Path) -> float:
     return float(found[1])
 
 
-def run_diff(corner: str, workdir: Path, stage: str, lg: float, ld: float, w_um: float, vbe: float, fb):
+def run_diff(corner: str, workdir: Path, stage: str, lg: float, ld: float, w_um: float, vbe: float, fb,
+             rb: float = 0.0, rn: float = 0.0):
     """Run benches/embed_diff.sp with the picked network at corner.
 
     Returns f, S of shape (N, 4, 4) and the values that the deck echoes.
     """
     # Draw L = 0 as RDC alone
-    def series(name, value):
+    def series(name, value, extra=0.0):
         if value > 0:
-            element = f"x1 a b ind_q15 L={value:.9g} RDC={RDC_L:.9g}"
+            element = f"x1 a b ind_q15 L={value:.9g} RDC={RDC_L + extra:.9g}"
         else:
-            element = f"r1 a b {max(RDC_L, passives.RDC_MIN):.9g}"
+            element = f"r1 a b {max(RDC_L + extra, passives.RDC_MIN):.9g}"
         return f".subckt {name} a b\n{element}\n.ends {name}\n"
 
     # Write the network
     network = "".join([
         f"* picked network: Lg {lg * 1e12:.1f} pH, Ld {ld * 1e12:.1f} pH, Cneu w = l = {w_um:.4f} um\n",
         f'.include "{PASSIVES}"\n',
-        series("lg", lg),
+        series("lg", lg, rb),
         series("ld", ld),
-        f".param vbe0={vbe:.9g} wneu={w_um * 1e-6:.9g}\n",
+        f".param vbe0={vbe:.9g} wneu={w_um * 1e-6:.9g} rneu_s={max(rn, passives.RDC_MIN):.9g}\n",
         f".param sp_n={len(fb)} sp_f1={fb[0]:.12g} sp_f2={fb[-1]:.12g}\n",
     ])
 
@@ -373,7 +396,7 @@ def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out
     Raises RuntimeError where the run can't be made or doesn't match the half deck's bias,
     frequencies or Cneu.
     """
-    lg, ld, c = choice[0], choice[1], choice[2]
+    lg, ld, c, rb, rn = choice[:5]
     inb = (f >= band[0]) & (f <= band[1])
     fb = f[inb]
 
@@ -387,7 +410,7 @@ def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out
 
     # Size Cneu, run both sides
     size = cmim_size(c, corners.load()[corner]["cap"])
-    fs, s4, echoed = run_diff(corner, workdir, stage, lg, ld, size["w_um"], vbe, fb)
+    fs, s4, echoed = run_diff(corner, workdir, stage, lg, ld, size["w_um"], vbe, fb, rb, rn)
 
     # Check frequencies, bias, Cneu
     if fs.shape != fb.shape or not np.allclose(fs, fb, rtol=1e-9, atol=0):
@@ -403,8 +426,8 @@ def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out
     # Compare with the differential mode
     sdd = twoport.mixed_mode(s4, plus=(0, 1), minus=(2, 3))["dd"]
     spice = twoport.figures(sdd)
-    eq = gains(embedded_y(fb, ym[inb], lg, ld, c))
-    eq_r = gains(embedded_y(fb, ym[inb], lg, ld, c, rneu=echoed["diff_rneu_ohm"]))
+    eq = gains(embedded_y(fb, ym[inb], lg, ld, c, rdc_g=RDC_L + rb, rneu=rn))
+    eq_r = gains(embedded_y(fb, ym[inb], lg, ld, c, rdc_g=RDC_L + rb, rneu=rn + echoed["diff_rneu_ohm"]))
     gma_eq, gma_spice, gma_eq_r = db(eq["gma"]), db(spice["gma"]), db(eq_r["gma"])
     with np.errstate(invalid="ignore"):
         diff = np.nan_to_num(np.abs(gma_spice - gma_eq), nan=np.inf)
@@ -456,18 +479,19 @@ def spice_check(corner: str, f, ym, band, choice, stage: str, workdir: Path, out
 
 EPILOG = """\
 It runs benches/embed_half.sp, one side of the stage's pair at its bias, in ngspice at each
-corner named, unless --touchstone gives the files, and sweeps Lg, Ld and Cneu over the
-half-circuit equations (Cneu alone for the driver). At each corner it prints Gma, MSG, U,
-Gmax and K with the bare side's MSG, U and K beside them, and where the embedded Gma comes
-within 1 dB of Gmax (about 4U). The network it picks has the largest band-minimum Gma at
-the first corner with K >= 1.2 across the band there and K >= 1 at every corner run. Where
-no network holds 1.2, it aims at the highest K that one holds, rounded down to 0.01.
+corner named, unless --touchstone gives the files, and sweeps Lg, Ld, Cneu, the resistor in
+series with Cneu and the base resistor over the half-circuit equations (no Lg or Ld for the
+driver). At each corner it prints Gma, MSG, U, Gmax and K with the bare side's MSG, U and K
+beside them, and where the embedded Gma comes within 1 dB of Gmax (about 4U). The network it
+picks has the largest band-minimum Gma at the first corner (slow by default) with K >= 1.3
+and B1 >= 0.05 from 70 to 200 GHz at every corner run. Where no network holds 1.3, it aims
+at the highest K that one holds, rounded down to 0.01.
 
 It then simulates the pick at the first corner with both sides drawn out in
-benches/embed_diff.sp, Lg and Ld as ind_q15 and Cneu as the kit's cap_cmim, and reduces
-that four-port to its differential mode. It exits 1 if Gma there misses the equations by
-more than 0.3 dB anywhere in the band (design review, finding R3). The pick and the
-check's figures go to build/embed/choice_STAGE.json.
+benches/embed_diff.sp, Lg and Ld as ind_q15, Cneu as the kit's cap_cmim, and reduces that
+four-port to its differential mode. It exits 1 if Gma there misses the equations by more
+than 0.3 dB anywhere in the band (design review, finding R3). The pick and the check's
+figures go to build/embed/choice_STAGE.json.
 """
 
 
@@ -478,7 +502,7 @@ def main(argv=None) -> int:
                                  epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--band", nargs=2, type=float, required=True, metavar=("F1", "F2"), help="band edges in Hz")
     ap.add_argument("--q", type=float, required=True, help="inductor Q; must be the ladder's (spice/passives.spice)")
-    ap.add_argument("--corners", nargs="+", default=["tt", "fast", "skew_under", "slow"],
+    ap.add_argument("--corners", nargs="+", default=["slow", "tt", "fast", "skew_under"],
                     help="first one picks the gain; K is held at all")
     ap.add_argument("--stage", choices=["out", "drv"], default="out",
                     help="out: the output stage, Lg, Ld and Cneu swept; drv: the driver, plain crossed Cn1 (Lg = Ld = 0)")
@@ -515,11 +539,12 @@ def main(argv=None) -> int:
 
     # Sweep and pick
     ym = {c: n.y for c, n in nets.items()}
-    grids = {} if a.stage == "out" else {"lg_grid": [0.0], "ld_grid": [0.0]}
+    grids = {} if a.stage == "out" else DRV_GRIDS
     l_min = L_MIN if a.stage == "out" else 0.0
     choice, held = pick(sweep(f, ym, band, **grids), l_min=l_min)
     if choice is None:
-        print(f"embed: no network in the grid keeps K >= {K_ALL} across the band at every corner", file=sys.stderr)
+        print(f"embed: no network in the grid keeps K >= {K_ALL} and B1 >= {B1_MIN} from {STABLE_FROM / 1e9:.0f} GHz up"
+              f" at every corner", file=sys.stderr)
         return 1
     OUT.mkdir(parents=True, exist_ok=True)
     summary = report(f, ym, band, choice, held, l_min)

@@ -25,9 +25,11 @@ xlgn gn bn lg
 xldp cp dp ld
 xldn cn dn ld
 
-* cross Cneu, top plate on the Lg outer node as in outstage
-xcneup gp dn cap_cmim w={wneu} l={wneu} m=1
-xcneun gn dp cap_cmim w={wneu} l={wneu} m=1
+* cross Cneu and its series resistor, top plate on the Lg outer node as in outstage
+xcneup gp np cap_cmim w={wneu} l={wneu} m=1
+xcneun gn nn cap_cmim w={wneu} l={wneu} m=1
+rneup np dn {rneu_s}
+rneun nn dp {rneu_s}
 
 * add ports 1 = Lg outer p, 2 = Ld outer p, 3 = Lg outer n, 4 = Ld outer n
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50

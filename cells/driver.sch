@@ -62,11 +62,11 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l37 lab=cn}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l38 lab=qbn}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l39 lab=gnd}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l40 lab=gnd}
-C {sg13g2_pr/rsil.sym} 500 0 0 0 {name=RB1a model=rsil spiceprefix=X w=4e-06 l=5e-07 m=1 b=0 body=gnd}
+C {sg13g2_pr/rsil.sym} 500 0 0 0 {name=RB1a model=rsil spiceprefix=X w=6e-06 l=5e-07 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l41 lab=bp}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l42 lab=qbp}
 T {base resistor: raises K across the corners (make embed)} 520 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 500 200 0 0 {name=RB1b model=rsil spiceprefix=X w=4e-06 l=5e-07 m=1 b=0 body=gnd}
+C {sg13g2_pr/rsil.sym} 500 200 0 0 {name=RB1b model=rsil spiceprefix=X w=6e-06 l=5e-07 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l43 lab=bn}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l44 lab=qbn}
 T {base resistor: raises K across the corners (make embed)} 520 190 0 0 0.2 0.2 {}
@@ -78,11 +78,11 @@ C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=C1b model=cap_cmim w=2.35e-06 l=2.3
 C {devices/lab_pin.sym} 700 170 0 0 {name=l47 lab=bn}
 C {devices/lab_pin.sym} 700 230 0 0 {name=l48 lab=neutn}
 T {Cn1 8.7 fF: cancels the side's Cbc; value from make embed-drv} 720 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 850 0 0 0 {name=RN1a model=rsil spiceprefix=X w=1e-06 l=3.75e-06 m=1 b=0 body=gnd}
+C {sg13g2_pr/rsil.sym} 850 0 0 0 {name=RN1a model=rsil spiceprefix=X w=1e-06 l=2.4e-06 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 850 -30 0 0 {name=l49 lab=neutp}
 C {devices/lab_pin.sym} 850 30 0 0 {name=l50 lab=cn}
 T {in series with the crossed capacitor: damps the neutralizing branch (make embed)} 870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 850 200 0 0 {name=RN1b model=rsil spiceprefix=X w=1e-06 l=3.75e-06 m=1 b=0 body=gnd}
+C {sg13g2_pr/rsil.sym} 850 200 0 0 {name=RN1b model=rsil spiceprefix=X w=1e-06 l=2.4e-06 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 850 170 0 0 {name=l51 lab=neutn}
 C {devices/lab_pin.sym} 850 230 0 0 {name=l52 lab=cp}
 T {in series with the crossed capacitor: damps the neutralizing branch (make embed)} 870 190 0 0 0.2 0.2 {}

@@ -11,10 +11,11 @@ DRIVER = dict(
     units=5,
 
     # Cn1 with rsil in series and a base resistor a side, from `make embed-drv` (K >= 1.3 and
-    # B1 > 0 at every corner from 70 to 200 GHz, largest Gma at slow)
+    # B1 >= 0.05 at every corner from 70 to 200 GHz, largest Gma at slow)
+    # (8.25 fF, 25 ohm, 2 ohm)
     cn_w=2.35e-6, cn_l=2.35e-6,
-    rn_w=1e-6, rn_l=3.75e-6,
-    rb_w=4e-6, rb_l=0.5e-6,
+    rn_w=1e-6, rn_l=2.4e-6,
+    rb_w=6e-6, rb_l=0.5e-6,
 
     # Estimated wire loads of the base and collector buses across 5 units
     wire_b=3e-15, wire_c=4e-15,
@@ -24,8 +25,9 @@ OUTSTAGE = dict(
     units=8,
 
     # Cneu with rsil in series, Lg and Ld 10 pH, and a base resistor a side, from `make embed`
-    # (K >= 1.3 and B1 > 0 at every corner from 70 to 200 GHz, largest Gma at slow)
-    cn_w=3.162e-6, cn_l=3.162e-6,
+    # (K >= 1.3 and B1 >= 0.05 at every corner from 70 to 200 GHz, largest Gma at slow)
+    # (15.5 fF, 35 ohm, 6 ohm)
+    cn_w=3.22e-6, cn_l=3.22e-6,
     rn_w=1e-6, rn_l=3.75e-6,
     rb_w=2e-6, rb_l=0.5e-6,
 

@@ -100,3 +100,20 @@ def test_cli_refuses_another_q(tmp_path):
     rc = embed.main(["--band", "76e9", "81e9", "--q", "10", "--corners", "tt",
                      "--touchstone", str(tmp_path / "x.s2p")])
     assert rc == 2
+
+
+def test_pick_refuses_a_row_whose_b1_is_negative():
+    # Row layout: Lg, Ld, Cneu, Rb, Rneu, Gma at the first corner, K by corner, B1 by corner
+    unstable = (10e-12, 10e-12, 20e-15, 0.0, 0.0, 40.0, {"slow": 2.0, "fast": 1.8}, {"slow": 0.3, "fast": -1.1})
+    stable = (10e-12, 10e-12, 15e-15, 6.0, 35.0, 8.0, {"slow": 1.5, "fast": 1.4}, {"slow": 0.3, "fast": 0.2})
+    for rows in ([unstable, stable], [stable, unstable]):
+        row, held = embed.pick(rows, l_min=10e-12)
+        print(f"picked Cneu {row[2] * 1e15:.0f} fF, K held {held}")
+        assert row is stable and held == embed.K_AIM
+
+
+def test_pick_steps_the_aim_down_to_the_worst_corner():
+    low = (10e-12, 10e-12, 15e-15, 6.0, 35.0, 8.0, {"slow": 1.9, "fast": 1.17}, {"slow": 0.3, "fast": 0.2})
+    row, held = embed.pick([low], l_min=10e-12)
+    assert row is low and held == 1.17
+    assert embed.pick([low], l_min=20e-12) == (None, None)

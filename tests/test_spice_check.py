@@ -178,7 +178,7 @@ def side_near_79ghz(f):
     return ym
 
 
-def fake_check(tmp_path, monkeypatch, cneu_drawn=22.5e-15, garbled=None):
+def fake_check(tmp_path, monkeypatch, cneu_drawn=22.5e-15, garbled=None, rb=0.0, rn=0.0, rn_drawn=None):
     """Run embed.spice_check with ngspice replaced by a nodal solve of both sides drawn out."""
     f = np.arange(70e9, 90.01e9, 0.5e9)
     ym = side_near_79ghz(f)
@@ -186,9 +186,10 @@ def fake_check(tmp_path, monkeypatch, cneu_drawn=22.5e-15, garbled=None):
     band = f[(f >= 76e9) & (f <= 81e9)]
 
     # Draw both sides with cneu_drawn
-    z1 = passives.z_ind(band, lg, embed.RDC_L)
+    z1 = passives.z_ind(band, lg, embed.RDC_L + rb)
     z2 = passives.z_ind(band, ld, embed.RDC_L)
-    s4 = crossed_pair_s4(side_near_79ghz(band), z1, z2, 2j * np.pi * band * cneu_drawn)
+    y3 = 1 / ((rn if rn_drawn is None else rn_drawn) + 1 / (2j * np.pi * band * cneu_drawn))
+    s4 = crossed_pair_s4(side_near_79ghz(band), z1, z2, y3)
 
     # Stand in for the half deck and kit
     (tmp_path / "half.log").write_text("half_ic_ma = 9.00001\nhalf_vbe_v = 0.882098\n")
@@ -205,7 +206,7 @@ def fake_check(tmp_path, monkeypatch, cneu_drawn=22.5e-15, garbled=None):
 
     # Run the check
     print(f"spice check on a nodal stand-in, Cneu {cneu_drawn * 1e15:.1f} fF drawn, table {garbled or 'clean'}")
-    return embed.spice_check("tt", f, ym, (76e9, 81e9), (lg, ld, c), "out", tmp_path)
+    return embed.spice_check("tt", f, ym, (76e9, 81e9), (lg, ld, c, rb, rn), "out", tmp_path)
 
 
 def test_spice_check_passes_on_the_same_circuit(tmp_path, monkeypatch):
@@ -213,6 +214,18 @@ def test_spice_check_passes_on_the_same_circuit(tmp_path, monkeypatch):
     assert got["pass"]
     assert got["gma_diff_max_db"] < 1e-6
     assert got["cneu_w_um"] == pytest.approx(3.820, abs=1e-3)
+
+
+def test_spice_check_passes_with_base_and_series_resistors(tmp_path, monkeypatch):
+    got = fake_check(tmp_path, monkeypatch, rb=6.0, rn=35.0)
+    assert got["pass"]
+    assert got["gma_diff_max_db"] < 1e-6
+
+
+def test_spice_check_fails_with_the_series_resistor_left_out(tmp_path, monkeypatch):
+    got = fake_check(tmp_path, monkeypatch, rn=0.0, rn_drawn=35.0)
+    assert not got["pass"]
+    assert got["gma_diff_max_db"] > embed.BAR_DB
 
 
 def test_spice_check_fails_on_another_cneu(tmp_path, monkeypatch):
@@ -229,4 +242,4 @@ def test_spice_check_fails_on_a_garbled_table(tmp_path, monkeypatch):
 def test_spice_check_fails_without_the_half_deck_bias(tmp_path):
     f = np.arange(76e9, 81.01e9, 0.5e9)
     with pytest.raises(RuntimeError, match="to take the bias from"):
-        embed.spice_check("tt", f, side_near_79ghz(f), (76e9, 81e9), (15e-12, 40e-12, 22.5e-15), "out", tmp_path)
+        embed.spice_check("tt", f, side_near_79ghz(f), (76e9, 81e9), (15e-12, 40e-12, 22.5e-15, 0.0, 0.0), "out", tmp_path)
