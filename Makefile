@@ -5,7 +5,7 @@ KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
 CFG    := signoff/bayneut.toml
 BENCHES_TYP := sp dc compress codestep cmkick det trim
 
-.PHONY: all venv netlist embed embed-drv typ corners mc test check core core-gds core-png trim compress model clean
+.PHONY: all venv netlist embed embed-drv tune typ corners mc test check core core-gds core-png trim compress model clean
 
 all: typ
 
@@ -23,6 +23,10 @@ netlist:
 # output stage network
 embed: venv netlist
 	$(PY) -m bayneut.embed --band 76e9 81e9 --q 15 --stage out
+
+# baluns and tuning capacitors against every corner
+tune: venv netlist
+	$(PY) -m bayneut.tune -j $$(nproc)
 
 # driver neutralization
 embed-drv: venv netlist

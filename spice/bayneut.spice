@@ -1,13 +1,14 @@
 * bayneut top level
 * Tuning capacitors are the kit's cap_cmim drawn square, w = l = sqrt(C / 1.5 fF/um2) from
-* the area term of the kit's model card. Lg, Ld and Cneu come from `make embed`. The baluns
-* and tuning capacitors were set at tt for S21 and S11 across 76 to 81 GHz with K > 1 (the
-* sp bench at tt), and have not yet been chosen against the slow and fast corners.
+* the area term of the kit's model card. Lg and Ld come from `make embed`. The baluns and
+* tuning capacitors come from `python -m bayneut.tune`, which maximises the least S21 from 76
+* to 81 GHz over the locked corners and tt at -40 and 125 C, holding K >= 1.5, B1 >= 0.05
+* and S11 <= -10 dB there, on the stages' ngspice data; the sp bench judges the result.
 .subckt bayneut rfin rfout vdet vdref iref d3 d2 d1 d0 vcc vcco gnd
-+ lpi=31.6p lsi=121p kmi=0.75 cpi=42.3f csi=2.41f
-+ lpm=795p lsm=144p kmm=0.75 cpm=28.2f csm=3.31f
-+ lpo=99.3p lso=98.7p kmo=0.75 cpo=42.4f cso=3.37f
-+ lg=15p ld=40p
++ lpi=34.1p lsi=91.3p kmi=0.75 cpi=40.5f csi=14.3f
++ lpm=117p lsm=29.5p kmm=0.75 cpm=2.05f csm=24.3f
++ lpo=128p lso=279p kmo=0.75 cpo=3.5f cso=5.17f
++ lg=10p ld=10p
 * input balun
 * Each winding's DC resistance is 1 ohm per nH, from TopMetal2 at about 11 mohm a square and
 * 8 um wide (100 pH is about 70 um of a one-turn winding, 9 squares, 0.1 ohm).
