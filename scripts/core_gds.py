@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Core layout"""
+import itertools
 import math
 import os
 import re
@@ -28,6 +29,7 @@ TRUNK_PITCH = 1.4
 ROW_WIDTH = 180.0  # split MOS arrays into pieces that fill rows about this wide
 GAP = 3.0          # between pieces in a row
 HBT_PITCH = 6.7    # the kit cell's pSD edges abut
+ROW_STEP = 6.66    # the same between two rows, the lower one mirrored
 
 
 def netlist():
@@ -73,20 +75,21 @@ class Drawing:
     def square(self, layer, x, y, half):
         self.box(layer, x - half, y - half, x + half, y + half)
 
-    def pcell(self, name, x, y, **params):
+    def pcell(self, name, x, y, rot=0, **params):
         declaration = self.lib.layout().pcell_declaration(name)
         values = {p.name: p.default for p in declaration.get_parameters()}
         values.update(params)
         cell = self.layout.add_pcell_variant(self.lib, declaration.id(), values)
-        self.target.insert(pya.DCellInstArray(cell, pya.DTrans(x, y)))
-        return self.layout.cell(cell).dbbox().moved(x, y)
+        place = pya.DTrans(rot, False, x, y)
+        self.target.insert(pya.DCellInstArray(cell, place))
+        return self.layout.cell(cell).dbbox().transformed(place)
 
-    def kit_npn(self, x, y):
+    def kit_npn(self, x, y, mirror=False):
         if self.npn is None:
             # Copy the kit's own npn13G2 cell, which the DRC deck accepts, not a generator's
             self.npn = self.layout.create_cell("npn13G2")
             self.npn.copy_tree(self.kit.cell("npn13G2"))
-        self.target.insert(pya.DCellInstArray(self.npn.cell_index(), pya.DTrans(x, y)))
+        self.target.insert(pya.DCellInstArray(self.npn.cell_index(), pya.DTrans(0, mirror, x, y)))
 
     # Vias and stacks
 
@@ -113,6 +116,16 @@ class Drawing:
                 self.square(cuts[layer], x, y, VIA / 2)
         for layer in order[:min(order.index(top) + 1, 4)]:
             self.square(layer, x, y, 0.25)
+
+    def lift(self, x, y, low, high):
+        """Vias from low up to high at one point, with 0.5 um pads between (none on Metal1)."""
+        order = ["m1", "m2", "m3", "m4", "m5"]
+        cuts = ["via1", "via2", "via3", "via4"]
+        for i in range(order.index(low), order.index(high)):
+            self.square(cuts[i], x, y, VIA / 2)
+            self.square(order[i + 1], x, y, 0.25)
+        if low != "m1":
+            self.square(low, x, y, 0.25)
 
     def label(self, layer, x, y, net):
         self.labels.append((layer, x, y, net))
@@ -258,61 +271,166 @@ def mim(width, length, top, bottom):
     return draw
 
 
-def hbt_row(pattern, nets):
-    """The kit npn13G2 cells side by side; the pattern letter of each picks its (collector, base)."""
-    def draw(d, x, y):
-        pins, cy = [], y + 3.33
-        for i, letter in enumerate(pattern):
-            cx = x + 3.35 + i * HBT_PITCH
-            d.kit_npn(cx, cy)
+def unit_order(counts):
+    """The top row's unit letters, with the sides interleaved and one centroid for a, b and r.
+
+    The bottom row is the top row turned half round with a and b swapped. Of the orders that
+    keep a and b's centroids together, take the one with the shortest buses.
+    """
+    size = sum(counts.values()) // 2
+    half = {letter: count // 2 for letter, count in counts.items()}
+    best = None
+    for a in itertools.combinations(range(size), half["a"]):
+        rest = [i for i in range(size) if i not in a]
+        for b in itertools.combinations(rest, half["b"]):
+            if sum(a) != sum(b):
+                continue
+            top = "".join("a" if i in a else "b" if i in b else "r" for i in range(size))
+            bottom = top[::-1].translate(str.maketrans("ab", "ba"))
+            low = [i for i, letter in enumerate(bottom) if letter == "a"]
+            runs = sum(top[i] == top[i + 1] for i in range(size - 1))
+            cost = (runs, collector_join(a, low, size)[0] + max(a + tuple(low)))
+            if best is None or cost < best[0]:
+                best = (cost, top)
+    return best[1]
+
+
+def collector_join(top, bottom, size):
+    """The cell boundary where one side's top and bottom collector bars meet, and their length."""
+    spans = []
+    for j in range(-1, size):
+        edge = j + 0.5
+        if abs(edge - (size - 1) / 2) > 0.1:
+            length = max(*top, edge) - min(*top, edge) + max(*bottom, edge) - min(*bottom, edge)
+            spans.append((length, edge))
+    return min(spans)
+
+
+def halves(x_mid, y_mid):
+    """The p side as given and the n side turned half round the centre: (rotation, point map)."""
+    yield 0, lambda x, y: (x, y)
+    yield 2, lambda x, y: (2 * x_mid - x, 2 * y_mid - y)
+
+
+def pairs(d, floor, top, nets, parts):
+    """The pair and reference units in two rows of the kit cell, and the RF parts around them.
+
+    The bottom row is mirrored, so both rows face their bases into one shared channel, and
+    each collector bus has a bar on either side joined through the array on Metal5. Every
+    RF part of the n side is the p side's turned half round the array's centre.
+    """
+    d.target = d.layout.create_cell("pairs")
+    bars, d.bars = d.bars, []
+    first_label = len(d.labels)
+    size = len(top)
+    bottom = top[::-1].translate(str.maketrans("ab", "ba"))
+    x0, y_top = 8.0, ROW_STEP
+    x_mid, y_mid = x0 + (size - 1) * HBT_PITCH / 2, ROW_STEP / 2
+    base_level = {"a": y_mid + 1.0, "r": y_mid, "b": y_mid - 1.0}
+    collector_level = {"a": y_top + 2.4, "r": y_top + 3.4, "b": y_top + 4.4}
+    pins = {}
+
+    # Place the units and strap their pins to their levels
+    for row, letters in ((1, top), (-1, bottom)):
+        cy = y_top if row > 0 else 0.0
+        for i, letter in enumerate(letters):
+            cx = x0 + i * HBT_PITCH
+            d.kit_npn(cx, cy, mirror=row < 0)
             c, b = nets[letter]
-            d.via1(cx, cy + 1.13, m1_wide=False)
-            d.via1(cx, cy - 1.14, m1_wide=False)
-            pins += [(cx, cy + 1.13, c, "above"), (cx, cy - 1.14, b, "below"), (cx, cy, "gnd", "at")]
+            by = base_level[letter] if row > 0 else 2 * y_mid - base_level[{"a": "b", "b": "a"}.get(letter, letter)]
+            cl = collector_level[letter] if row > 0 else 2 * y_mid - collector_level[{"a": "b", "b": "a"}.get(letter, letter)]
+            # Keep the two rows' base straps apart: the top row's right of centre, the bottom's left
+            bx = cx + 0.6 * row
+            for px, py, level, net in ((bx, cy - 1.14 * row, by, b), (cx, cy + 1.13 * row, cl, c)):
+                d.via1(px, py, m1_wide=False)
+                d.box("m2", px - STRAP / 2, py, px + STRAP / 2, level)
+                d.via2(px, level)
+                pins.setdefault((net, level), []).append(px)
+            d.square("m2", cx, cy, 0.2)
+            d.via2(cx, cy)
+            pins.setdefault(("gnd", cy), []).append(cx)
 
         # Tie the substrate at both ends
-        right = x + len(pattern) * HBT_PITCH
-        for tx in (x - 1.6, right + 0.6):
+        for tx in (x0 - 3.35 - 1.6, x0 - 3.35 + size * HBT_PITCH + 0.6):
             d.pcell("ptap1", tx, cy - 0.39, w="1u", l="0.78u")
             d.via1(tx + 0.5, cy, m1_wide=False)
-            pins.append((tx + 0.5, cy, "gnd", "at"))
-        return right + 1.6, y + 7.11, pins
-    return draw
+            d.square("m2", tx + 0.5, cy, 0.2)
+            d.via2(tx + 0.5, cy)
+            pins[("gnd", cy)].append(tx + 0.5)
 
+    # Join each side's collector bars through the array
+    side_pins = {}
+    a_top = [i for i, letter in enumerate(top) if letter == "a"]
+    a_bottom = [i for i, letter in enumerate(bottom) if letter == "a"]
+    edge = collector_join(a_top, a_bottom, size)[1]
+    for rot, t in halves(x_mid, y_mid):
+        side = "ab"[rot // 2]
+        c, b = nets[side]
+        jx = x0 + edge * HBT_PITCH
+        high, low = collector_level["a"], 2 * y_mid - collector_level["b"]
+        for y in (high, low):
+            d.lift(*t(jx, y), "m3", "m5")
+            side_pins.setdefault((c, t(jx, y)[1]), []).append(t(jx, y)[0])
+        d.box("m5", *t(jx - 0.25, low), *t(jx + 0.25, high))
 
-def interleave(counts):
-    """A palindromic order of unit letters: each half alternates a and b, with r spread between."""
-    half = []
-    pair = ["a", "b"] * (counts["a"] // 2)
-    refs = counts["r"] // 2
-    step = len(pair) / (refs + 1)
-    for i, letter in enumerate(pair):
-        half.append(letter)
-        if refs and len([h for h in half if h == "r"]) < refs and i + 1 >= step * (len([h for h in half if h == "r"]) + 1):
-            half.append("r")
-    return half + half[::-1]
+        # Put the base resistor in line with the base bar, left of the rows
+        rb = parts["rb"][side]
+        px, py = x0 - 4.2, base_level["a"] - 0.6
+        d.pcell("rsil", *t(px, py), rot=(1 + rot) % 4, w=f"{rb['w']:.3f}u", l=f"{rb['l']:.3f}u", b=0)
+        inner, outer = t(px + 0.2, base_level["a"]), t(px - rb["l"] - 0.2, py + rb["w"] / 2)
+        d.via1(*inner, m1_wide=False)
+        d.square("m2", *inner, 0.2)
+        d.via2(*inner)
+        side_pins.setdefault((b, inner[1]), []).append(inner[0])
+        d.via1(*outer, m1_wide=False)
+        d.square("m2", *outer, 0.2)
+        d.label("m2", *outer, rb["nets"][0])
 
+    # Draw the RF bars here and leave the bias bars to the trunks
+    spans = {}
+    for (net, y), xs in list(pins.items()) + list(side_pins.items()):
+        key = (net, round(y, 3))
+        old = spans.get(key, (min(xs), max(xs)))
+        spans[key] = (min(old[0], *xs), max(old[1], *xs))
+    for (net, y), (x1, x2) in spans.items():
+        if net in nets["r"] + ("gnd",):
+            d.bars.append((net, y, x1, x2))
+        else:
+            d.box("m3", x1 - 0.3, y - BAR / 2, x2 + 0.3, y + BAR / 2)
+    for rot, t in halves(x_mid, y_mid):
+        c = nets["ab"[rot // 2]][0]
+        x1, x2 = spans[c, round(t(0, collector_level["a"])[1], 3)]
+        d.label("m3", (x1 + x2) / 2, t(0, collector_level["a"])[1], c)
 
-def neutralization(d, x_mid, y, width, length, caps):
-    """Cneu, crossed: each cap's bottom plate runs to the far side, symmetric under a half turn."""
-    plate = width + 1.2
-    reach = plate + 6.0
-    for sign, (top, bottom) in zip((-1, 1), caps):
-        x0 = x_mid + sign * (plate / 2 + 1.0) - width / 2
-        d.pcell("cmim", x0, y, w=f"{width}u", l=f"{length}u")
-        cx, cy = x0 + width / 2, y + length / 2
+    # Put each Cneu and its series rsil beyond the collector bars, on the side's own end
+    cap, rn = parts["cneu"], parts["rn"]
+    highest = -math.inf
+    for rot, t in halves(x_mid, y_mid):
+        side = "ab"[rot // 2]
+        w, length = cap[side]["w"], cap[side]["l"]
+        bx, by = x_mid - (w + 2.7) / 2, collector_level["b"] + 3.0
+        d.pcell("cmim", *t(bx, by), rot=rot, w=f"{w:.3f}u", l=f"{length:.3f}u")
+        d.label("tm1", *t(bx + w / 2, by + length / 2), cap[side]["nets"][0])
 
-        # Take the top plate out to its own side
-        d.box("tm1", cx, cy - 0.9, cx + sign * reach, cy + 0.9)
-        d.label("tm1", cx + sign * (reach - 0.9), cy, top)
+        # Take the bottom plate down to the rsil's first contact
+        sx, sy = bx + w + 1.7, by + 0.5
+        d.box("m5", *t(bx + w, sy - 0.5), *t(sx + 0.5, sy + 0.5))
+        d.lift(*t(sx, sy), "m1", "m5")
+        r = rn[side]
+        d.pcell("rsil", *t(sx - r["w"] / 2, sy + 0.2), rot=rot, w=f"{r['w']:.3f}u", l=f"{r['l']:.3f}u", b=0)
+        far = t(sx, sy + 0.4 + r["l"])
+        d.via1(*far, m1_wide=False)
+        d.square("m2", *far, 0.2)
+        d.label("m2", *far, r["nets"][1])
+        highest = max(highest, by + length + 0.6, sy + r["l"] + 0.8)
 
-        # Run the bottom plate across to the far side
-        edge = y + length + 0.6 if sign < 0 else y - 0.6
-        lane = edge + 0.8 if sign < 0 else edge - 0.8
-        d.box("m5", cx - 0.5, edge, cx + 0.5, lane)
-        d.box("m5", cx, lane - 0.5, x_mid - sign * reach, lane + 0.5)
-        d.label("m5", x_mid - sign * (reach - 0.5), lane, bottom)
-    return y + length + 3.0
+    # Lift the block onto the floor
+    shift = floor - (2 * y_mid - highest)
+    d.top.insert(pya.DCellInstArray(d.target.cell_index(), pya.DTrans(0, shift)))
+    d.bars = bars + [(net, y + shift, x1, x2) for net, y, x1, x2 in d.bars]
+    d.labels[first_label:] = [(layer, x, y + shift, net) for layer, x, y, net in d.labels[first_label:]]
+    d.target = d.top
+    return highest + shift
 
 
 def main():
@@ -325,7 +443,7 @@ def main():
     ballast, damping, decoupling = [], [], []
     hbt = {"a": 0, "b": 0, "r": 0}
     hbt_nets = {}
-    cneu = []
+    rf = {"rb": {}, "rn": {}, "cneu": {}}
     for dev in devices:
         model = dev["model"]
         if model in mos_kinds:
@@ -339,8 +457,9 @@ def main():
         elif model == "rppd":
             part = resistor(um(dev["w"]), um(dev["l"]), dev["nets"][0], dev["nets"][1])
             (damping if um(dev["w"]) > 20 else ballast).append(part)
-        elif model == "cap_cmim" and dev["cell"] == "outstage":
-            cneu.append(dev)
+        elif dev["cell"] == "outstage":
+            kind = "cneu" if model == "cap_cmim" else dev["name"][:2].lower()
+            rf[kind][dev["name"][-1]] = dict(w=um(dev["w"]), l=um(dev["l"]), nets=dev["nets"][:2])
         elif model == "cap_cmim":
             for _ in range(int(dev.get("m", 1))):
                 decoupling.append(mim(um(dev["w"]), um(dev["l"]), dev["nets"][0], dev["nets"][1]))
@@ -370,20 +489,13 @@ def main():
     for parts in rows:
         y = d.row(y, parts) + 1.5
 
-    # Place the HBT row. Keep the p and n buses apart, with the quiet reference bus between them, since
-    # coupling between them loads the pair differentially.
-    pattern = interleave(hbt)
-    shield = [hbt_nets["a"][0], hbt_nets["r"][0], hbt_nets["b"][0], hbt_nets["a"][1], hbt_nets["r"][1], hbt_nets["b"][1]]
-    top = d.row(y + 1.5, [hbt_row(pattern, hbt_nets)], order=shield, pitch=2.5)
-    x_mid = 3.35 + (len(pattern) - 1) * HBT_PITCH / 2
+    # Place the pair and reference units, and the RF parts around them
+    pattern = unit_order(hbt)
+    pairs(d, y + 1.5, pattern, hbt_nets, rf)
 
-    # Cross Cneu above the pair
-    width, length = um(cneu[0]["w"]), um(cneu[0]["l"])
-    neutralization(d, x_mid, top + 4.0, width, length, [tuple(c["nets"]) for c in cneu])
-
-    # Join the bars and label the ports
+    # Join the bars and label the bias ports
     trunk_x, spans = d.wire()
-    ports = ["bp", "bn", "cp", "cn", "iref", "itrim", "vbo", "vbd", "vcc", "gnd"]
+    ports = ["iref", "itrim", "vbo", "vbd", "vcc", "gnd"]
     for net in ports:
         if net in trunk_x:
             ys = [yy for (n, yy) in spans if n == net]
@@ -397,7 +509,7 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     d.layout.write(str(out))
     box = d.top.dbbox()
-    print(f"core_gds: {out} {box.width():.1f} x {box.height():.1f} um, {len(pattern)} HBT units ({''.join(pattern)})")
+    print(f"core_gds: {out} {box.width():.1f} x {box.height():.1f} um, {2 * len(pattern)} HBT units ({pattern} over its half turn)")
 
 
 if __name__ == "__main__":
