@@ -29,6 +29,9 @@ N_SECTIONS = 4
 # SPICE has no zero resistor, so an RDC below this many ohms is taken as this.
 RDC_MIN = 1e-6
 
+# The Q that passive_q names when the ladder is left as fitted
+Q_NOMINAL = 15.0
+
 _PARAM = re.compile(r"^\s*\.param\s+(q15_[lr]\d+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -134,20 +137,31 @@ def _split(c: dict[str, float]):
             [c[f"q15_r{i}"] for i in range(1, n + 1)])
 
 
-def z_ind(f, L: float, rdc: float = 0.0, coeffs: dict[str, float] | None = None) -> np.ndarray:
+def z_ind(f, L: float, rdc: float = 0.0, coeffs: dict[str, float] | None = None,
+          q: float = Q_NOMINAL) -> np.ndarray:
     """Impedance in ohm of ind_q15 at frequencies f in Hz.
 
     L in henry is the inductance at 79 GHz. The DC inductance is larger, L times the sum
-    of the q15_l shares. rdc is the DC resistance in ohm.
+    of the q15_l shares. rdc is the DC resistance in ohm. q is the SPICE file's passive_q:
+    the sections are scaled by 15/q and the main inductance takes up what they no longer
+    hold at 79 GHz, as ind_q15 does.
     """
     c = read_coefficients() if coeffs is None else coeffs
     l0, ls, rs = _split(c)
+    if not (np.isfinite(q) and q > 0):
+        raise ValueError(f"passives: passive_q = {q} must be a positive number")
+
+    # Scale the loss
+    scale = Q_NOMINAL / q
+    l0 = l0 + (1 - scale) * (1 - l0)
+    ls, rs = [scale * li for li in ls], [scale * ri for ri in rs]
     return max(rdc, RDC_MIN) + L * _ladder(f, l0, ls, rs)
 
 
-def q_ind(f, L: float, rdc: float = 0.0, coeffs: dict[str, float] | None = None) -> np.ndarray:
+def q_ind(f, L: float, rdc: float = 0.0, coeffs: dict[str, float] | None = None,
+          q: float = Q_NOMINAL) -> np.ndarray:
     """Q = Im Z / Re Z of ind_q15 at frequencies f in Hz."""
-    z = z_ind(f, L, rdc, coeffs)
+    z = z_ind(f, L, rdc, coeffs, q)
     return z.imag / z.real
 
 

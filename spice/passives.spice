@@ -22,19 +22,27 @@
 .param q15_l4=8.486653e-02
 .param q15_r4=1.807938e+11
 
+* Q of every winding
+* passive_q scales the ladder's loss by 15/passive_q and moves the share that the sections
+* lose at 79 GHz into the main inductance, so L at 79 GHz stays put while Q follows passive_q
+* (13.6 and 16.6 at 79 GHz for 13.5 and 16.5). At 15 every element keeps its value exactly.
+* Set it after this file (the last .param wins), as `signoff sim ... --at passive_q=13.5` does.
+.param passive_q=15
+
 * ---------------------------------------------------------------------------------------
 * ind_q15: one inductor. L (H) at 79 GHz, RDC (ohm) the winding's DC resistance (SPICE has
 * no zero resistor: RDC below 1 uohm is taken as 1 uohm, as bayneut.passives.z_ind does).
 .subckt ind_q15 a b L=100p RDC=0.05
-lm  a  n1 {L*q15_l0}
-r1  n1 n2 {L*q15_r1}
-l1  n1 n2 {L*q15_l1}
-r2  n2 n3 {L*q15_r2}
-l2  n2 n3 {L*q15_l2}
-r3  n3 n4 {L*q15_r3}
-l3  n3 n4 {L*q15_l3}
-r4  n4 n5 {L*q15_r4}
-l4  n4 n5 {L*q15_l4}
+.param loss_scale={15/passive_q}
+lm  a  n1 {L*(q15_l0+(1-loss_scale)*(1-q15_l0))}
+r1  n1 n2 {L*q15_r1*loss_scale}
+l1  n1 n2 {L*q15_l1*loss_scale}
+r2  n2 n3 {L*q15_r2*loss_scale}
+l2  n2 n3 {L*q15_l2*loss_scale}
+r3  n3 n4 {L*q15_r3*loss_scale}
+l3  n3 n4 {L*q15_l3*loss_scale}
+r4  n4 n5 {L*q15_r4*loss_scale}
+l4  n4 n5 {L*q15_l4*loss_scale}
 rw  n5 b  {max(RDC,1e-6)}
 .ends ind_q15
 
@@ -62,15 +70,17 @@ rw  n5 b  {max(RDC,1e-6)}
 * and at 79 GHz the equivalent transformer is LP, LS, k = KM (turns ratio sqrt(LS/LP)), each
 * winding with the series loss of ind_q15. k falls to about KM/1.09 at 10 GHz and rises to
 * about KM/0.96 at 200 GHz as the windings' inductance does. Every K value must stay below 1:
-* KM < bg, i.e. KM < 0.889 at KH = 0, KM < 0.867 at KH = 0.2.
+* KM < bg, i.e. KM < 0.889 at KH = 0, KM < 0.867 at KH = 0.2. At passive_q = 13.5 the
+* sections' share grows by 15/13.5, and bg falls to 0.877 at KH = 0.
 * Dots: p1 and s1 (the first node of lp1 and ls1), pct and sct (of lp2 and ls2):
 * V(s1,s2) is in phase with V(p1,p2) with the secondary open.
 .subckt balun_q15 p1 p2 pct s1 s2 sct LP=200p LS=200p KM=0.75 KH=0 RDCP=0.5 RDCS=0.5
-.param bg={1-(1-q15_l0)*(1+KH)}
+.param loss_scale={15/passive_q}
+.param bg={1-(1-q15_l0)*(1+KH)*loss_scale}
 .param lpm={LP/(2*(1+KH))*bg}
 .param lsm={LS/(2*(1+KH))*bg}
-.param lpx={LP/2}
-.param lsx={LS/2}
+.param lpx={LP/2*loss_scale}
+.param lsx={LS/2*loss_scale}
 * primary, side 1: p1 -> pct
 lp1  p1   pa1 {lpm}
 rpa1 pa1  pa2 {lpx*q15_r1}

@@ -22,8 +22,11 @@ def q_ok(q) -> bool:
     return bool(np.all(np.abs(np.asarray(q) / 15.0 - 1.0) <= 0.10))
 
 
-def ngspice_z(spice_file: Path, tmp: Path, element: str, freqs) -> np.ndarray:
-    """Z in ohm at freqs of element, an instance line on nodes a and 0, from ngspice AC."""
+def ngspice_z(spice_file: Path, tmp: Path, element: str, freqs, after=()) -> np.ndarray:
+    """Z in ohm at freqs of element, an instance line on nodes a and 0, from ngspice AC.
+
+    after holds lines placed after the include, as signoff places a run's parameters.
+    """
     # Fail rather than skip without ngspice, since the SPICE netlist is half of what is checked.
     ng = shutil.which("ngspice")
     assert ng, "ngspice not found on PATH: the SPICE netlist of the passives cannot be checked"
@@ -31,7 +34,7 @@ def ngspice_z(spice_file: Path, tmp: Path, element: str, freqs) -> np.ndarray:
     # Drive 1 A, write V(a)
     tmp.mkdir(parents=True, exist_ok=True)
     shutil.copy(spice_file, tmp / "passives.spice")
-    lines = ["* passives AC check", ".include passives.spice", "i1 0 a dc 0 ac 1", element,
+    lines = ["* passives AC check", ".include passives.spice", *after, "i1 0 a dc 0 ac 1", element,
              ".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale"]
     for k, f in enumerate(freqs):
         lines += [f"ac lin 1 {f:.6e} {f:.6e}", f"wrdata z{k}.txt real(v(a)) imag(v(a))"]
@@ -82,6 +85,46 @@ def test_spice_q_is_15_and_matches_model(L, tmp_path):
     q = z.imag / z.real
     assert q_ok(q), f"ngspice, L = {L}: Q {q}"
     assert np.allclose(z, passives.z_ind(F_CHECK, L), rtol=1e-6, atol=0)
+
+
+@pytest.mark.parametrize("q", [13.5, 16.5])
+def test_spice_follows_passive_q(q, tmp_path):
+    L = 100e-12
+    z = ngspice_z(passives.SPICE, tmp_path, f"x1 a 0 ind_q15 L={L:.6e} RDC=0", F_CHECK, [f".param passive_q={q}"])
+    assert np.allclose(z, passives.z_ind(F_CHECK, L, q=q), rtol=1e-6, atol=0)
+
+    # Scale Q, keep L at 79 GHz
+    ratio = passives.q_ind(F_CHECK, L, q=q) / passives.q_ind(F_CHECK, L)
+    assert np.allclose(ratio, q / 15, rtol=0.01), f"Q ratio {ratio} for passive_q = {q}"
+    assert abs(passives.z_ind(79e9, L, q=q).imag / (2 * np.pi * 79e9) / L - 1) < 1e-5
+
+
+def test_passive_q_15_changes_nothing(tmp_path):
+    f = np.geomspace(1e9, 200e9, 50)
+    assert np.array_equal(passives.z_ind(f, 1e-10, q=15), passives.z_ind(f, 1e-10))
+    plain = ngspice_z(passives.SPICE, tmp_path / "plain", "x1 a 0 ind_q15 L=1e-10 RDC=0", F_CHECK)
+    named = ngspice_z(passives.SPICE, tmp_path / "named", "x1 a 0 ind_q15 L=1e-10 RDC=0", F_CHECK, [".param passive_q=15"])
+    assert np.array_equal(plain, named)
+
+
+def test_passive_q_13_5_and_16_5_differ(tmp_path):
+    low = ngspice_z(passives.SPICE, tmp_path / "low", "x1 a 0 ind_q15 L=1e-10 RDC=0", F_CHECK, [".param passive_q=13.5"])
+    high = ngspice_z(passives.SPICE, tmp_path / "high", "x1 a 0 ind_q15 L=1e-10 RDC=0", F_CHECK, [".param passive_q=16.5"])
+    assert np.all(low.real / high.real > 1.15)
+    assert not np.allclose(low, passives.z_ind(F_CHECK, 1e-10, q=16.5), rtol=1e-3)
+
+
+def test_balun_follows_passive_q(tmp_path):
+    lp = 200e-12
+    el = f"x1 a 0 ct s1 s2 0 balun_q15 LP={lp} LS=3e-10 KM=0.75 KH=0 RDCP=0.4 RDCS=0.6"
+    z = ngspice_z(passives.SPICE, tmp_path, el, F_CHECK, [".param passive_q=13.5"])
+    assert np.allclose(z, passives.z_ind(F_CHECK, lp, rdc=0.4, q=13.5), rtol=1e-6, atol=0)
+
+
+@pytest.mark.parametrize("q", [0.0, -15.0, float("nan")])
+def test_passive_q_must_be_positive(q):
+    with pytest.raises(ValueError, match="passive_q"):
+        passives.z_ind(F_CHECK, 1e-10, q=q)
 
 
 def _perturbed(src: Path, dst: Path, factor_r: float, factor_l: float) -> Path:
