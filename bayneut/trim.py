@@ -234,9 +234,14 @@ class Bench:
         trim_header = self.folder / "trim_header.spice"
         trim_header.write_text(patch_header(Path(header).read_text()))
 
+        # Repeat the run's own parameters after the SPICE files, because the last .param wins
+        # and spice/passives.spice sets passive_q to 15 by default.
+        params = [line.strip() for line in trim_header.read_text().splitlines()
+                  if re.match(r"(?i)\s*\.param\b", line) and not re.search(r"(?i)\bvdd\s*=", line)]
+
         # Build the circuit
-        self.circuit = BENCH.format(header=trim_header, netlist=Path(netlist).resolve(),
-                                    spice="\n".join(f'.include "{Path(path).resolve()}"' for path in spice))
+        includes = [f'.include "{Path(path).resolve()}"' for path in spice]
+        self.circuit = BENCH.format(header=trim_header, netlist=Path(netlist).resolve(), spice="\n".join(includes + params))
         self.readings, self.runs = {}, 0
 
     def measure(self, points):

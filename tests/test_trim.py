@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from bayneut.trim import (LSB, THRESHOLD, BenchError, Point, control, iq_drift_pct, iq_err_pct,
+from bayneut.trim import (LSB, THRESHOLD, Bench, BenchError, Point, control, iq_drift_pct, iq_err_pct,
                           iq_pre_err_pct, patch_header, read_log, search)
 
 MA = 1e-3
@@ -185,3 +185,25 @@ def test_read_log_fails_on_a_broken_run(log, why):
     # Ask for a second point, which the log lacks, in the ivcco_1 case
     with pytest.raises(BenchError, match=why):
         read_log(log, 2 if "ivcco_1 is" in why else 1)
+
+
+def test_run_parameters_follow_the_spice_files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.155\n.param passive_q=13.5\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    passives = tmp_path / "passives.spice"
+    passives.write_text(".param passive_q=15\n")
+    circuit = Bench(tmp_path / "run", header, netlist, (passives,)).circuit
+
+    # Put passive_q last, and leave vdd to the header
+    assert circuit.index(".param passive_q=13.5") > circuit.index(str(passives))
+    assert re.findall(r"(?m)^\.param.*$", circuit) == [".param passive_q=13.5"]
+
+
+def test_plain_header_adds_no_parameter(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.1\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    circuit = Bench(tmp_path / "run", header, tmp_path / "cells.spice", ()).circuit
+    assert not re.findall(r"(?m)^\.param", circuit)
