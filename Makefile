@@ -4,8 +4,32 @@ PY     := .venv/bin/python
 KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
 CFG    := signoff/bayneut.toml
 BENCHES_TYP := sp dc compress codestep cmkick det trim
+JOBS   ?= $(shell nproc)
+DIE    ?= 7
+ALL_CORNERS := tt,slow,fast,slow_cold,skew_under
+RUNS   := build/signoff
 
-.PHONY: all venv netlist embed embed-drv tune typ corners mc test check core core-gds core-png trim compress model clean
+# Each block's shortest bench: driver and output stage, bias, trim DAC, detector
+CROSSING_BENCHES := sp dc codestep det
+CROSSINGS := slow_cold fast_hot_low q13.5_tt q16.5_tt q13.5_slow q16.5_slow q13.5_fast q16.5_fast
+cross_slow_cold    := --corner slow_cold
+cross_fast_hot_low := --corner fast --at vdd=1.045 --at temp=125
+cross_q13.5_tt     := --corner tt --at passive_q=13.5
+cross_q16.5_tt     := --corner tt --at passive_q=16.5
+cross_q13.5_slow   := --corner slow --at passive_q=13.5
+cross_q16.5_slow   := --corner slow --at passive_q=16.5
+cross_q13.5_fast   := --corner fast --at passive_q=13.5
+cross_q16.5_fast   := --corner fast --at passive_q=16.5
+
+.PHONY: all venv netlist embed embed-drv tune typ corners mc test check core core-gds core-png trim compress model clean crossings
+
+# Run signoff sim into an out folder and keep its command line there. Missed rows (exit 1)
+# still make a record; a configuration it can't read (exit 2) stops the target.
+define sim
+rc=0; signoff sim $(CFG) $(1) -j $(JOBS) --out $(2) || rc=$$?; \
+[ $$rc -le 1 ] || { echo "signoff sim stopped with exit $$rc" >&2; exit $$rc; }; \
+echo "signoff sim $(CFG) $(1)" > $(2)/command.txt
+endef
 
 all: typ
 
@@ -36,13 +60,23 @@ embed-drv: venv netlist
 typ: venv netlist
 	signoff sim $(CFG) $(BENCHES_TYP) --corner tt
 
-# gain and stability at every corner
+# every bench at every corner
 corners: venv netlist
-	signoff sim $(CFG) sp cmkick --corner tt,slow,fast,slow_cold,skew_under
+	$(call sim,$(BENCHES_TYP) --corner $(ALL_CORNERS) --samples 0,$(RUNS)/corners)
+	$(PY) scripts/records.py corners $(RUNS)/corners
 
-# trim over 20 fixed-seed dies
+# 20 fixed-seed dies: sp at tt, trim at its four corners
 mc: venv netlist
-	signoff sim $(CFG) trim --corner tt,slow,fast,skew_under --samples 20
+	$(call sim,sp --corner tt --samples 20,$(RUNS)/mc_sp)
+	$(call sim,trim --samples 20,$(RUNS)/mc_trim)
+	$(PY) scripts/records.py mc $(RUNS)/mc_sp $(RUNS)/mc_trim
+
+# Run the crossings outside CI. Each is its own run, so `make -j 2 crossings JOBS=1` runs two at once.
+crossings: venv netlist $(CROSSINGS:%=crossing-%)
+	$(PY) scripts/records.py crossings $(foreach x,$(CROSSINGS),$(x)=$(RUNS)/crossings/$(x))
+
+crossing-%: venv netlist
+	$(call sim,$(CROSSING_BENCHES) --samples 0 $(cross_$*),$(RUNS)/crossings/$*)
 
 # compression at slow and fast
 compress: venv netlist
@@ -54,7 +88,7 @@ test: venv
 # tests, sign-off, open rows
 check: test netlist core
 	set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "== signoff run $$c"; signoff run $$c -j $$(nproc); done
+	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS); done
 	@echo "== open rows (signoff/pending)"; cat signoff/pending
 
 # draw the core, then match and extract it
@@ -68,8 +102,10 @@ core: core-gds
 core-png: core
 	$(KLAYOUT_PY) scripts/core_png.py build/gds/core.gds doc/core.png
 
-trim:
-	@echo "trim: the trim flow (make trim DIE=n, trim sequencer) is not built yet (signoff/pending: trimseq, flow)"; exit 1
+# Trim one mismatch die. signoff numbers its samples from 1, so dies 1 to DIE all run.
+trim: venv netlist
+	$(call sim,trim --corner tt --samples $(if $(filter 1,$(DIE)),2,$(DIE)),$(RUNS)/trim_die$(DIE))
+	$(PY) scripts/records.py trim $(RUNS)/trim_die$(DIE) --die $(DIE)
 
 model:
 	@echo "model: the Verilog-A model is not built yet (signoff/pending: model)"; exit 1

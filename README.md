@@ -64,13 +64,30 @@ that failed stands in `signoff/pending`.
 | `make check` | the test command that CI runs: pytest, then `signoff run` on each configuration in `signoff/`, then the open rows |
 | `make embed` | the output stage's Lg, Ld and Cneu from the half circuit's .sp data at tt, fast, skew_under and slow |
 | `make embed-drv` | the same sweep for the driver's plain crossed Cn1 |
-| `make corners` | sp and cmkick at every locked corner |
-| `make mc` | the trim bench at its four corners with 20 fixed-seed dies |
+| `make corners` | every bench at every locked corner on the nominal die, recorded in `doc/records/corners.rst` |
+| `make mc` | sp at tt and the trim at tt, slow, fast and skew_under on 20 fixed-seed dies, recorded in `doc/records/mc.rst` |
+| `make trim DIE=7` | the product's four-step trim search on mismatch die 7 at 27 C and 1.1 V, then the trimmed current at both supply ends, recorded in `doc/records/trim_die7.rst` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, recorded in `doc/records/crossings.rst` |
 | `make netlist` | the xschem leaf cells to `build/netlist/` |
 | `make core` | draws the core (output stage and bias) to `build/gds/core.gds`, then matches and extracts it to `build/extracted/core.spice` |
 | `make core-png` | redraws `doc/core.png`, the picture of the core's layout |
 
-`.ci/run` installs the Python packages into `.venv` and calls `make check`.
+`.ci/run` installs the Python packages into `.venv` and calls `make check`. Every target
+that runs signoff takes `JOBS=N`, the cores to use (all of them by default). The crossings
+are eight separate runs, so `make -j 2 crossings JOBS=1` runs two of them at once.
+
+## Records
+
+Each record target reruns its simulations and rewrites its file under `doc/records/`
+through `scripts/records.py`, with the command, corners, netlist kind and date of the run.
+Rerun the target after a change to the circuit rather than edit a record.
+
+| record | what it shows |
+|---|---|
+| `corners.rst` | every figure of every bench at each locked corner, and signoff's verdict on each row there |
+| `mc.rst` | min, max, mean and sigma of every figure over the 20 dies, for sp at tt and for the trim at each trim corner and supply end |
+| `trim_die7.rst` | each search step's code, I(VCCO) and compare bit on die 7, the final code, and iq_err_pct at 1.045, 1.1 and 1.155 V |
+| `crossings.rst` | which block missed which row or stopped at each crossing, with every figure |
 
 ## Layout
 
