@@ -99,7 +99,8 @@ unprinted.
      - A 20 dB peak near 25 GHz gives K = 0.74 at tt and -40 C.
      - high
      - Damp every resonance below the band.
-     - sp at every corner and at tt from -40 to 125 C. Open.
+     - sp at every corner, and row ``k_1_200_temp`` (sp at tt, -40 and 125 C): K = 0.749
+       at -40 C, 2.16 at 125 C. Open.
    * - R14
      - Bias current is no gain lever; the wcs HBT at 125 C costs 6 dB.
      - high

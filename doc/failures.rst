@@ -114,3 +114,51 @@ Extracted core lost 8.5 dB of S21
    leaves about 13 to 16 fF a net and 0.9 fF between them: S21 17.8 dB, K 1.20 at tt.
    The networks are not yet retuned to the extracted loads (``core-layout`` in
    ``signoff/pending``).
+
+Crossing parameter refused
+   What failed: ``signoff sim signoff/bayneut.toml sp --corner tt --at passive_q=13.5``
+   stopped with ``the deck of bench sp never uses {passive_q}`` while the passives held
+   ``passive_q`` as a bare ``.param`` that no element used.
+   Cause: signoff refuses a parameter that no expression of the deck and its includes
+   reads, so that a run can't carry a condition that changes nothing.
+   Fix: every ladder element of ``ind_q15`` and ``balun_q15`` reads ``passive_q``
+   through ``loss_scale``. At 15 each element keeps its value exactly (pytest
+   ``test_passive_q_15_changes_nothing``).
+
+Trim bench would ignore passive_q
+   What failed (seen in the bench's text, before any run): the trim bench includes
+   signoff's header before the passives, so a
+   run's ``.param passive_q`` was overridden by the default of 15 in the passives (the
+   last ``.param`` wins), and the run would have been at Q = 15 under another name.
+   Cause: the order of the includes in ``bayneut/trim.py``.
+   Fix: the bench repeats the header's parameters, other than vdd, after the SPICE
+   files (pytest ``test_run_parameters_follow_the_spice_files``).
+
+One mismatch die can't be run alone
+   What failed: ``signoff sim ... trim --samples 1`` is refused, and ``--seed 7`` draws
+   seeds 70001 and up rather than sample 7.
+   Cause: signoff runs samples 1 to N, with sample N at seed N.
+   Fix: ``make trim DIE=7`` runs dies 1 to 7 (22 trim runs, about 1.5 minutes on two
+   cores) and the record takes die 7 from them.
+
+K below 1 at tt and -40 C (open)
+   What failed: row ``k_1_200_temp`` gives K = 0.749 at tt and -40 C (2.16 at 125 C).
+   Cause: the sub-band resonance of design review finding R13, not yet damped.
+   Fix: not made yet. It stands in ``signoff/pending``.
+
+K below 1 on three mismatch dies (open)
+   What failed: row ``k_1_200_mc`` gives K = 0.551 on die 2, 0.840 on die 13 and
+   0.880 on die 7 at tt, against 1.32 on the nominal die and a median of 1.32.
+   Cause: not analysed yet. S21 and S11 hold on every die (19.37 dB and -8.35 dB at
+   worst).
+   Fix: not made yet. It stands in ``signoff/pending``.
+
+Planted Cneu fault can't be caught yet (open)
+   What failed: the fault ``fault-cneu-straight`` takes k_min to -4.02 at tt, -2.66 at
+   slow, -8.51 at fast, -4.12 at slow_cold and -1.86 at skew_under
+   (``signoff run signoff/bayneut.toml --only spec --items=k_1_200`` on a patched copy),
+   but signoff's faults check counts only an item that passes without the fault.
+   Cause: ``k_1_200`` is one item over every corner, and it already fails at fast and
+   skew_under.
+   Fix: none needed in the fault. It stands in ``signoff/pending`` until the circuit holds
+   K at every corner.

@@ -115,7 +115,7 @@ class Result:
         self.date = stamp.strftime("%Y-%m-%d %H:%M UTC")
 
     def corners(self):
-        return list(dict.fromkeys(run.corner for run in self.runs))
+        return list(dict.fromkeys(run.corner for run in sorted(self.runs, key=order)))
 
 
 # reStructuredText
@@ -222,7 +222,7 @@ def mc(args):
 
         # Group the samples by place
         groups = {}
-        for run in result.runs:
+        for run in sorted(result.runs, key=order):
             if run.sample is not None:
                 groups.setdefault((run.bench, run.corner, tuple(sorted(run.conditions.items()))), []).append(run)
         for (bench, corner, conditions), runs in groups.items():

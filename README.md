@@ -24,7 +24,9 @@ Every figure below is on the schematic with estimated wire loads, at the code th
 trim gives the corner's own die at 27 C and 1.1 V. Each comes from
 `signoff sim signoff/bayneut.toml BENCH --corner CORNER` with the bench named, and the
 same figures came out of `make check` on a clean clone (about 17 minutes on 8 cores).
-Rows that are not met stand in `signoff/pending` with their reasons.
+The last four rows come from `make mc`'s sp run (`doc/records/mc.rst`), and `make check`
+has not yet been run with them. Rows that are not met stand in `signoff/pending` with
+their reasons.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
@@ -38,6 +40,10 @@ Rows that are not met stand in `signoff/pending` with their reasons.
 | pdc_typ: DC power | at most 62 mW at tt | 37.0 mW | | dc | met |
 | bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.0017 | 0.097 at fast | codestep | met |
 | cm_stability: kick decay | at most 0.1 | 4.3e-5 | 2.03 at fast | cmkick | open |
+| k_1_200_temp: K at tt, -40 and 125 C | above 1 | | 0.749 at -40 C (2.16 at 125 C) | sp | open |
+| s21_band_mc: S21, 20 dies at tt | at least 10 dB | 20.91 dB mean | 19.37 dB on die 3 | sp | met |
+| k_1_200_mc: K, 20 dies at tt | above 1 | 1.48 mean | 0.551 on die 2 (3 dies below 1) | sp | open |
+| s11_band_mc: S11, 20 dies at tt | at most -7 dB | -13.0 dB mean | -8.35 dB on die 18 | sp | met |
 | model_s21_79g | within 1 dB | | | model | not built |
 | logic rows | | | | logic, flow | not built |
 
