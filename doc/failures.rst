@@ -162,3 +162,28 @@ Planted Cneu fault can't be caught yet (open)
    skew_under.
    Fix: none needed in the fault. It stands in ``signoff/pending`` until the circuit holds
    K at every corner.
+
+K below 1 at tt with the passives at Q = 16.5 (open)
+   What failed: ``make crossings`` gives K = 0.792 at tt with ``passive_q`` = 16.5
+   (1.32 at Q = 15, 2.14 at Q = 13.5), and 0.350 at tt and -40 C.
+   Cause: less winding loss damps the sub-band resonance less. The same mode sets
+   ``k_1_200_temp``.
+   Fix: not made yet. The damping of the sub-band mode must hold at Q = 16.5 too. The
+   case is listed in ``doc/records/crossings.rst`` rather than kept as a row.
+
+Less gain at slow with the passives at Q = 13.5 (open)
+   What failed: ``make crossings`` gives S21 of 8.56 dB at slow with ``passive_q`` =
+   13.5 (10.16 dB at Q = 16.5, 9.43 dB at Q = 15).
+   Cause: the networks are not yet chosen against the slow device (row ``s21_band``).
+   Fix: not made yet. The gain at slow needs about 1.5 dB more margin than Q = 15 shows.
+
+Detector bench stops where the gain is far from typical (open)
+   What failed: ``det`` printed no figure at slow with either passive Q (``output power
+   2 dBm not bracketed by the steps``, top step 1.72 dBm out) and at fast with either
+   passive Q (-10 dBm or 2 dBm not bracketed). The detector's output still rose with each
+   step (86 mV at 1.7 dBm out at slow).
+   Cause: the bench sets its five drive levels from the small-signal gain, aiming at -12
+   to 3 dBm out, so compression at slow and the unstable amplifier at fast leave 2 dBm or
+   -10 dBm outside them.
+   Fix: not made yet. The bench's top step needs more headroom, or a step taken from the
+   measured output. The detector's row is printed at tt alone, where the bench runs.

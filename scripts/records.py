@@ -56,7 +56,11 @@ class Run:
                 self.values.setdefault(name, []).append(float(word))
             except ValueError:
                 continue
-        self.stopped = not self.values
+        self.missing = []
+
+    @property
+    def stopped(self):
+        return not self.values or bool(self.missing)
 
     @property
     def where(self):
@@ -174,6 +178,16 @@ def order(run):
     return corner, sorted(run.conditions.items()), run.sample or 0
 
 
+def mark_missing(results):
+    """Note in each run the figures that its bench prints elsewhere in these results but it did not."""
+    runs = [run for result in results for run in result.runs]
+    for bench in {run.bench for run in runs}:
+        printed = [run for run in runs if run.bench == bench]
+        names = set().union(*(run.values for run in printed))
+        for run in printed:
+            run.missing = sorted(names - set(run.values))
+
+
 def figures_by_where(runs):
     """A table of every figure (rows) at every place (columns), for runs of one bench."""
     runs = sorted(runs, key=order)
@@ -183,7 +197,7 @@ def figures_by_where(runs):
         cells = []
         for run in runs:
             found = run.values.get(name, [])
-            cells.append(" / ".join(number(value) for value in found) if found else ("stopped" if run.stopped else ""))
+            cells.append(" / ".join(number(value) for value in found) if found else "not printed")
         body.append([name, *cells])
     return ["figure", *(run.where for run in runs)], body
 
@@ -192,6 +206,7 @@ def figures_by_where(runs):
 
 def corners(args):
     result = Result(args.folder)
+    mark_missing([result])
     text = preamble("Record: every bench at every corner", "make corners", [result],
                     "Every bench runs once at each locked corner on the nominal die, which is "
                     "trimmed at 27 C and 1.1 V and then measured at the corner. Rows with "
@@ -213,6 +228,7 @@ def spread(values):
 
 def mc(args):
     results = [Result(folder) for folder in args.folders]
+    mark_missing(results)
     text = preamble("Record: mismatch dies", "make mc", results,
                     "Each die is signoff's fixed-seed mismatch sample of the same number. The "
                     "S-parameters are taken at tt, and the trim at tt, slow, fast and skew_under, "
@@ -296,11 +312,20 @@ def trim(args):
     write(f"trim_die{args.die}.rst", text)
 
 
+def stop_reason(run):
+    """The bench's own last words before it stopped, or the log's last line."""
+    log = run.folder / "run.log" if (run.folder / "run.log").is_file() else run.folder / "command.log"
+    lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.strip()] if log.is_file() else []
+    said = [line for line in lines if line.startswith(f"{run.bench}:") or re.match(r"(?i)error", line)]
+    return (said or lines or ["no log"])[-1]
+
+
 def crossings(args):
     results = []
     for item in args.crossings:
         name, _, folder = item.partition("=")
         results.append((name, Result(folder)))
+    mark_missing([result for _, result in results])
     text = preamble("Record: crossings", "make crossings", [result for _, result in results],
                     "Each block's shortest bench runs once at the crossings of the specification's "
                     "ranges: slow and cold (ss, wcs, 1.045 V, -40 C), fast and hot at the low supply "
@@ -322,13 +347,14 @@ def crossings(args):
             if row["status"].startswith("met") or spec.get("stretch"):
                 continue
             bench = spec.get("figure", ".").split(".")[0]
-            scope = "tt only" if spec.get("corners") else "every corner"
+            scope = ", ".join(spec["corners"]) if spec.get("corners") else "every corner"
             summary.append([name, BLOCKS.get(bench, bench), row_name, scope, row["limit"],
                             f"{row['worst']} {row['unit']}".strip(), row["where"], row["status"]])
         for run in result.runs:
             if run.stopped:
+                why = stop_reason(run)
                 summary.append([name, BLOCKS.get(run.bench, run.bench), f"{run.bench} stopped", "", "",
-                                "no figure", run.where, "stopped"])
+                                f"printed no {', '.join(run.missing) or 'figure'}", run.where, why])
     print(f"records: {len(summary)} misses or stops over {len(results)} crossings")
     text += heading("Misses and stops", "-") + "\n"
     if summary:

@@ -56,6 +56,12 @@ skew_under the current at code 1000 before trim spans -8.1 % to +16.8 % of 18 mA
 of the temperature range at tt and 1.84 % at slow. VDET - VDREF reads 13.0 mV at -10 dBm output
 power, 76.3 mV at 0 dBm and 106.1 mV at 2 dBm (det).
 
+At the crossings (`make crossings`) every block works and meets its rows at slow and cold
+(S21 18.4 dB, K 1.91) and at fast and hot at 1.045 V (S21 23.1 dB, K 2.11). With the
+passives at Q = 16.5, K at tt falls to 0.792 (0.350 at -40 C), and with Q = 13.5 S21 at
+slow falls to 8.56 dB. The fast corner is unstable at either Q as at Q = 15, and the
+detector bench stops at slow and fast with the changed Q (`doc/failures.rst`).
+
 ## Commands
 
 You need ngspice 45, xschem, Magic, KLayout (with its Python module in `$PYTHON_EXE`),
