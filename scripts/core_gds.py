@@ -29,7 +29,11 @@ TRUNK_PITCH = 1.4
 ROW_WIDTH = 180.0  # split MOS arrays into pieces that fill rows about this wide
 GAP = 3.0          # between pieces in a row
 HBT_PITCH = 6.7    # the kit cell's pSD edges abut
-ROW_STEP = 6.66    # the same between two rows, the lower one mirrored
+BASE_STEP = 6.66   # the same for two rows whose bases face each other
+COLLECTOR_STEP = 7.56
+SPREAD = 1.5       # each side's bar from the middle of its channel
+ROWS = 4
+MIRRORED = 1       # odd rows: the collectors take two shared channels a side, the bases three
 
 
 def netlist():
@@ -271,38 +275,56 @@ def mim(width, length, top, bottom):
     return draw
 
 
-def unit_order(counts):
-    """The top row's unit letters, with the sides interleaved and one centroid for a, b and r.
+def unit_order(counts, rows):
+    """The units' letters, one string a row from the bottom, with a, b and r on one centroid.
 
-    The bottom row is the top row turned half round with a and b swapped. Of the orders that
-    keep a and b's centroids together, take the one with the shortest buses.
+    The upper rows are the lower ones turned half round with a and b swapped. The lower rows
+    are alike, so that in the channel they share no long straps of the two sides run side by
+    side, and the reference units sit at row ends. Of these orders, take the one with the
+    shortest buses.
     """
-    size = sum(counts.values()) // 2
-    half = {letter: count // 2 for letter, count in counts.items()}
+    size = sum(counts.values()) // rows
+    per_row = {letter: count // rows for letter, count in counts.items()}
     best = None
-    for a in itertools.combinations(range(size), half["a"]):
+    for a in itertools.combinations(range(size), per_row["a"]):
         rest = [i for i in range(size) if i not in a]
-        for b in itertools.combinations(rest, half["b"]):
-            if sum(a) != sum(b):
-                continue
-            top = "".join("a" if i in a else "b" if i in b else "r" for i in range(size))
-            bottom = top[::-1].translate(str.maketrans("ab", "ba"))
-            low = [i for i, letter in enumerate(bottom) if letter == "a"]
-            runs = sum(top[i] == top[i + 1] for i in range(size - 1))
-            cost = (runs, collector_join(a, low, size)[0] + max(a + tuple(low)))
-            if best is None or cost < best[0]:
-                best = (cost, top)
+        for b in itertools.combinations(rest, per_row["b"]):
+            line = "".join("a" if i in a else "b" if i in b else "r" for i in range(size))
+            lower = [line] * (rows // 2)
+            order = lower + [turn(line) for line in reversed(lower)]
+            centred = all(sum(i for line in order for i, c in enumerate(line) if c == letter) * 2
+                          == (size - 1) * counts[letter] for letter in "abr")
+            if centred and line.strip("r").count("r") == 0:
+                cost = sum(join(order, kind)[0] for kind in (0, 1))
+                if best is None or cost < best[0]:
+                    best = (cost, order)
     return best[1]
 
 
-def collector_join(top, bottom, size):
-    """The cell boundary where one side's top and bottom collector bars meet, and their length."""
+def turn(line):
+    """A row turned half round, with the sides swapped."""
+    return line[::-1].translate(str.maketrans("ab", "ba"))
+
+
+def channel(row, kind):
+    """The channel that a row's bases (kind 0) or collectors (1) face; channel k lies below row k."""
+    mirrored = row % 2 == MIRRORED
+    return row + (mirrored == (kind == 0))
+
+
+def join(order, kind, avoid=()):
+    """Where the p side's bars of one kind meet (a cell boundary), and their length in pitches."""
+    size = len(order[0])
+    columns = {}
+    for row, line in enumerate(order):
+        for i, letter in enumerate(line):
+            if letter == "a":
+                columns.setdefault(channel(row, kind), []).append(i)
+    height = max(columns) - min(columns)
     spans = []
-    for j in range(-1, size):
-        edge = j + 0.5
-        if abs(edge - (size - 1) / 2) > 0.1:
-            length = max(*top, edge) - min(*top, edge) + max(*bottom, edge) - min(*bottom, edge)
-            spans.append((length, edge))
+    for edge in [j + 0.5 for j in range(-1, size)]:
+        if abs(edge - (size - 1) / 2) > 0.1 and edge not in avoid:
+            spans.append((sum(max(*c, edge) - min(*c, edge) for c in columns.values()) + height, edge))
     return min(spans)
 
 
@@ -312,103 +334,106 @@ def halves(x_mid, y_mid):
     yield 2, lambda x, y: (2 * x_mid - x, 2 * y_mid - y)
 
 
-def pairs(d, floor, top, nets, parts):
-    """The pair and reference units in two rows of the kit cell, and the RF parts around them.
+def pairs(d, floor, order, nets, parts):
+    """The pair and reference units in rows of the kit cell, and the RF parts around them.
 
-    The bottom row is mirrored, so both rows face their bases into one shared channel, and
-    each collector bus has a bar on either side joined through the array on Metal5. Every
-    RF part of the n side is the p side's turned half round the array's centre.
+    Every other row is mirrored, so that neighbouring rows share the channel between them.
+    Each side's bars of a kind meet through the array on Metal5. Every RF part of the n side
+    is the p side's turned half round the centre.
     """
     d.target = d.layout.create_cell("pairs")
     bars, d.bars = d.bars, []
     first_label = len(d.labels)
-    size = len(top)
-    bottom = top[::-1].translate(str.maketrans("ab", "ba"))
-    x0, y_top = 8.0, ROW_STEP
-    x_mid, y_mid = x0 + (size - 1) * HBT_PITCH / 2, ROW_STEP / 2
-    base_level = {"a": y_mid + 1.0, "r": y_mid, "b": y_mid - 1.0}
-    collector_level = {"a": y_top + 2.4, "r": y_top + 3.4, "b": y_top + 4.4}
-    pins = {}
+    size, count = len(order[0]), len(order)
+    x0, spread = 12.0, SPREAD
+    bias = nets["r"] + ("gnd",)
+
+    # Stack the rows
+    centres = [0.0]
+    for row in range(1, count):
+        centres.append(centres[-1] + (BASE_STEP if channel(row, 0) == row else COLLECTOR_STEP))
+    x_mid, y_mid = x0 + (size - 1) * HBT_PITCH / 2, centres[-1] / 2
+    middle = [(centres[k - 1] + centres[k]) / 2 for k in range(1, count)]
+    middle = [centres[0] - 1.73 - spread] + middle + [centres[-1] + 1.73 + spread]
+
+    # Put the p bar on the side of the row that feeds it more, so that fewer straps cross the n bar
+    crossings = [[0, 0] for _ in middle]
+    for row, line in enumerate(order):
+        for kind in (0, 1):
+            k = channel(row, kind)
+            for letter in line.replace("r", ""):
+                crossings[k][(letter == "a") != (row < k)] += 1
+    sign = [1 if up <= down else -1 for up, down in crossings]
+
+    def level(net, k):
+        side = [n for n, pair in nets.items() if net in pair][0]
+        return round(middle[k] + {"a": spread, "b": -spread, "r": 0.0}[side] * sign[k], 3)
 
     # Place the units and strap their pins to their levels
-    for row, letters in ((1, top), (-1, bottom)):
-        cy = y_top if row > 0 else 0.0
-        for i, letter in enumerate(letters):
+    pins = {}
+    for row, (cy, line) in enumerate(zip(centres, order)):
+        flip = -1 if row % 2 == MIRRORED else 1
+        for i, letter in enumerate(line):
             cx = x0 + i * HBT_PITCH
-            d.kit_npn(cx, cy, mirror=row < 0)
-            c, b = nets[letter]
-            by = base_level[letter] if row > 0 else 2 * y_mid - base_level[{"a": "b", "b": "a"}.get(letter, letter)]
-            cl = collector_level[letter] if row > 0 else 2 * y_mid - collector_level[{"a": "b", "b": "a"}.get(letter, letter)]
-            # Keep the two rows' base straps apart: the top row's right of centre, the bottom's left
-            bx = cx + 0.6 * row
-            for px, py, level, net in ((bx, cy - 1.14 * row, by, b), (cx, cy + 1.13 * row, cl, c)):
+            d.kit_npn(cx, cy, mirror=flip < 0)
+            # Keep the straps of facing rows apart: the mirrored rows' left of centre
+            px = cx + 0.6 * flip
+            ends = ((cy - 1.14 * flip, nets[letter][1]), (cy + 1.13 * flip, nets[letter][0]))
+            for kind, (py, net) in enumerate(ends):
+                y = level(net, channel(row, kind))
                 d.via1(px, py, m1_wide=False)
-                d.box("m2", px - STRAP / 2, py, px + STRAP / 2, level)
-                d.via2(px, level)
-                pins.setdefault((net, level), []).append(px)
+                d.box("m2", px - STRAP / 2, py, px + STRAP / 2, y)
+                d.via2(px, y)
+                pins.setdefault((net, y), []).append(px)
             d.square("m2", cx, cy, 0.2)
-            d.via2(cx, cy)
-            pins.setdefault(("gnd", cy), []).append(cx)
+            d.lift(cx, cy, "m2", "m3")
 
-        # Tie the substrate at both ends
-        for tx in (x0 - 3.35 - 1.6, x0 - 3.35 + size * HBT_PITCH + 0.6):
-            d.pcell("ptap1", tx, cy - 0.39, w="1u", l="0.78u")
-            d.via1(tx + 0.5, cy, m1_wide=False)
-            d.square("m2", tx + 0.5, cy, 0.2)
-            d.via2(tx + 0.5, cy)
-            pins[("gnd", cy)].append(tx + 0.5)
+        # Tie the substrate at both ends. Keep the emitters' bar on Metal3: between each base
+        # and collector channel it shields them from each other, which Metal4 did not.
+        ends = (x0 - 3.35 - 1.1, x0 - 3.35 + size * HBT_PITCH + 1.1)
+        for tx in ends:
+            d.pcell("ptap1", tx - 0.5, cy - 0.39, w="1u", l="0.78u")
+            d.via1(tx, cy, m1_wide=False)
+            d.square("m2", tx, cy, 0.2)
+            d.via2(tx, cy)
+        d.box("m3", ends[0] - 0.25, cy - BAR / 2, ends[1] + 0.25, cy + BAR / 2)
+        pins[("gnd", round(cy, 3))] = [ends[0]]
 
-    # Join each side's collector bars through the array
-    side_pins = {}
-    a_top = [i for i, letter in enumerate(top) if letter == "a"]
-    a_bottom = [i for i, letter in enumerate(bottom) if letter == "a"]
-    edge = collector_join(a_top, a_bottom, size)[1]
+    # Join each side's bars of a kind through the array, at different cell boundaries
+    base_edge = join(order, 0)[1]
+    collector_edge = join(order, 1, avoid=(base_edge, size - 1 - base_edge))[1]
     for rot, t in halves(x_mid, y_mid):
-        side = "ab"[rot // 2]
-        c, b = nets[side]
-        jx = x0 + edge * HBT_PITCH
-        high, low = collector_level["a"], 2 * y_mid - collector_level["b"]
-        for y in (high, low):
-            d.lift(*t(jx, y), "m3", "m5")
-            side_pins.setdefault((c, t(jx, y)[1]), []).append(t(jx, y)[0])
-        d.box("m5", *t(jx - 0.25, low), *t(jx + 0.25, high))
+        for kind, edge in ((0, base_edge), (1, collector_edge)):
+            net = nets["ab"[rot // 2]][1 - kind]
+            x = x0 + edge * HBT_PITCH
+            ys = sorted(y for n, y in pins if n == nets["a"][1 - kind])
+            for y in ys:
+                d.lift(*t(x, y), "m3", "m5")
+                pins[(net, round(t(x, y)[1], 3))].append(t(x, y)[0])
+            d.box("m5", *t(x - 0.25, ys[0]), *t(x + 0.25, ys[-1]))
 
-        # Put the base resistor in line with the base bar, left of the rows
+        # Put the base resistor in line with the lowest base bar, left of the rows
+        side = "ab"[rot // 2]
         rb = parts["rb"][side]
-        px, py = x0 - 4.2, base_level["a"] - 0.6
+        y = min(y for n, y in pins if n == nets["a"][1])
+        px, py = x0 - 6.0, y - rb["w"] / 2
         d.pcell("rsil", *t(px, py), rot=(1 + rot) % 4, w=f"{rb['w']:.3f}u", l=f"{rb['l']:.3f}u", b=0)
-        inner, outer = t(px + 0.2, base_level["a"]), t(px - rb["l"] - 0.2, py + rb["w"] / 2)
+        inner, outer = t(px + 0.2, y), t(px - rb["l"] - 0.2, y)
         d.via1(*inner, m1_wide=False)
         d.square("m2", *inner, 0.2)
         d.via2(*inner)
-        side_pins.setdefault((b, inner[1]), []).append(inner[0])
+        pins[(nets[side][1], round(inner[1], 3))].append(inner[0])
         d.via1(*outer, m1_wide=False)
         d.square("m2", *outer, 0.2)
         d.label("m2", *outer, rb["nets"][0])
 
-    # Draw the RF bars here and leave the bias bars to the trunks
-    spans = {}
-    for (net, y), xs in list(pins.items()) + list(side_pins.items()):
-        key = (net, round(y, 3))
-        old = spans.get(key, (min(xs), max(xs)))
-        spans[key] = (min(old[0], *xs), max(old[1], *xs))
-    for (net, y), (x1, x2) in spans.items():
-        if net in nets["r"] + ("gnd",):
-            d.bars.append((net, y, x1, x2))
-        else:
-            d.box("m3", x1 - 0.3, y - BAR / 2, x2 + 0.3, y + BAR / 2)
-    for rot, t in halves(x_mid, y_mid):
-        c = nets["ab"[rot // 2]][0]
-        x1, x2 = spans[c, round(t(0, collector_level["a"])[1], 3)]
-        d.label("m3", (x1 + x2) / 2, t(0, collector_level["a"])[1], c)
-
-    # Put each Cneu and its series rsil beyond the collector bars, on the side's own end
+    # Put each Cneu and its series rsil beyond the outer bars, at the centre
     cap, rn = parts["cneu"], parts["rn"]
     highest = -math.inf
     for rot, t in halves(x_mid, y_mid):
         side = "ab"[rot // 2]
         w, length = cap[side]["w"], cap[side]["l"]
-        bx, by = x_mid - (w + 2.7) / 2, collector_level["b"] + 3.0
+        bx, by = x_mid - (w + 2.7) / 2, middle[-1] + spread + 3.0
         d.pcell("cmim", *t(bx, by), rot=rot, w=f"{w:.3f}u", l=f"{length:.3f}u")
         d.label("tm1", *t(bx + w / 2, by + length / 2), cap[side]["nets"][0])
 
@@ -423,14 +448,45 @@ def pairs(d, floor, top, nets, parts):
         d.square("m2", *far, 0.2)
         d.label("m2", *far, r["nets"][1])
         highest = max(highest, by + length + 0.6, sy + r["l"] + 0.8)
+    lowest = 2 * y_mid - highest
+
+    # Draw the RF bars and label the collector ports
+    for (net, y), xs in pins.items():
+        if net not in bias:
+            d.box("m3", min(xs) - 0.3, y - BAR / 2, max(xs) + 0.3, y + BAR / 2)
+    for rot, t in halves(x_mid, y_mid):
+        y = max(y for n, y in pins if n == nets["a"][0])
+        xs = pins[(nets["a"][0], y)]
+        d.label("m3", *t(sum(xs) / len(xs), y), nets["ab"[rot // 2]][0])
+
+    # Leave the bias bars to the trunks, those on the right end round the rows' right and below
+    right = x0 + (size - 1) * HBT_PITCH
+    down = 0
+    for (net, y), found in pins.items():
+        if net not in bias:
+            continue
+        left = [x for x in found if x < x_mid]
+        if left:
+            d.bars.append((net, y, min(left), max(left)))
+        xs = [x for x in found if x >= x_mid]
+        if not xs:
+            continue
+        x = right + 3.35 + 2.6 + TRUNK_PITCH * down
+        low = lowest - 2.0 - BAR_PITCH * down
+        d.box("m3", min(xs) - 0.3, y - BAR / 2, x + 0.3, y + BAR / 2)
+        d.square("via3", x, y, VIA / 2)
+        d.square("via3", x, low, VIA / 2)
+        d.box("m4", x - 0.25, low - 0.25, x + 0.25, y + 0.25)
+        d.bars.append((net, low, x, x))
+        down += 1
+    lowest = min(lowest, lowest - 2.0 - BAR_PITCH * (down - 1)) - 0.6
 
     # Lift the block onto the floor
-    shift = floor - (2 * y_mid - highest)
+    shift = floor - lowest
     d.top.insert(pya.DCellInstArray(d.target.cell_index(), pya.DTrans(0, shift)))
     d.bars = bars + [(net, y + shift, x1, x2) for net, y, x1, x2 in d.bars]
     d.labels[first_label:] = [(layer, x, y + shift, net) for layer, x, y, net in d.labels[first_label:]]
     d.target = d.top
-    return highest + shift
 
 
 def main():
@@ -490,7 +546,7 @@ def main():
         y = d.row(y, parts) + 1.5
 
     # Place the pair and reference units, and the RF parts around them
-    pattern = unit_order(hbt)
+    pattern = unit_order(hbt, ROWS)
     pairs(d, y + 1.5, pattern, hbt_nets, rf)
 
     # Join the bars and label the bias ports
@@ -509,7 +565,7 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     d.layout.write(str(out))
     box = d.top.dbbox()
-    print(f"core_gds: {out} {box.width():.1f} x {box.height():.1f} um, {2 * len(pattern)} HBT units ({pattern} over its half turn)")
+    print(f"core_gds: {out} {box.width():.1f} x {box.height():.1f} um, HBT units {' '.join(pattern)} from the bottom")
 
 
 if __name__ == "__main__":
