@@ -187,3 +187,54 @@ Detector bench stops where the gain is far from typical (open)
    -10 dBm outside them.
    Fix: not made yet. The bench's top step needs more headroom, or a step taken from the
    measured output. The detector's row is printed at tt alone, where the bench runs.
+
+   Fix: the buses were first set 2.5 um apart with the reference's bus between p and n,
+   which left 12.6 to 16.1 fF a net, 3 fF more on the n side, and S21 17.8 dB at tt. The core
+   is now drawn in four rows of five around shared channels (see the entries below and the
+   Layout section of the README), which leaves 10.9 fF on qbp and qbn and 7.8 fF on cp and
+   cn, equal on both sides. The networks are not yet retuned to the extracted loads
+   (``core-layout`` in ``signoff/pending``).
+
+Core layout: base resistor too near a substrate tie
+   What failed: the kit's DRC deck found EXTB.c (EXTBlock 0.31 um from pSD) at both base
+   resistors and M2.d (Metal2 area) at the small pads of the rsil contacts.
+   Cause: each rsil's EXTBlock reached within 0.26 um of the ptap at the end of the row
+   above, and a lone via's Metal2 pad is only 0.06 um2.
+   Fix: the base resistors sit beyond the rows' ends, clear of the ties, and every lone via
+   on an rsil contact gets a 0.4 um Metal2 pad.
+
+Core layout: reference base bar between the base buses
+   What failed: the first cut in two rows of ten gave qbp and qbn 11.3 fF each, 4.4 fF of it
+   to the reference's base bar, and cp and cn 15.3 fF, 5.3 fF of it to the reference's
+   collector bar.
+   Cause: the reference's bars ran the whole row between the p and n bars, 0.6 um from
+   each, to reach the bias trunks at the left.
+   Fix: the reference units sit at row ends, and their bars leave the array sideways (those
+   on the right end round the rows and below them). The p and n bars are 3 um apart.
+
+Core layout: opposite straps side by side
+   What failed: with the reference moved out, qbp and qbn still coupled by 2.0 fF in four
+   rows of five.
+   Cause: where a column held an a unit in one row and a b unit in the facing row, both
+   straps crossed the whole shared channel 1.2 um apart.
+   Fix: the two lower rows are alike (and so are the two upper ones), so that in their
+   shared channel each column has one side only, and qbp to qbn fell to 0.8 fF. The middle
+   channel still pairs a row with its half-turned image.
+
+Core layout: emitter bars on Metal4
+   What failed: moving each row's emitter bar from Metal3 to Metal4 cut 0.2 to 0.4 fF to gnd
+   from each base and collector net, but raised the coupling between qbp and cp from 0.41 to
+   0.86 fF.
+   Cause: on Metal3 the emitter bar lies between each base channel and collector channel
+   and shields them from each other.
+   Fix: the emitter bars stay on Metal3.
+
+Core layout: the buses cannot all reach 8 fF
+   What failed: qbp and qbn carry 10.9 fF against the 8 fF aimed at (cp and cn 7.8 fF).
+   Cause: 2.3 fF of each net lies inside the kit's npn13G2 cells (0.28 fF a unit), and every
+   bar costs about 69 fF a mm on Metal3 and every strap 79 fF a mm on Metal2. With both sides
+   interleaved on one centroid, one kind of bar needs three channels and a 28 um join
+   across the array.
+   Fix: the collectors, whose own device capacitance is far smaller, took the shared
+   channels. ``MIRRORED`` in the layout script gives the opposite trade (8.0 fF on the bases,
+   10.5 fF on the collectors).

@@ -104,28 +104,42 @@ Rerun the target after a change to the circuit rather than edit a record.
 ## Layout
 
 The core is drawn by `scripts/core_gds.py` from the sizes in the xschem netlist, so a new
-Cneu or ballast value needs no edit of the script. The 16 pair units and the 4 reference
-units are the kit's npn13G2 cell in one row of 20, in a mirror-symmetric order
-(`abarbabrab` and its reverse), which gives both sides and the reference one centroid. The
-two Cneu cross above the pair, each bottom plate running to the far side, and the crossing
-is symmetric under a half turn. The ballast rppd (RR, RBO, RBD) share one width and lie in a
-row below the pair. The bias MOS, rppd and MIM are the kit's PCells. Every net leaves its
+Cneu, base resistor or ballast value needs no edit of the script. The 16 pair units and the
+4 reference units are the kit's npn13G2 cell in four rows of five (`abbar abbar rbaab rbaab`
+from the bottom, with a for the p side, b for the n side and r for the reference). The upper
+rows are the lower ones turned half round with the sides swapped, so the two sides and the
+reference share one centroid, and every RF part of the n side is the p side's turned half
+round. Every other row is mirrored, so two neighbouring rows face their collectors into one
+channel and their bases into the channels beyond. A side's collector bars lie in two such
+shared channels and its base bars in three, and the bars of one net meet on a Metal5 line
+through the array. A Metal3 bar through each row takes the emitters to gnd and shields the
+base bars from the collector bars. Each base resistor is in line with its side's outermost
+base bar, and each Cneu with its series rsil lies beyond the array, the p side's above and
+the n side's below. The reference units sit at row ends, and their bias wiring leaves the
+array sideways. The bias MOS, rppd and MIM are the kit's PCells, every bias net leaves its
 row on a Metal3 bar, and bars of one net meet on a Metal4 trunk at the left.
 
 | figure | value |
 |---|---|
-| area | 45,092 um2 (195 by 230 um) |
+| area | 49,497 um2 (196 by 252 um) |
 | DRC (kit deck) | no errors |
-| LVS | matched |
-| wiring | 1,570 fF in all; bp 12.6, bn 15.4, cp 12.8, cn 16.1 fF |
-| S21 at tt, 76 to 81 GHz | 17.8 dB extracted, 21.0 dB on the schematic |
-| K at tt, 1 to 200 GHz | 1.20 extracted, 1.32 on the schematic |
+| LVS | matched (43 devices, 14 ports) |
+| wiring | 1,571 fF in all |
+| qbp, qbn | 10.9 fF each, 8.6 of it to gnd and 1.3 between them |
+| cp, cn | 7.8 fF each, 6.4 of it to gnd and 0.85 between them |
+| bp, bn / inp, inn / outp, outn / neutp, neutn | 0.50 / 0.54 / 0.27 / 1.34 fF each |
+| pair current (corebias) | 17.88 mA at tt, 17.22 at slow, 18.47 at fast |
 
-The figures above came from `make core`, `signoff run signoff/core.toml` and
-`signoff sim signoff/bayneut.toml sp dc --corner tt`. DC power and the pair's current do
-not move (37.0 mW, 17.77 mA). `signoff/core.toml` holds one row on the core alone, the
-pair's current with IREF at 100 uA and a fixed 20 uA trim sink, and a planted layout fault
-that LVS catches.
+Each net's figure includes all its coupling, and the p and n nets agree within 0.02 fF.
+About 2.3 fF of each base and collector net lies inside the kit's npn13G2 cells. The
+constant `MIRRORED` in the script decides which kind of bar gets the shared channels. The
+other choice gives qbp and qbn 8.0 fF and cp and cn 10.5 fF, and the collector side was kept
+low because the pair's own collector capacitance is much smaller than its base capacitance.
+
+The figures above came from `make core` and `signoff run signoff/core.toml`, with the
+capacitance read from `build/extracted/core.spice`. `signoff/core.toml` holds one row on the
+core alone, the pair's current with IREF at 100 uA and a fixed 20 uA trim sink, and a planted
+layout fault that LVS catches.
 
 ![core layout](doc/core.png)
 
