@@ -378,8 +378,8 @@ def pairs(d, floor, order, nets, parts):
             d.kit_npn(cx, cy, mirror=flip < 0)
             # Keep the straps of facing rows apart: the mirrored rows' left of centre
             px = cx + 0.6 * flip
-            ends = ((cy - 1.14 * flip, nets[letter][1]), (cy + 1.13 * flip, nets[letter][0]))
-            for kind, (py, net) in enumerate(ends):
+            terminals = ((cy - 1.14 * flip, nets[letter][1]), (cy + 1.13 * flip, nets[letter][0]))
+            for kind, (py, net) in enumerate(terminals):
                 y = level(net, channel(row, kind))
                 d.via1(px, py, m1_wide=False)
                 d.box("m2", px - STRAP / 2, py, px + STRAP / 2, y)
