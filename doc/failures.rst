@@ -191,8 +191,9 @@ Detector bench stops where the gain is far from typical (open)
    Fix: the buses were first set 2.5 um apart with the reference's bus between p and n,
    which left 12.6 to 16.1 fF a net, 3 fF more on the n side, and S21 17.8 dB at tt. The core
    is now drawn in four rows of five around shared channels (see the entries below and the
-   Layout section of the README), which leaves 10.9 fF on qbp and qbn and 7.8 fF on cp and
-   cn, equal on both sides. The networks are not yet retuned to the extracted loads
+   Layout section of the README), which leaves 8.0 fF on qbp and qbn and 10.5 fF on cp and
+   cn, equal on both sides. S21 at tt is 10.54 dB, 1.46 dB under the core's schematic, with
+   the reworked output stage. The networks are not yet retuned to the extracted loads
    (``core-layout`` in ``signoff/pending``).
 
 Core layout: base resistor too near a substrate tie
@@ -230,11 +231,11 @@ Core layout: emitter bars on Metal4
    Fix: the emitter bars stay on Metal3.
 
 Core layout: the buses cannot all reach 8 fF
-   What failed: qbp and qbn carry 10.9 fF against the 8 fF aimed at (cp and cn 7.8 fF).
+   What failed: cp and cn carry 10.5 fF against the 8 fF aimed at (qbp and qbn 8.0 fF).
    Cause: 2.3 fF of each net lies inside the kit's npn13G2 cells (0.28 fF a unit), and every
    bar costs about 69 fF a mm on Metal3 and every strap 79 fF a mm on Metal2. With both sides
    interleaved on one centroid, one kind of bar needs three channels and a 28 um join
    across the array.
-   Fix: the collectors, whose own device capacitance is far smaller, took the shared
-   channels. ``MIRRORED`` in the layout script gives the opposite trade (8.0 fF on the bases,
-   10.5 fF on the collectors).
+   Fix: none within this arrangement. The bases took the shared channels, which gave S21
+   10.54 dB at tt against 10.46 dB the other way round. ``MIRRORED`` in the layout script
+   gives the opposite trade (7.8 fF on the collectors, 10.9 fF on the bases).

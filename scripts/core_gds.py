@@ -33,7 +33,7 @@ BASE_STEP = 6.66   # the same for two rows whose bases face each other
 COLLECTOR_STEP = 7.56
 SPREAD = 1.5       # each side's bar from the middle of its channel
 ROWS = 4
-MIRRORED = 1       # odd rows: the collectors take two shared channels a side, the bases three
+MIRRORED = 0       # even rows: the bases take two shared channels a side, the collectors three
 
 
 def netlist():
@@ -291,13 +291,15 @@ def unit_order(counts, rows):
         for b in itertools.combinations(rest, per_row["b"]):
             line = "".join("a" if i in a else "b" if i in b else "r" for i in range(size))
             lower = [line] * (rows // 2)
-            order = lower + [turn(line) for line in reversed(lower)]
-            centred = all(sum(i for line in order for i, c in enumerate(line) if c == letter) * 2
+            order = lower + [turn(row) for row in reversed(lower)]
+            centred = all(sum(i for row in order for i, c in enumerate(row) if c == letter) * 2
                           == (size - 1) * counts[letter] for letter in "abr")
             if centred and line.strip("r").count("r") == 0:
                 cost = sum(join(order, kind)[0] for kind in (0, 1))
                 if best is None or cost < best[0]:
                     best = (cost, order)
+    if best is None:
+        sys.exit(f"core_gds: no order of {counts} in {rows} rows has one centroid")
     return best[1]
 
 

@@ -109,37 +109,41 @@ Cneu, base resistor or ballast value needs no edit of the script. The 16 pair un
 from the bottom, with a for the p side, b for the n side and r for the reference). The upper
 rows are the lower ones turned half round with the sides swapped, so the two sides and the
 reference share one centroid, and every RF part of the n side is the p side's turned half
-round. Every other row is mirrored, so two neighbouring rows face their collectors into one
-channel and their bases into the channels beyond. A side's collector bars lie in two such
-shared channels and its base bars in three, and the bars of one net meet on a Metal5 line
-through the array. A Metal3 bar through each row takes the emitters to gnd and shields the
-base bars from the collector bars. Each base resistor is in line with its side's outermost
-base bar, and each Cneu with its series rsil lies beyond the array, the p side's above and
-the n side's below. The reference units sit at row ends, and their bias wiring leaves the
-array sideways. The bias MOS, rppd and MIM are the kit's PCells, every bias net leaves its
-row on a Metal3 bar, and bars of one net meet on a Metal4 trunk at the left.
+round. Every other row is mirrored, so two neighbouring rows face their bases into one
+channel and their collectors into the channels beyond. A side's base bars lie in two such
+shared channels and its collector bars in three, and the bars of one net meet on a Metal5
+line through the array. A Metal3 bar through each row takes the emitters to gnd and shields
+the base bars from the collector bars. Each base resistor is in line with a base bar of its
+side, just beyond the rows' end, and each Cneu with its series rsil lies beyond the array,
+the p side's above and the n side's below. The reference units sit at row ends, and their
+bias wiring leaves the array sideways. The bias MOS, rppd and MIM are the kit's PCells,
+every bias net leaves its row on a Metal3 bar, and bars of one net meet on a Metal4 trunk
+at the left.
 
 | figure | value |
 |---|---|
-| area | 49,497 um2 (196 by 252 um) |
+| area | 49,320 um2 (196 by 251 um) |
 | DRC (kit deck) | no errors |
 | LVS | matched (43 devices, 14 ports) |
-| wiring | 1,571 fF in all |
-| qbp, qbn | 10.9 fF each, 8.6 of it to gnd and 1.3 between them |
-| cp, cn | 7.8 fF each, 6.4 of it to gnd and 0.85 between them |
-| bp, bn / inp, inn / outp, outn / neutp, neutn | 0.50 / 0.54 / 0.27 / 1.34 fF each |
+| wiring | 1,563 fF in all |
+| qbp, qbn | 8.0 fF each, 6.5 of it to gnd and 0.82 between them |
+| cp, cn | 10.5 fF each, 8.6 of it to gnd and 1.19 between them |
+| bp, bn / inp, inn / outp, outn / neutp, neutn | 0.50 / 0.54 / 0.27 / 1.36 fF each |
 | pair current (corebias) | 17.88 mA at tt, 17.22 at slow, 18.47 at fast |
+| S21 at tt, 76 to 81 GHz | 10.54 dB extracted, 12.00 dB with the core's schematic |
+| K at tt, 1 to 200 GHz | 69.4 extracted, 76.5 with the core's schematic |
 
 Each net's figure includes all its coupling, and the p and n nets agree within 0.02 fF.
 About 2.3 fF of each base and collector net lies inside the kit's npn13G2 cells. The
 constant `MIRRORED` in the script decides which kind of bar gets the shared channels. The
-other choice gives qbp and qbn 8.0 fF and cp and cn 10.5 fF, and the collector side was kept
-low because the pair's own collector capacitance is much smaller than its base capacitance.
+other choice gives cp and cn 7.8 fF and qbp and qbn 10.9 fF, and S21 0.08 dB lower at tt.
 
 The figures above came from `make core` and `signoff run signoff/core.toml`, with the
-capacitance read from `build/extracted/core.spice`. `signoff/core.toml` holds one row on the
-core alone, the pair's current with IREF at 100 uA and a fixed 20 uA trim sink, and a planted
-layout fault that LVS catches.
+capacitance read from `build/extracted/core.spice`, and from
+`signoff sim signoff/bayneut.toml sp --corner tt`, once as drawn and once with
+`--schematic`, which leaves out every wire load of the core. `signoff/core.toml` holds one
+row on the core alone, the pair's current with IREF at 100 uA and a fixed 20 uA trim sink,
+and a planted layout fault that LVS catches.
 
 ![core layout](doc/core.png)
 
