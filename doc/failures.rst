@@ -239,3 +239,13 @@ Core layout: the buses cannot all reach 8 fF
    Fix: none within this arrangement. The bases took the shared channels, which gave S21
    10.54 dB at tt against 10.46 dB the other way round. ``MIRRORED`` in the layout script
    gives the opposite trade (7.8 fF on the collectors, 10.9 fF on the bases).
+
+Core layout: shorter collector join, less gain
+   What failed: joining the collector bars one cell boundary nearer the middle (and the base
+   bars one further out) cut cp and cn from 10.5 to 9.8 fF, but S21 at tt fell from 10.54 to
+   10.46 dB.
+   Cause: the base join then crossed its own side's collector bars, and qbp to cp rose to
+   0.39 fF against 0.11 fF to cn. That difference adds to each side's base-collector
+   capacitance, which Cneu is sized to cancel.
+   Fix: the joins stay where each base net couples about equally to both collector nets
+   (0.24 and 0.20 fF).
