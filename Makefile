@@ -80,7 +80,7 @@ crossing-%: venv netlist
 
 # compression at slow and fast
 compress: venv netlist
-	signoff sim $(CFG) compress --corner slow,fast
+	signoff sim $(CFG) compress --corner slow,fast --at sweep=1
 
 test: venv
 	$(PY) -m pytest -q tests
@@ -97,6 +97,7 @@ core-gds: netlist
 
 core: core-gds
 	signoff extract signoff/core.toml core
+	python3 scripts/merge_mos.py build/extracted/core.spice build/extracted/core_merged.spice
 
 # picture of the core for the docs
 core-png: core

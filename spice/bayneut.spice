@@ -5,9 +5,9 @@
 * to 81 GHz over the locked corners and tt at -40 and 125 C, holding K >= 1.5, B1 >= 0.05
 * and S11 <= -10 dB there, on the stages' ngspice data; the sp bench judges the result.
 .subckt bayneut rfin rfout vdet vdref iref d3 d2 d1 d0 vcc vcco gnd
-+ lpi=34.1p lsi=91.3p kmi=0.75 cpi=40.5f csi=14.3f
-+ lpm=117p lsm=29.5p kmm=0.75 cpm=2.05f csm=24.3f
-+ lpo=128p lso=279p kmo=0.75 cpo=3.5f cso=5.17f
++ lpi=31p lsi=79.7p kmi=0.75 cpi=54.4f csi=15.8f
++ lpm=120p lsm=32.4p kmm=0.75 cpm=2.66f csm=13.4f
++ lpo=132p lso=292p kmo=0.75 cpo=6.14f cso=2.63f
 + lg=10p ld=10p
 * input balun
 * Each winding's DC resistance is 1 ohm per nH, from TopMetal2 at about 11 mohm a square and
