@@ -38,8 +38,8 @@ unprinted.
      - ``embed`` uses the cascade as derived, with the same Q = 15 ladder as SPICE.
      - pytest ``test_half_circuit_equals_nodal_solve`` and
        ``test_printed_eq_2_10_is_caught``; ``make embed`` simulates the picked network on
-       both sides in ngspice and fails above 0.3 dB: 0.009 dB at tt (0.003 dB for the
-       driver in ``make embed-drv``).
+       both sides in ngspice, base resistor and series rsil included, and fails above
+       0.3 dB: 0.000 dB at slow (0.002 dB for the driver in ``make embed-drv``).
    * - R4
      - A compare at 17.76 mA truncates the trim to -4.0 % to -1.33 %.
      - high
@@ -64,7 +64,8 @@ unprinted.
      - The corners reached only over-neutralization.
      - medium
      - Corners fast (over) and skew_under (under) are locked.
-     - sp at fast and skew_under. Open: K = -1.64 at fast, 0.22 at skew_under.
+     - sp at fast and skew_under on the extracted core: K 1.42 at fast, 8.1 at
+       skew_under. ``make embed`` holds K >= 1.3 and B1 >= 0.05 at both.
    * - R8
      - A fixed series R gives Q = 1.9 at 10 GHz and invents damping below the band.
      - medium
@@ -75,8 +76,8 @@ unprinted.
      - The slow corner loses about 3.3 dB a stage and s21_band fails.
      - high
      - Gain budgeted from slow upward; ``embed`` runs on slow data.
-     - sp at slow: 9.43 dB, open. ``make embed`` at slow: output stage Gma 12.9 dB at
-       the band's low edge.
+     - sp at slow on the extracted core: 14.0 dB. ``make embed`` and ``make embed-drv``
+       pick the largest Gma at slow (9.1 dB output stage, 11.7 dB driver, band minimum).
    * - R10
      - Base ballast sized at beta_max triples its drop at beta_min.
      - medium
@@ -87,35 +88,43 @@ unprinted.
      - A 130 ohm load swings the collectors past 1.6 V at fast.
      - medium
      - Differential collector load at most about 115 ohm; compress prints peak Vce.
-     - compress at tt prints vce_peak_v. ``make compress`` at slow and fast is not
-       built yet.
+     - compress at tt prints vce_2dbm_v; ``make compress`` (slow and fast, to P1dB with
+       vce_peak_v) exists but has not been run and recorded on this circuit.
    * - R12
      - The whole amplifier is unstable at fast although each output half circuit holds
        K >= 2.
      - high
-     - Cn1 and the interstage chosen against the whole chain at fast and skew_under.
-     - sp and cmkick at fast. Open.
+     - The cause was a stage picked by K alone with |D| > 1. Each stage now has a base
+       resistor and an rsil in series with its crossed capacitor, chosen by ``embed`` for
+       K >= 1.3 and B1 >= 0.05 from 70 to 200 GHz at every corner; the networks are chosen
+       on the whole chain by ``python -m bayneut.tune``.
+     - sp at fast: K 1.42; cmkick at every corner: worst decay about 2.5e-10. pytest
+       ``test_pick_refuses_a_row_whose_b1_is_negative``.
    * - R13
      - A 20 dB peak near 25 GHz gives K = 0.74 at tt and -40 C.
      - high
      - Damp every resonance below the band.
-     - sp at every corner, and row ``k_1_200_temp`` (sp at tt, -40 and 125 C): K = 0.749
-       at -40 C, 2.16 at 125 C. Open.
+     - Row ``k_1_200_temp`` (sp at tt, -40 and 125 C): K 14.5 at -40 C, 51 at 125 C;
+       sp at every corner.
    * - R14
      - Bias current is no gain lever; the wcs HBT at 125 C costs 6 dB.
      - high
-     - Networks chosen against the slow device, regeneration held down.
-     - sp at slow and fast. Open.
+     - Networks chosen against the slow device, regeneration held down
+       (``python -m bayneut.tune``).
+     - sp at slow 14.0 dB, at fast 33.6 dB with K 1.42, at tt 24.1 dB.
    * - R15
      - The chain loses 11.6 dB from tt to slow against the device's 2 to 3.4 dB a stage.
      - high
      - Budget from slow upward; reverse gain at most -37 dB at fast.
-     - sp at slow and fast. Open.
+     - sp: tt to slow now loses 10.1 dB, against 11.6 dB before. The device's own fall is
+       larger with the stabilizing resistors (``embed``: Gma 13.7 to 9.1 dB output stage,
+       16.7 to 11.7 dB driver), so the gain is set from slow. S12 at fast about -53 dB at
+       79 GHz, and K >= 1.42 holds there.
    * - R16
      - A centre-tap resistor cannot damp the differential 25 GHz mode.
      - high
-     - Damp the differential mode across the interstage primary.
-     - sp at every corner and at tt over temperature. Open.
+     - A smaller primary (795 to 120 pH) with the stages' base resistors.
+     - sp at every corner and at tt over temperature: K 14.5 at tt and -40 C.
    * - R17
      - The DAC's reach is -21 % to +18 % about code 1000, not symmetric.
      - medium
@@ -131,13 +140,13 @@ unprinted.
      - Benches at a fixed mid code measure a die other than the one shipped.
      - high
      - Every whole-circuit bench runs at its own trimmed code.
-     - sp, dc, cmkick, compress and det print trim_code (7 at tt).
+     - sp, dc, cmkick, compress and det print trim_code (8 at tt).
    * - C2
      - Outer-port K and a common-mode kick cannot see a differential loop inside.
      - high
      - cmkick kicks each stage in common mode and differentially; the worst decay is
        cm_decay.
-     - cmkick at every corner: 4.3e-5 at tt, 2.03 at fast (open).
+     - cmkick at every corner on the extracted core: worst decay about 2.5e-10.
    * - C3
      - A stale compare bit from code 0000 gives 1111.
      - high

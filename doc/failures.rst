@@ -48,30 +48,39 @@ Detector bench printed no figure
    Cause: ngspice's ``$&`` substitution takes a vector's name, not an indexed element.
    Fix: copy each element into a scalar vector before it is printed.
 
-Unstable at the fast corner (open)
-   What failed: ``signoff sim signoff/bayneut.toml sp --corner fast`` gives K = -1.64,
-   B1 = -1.58, S11 = -2.9 dB and S21 up to 33 dB in the band; cmkick at fast rings up
+Unstable at the fast corner
+   What failed: ``signoff sim signoff/bayneut.toml sp --corner fast`` gave K = -1.64,
+   B1 = -1.58, S11 = -2.9 dB and S21 up to 33 dB in the band; cmkick at fast rang up
    (decay 2.03).
-   Cause: the loop closes between the stages or through the driver. Each output half
-   circuit alone holds K >= 2.0 in the band at fast (``make embed``).
-   Fix: not made yet. Cn1 and the interstage network are to be chosen against the whole
-   chain at fast and skew_under.
+   Cause: ``embed`` picked Lg, Ld and Cneu by K alone. The output stage's differential
+   two-port then had K > 1 with |D| > 1 (B1 < 0) in the band, potentially unstable with
+   almost any passive termination, at tt as well as at fast. Capacitive neutralization alone
+   also peaks near K = 1.2 at one Cn1 and falls below 1 on either side of it, so no single
+   Cn1 held K > 1 over fast and skew_under.
+   Fix: each stage has a base resistor inside the neutralization loop and an rsil in series
+   with each crossed capacitor. ``embed`` now holds K >= 1.3 and B1 >= 0.05 from 70 to
+   200 GHz at slow, tt, fast and skew_under and picks the largest Gma at slow: driver
+   Cn1 8.25 fF, 25 ohm, 2 ohm; output stage Lg = Ld = 10 pH, Cneu 15.5 fF, 35 ohm, 6 ohm.
+   On the extracted core the sp bench gives K >= 1.42 at fast and cmkick decays to
+   about 1e-10 at every corner.
 
-Differential mode near 25 GHz (open)
-   What failed: ``signoff sim signoff/bayneut.toml sp --corner skew_under`` gives
-   K = 0.22 near 25 GHz.
-   Cause: the interstage primary (795 pH) resonates with the driver's collectors in
+Differential mode near 25 GHz
+   What failed: ``signoff sim signoff/bayneut.toml sp --corner skew_under`` gave
+   K = 0.22 near 25 GHz (0.749 at tt and -40 C, row ``k_1_200_temp``).
+   Cause: the 795 pH interstage primary resonated with the driver's collectors in
    differential mode, where a centre-tap resistor carries no current.
-   Fix: not made yet. The primary is to be damped in differential mode, or made smaller
-   with the tuning moved into MIM.
+   Fix: the interstage primary is now 120 pH (``python -m bayneut.tune``), and the
+   stages' base resistors damp what is left. K at tt is 14.5 at -40 C and 51 at 125 C.
 
-Too little gain at the slow corner (open)
-   What failed: ``signoff sim signoff/bayneut.toml sp --corner slow`` gives S21 9.43 dB
-   at its lowest point in the band, against 10 dB.
-   Cause: the chain loses 11.6 dB from tt to slow, while the device's own gain falls 2 to
-   3.4 dB a stage. The networks were tuned at tt, where the chain regenerates.
-   Fix: not made yet. The networks are to be chosen against the slow device, with the
-   regeneration at tt and cold held down.
+Too little gain at the slow corner
+   What failed: ``signoff sim signoff/bayneut.toml sp --corner slow`` gave S21 9.43 dB at
+   its lowest point in the band, against 10 dB.
+   Cause: the chain lost 11.6 dB from tt to slow, while the device's own gain falls 2 to
+   3.4 dB a stage. The networks were tuned at tt, where the chain regenerated.
+   Fix: ``python -m bayneut.tune`` chooses every balun and tuning capacitor for the
+   largest least S21 over the locked corners and tt at -40 and 125 C, with K >= 1.5 and
+   S11 <= -10 dB held, on the stages' ngspice data with the extracted core. S21 at slow is
+   now 14.0 dB, 24.1 dB at tt, with ripple under 1 dB at tt.
 
 Half-circuit data lost digits
    What failed: the half circuit's S21 from the embed deck was about 1 % off, and the
@@ -141,29 +150,27 @@ One mismatch die can't be run alone
    Fix: ``make trim DIE=7`` runs dies 1 to 7 (22 trim runs, about 1.5 minutes on two
    cores) and the record takes die 7 from them.
 
-K below 1 at tt and -40 C (open)
-   What failed: row ``k_1_200_temp`` gives K = 0.749 at tt and -40 C (2.16 at 125 C).
-   Cause: the sub-band resonance of design review finding R13, not yet damped.
-   Fix: not made yet. It stands in ``signoff/pending``.
+K below 1 at tt and -40 C
+   What failed: row ``k_1_200_temp`` gave K = 0.749 at tt and -40 C (2.16 at 125 C).
+   Cause: the 25 GHz differential mode above.
+   Fix: as for that mode. The row is met (14.5 at -40 C).
 
-K below 1 on three mismatch dies (open)
-   What failed: row ``k_1_200_mc`` gives K = 0.551 on die 2, 0.840 on die 13 and
-   0.880 on die 7 at tt, against 1.32 on the nominal die and a median of 1.32.
-   Cause: not analysed yet. S21 and S11 hold on every die (19.37 dB and -8.35 dB at
-   worst).
-   Fix: not made yet. It stands in ``signoff/pending``.
+K below 1 on three mismatch dies
+   What failed: row ``k_1_200_mc`` gave K = 0.551 on die 2, 0.840 on die 13 and 0.880 on
+   die 7 at tt, on the first circuit.
+   Cause: that circuit held K = 1.32 at tt with |D| > 1 in the output stage, so a small
+   imbalance between the sides tipped it. It was not analysed further.
+   Fix: the stabilized stages above; K at tt is now about 26 on the nominal die.
 
-Planted Cneu fault can't be caught yet (open)
-   What failed: the fault ``fault-cneu-straight`` takes k_min to -4.02 at tt, -2.66 at
-   slow, -8.51 at fast, -4.12 at slow_cold and -1.86 at skew_under
-   (``signoff run signoff/bayneut.toml --only spec --items=k_1_200`` on a patched copy),
-   but signoff's faults check counts only an item that passes without the fault.
-   Cause: ``k_1_200`` is one item over every corner, and it already fails at fast and
-   skew_under.
-   Fix: none needed in the fault. It stands in ``signoff/pending`` until the circuit holds
-   K at every corner.
+Planted Cneu fault could not be caught
+   What failed: the fault ``fault-cneu-straight`` took k_min below 0 at every corner, but
+   signoff's faults check counts only an item that passes without the fault, and
+   ``k_1_200`` failed at fast and skew_under on the first circuit.
+   Fix: none needed in the fault, which now also redraws and extracts the core, since the
+   benches simulate the extraction. With the stabilized circuit it takes k_min to -8.1 at
+   tt and -13.4 at fast (a patched copy, sp at tt and fast).
 
-K below 1 at tt with the passives at Q = 16.5 (open)
+K below 1 at tt with the passives at Q = 16.5 (first circuit)
    What failed: ``make crossings`` gives K = 0.792 at tt with ``passive_q`` = 16.5
    (1.32 at Q = 15, 2.14 at Q = 13.5), and 0.350 at tt and -40 C.
    Cause: less winding loss damps the sub-band resonance less. The same mode sets
@@ -171,13 +178,13 @@ K below 1 at tt with the passives at Q = 16.5 (open)
    Fix: not made yet. The damping of the sub-band mode must hold at Q = 16.5 too. The
    case is listed in ``doc/records/crossings.rst`` rather than kept as a row.
 
-Less gain at slow with the passives at Q = 13.5 (open)
+Less gain at slow with the passives at Q = 13.5 (first circuit)
    What failed: ``make crossings`` gives S21 of 8.56 dB at slow with ``passive_q`` =
    13.5 (10.16 dB at Q = 16.5, 9.43 dB at Q = 15).
    Cause: the networks are not yet chosen against the slow device (row ``s21_band``).
    Fix: not made yet. The gain at slow needs about 1.5 dB more margin than Q = 15 shows.
 
-Detector bench stops where the gain is far from typical (open)
+Detector bench stops where the gain is far from typical (first circuit)
    What failed: ``det`` printed no figure at slow with either passive Q (``output power
    2 dBm not bracketed by the steps``, top step 1.72 dBm out) and at fast with either
    passive Q (-10 dBm or 2 dBm not bracketed). The detector's output still rose with each
@@ -249,3 +256,35 @@ Core layout: shorter collector join, less gain
    capacitance, which Cneu is sized to cancel.
    Fix: the joins stay where each base net couples about equally to both collector nets
    (0.24 and 0.20 fF).
+
+Crossings not rerun
+   The three entries marked "first circuit" come from ``make crossings`` on the circuit
+   before the stages were stabilized and the networks retuned. The crossings have not been
+   run again on this circuit.
+
+Tune fixture's operating point
+   What failed: the stage four-port of ``python -m bayneut.tune`` gave the driver's S21 as
+   -36 dB at tt, while every other corner was near 10 dB.
+   Cause: ngspice's operating point failed through gmin and source stepping and fell back
+   to a transient operating point with the collectors at 0.06 V behind the 1 H feeds.
+   Fix: a ``.nodeset`` on the collectors and bases, and the fixture checks each side's
+   collector current and fails outside 2 to 30 mA.
+
+K at fast depends on the core's wire loads
+   What failed: with the networks tuned for 8 fF of estimated load on the output stage's
+   buses, K at fast fell from 1.43 to 0.79 with the loads removed (exploratory sp runs).
+   Cause: at fast the chain's gain near 85 GHz times its reverse gain sets K, and the bus
+   capacitance moves that peak.
+   Fix: ``python -m bayneut.tune`` takes the extracted core when it is built, and the
+   values in the top level come from the drawn core's extraction.
+
+Transients ten times slower on the extraction
+   What failed: cmkick and compress with the extracted core ran for over 30 minutes a
+   corner (compress hit signoff's time-out at tt).
+   Cause: Magic extracts every finger of the bias mirrors as its own MOS, 440 devices in
+   place of the schematic's 10 instances with m.
+   Fix: ``scripts/merge_mos.py`` merges fingers with the same nets, model and size into one
+   device with m copies, and the models configuration takes that netlist
+   (``extracted``). cmkick at tt takes 2.4 minutes. The compress bench now runs 1.21 ns
+   transients over a 40-cycle window and stops once 2 dBm out is bracketed; the sweep to
+   P1dB is ``make compress``.

@@ -11,8 +11,9 @@ output power.
 ```
  RFIN 50R  input balun    driver             interstage balun      output stage                 output balun   RFOUT 50R
  --------- )||( -------- Q1a/Q1b + Cn1 ---- )||( ----- Lg ----- Q2a/Q2b ----- Ld ------------- )||( ---------
-           Q = 15        crossed cap_cmim   c.t. VCC | VBO   |  Cneu crossed from Lg's outer    c.t. VCCO   |
-           c.t. VBD                                          |  node to the far side's Ld one               +-- detector: VDET, VDREF
+           Q = 15        crossed cap_cmim   c.t. VCC | VBO   |  Cneu + rsil crossed from Lg's   c.t. VCCO   |
+           c.t. VBD      + rsil, base rsil                   |  outer node to the far Ld one                +-- detector: VDET, VDREF
+                                                             |  base rsil a side
  IREF 100 uA --> bias: HV NMOS mirror -> PMOS mirror -> 4-unit HBT reference -> VBO, VBD (rppd ballast)
  D[3:0] -------> trim DAC: binary-weighted sg13_hv sinks beside the NMOS mirror, current rising with code
                  drawn core = output stage + bias; baluns, Lg and Ld are lumped Q = 15 models
@@ -74,8 +75,10 @@ that failed stands in `signoff/pending`.
 |---|---|
 | `make typ` | the whole amplifier at typical: every bench at tt |
 | `make check` | the test command that CI runs: pytest, then `signoff run` on each configuration in `signoff/`, then the open rows |
-| `make embed` | the output stage's Lg, Ld and Cneu from the half circuit's .sp data at tt, fast, skew_under and slow |
-| `make embed-drv` | the same sweep for the driver's plain crossed Cn1 |
+| `make embed` | the output stage's Lg, Ld, Cneu, Cneu's series resistor and base resistor from the half circuit's .sp data at slow, tt, fast and skew_under: the largest Gma at slow with K >= 1.3 and B1 >= 0.05 from 70 to 200 GHz at all four |
+| `make embed-drv` | the same sweep for the driver's crossed Cn1 (no Lg or Ld) |
+| `make tune` | the baluns and tuning capacitors of the top level: the largest least S21 over the locked corners and tt at -40 and 125 C with K >= 1.5, B1 >= 0.05 and S11 <= -10 dB, on each stage's ngspice four-port (the extracted core when built) |
+| `make compress` | P1dB sweeps at slow and fast with the peak collector voltage (`--at sweep=1`); not yet run on this circuit |
 | `make corners` | every bench at every locked corner on the nominal die, recorded in `doc/records/corners.rst` |
 | `make mc` | sp at tt and the trim at tt, slow, fast and skew_under on 20 fixed-seed dies, recorded in `doc/records/mc.rst` |
 | `make trim DIE=7` | the product's four-step trim search on mismatch die 7 at 27 C and 1.1 V, then the trimmed current at both supply ends, recorded in `doc/records/trim_die7.rst` |
@@ -92,7 +95,9 @@ are eight separate runs, so `make -j 2 crossings JOBS=1` runs two of them at onc
 
 Each record target reruns its simulations and rewrites its file under `doc/records/`
 through `scripts/records.py`, with the command, corners, netlist kind and date of the run.
-Rerun the target after a change to the circuit rather than edit a record.
+Rerun the target after a change to the circuit rather than edit a record. The four records
+below were made on the first circuit, before the stages were stabilized and the networks
+retuned, and have not been rerun since, so their figures describe that circuit.
 
 | record | what it shows |
 |---|---|
@@ -130,8 +135,6 @@ at the left.
 | cp, cn | 10.5 fF each, 8.6 of it to gnd and 1.19 between them |
 | bp, bn / inp, inn / outp, outn / neutp, neutn | 0.50 / 0.54 / 0.27 / 1.36 fF each |
 | pair current (corebias) | 17.88 mA at tt, 17.22 at slow, 18.47 at fast |
-| S21 at tt, 76 to 81 GHz | 10.54 dB extracted, 12.00 dB with the core's schematic |
-| K at tt, 1 to 200 GHz | 69.4 extracted, 76.5 with the core's schematic |
 
 Each net's figure includes all its coupling, and the p and n nets agree within 0.02 fF.
 About 2.3 fF of each base and collector net lies inside the kit's npn13G2 cells. The
@@ -139,9 +142,10 @@ constant `MIRRORED` in the script decides which kind of bar gets the shared chan
 other choice gives cp and cn 7.8 fF and qbp and qbn 10.9 fF, and S21 0.08 dB lower at tt.
 
 The figures above came from `make core` and `signoff run signoff/core.toml`, with the
-capacitance read from `build/extracted/core.spice`, and from
-`signoff sim signoff/bayneut.toml sp --corner tt`, once as drawn and once with
-`--schematic`, which leaves out every wire load of the core. `signoff/core.toml` holds one
+capacitance read from `build/extracted/core.spice`. The whole-circuit benches take that
+extraction with each bias mirror's fingers merged into one device with m copies
+(`scripts/merge_mos.py`, as the schematic has them), because 440 separate fingers made
+every transient about ten times slower. `signoff/core.toml` holds one
 row on the core alone, the pair's current with IREF at 100 uA and a fixed 20 uA trim sink,
 and a planted layout fault that LVS catches.
 
@@ -153,7 +157,7 @@ and a planted layout fault that LVS catches.
 |---|---|---|
 | sp | .sp from 1 to 200 GHz in 0.5 GHz steps, 50 ohm ports | s21_min_db, s11_max_db, ripple_db, s21_79_db in the band; k_min, b1_min from 1 to 200 GHz |
 | dc | idle currents from a transient | pdc_mw (both supplies and IREF), iq_ma (VCCO), idrv_ma, icc_ma, v_iref, iq_dvdd_pct (trimmed I(VCCO) from 1.045 to 1.155 V) |
-| compress | 79 GHz transients at rising drive | gss_db, comp_db at 2 dBm out, op1db_dbm, vce_peak_v at the first level past 1 dB |
+| compress | 79 GHz transients at rising drive, 1 dB then 2 dB steps from just below 2 dBm out | gss_db, comp_db at 2 dBm out, vce_2dbm_v there; with `sweep=1` (`make compress`) also op1db_dbm and vce_peak_v at the first level past 1 dB |
 | codestep | D[3:0] from 0111 to 1000 at 400 ns | overshoot (beyond the final current, as a share of the step), settle_ns (to within 10 % of the step), step_ma |
 | cmkick | a 20 ps, 200 uA kick into each stage's bases, in common mode and differentially | cm_decay, the worst late (2.0 to 2.5 ns after) over early peak-to-peak of the kicked stage's collectors |
 | det | five 79 GHz drive levels | vdet_m10dbm_mv, vdet_0dbm_mv, vdet_2dbm_mv (VDET - VDREF at the output power named), vdref_mv |
