@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, and again on the
 first circuit, simulated. The table keeps each finding: its failing case in short, its
 severity, the fix, and the test or run that covers it. The figures quoted are from
-``signoff sim signoff/bayneut.toml BENCH --corner CORNER`` on the schematic with wire
-loads, unless another run is named. "Open" findings are rows of ``signoff/pending``.
+``make check`` on a clean clone (``signoff run signoff/bayneut.toml``) with the drawn
+core's extraction, unless another run is named. "Open" findings are rows of ``signoff/pending``.
 
 Severity: high means a binding row fails or the part does not work; medium means a row
 passes for the wrong reason or with too little margin; low means a figure is flattered or
@@ -25,8 +25,8 @@ unprinted.
      - high
      - A centre tap on each winding: primary to VCC, secondary to VBO; ``core`` has a
        ``vbo`` port.
-     - dc at tt: driver 11.16 mA through the interstage centre tap, output stage
-       17.77 mA; sp at tt: S21 21.0 dB.
+     - dc at tt: driver 11.46 mA through the interstage centre tap, output stage
+       18.21 mA; sp at tt: S21 24.1 dB.
    * - R2
      - The trim read a current that no pin carries.
      - high
@@ -51,15 +51,15 @@ unprinted.
      - Self-heating makes the supply term of the trim budget +-1.7 to 2.2 %.
      - medium
      - Supply term at most +-1.5 %, or a reference that heats as the pair does.
-     - trim bench at 1.045 and 1.155 V over 20 dies: worst 2.51 % at fast (2.18 % at
-       tt); dc: iq_dvdd_pct 1.02 % at tt, 2.11 % at fast.
+     - trim bench at 1.045 and 1.155 V over 20 dies: worst 2.47 % at fast (1.95 % at
+       tt); dc: iq_dvdd_pct 0.94 % at tt.
    * - R6
      - A 100 uA reference feeding every base current spreads the current by -37 % to
        +24 %; one reference device spreads it by +-20 %.
      - high
      - Reference of four unit npn13G2 at the pair's density, fed by a PMOS mirror.
-     - trim bench: iq_pre_err_pct -5.9 % to +13.8 % over 20 dies at tt, -8.1 % to
-       +16.8 % over tt, slow, fast and skew_under.
+     - trim bench: iq_pre_err_pct -5.6 % to +11.1 % over 20 dies at tt, -7.9 % to
+       +14.1 % over tt, slow, fast and skew_under.
    * - R7
      - The corners reached only over-neutralization.
      - medium
@@ -82,8 +82,8 @@ unprinted.
      - Base ballast sized at beta_max triples its drop at beta_min.
      - medium
      - Ballast sized from beta's lower end.
-     - dc at every corner: output stage 17.77 to 18.41 mA at the trimmed code; trim
-       bench spread as in R6.
+     - dc at every corner on the first circuit: output stage 17.77 to 18.41 mA at the
+       trimmed code (not rerun since); trim bench spread as in R6.
    * - R11
      - A 130 ohm load swings the collectors past 1.6 V at fast.
      - medium
@@ -129,7 +129,7 @@ unprinted.
      - The DAC's reach is -21 % to +18 % about code 1000, not symmetric.
      - medium
      - Untrimmed spread budget at code 1000 of -17 % to +23 %.
-     - trim bench at every trim corner and 20 dies (iq_pre_err_pct): -8.1 % to +16.8 %,
+     - trim bench at every trim corner and 20 dies (iq_pre_err_pct): -7.9 % to +14.1 %,
        inside -17 % to +23 %.
    * - R18
      - The sequencer never runs against the transistors; a reversed D[3:0] passes.

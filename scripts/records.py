@@ -144,6 +144,21 @@ def heading(text, mark="="):
     return f"{text}\n{mark * len(text)}\n"
 
 
+def netlist_words(config=Path("signoff/bayneut.toml")):
+    """Which leaf cells the runs took from a layout's extraction, read from the configuration.
+
+    signoff's values.csv names every netlist "schematic" in a models configuration, so the
+    record says what the configuration gives instead.
+    """
+    data = tomllib.loads(config.read_text())
+    drawn = [c["name"] for c in data.get("cell", []) if c.get("layout") or c.get("extracted")]
+    others = [c for c in data["library"]["cells"] if c not in drawn]
+    if not drawn:
+        return "schematic (leaf cells from their xschem schematics, with estimated wire loads)"
+    return (f"extracted {', '.join(drawn)} (from its layout); {', '.join(others)} from their xschem schematics "
+            "with estimated wire loads")
+
+
 def preamble(title, target, results, text):
     corners = list(dict.fromkeys(corner for result in results for corner in result.corners()))
     lines = [heading(title), text, "",
@@ -152,8 +167,7 @@ def preamble(title, target, results, text):
              f":Command: ``{target}``"]
     lines += [f":Run: ``{result.command}``" for result in results]
     lines += [f":Corners: {', '.join(corners)}",
-              f":Netlist: {', '.join(sorted({result.netlist for result in results}))} "
-              "(leaf cells from their xschem schematics, with estimated wire loads)",
+              f":Netlist: {netlist_words()}",
               f":Date: {max(result.date for result in results)}", ""]
     return "\n".join(lines) + "\n"
 

@@ -21,47 +21,49 @@ output power.
 
 ## Results
 
-Every figure below is on the schematic with estimated wire loads, at the code that the
-trim gives the corner's own die at 27 C and 1.1 V. Each comes from
-`signoff sim signoff/bayneut.toml BENCH --corner CORNER` with the bench named, and the
-same figures came out of `make check` on a clean clone (about 17 minutes on 8 cores).
-The last four rows come from `make mc`'s sp run (`doc/records/mc.rst`), and `make check`
-has not yet been run with them. Rows that are not met stand in `signoff/pending` with
-their reasons.
+Every figure below is on the whole circuit with the drawn core's extraction (driver,
+detector and trim DAC on their schematics with estimated wire loads), at the code that the
+trim gives the corner's own die at 27 C and 1.1 V. Each comes from `make check` on a clean
+clone (about 21 minutes on 8 cores), which runs `signoff run signoff/bayneut.toml`, and the bench named
+(`signoff sim signoff/bayneut.toml BENCH --corner CORNER` gives the same figures). Rows
+that are not met stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
-| s21_band_typ: S21, 76 to 81 GHz | at least 10 dB at tt | 21.0 dB | | sp | met |
-| s21_band: S21, 76 to 81 GHz | at least 10 dB | 21.0 dB | 9.43 dB at slow | sp | open |
-| k_1_200: Rollett K, 1 to 200 GHz | above 1 | 1.32 | -1.64 at fast, 0.22 at skew_under | sp | open |
-| b1_1_200: B1, 1 to 200 GHz | above 0 | 0.018 | -1.58 at fast | sp | open |
-| s11_band: S11, 76 to 81 GHz | at most -7 dB | -13.0 dB | -2.9 dB at fast | sp | open |
-| compression_79g: at 2 dBm out | under 1 dB at tt | 0.23 dB | | compress | met |
-| iq_trimmed: I(VCCO) after trim, 20 dies, both supply ends | within 4 % of 18 mA | 2.18 % | 2.51 % at fast, 1.155 V, die 19 | trim | met |
-| pdc_typ: DC power | at most 62 mW at tt | 37.0 mW | | dc | met |
-| bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.0017 | 0.097 at fast | codestep | met |
-| cm_stability: kick decay | at most 0.1 | 4.3e-5 | 2.03 at fast | cmkick | open |
-| k_1_200_temp: K at tt, -40 and 125 C | above 1 | | 0.749 at -40 C (2.16 at 125 C) | sp | open |
-| s21_band_mc: S21, 20 dies at tt | at least 10 dB | 20.91 dB mean | 19.37 dB on die 3 | sp | met |
-| k_1_200_mc: K, 20 dies at tt | above 1 | 1.48 mean | 0.551 on die 2 (3 dies below 1) | sp | open |
-| s11_band_mc: S11, 20 dies at tt | at most -7 dB | -13.0 dB mean | -8.35 dB on die 18 | sp | met |
+| s21_band_typ: S21, 76 to 81 GHz | at least 10 dB at tt | 24.1 dB | | sp | met |
+| s21_band: S21, 76 to 81 GHz | at least 10 dB | 24.1 dB | 14.0 dB at slow | sp | met |
+| k_1_200: Rollett K, 1 to 200 GHz | above 1 | 26.4 | 1.42 at fast | sp | met |
+| b1_1_200: B1, 1 to 200 GHz | above 0 | 0.052 | 0.052 at every corner | sp | met |
+| s11_band: S11, 76 to 81 GHz | at most -7 dB | -13.8 dB | -10.8 dB at slow_cold | sp | met |
+| compression_79g: at 2 dBm out | under 1 dB at tt | 0.32 dB | | compress | met |
+| iq_trimmed: I(VCCO) after trim, 20 dies, both supply ends | within 4 % of 18 mA | 1.95 % | 2.47 % at fast, 1.155 V, die 6 | trim | met |
+| pdc_typ: DC power | at most 62 mW at tt | 38.0 mW | | dc | met |
+| bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.028 | 0.126 at fast | codestep | met |
+| cm_stability: kick decay | at most 0.1 | 2.4e-10 | 5.2e-5 at slow | cmkick | met |
+| k_1_200_temp: K at tt, -40 and 125 C | above 1 | 26.4 at 27 C | 15.1 at -40 C (54.0 at 125 C) | sp | met |
+| s21_band_mc: S21, 20 dies at tt | at least 10 dB | 24.1 dB nominal | 23.47 dB on die 5 | sp | met |
+| k_1_200_mc: K, 20 dies at tt | above 1 | 26.4 nominal | 16.1 on die 18 | sp | met |
+| s11_band_mc: S11, 20 dies at tt | at most -7 dB | -13.8 dB nominal | -11.4 dB on die 2 | sp | met |
 | model_s21_79g | within 1 dB | | | model | not built |
 | logic rows | | | | logic, flow | not built |
 
-Printed figures at tt: S21 at 79 GHz 22.6 dB, gain ripple 3.25 dB (stretch limit 2 dB),
-output P1dB 6.2 dBm with a peak collector voltage of 1.59 V there, output-stage current
-17.77 mA at code 7, driver current 11.16 mA, IREF pin at 0.864 V, and the trimmed current
-1.02 % higher at 1.155 V than at 1.045 V. Over 20 dies at each of tt, slow, fast and
-skew_under the current at code 1000 before trim spans -8.1 % to +16.8 % of 18 mA (-5.9 % to
-+13.8 % at tt), and the nominal die's trimmed current drifts 0.56 % from 27 C to the ends
-of the temperature range at tt and 1.84 % at slow. VDET - VDREF reads 13.0 mV at -10 dBm output
-power, 76.3 mV at 0 dBm and 106.1 mV at 2 dBm (det).
+Printed figures at tt: S21 at 79 GHz 24.5 dB, gain ripple 0.65 dB (2.99 dB at fast, over
+the stretch limit of 2 dB), small-signal gain in the compress bench 24.5 dB with a peak
+collector voltage of 1.48 V at 2 dBm out, output-stage current 18.21 mA at code 8, driver
+current 11.46 mA, IREF pin at 0.864 V, and the trimmed current 0.94 % higher at 1.155 V
+than at 1.045 V. Over 20 dies at each of tt, slow, fast and skew_under the current at
+code 1000 before trim spans -7.9 % to +14.1 % of 18 mA (-5.6 % to +11.1 % at tt), and the
+nominal die's trimmed current drifts 0.67 % from 27 C to the ends of the temperature range
+at tt. VDET - VDREF reads 13.8 mV at -10 dBm output power, 79.0 mV at 0 dBm and 109.3 mV at
+2 dBm (det).
 
-At the crossings (`make crossings`) every block works and meets its rows at slow and cold
-(S21 18.4 dB, K 1.91) and at fast and hot at 1.045 V (S21 23.1 dB, K 2.11). With the
-passives at Q = 16.5, K at tt falls to 0.792 (0.350 at -40 C), and with Q = 13.5 S21 at
-slow falls to 8.56 dB. The fast corner is unstable at either Q as at Q = 15, and the
-detector bench stops at slow and fast with the changed Q (`doc/failures.rst`).
+signoff's table (`build/signoff/bayneut/spec/table.md`) labels each of these figures "on
+the schematic". The decks it ran hold the core's extraction (the `core` subcircuit in each
+run's `cells.spice`), so the figures are those of the extracted core.
+
+The crossings and `make mc` were last run on the first circuit, before its stages were
+stabilized (see Records). `make trim DIE=7` on this circuit ends at code 0110 with
+iq_err_pct 0.93 % at 1.045 V and 0.14 % at 1.155 V (`doc/records/trim_die7.rst`).
 
 ## Commands
 
@@ -95,9 +97,10 @@ are eight separate runs, so `make -j 2 crossings JOBS=1` runs two of them at onc
 
 Each record target reruns its simulations and rewrites its file under `doc/records/`
 through `scripts/records.py`, with the command, corners, netlist kind and date of the run.
-Rerun the target after a change to the circuit rather than edit a record. The four records
-below were made on the first circuit, before the stages were stabilized and the networks
-retuned, and have not been rerun since, so their figures describe that circuit.
+Rerun the target after a change to the circuit rather than edit a record. The mc and
+crossings records were made on the first circuit, before the stages were stabilized and
+the networks retuned, and have not been rerun since, so their figures describe that
+circuit. The corners record has not been written yet, and trim_die7 is from this circuit.
 
 | record | what it shows |
 |---|---|
