@@ -94,8 +94,9 @@ No output network holds K >= 1.2 at every corner
    What failed: ``make embed`` found no Lg, Ld and Cneu in its grid with K >= 1.2 across
    the band at tt and K >= 1.0 at every corner run.
    Cause: at slow the embedded half circuit's K reaches only 1.00 in the band.
-   Fix: the pick holds K >= 1.11 at tt (Lg = 15 pH, Ld = 40 pH, Cneu = 22.5 fF) and says
-   so. The whole amplifier's K, not the half circuit's, is the arbiter.
+   Fix: first, the pick held K >= 1.11 at tt (Lg = 15 pH, Ld = 40 pH, Cneu = 22.5 fF),
+   which left the amplifier unstable at fast. The stages now have resistive damping and a
+   B1 bound (see "Unstable at the fast corner").
 
 Core layout: itrim shorted to gnd
    What failed: the first ``signoff extract signoff/core.toml core`` reported the ports
@@ -119,10 +120,12 @@ Extracted core lost 8.5 dB of S21
    spacing along the 134 um row, about 13 fF between each pair, which loads the pair
    differentially at twice that. Each RF net held 22 to 30 fF against the 4 to 6 fF
    that the schematic had estimated.
-   Fix: the buses sit 2.5 um apart with the reference's bus between p and n, which
-   leaves about 13 to 16 fF a net and 0.9 fF between them: S21 17.8 dB, K 1.20 at tt.
-   The networks are not yet retuned to the extracted loads (``core-layout`` in
-   ``signoff/pending``).
+   Fix: the buses were first set 2.5 um apart with the reference's bus between p and n,
+   which left 12.6 to 16.1 fF a net, 3 fF more on the n side, and S21 17.8 dB at tt. The
+   core is now drawn in four rows of five around shared channels (see the entries below
+   and the Layout section of the README), which leaves 8.0 fF on qbp and qbn and 10.5 fF
+   on cp and cn, equal on both sides. The networks are tuned on that extraction
+   (``python -m bayneut.tune``), and S21 at tt is 24.1 dB.
 
 Crossing parameter refused
    What failed: ``signoff sim signoff/bayneut.toml sp --corner tt --at passive_q=13.5``
@@ -195,13 +198,6 @@ Detector bench stops where the gain is far from typical (first circuit)
    Fix: not made yet. The bench's top step needs more headroom, or a step taken from the
    measured output. The detector's row is printed at tt alone, where the bench runs.
 
-   Fix: the buses were first set 2.5 um apart with the reference's bus between p and n,
-   which left 12.6 to 16.1 fF a net, 3 fF more on the n side, and S21 17.8 dB at tt. The core
-   is now drawn in four rows of five around shared channels (see the entries below and the
-   Layout section of the README), which leaves 8.0 fF on qbp and qbn and 10.5 fF on cp and
-   cn, equal on both sides. S21 at tt is 10.54 dB, 1.46 dB under the core's schematic, with
-   the reworked output stage. The networks are not yet retuned to the extracted loads
-   (``core-layout`` in ``signoff/pending``).
 
 Core layout: base resistor too near a substrate tie
    What failed: the kit's DRC deck found EXTB.c (EXTBlock 0.31 um from pSD) at both base
