@@ -78,9 +78,10 @@ crossings: venv netlist $(CROSSINGS:%=crossing-%)
 crossing-%: venv netlist
 	$(call sim,$(CROSSING_BENCHES) --samples 0 $(cross_$*),$(RUNS)/crossings/$*)
 
-# compression at slow and fast
+# P1dB sweeps at slow and fast
 compress: venv netlist
-	signoff sim $(CFG) compress --corner slow,fast --at sweep=1
+	$(call sim,compress --corner slow,fast --samples 0 --at sweep=1,$(RUNS)/compress)
+	$(PY) scripts/records.py compress $(RUNS)/compress
 
 test: venv
 	$(PY) -m pytest -q tests

@@ -1,6 +1,9 @@
 """Locked corner headers"""
 from __future__ import annotations
 
+import os
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -8,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Read the corners from the locked limits rather than keep a copy of them
 LIMITS = ROOT / "signoff" / "bayneut.limits.toml"
+
+# Limit one ngspice run
+NGSPICE_MINUTES = 15
 
 
 def load(path: Path = LIMITS) -> dict[str, dict]:
@@ -57,3 +63,43 @@ def header(name: str, temp: float | None = None, vdd: float | None = None) -> st
         f".param vdd={v}",
         "",
     ])
+
+
+def kit() -> Path:
+    """The kit root, $PDK_ROOT. Raises RuntimeError if it is not set."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(pdk)
+
+
+def run_ngspice(deck: Path, text: str, result: Path, what: str) -> str:
+    """Write deck, run it in ngspice beside the kit's .spiceinit and return its standard output.
+
+    The log goes beside the deck. Raises RuntimeError, naming what, if ngspice is missing,
+    fails, runs past NGSPICE_MINUTES, logs an error or leaves no result file.
+    """
+    ng = shutil.which("ngspice")
+    if ng is None:
+        raise RuntimeError("ngspice not found on PATH")
+
+    # Set up the folder
+    folder = deck.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    deck.write_text(text)
+    result.unlink(missing_ok=True)
+
+    # Run ngspice
+    log = deck.with_suffix(".log")
+    try:
+        r = subprocess.run([ng, "-b", deck.name], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
+                           capture_output=True, text=True, timeout=60 * NGSPICE_MINUTES)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"ngspice ran past {NGSPICE_MINUTES} minutes on {what}; see {deck}") from None
+
+    # Keep the log
+    log.write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or not result.exists() or "rror" in r.stdout + r.stderr:
+        raise RuntimeError(f"ngspice failed on {what}; see {log}")
+    return r.stdout

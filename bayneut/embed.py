@@ -4,10 +4,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -163,47 +160,11 @@ def db(x):
         return 10 * np.log10(np.asarray(x, dtype=float))
 
 
-def _kit() -> Path:
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise RuntimeError("embed: PDK_ROOT is not set")
-    return Path(pdk)
-
-
-def _ngspice(deck: Path, text: str, result: Path, corner: str) -> str:
-    """Write deck, run it in ngspice beside the kit's .spiceinit and return its standard output.
-
-    Raises RuntimeError if ngspice fails, logs an error or leaves no result file.
-    """
-    ng = shutil.which("ngspice")
-    if ng is None:
-        raise RuntimeError("embed: ngspice not found on PATH")
-
-    # Set up the folder
-    workdir = deck.parent
-    workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(_kit() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
-    deck.write_text(text)
-    if result.exists():
-        result.unlink()
-
-    # Run ngspice
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    r = subprocess.run([ng, "-b", str(deck)], cwd=workdir, env=env, capture_output=True, text=True, timeout=600)
-
-    # Keep the log
-    log = deck.with_suffix(".log")
-    log.write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or not result.exists() or "rror" in r.stdout + r.stderr:
-        raise RuntimeError(f"embed: ngspice failed at {corner}; see {log}")
-    return r.stdout
-
-
 def run_half(corner: str, workdir: Path, stage: str = "out") -> Path:
     """Run benches/embed_half.sp on the stage's side at corner in ngspice. Returns the Touchstone path."""
     s2p = workdir / "half.s2p"
     text = corners.header(corner) + SIDES[stage].read_text() + DECK.read_text()
-    _ngspice(workdir / "half.sp", text, s2p, corner)
+    corners.run_ngspice(workdir / "half.sp", text, s2p, f"the {stage} half circuit at {corner}")
     return s2p
 
 
@@ -314,7 +275,7 @@ def report(f, ym_by_corner, band, choice, k_held, l_min, out=sys.stdout) -> dict
 def cmim_terms(cap: str) -> tuple[float, float]:
     """Area term in F/um2 and perimeter term in F/um of the kit's cap_cmim in corner section cap_{cap}."""
     # Read the kit's cards
-    models = _kit() / KIT_MODELS
+    models = corners.kit() / KIT_MODELS
     try:
         corner_text = (models / "cornerCAP.lib").read_text()
         card_text = (models / "capacitors_mod.lib").read_text()
@@ -381,7 +342,7 @@ def run_diff(corner: str, workdir: Path, stage: str, lg: float, ld: float, w_um:
     # Run both sides
     text = corners.header(corner) + SIDES[stage].read_text() + network + DIFF.read_text()
     table = workdir / "diff_s.txt"
-    log = _ngspice(workdir / "diff.sp", text, table, corner)
+    log = corners.run_ngspice(workdir / "diff.sp", text, table, f"the {stage} stage with its network at {corner}")
 
     # Read the results
     where = workdir / "diff.log"

@@ -3,9 +3,7 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
-import shutil
-import subprocess
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tune"
 STAGE_DECK = ROOT / "benches" / "tune_stage.sp"
 NETLIST = ROOT / "build" / "netlist"
+TOP = ROOT / "spice" / "bayneut.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
 
 # Judge the chain where the locked corners and the temperature row do
@@ -165,13 +164,34 @@ def split(condition: str):
     return name, (float(temp) if temp else None)
 
 
+def top_params(path: Path = TOP) -> dict[str, str]:
+    """The default parameters on the .subckt bayneut line and its continuations, as written.
+
+    Raises TuneError if the file or the subcircuit is missing.
+    """
+    if not path.is_file():
+        raise TuneError(f"tune: {path} not found")
+    lines = path.read_text().splitlines()
+    start = next((n for n, line in enumerate(lines) if re.match(r"(?i)\s*\.subckt\s+bayneut\b", line)), None)
+    if start is None:
+        raise TuneError(f"tune: no .subckt bayneut in {path}")
+
+    # Gather the continuation lines
+    text = lines[start]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        text += " " + line[1:]
+    return {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", text)}
+
+
 # Each stage between its four ports (ip, in, op, on), fed through 1 H from its own bias.
 # The core sits at its bias beside the driver, which takes VBD from it.
 DUT = {
-    "out": """xlgp ip bp ind_q15 L=10p RDC=0.05
-xlgn in bn ind_q15 L=10p RDC=0.05
-xldp cp op ind_q15 L=10p RDC=0.05
-xldn cn on ind_q15 L=10p RDC=0.05
+    "out": """xlgp ip bp ind_q15 L={lg} RDC=0.05
+xlgn in bn ind_q15 L={lg} RDC=0.05
+xldp cp op ind_q15 L={ld} RDC=0.05
+xldn cn on ind_q15 L={ld} RDC=0.05
 xcore ip in bp bn cp cn op on iref itrim vbo vbd vcc 0 core
 lbp vbo ip 1
 lbn vbo in 1
@@ -201,38 +221,26 @@ def stage_deck(condition: str, stage: str, core: Path) -> str:
     for c in cells:
         if not c.is_file():
             raise TuneError(f"tune: {c} not found (make netlist, or make core for the extraction)")
+    top = top_params()
     lines = [corners.header(name, temp=temp)]
     lines += [f'.include "{c}"' for c in cells]
     lines += [f'.include "{ROOT / "spice" / "passives.spice"}"',
               ".param " + " ".join(f"dbit{i}={b}" for i, b in enumerate(bits)),
-              DUT[stage]]
+              DUT[stage].replace("{lg}", top["lg"]).replace("{ld}", top["ld"])]
     return "\n".join(lines) + "\n" + STAGE_DECK.read_text()
 
 
 def run_stage(condition: str, stage: str, core: Path, folder: Path):
     """f and the stage's Sdd at 100 ohm from its four-port in ngspice."""
-    ng = shutil.which("ngspice")
-    if ng is None:
-        raise TuneError("tune: ngspice not found on PATH")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise TuneError("tune: PDK_ROOT is not set")
-
-    # Write and run the deck
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    deck = folder / "stage.sp"
-    deck.write_text(stage_deck(condition, stage, core))
     table = folder / "stage_s.txt"
-    table.unlink(missing_ok=True)
-    r = subprocess.run([ng, "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                       env=dict(os.environ, PDK="ihp-sg13g2"), timeout=900)
-    (folder / "stage.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or "rror" in r.stdout + r.stderr or not table.exists():
-        raise TuneError(f"tune: ngspice failed on {stage} at {condition}; see {folder / 'stage.log'}")
+    try:
+        stdout = corners.run_ngspice(folder / "stage.sp", stage_deck(condition, stage, core), table,
+                                     f"the {stage} stage at {condition}")
+    except RuntimeError as e:
+        raise TuneError(f"tune: {e}") from None
 
     # Check the bias and reduce to differential mode
-    for line in r.stdout.splitlines():
+    for line in stdout.splitlines():
         if line.startswith("stage_ic_ma = "):
             ic = float(line.split("=")[1])
             if not 2.0 < ic < 30.0:

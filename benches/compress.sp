@@ -28,7 +28,7 @@ let pout = ((2 * m_ac / 0.5063291n)^2 + (2 * m_as / 0.5063291n)^2) / 100
 let gss_db = 10 * log10(pout / 1e-7)
 set gss = "$&gss_db"
 echo "gss_db = $&gss_db"
-* step the drive from just below 2 dBm out until 1 dB compression
+* step the drive up from just below 2 dBm out, on to 1 dB compression when sweep = 1
 let p0 = 2 - gss_db - 0.5
 set pin = "$&p0"
 set pprev = 0

@@ -74,26 +74,21 @@ class Sheet:
         if note:
             self.body += text(note, x - 40, y + 45)
 
-    def cmim(self, name, x, y, top, bot, w, l, note):
-        self.body += (f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
-                      f"{{name={name} model=cap_cmim w={w:.3g} l={l:.3g} m=1 spiceprefix=X}}\n")
-        self.label(x, y - 30, top)
-        self.label(x, y + 30, bot)
-        self.body += text(note, x + 20, y - 10)
-
-    def rsil(self, name, x, y, a, b, w, l, note):
-        self.body += (f"C {{sg13g2_pr/rsil.sym}} {x} {y} 0 0 "
-                      f"{{name={name} model=rsil spiceprefix=X w={w:.3g} l={l:.3g} m=1 b=0 body=gnd}}\n")
+    def part(self, symbol, x, y, a, b, props, note):
+        """A two-terminal kit device with a label on each end and a note beside it."""
+        self.body += f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{{props}}}\n"
         self.label(x, y - 30, a)
         self.label(x, y + 30, b)
         self.body += text(note, x + 20, y - 10)
 
+    def cmim(self, name, x, y, top, bot, w, l, note):
+        self.part("cap_cmim", x, y, top, bot, f"name={name} model=cap_cmim w={w:.3g} l={l:.3g} m=1 spiceprefix=X", note)
+
+    def rsil(self, name, x, y, a, b, w, l, note):
+        self.part("rsil", x, y, a, b, f"name={name} model=rsil spiceprefix=X w={w:.3g} l={l:.3g} m=1 b=0 body=gnd", note)
+
     def cpara(self, name, x, y, net, c, note):
-        self.body += (f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 "
-                      f"{{name={name} model=cparasitic C={c * 1e15:.3g}f spiceprefix=X}}\n")
-        self.label(x, y - 30, net)
-        self.label(x, y + 30, "gnd")
-        self.body += text(note, x + 20, y - 10)
+        self.part("cap_cpara", x, y, net, "gnd", f"name={name} model=cparasitic C={c * 1e15:.3g}f spiceprefix=X", note)
 
     def pins(self, ports):
         for i, p in enumerate(ports):

@@ -17,6 +17,7 @@ BLOCKS = {"sp": "driver, output stage", "dc": "bias", "codestep": "trim DAC", "d
           "trim": "bias, trim DAC", "cmkick": "driver, output stage", "compress": "output stage"}
 
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$")
+SWEEP = re.compile(r"(?m)^step: pin (\S+) dBm, pout (\S+) dBm, compression (\S+) dB, vce peak (\S+) V\s*$")
 STEP = re.compile(r"(?m)^\s*step (\d): code ([01]{4})\s+I\(VCCO\) (\S+) mA\s+compare ([01])\s*$")
 
 
@@ -326,6 +327,35 @@ def trim(args):
     write(f"trim_die{args.die}.rst", text)
 
 
+def compress(args):
+    result = Result(args.folder)
+    runs = sorted((run for run in result.runs if run.bench == "compress"), key=order)
+    if not runs:
+        raise RecordError(f"{args.folder}: no compress run")
+    mark_missing([result])
+    text = preamble("Record: compression at 79 GHz", "make compress", [result],
+                    "The compress bench drives RFIN with a 79 GHz tone at the die's trimmed code and "
+                    "steps the input power from 0.5 dB below the level that gives 2 dBm out in small "
+                    "signal, 1 dB a step and 2 dB a step once 2 dBm out is passed, to 1 dB of gain "
+                    "compression. Output power is the fundamental at RFOUT over 40 cycles, and the "
+                    "peak collector voltage is the highest of the output pair's collectors (cp, cn) "
+                    "over the same window.")
+    text += "\n" + heading("Figures", "-") + "\n" + table(*figures_by_where(runs)) + "\n"
+
+    # Each run's sweep, or why it stopped
+    for run in runs:
+        print(f"records: compress at {run.where}, {'stopped' if run.stopped else 'done'}")
+        text += heading(f"Sweep at {run.where}", "-") + "\n"
+        log = run.folder / "run.log"
+        steps = SWEEP.findall(log.read_text(errors="replace")) if log.is_file() else []
+        if steps:
+            text += table(["input (dBm)", "output (dBm)", "compression (dB)", "peak Vce (V)"],
+                          [[number(float(value)) for value in step] for step in steps]) + "\n"
+        if run.stopped:
+            text += f"The run stopped: {stop_reason(run)}\n\n"
+    write("compress.rst", text)
+
+
 def stop_reason(run):
     """The bench's own last words before it stopped, or the log's last line."""
     log = run.folder / "run.log" if (run.folder / "run.log").is_file() else run.folder / "command.log"
@@ -400,6 +430,9 @@ def main(argv=None):
     one.add_argument("folder")
     one.add_argument("--die", type=int, required=True)
     one.set_defaults(run=trim)
+    one = commands.add_parser("compress", help="the P1dB sweeps")
+    one.add_argument("folder")
+    one.set_defaults(run=compress)
     one = commands.add_parser("crossings", help="the crossing runs, each as NAME=FOLDER")
     one.add_argument("crossings", nargs="+")
     one.set_defaults(run=crossings)

@@ -95,3 +95,25 @@ def test_trim_record_refuses_two_searches(tmp_path, monkeypatch):
     # Refuse a printed code that the search did not keep
     (out / "spec/trim/tt_temp_27_vdd_1.155_sample_7/command.log").write_text("code = 4\niq_err_pct = 0.1\niq_ma = 18.0\n")
     assert records.main(["trim", str(out), "--die", "7"]) == 1
+
+
+def test_compress_record_keeps_the_sweep_and_the_stop(tmp_path, monkeypatch):
+    done = ("step: pin -22.5 dBm, pout 1.5 dBm, compression 0.2 dB, vce peak 1.5 V\n"
+            "step: pin -21.5 dBm, pout 2.4 dBm, compression 0.35 dB, vce peak 1.52 V\n"
+            "comp_db = 0.3\nvce_2dbm_v = 1.52\nop1db_dbm = 4.1\nvce_peak_v = 1.61\n")
+    stopped = ("step: pin -12 dBm, pout 1.9 dBm, compression 0.1 dB, vce peak 1.4 V\n"
+               "compress: 1 dB compression not reached in 10 levels\n")
+    out = out_folder(tmp_path, {"compress/slow_sweep_1": ("run.log", done),
+                                "compress/fast_sweep_1": ("run.log", stopped)})
+    monkeypatch.setattr(records, "RECORDS", tmp_path / "records")
+    assert records.main(["compress", str(out)]) == 0
+    text = (tmp_path / "records" / "compress.rst").read_text()
+    assert "- -21.5\n     - 2.4\n     - 0.35\n     - 1.52\n" in text
+    assert "stopped: compress: 1 dB compression not reached" in text
+    assert "4.1" in text
+
+
+def test_compress_record_needs_a_compress_run(tmp_path, monkeypatch):
+    out = out_folder(tmp_path, {"sp/tt": ("run.log", "k_min = 3\n")})
+    monkeypatch.setattr(records, "RECORDS", tmp_path / "records")
+    assert records.main(["compress", str(out)]) == 1

@@ -196,13 +196,13 @@ def fake_check(tmp_path, monkeypatch, cneu_drawn=22.5e-15, garbled=None, rb=0.0,
     monkeypatch.setattr(embed, "cmim_terms", lambda cap: (1.5e-15, 40e-18))
 
     # Stand in for ngspice
-    def ngspice(deck, text, result, corner):
+    def ngspice(deck, text, result, what):
         assert ".param vbe0=0.882098" in text and "L=1.5e-11" in text and "L=4e-11" in text
         table = table_text(band, s4)
         result.write_text(garble(table, garbled) if garbled else table)
         return "diff_ic_p_ma = 9.00001\ndiff_ic_n_ma = 9.00001\ndiff_cneu_ff = 22.5\ndiff_rneu_ohm = 0.055\n"
 
-    monkeypatch.setattr(embed, "_ngspice", ngspice)
+    monkeypatch.setattr(embed.corners, "run_ngspice", ngspice)
 
     # Run the check
     print(f"spice check on a nodal stand-in, Cneu {cneu_drawn * 1e15:.1f} fF drawn, table {garbled or 'clean'}")

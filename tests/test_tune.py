@@ -79,3 +79,28 @@ def test_figures_agree_with_twoport():
     g = twoport.figures(s)
     assert got["k_min"] == pytest.approx(float(np.min(g["k"])))
     assert got["b1_min"] == pytest.approx(float(np.min(g["b1"])))
+
+
+def test_top_params_read_the_continued_subckt_line():
+    from pathlib import Path
+    got = tune.top_params(Path(__file__).parent / "cases" / "top_params.spice")
+    assert got["lg"] == "12p" and got["ld"] == "8.5p" and got["lsi"] == "79.7p"
+
+
+def test_top_params_need_the_subckt(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt other a b lg=1p\n.ends other\n")
+    with pytest.raises(tune.TuneError):
+        tune.top_params(path)
+    with pytest.raises(tune.TuneError):
+        tune.top_params(tmp_path / "missing.spice")
+
+
+def test_stage_deck_takes_lg_and_ld_from_the_top_level(monkeypatch, tmp_path):
+    for name in ("driver", "trimdac"):
+        (tmp_path / f"{name}.spice").write_text("* cell\n")
+    (tmp_path / "core.spice").write_text("* cell\n")
+    monkeypatch.setattr(tune, "NETLIST", tmp_path)
+    monkeypatch.setattr(tune, "top_params", lambda: {"lg": "23p", "ld": "41p"})
+    deck = tune.stage_deck("tt", "out", tmp_path / "core.spice")
+    assert "xlgp ip bp ind_q15 L=23p" in deck and "xldn cn on ind_q15 L=41p" in deck
