@@ -27,5 +27,9 @@ echo "ripple_db = $&ripple_db"
 echo "s21_79_db = $&s21_79_db"
 echo "k_min = $&k_min"
 echo "b1_min = $&b1_min"
+* keep the curves for the datasheet's plots
+set wr_singlescale
+set wr_vecnames
+wrdata sp_curves.txt s21db s11db kf b1f
 .endc
 .end
