@@ -21,7 +21,7 @@ cross_q16.5_slow   := --corner slow --at passive_q=16.5
 cross_q13.5_fast   := --corner fast --at passive_q=13.5
 cross_q16.5_fast   := --corner fast --at passive_q=16.5
 
-.PHONY: all venv netlist embed embed-drv tune typ corners mc test check core core-gds core-png trim compress model clean crossings
+.PHONY: all venv netlist embed embed-drv tune typ corners mc test check core core-gds core-png trim compress model clean crossings plots
 
 # Run signoff sim into an out folder and keep its command line there. Missed rows (exit 1)
 # still make a record; a configuration it can't read (exit 2) stops the target.
@@ -108,6 +108,12 @@ core-png: core
 trim: venv netlist
 	$(call sim,trim --corner tt --samples $(if $(filter 1,$(DIE)),2,$(DIE)),$(RUNS)/trim_die$(DIE))
 	$(PY) scripts/records.py trim $(RUNS)/trim_die$(DIE) --die $(DIE)
+
+# datasheet plots from the records' runs (make corners, make compress)
+plots: venv
+	$(PY) scripts/plots.py sp $(RUNS)/corners
+	$(PY) scripts/plots.py det $(RUNS)/corners
+	$(PY) scripts/plots.py compress $(RUNS)/compress $(RUNS)/corners
 
 model:
 	@echo "model: the Verilog-A model is not built yet (signoff/pending: model)"; exit 1
