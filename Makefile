@@ -21,7 +21,7 @@ cross_q16.5_slow   := --corner slow --at passive_q=16.5
 cross_q13.5_fast   := --corner fast --at passive_q=13.5
 cross_q16.5_fast   := --corner fast --at passive_q=16.5
 
-.PHONY: all venv netlist embed embed-drv tune typ corners mc test check core core-gds core-png trim compress model clean crossings plots logic
+.PHONY: all venv netlist embed embed-drv tune typ corners mc test check core core-gds core-png trim compress model clean crossings plots logic flow
 
 # Run signoff sim into an out folder and keep its command line there. Missed rows (exit 1)
 # still make a record; a configuration it can't read (exit 2) stops the target.
@@ -115,9 +115,12 @@ plots: venv
 	$(PY) scripts/plots.py det $(RUNS)/corners
 	$(PY) scripts/plots.py compress $(RUNS)/compress $(RUNS)/corners
 
-# Run the trim sequencer's bench and reset test
+# Run the trim sequencer's bench and reset test, and its flow
 logic:
 	bash benches/logic/run.sh
+
+flow:
+	bash scripts/flow.sh
 
 model:
 	@echo "model: the Verilog-A model is not built yet (signoff/pending: model)"; exit 1
