@@ -45,8 +45,9 @@ unprinted.
      - high
      - The DAC rises with code, the compare is I(VCCO) <= 18.24 mA, MSB first.
      - pytest ``test_die_that_needs_code_0``, ``..._code_15`` and
-       ``test_currents_0_4_lsb_either_side_of_the_threshold``; trim bench. The
-       sequencer's bench is not built yet.
+       ``test_currents_0_4_lsb_either_side_of_the_threshold``; trim bench; logic
+       bench: dies whose current lies 0.4 and 0.05 LSB either side of the threshold at
+       every code and beyond both ends of the DAC, each checked against the best code.
    * - R5
      - Self-heating makes the supply term of the trim budget +-1.7 to 2.2 %.
      - medium
@@ -151,7 +152,8 @@ unprinted.
      - A stale compare bit from code 0000 gives 1111.
      - high
      - Request and compare-valid handshake in the sequencer.
-     - Not built yet.
+     - logic bench: late, early and stale testers on every die, and the planted fault
+       fault-logic-early-arm.
    * - C4
      - A signed iq_err_pct passes a die out of range low or a dead stage.
      - high

@@ -45,7 +45,10 @@ that are not met stand in `signoff/pending` with their reasons.
 | k_1_200_mc: K, 20 dies at tt | above 1 | 26.4 nominal | 16.1 on die 18 | sp | met |
 | s11_band_mc: S11, 20 dies at tt | at most -7 dB | -13.8 dB nominal | -11.4 dB on die 2 | sp | met |
 | model_s21_79g | within 1 dB | | | model | not built |
-| logic rows | | | | logic, flow | not built |
+| logic_bench: failed checks of the sequencer's bench and reset test | none | 0 | | logic | met |
+| logic_setup_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 13.97 ns at slow | flow | met |
+| logic_hold_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 0.0995 ns at fast | flow | met |
+| logic_violations: routing and DRC of the routed trimseq | none | 0 | | flow | met |
 
 Printed figures at tt: S21 at 79 GHz 24.5 dB, gain ripple 0.65 dB (2.99 dB at fast, over
 the stretch limit of 2 dB), small-signal gain in the compress bench 24.5 dB with a peak
@@ -68,7 +71,8 @@ iq_err_pct 0.93 % at 1.045 V and 0.14 % at 1.155 V (`doc/records/trim_die7.rst`)
 ## Commands
 
 You need ngspice 45, xschem, Magic, KLayout (with its Python module in `$PYTHON_EXE`),
-netgen, Python 3.11 or newer, the IHP SG13G2 kit under `$PDK_ROOT`,
+netgen, Python 3.11 or newer, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys
+with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
 and `signoff`, the sign-off command installed on the machine, which judges every row. Only
 a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`.
@@ -85,6 +89,8 @@ that failed stands in `signoff/pending`.
 | `make mc` | sp at tt and the trim at tt, slow, fast and skew_under on 20 fixed-seed dies, recorded in `doc/records/mc.rst` |
 | `make trim DIE=7` | the product's four-step trim search on mismatch die 7 at 27 C and 1.1 V, then the trimmed current at both supply ends, recorded in `doc/records/trim_die7.rst` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, recorded in `doc/records/crossings.rst` |
+| `make logic` | the trim sequencer's self-checking bench and reset test in Icarus |
+| `make flow` | the trim sequencer through the kit's stock OpenROAD flow, routed, timed at slow and fast and checked |
 | `make netlist` | the xschem leaf cells to `build/netlist/` |
 | `make core` | draws the core (output stage and bias) to `build/gds/core.gds`, then matches and extracts it to `build/extracted/core.spice` |
 | `make core-png` | redraws `doc/core.png`, the picture of the core's layout |
@@ -171,6 +177,99 @@ Every whole-circuit deck first runs the product's trim at 27 C and 1.1 V and pri
 trim_code, then measures at its own corner. The supplies come from `{vdd}` through
 0.1 ohm, IREF is a 100 uA source with 1 Mohm beside it, and D[3:0] are driven through
 1 kohm with 100 ps edges.
+
+## Trim sequencer
+
+`rtl/trimseq.sv` runs the trim's four-step search, MSB first from 0000, and drives
+D[3:0]. A tester, or the system's controller, measures I(VCCO) and answers each step
+through a four-phase handshake. trimseq puts the trial code on `d`, waits until
+`cmp_valid` is low and raises `req`. The tester waits for the current to settle from the
+largest step (0000 to 1000) and measures it, sets `cmp`, raises `cmp_valid` and holds both
+until `req` falls, then drops `cmp_valid`. trimseq keeps the trial bit when `cmp` is 1 and
+moves to the next bit. After the fourth answer `d` holds the code and `done` is 1.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 50 MHz clock |
+| rst_n | in | asynchronous reset, low active: d = 0000, req = 0, done = 0 |
+| start | in | one clock cycle high, synchronous to clk, starts a search from 0000 while idle or done |
+| cmp | in | 1 when I(VCCO) <= 18.24 mA at the trial code, asynchronous |
+| cmp_valid | in | the tester's answer is on cmp, asynchronous |
+| req | out | the trial code on d awaits an answer |
+| d[3:0] | out | trial code during the search, then the result (d[3] is D3, the MSB) |
+| done | out | the search has ended and d holds the code |
+
+trimseq passes `cmp_valid` and `cmp` through two flops each, and takes a `cmp_valid`
+only after its synchroniser has shown it low in a sample taken after the request rose.
+An early answer, or one left high from the step before, has to fall and rise again. Your
+tester must therefore keep `cmp` steady from at least one clock period before it raises
+`cmp_valid` until `req` falls, so that both synchronisers agree, and must not raise
+`cmp_valid` within two clock periods of the request. Both hold easily, since the settling
+and the measurement take microseconds.
+
+The clock is 50 MHz. Each step waits microseconds for the current to settle and be
+measured, so the clock sets no figure of the trim, and 20 ns gives the synchronisers
+nearly a whole period to resolve. Any system reference near that rate will do.
+
+### Bench and reset test
+
+`benches/logic/run.sh` builds and runs both with Icarus (`iverilog -g2012`), prints each
+failure, and ends with `failures = N`, their sum. A build or run error ends it non-zero
+with no count. The bench (`trimseq_tb.sv`) puts trimseq in front of a behavioural macro
+whose I(VCCO) follows the DAC's law, rising with code from 0.8x to 1.2x of the die's
+scale in 15 equal steps (1.013x at 1000), with a DNL of up to 0.1 LSB drawn for each die
+and settling with a 25 ns time constant. Its dies put the current at each of the 16 codes
+0.4 and 0.05 nominal LSB (0.48 mA) either side of 18.24 mA, and two more lie beyond the
+DAC's reach at both ends. Each die is searched by four testers:
+
+| tester | what it does |
+|---|---|
+| normal | answers 1.0 to 1.2 us after the request and withdraws within 40 ns |
+| late | answers 5 to 40 us after the request and withdraws up to 3 us after req falls |
+| early | pulses `cmp_valid` with the wrong compare 0 to 60 ns after the last answer is withdrawn, only while `req` is low, so that many requests rise under the pulse |
+| stale | leaves `cmp_valid` high for up to 5 us after req falls, with the compare of the next code inverted, also across the next start |
+
+Every result is checked against the best code found by trying all 16 (the largest code
+whose current is at most 18.24 mA, else 0). The bench also checks each trial code, that
+`d` holds still while `req` is high, that `req` falls only after the tester's own answer,
+that every code was a result at least once and that some early pulses straddled a
+request. The reset test (`trimseq_reset_tb.sv`) powers up with every input unknown and
+the clock stopped, runs searches with `cmp` unknown whenever `cmp_valid` is low, and
+resets during an answer and once done. It fails on any unknown output after the first
+reset and on any output other than 0000, 0, 0 under reset. Both run the RTL, with no
+gate delays.
+
+### Flow
+
+`scripts/flow.sh` runs the kit's stock OpenROAD-flow-scripts from `$FLOW_HOME` on
+platform ihp-sg13g2, with `flow/config.mk` and `flow/constraint.sdc`. Yosys reads the RTL
+through read_slang. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners with a hold margin of 0.1 ns. The script then times the routed,
+extracted block at each corner in its own OpenROAD session with `flow/report.tcl`, with
+5 % early and late derates on cells and nets and 0.2 ns clock uncertainty. Inputs and
+outputs are budgeted 20 % of the period. Everything it writes goes to `build/flow`.
+
+It prints `setup_slack_ns` and `hold_slack_ns`, each the worst of the two corners, and
+`violations`, the sum of the detailed router's violations, KLayout's minimal deck and the
+antenna check. The deck's density rules are left out of that count, because they hold
+over a whole chip (global densities and 800 um windows) and are met by the chip's fill,
+not by a block of 0.0135 mm2. The script prints their count too.
+
+| figure | value |
+|---|---|
+| setup slack (routed, OpenRCX extraction) | 13.97 ns at slow, 15.05 ns at fast |
+| hold slack (routed, OpenRCX extraction) | 0.52 ns at slow, 0.0995 ns at fast |
+| routing, DRC and antenna violations | 0, 0 and 0 |
+| density rules (not counted) | 15, every one a density rule, on Activ, GatPoly and each metal |
+| cells | 21 flops and 119 other cells (46 from timing repair), 2,350 um2 |
+| block | 116 by 116 um, 37 % of the core area used |
+| run time | 93 to 146 s on 2 cores, four runs on a shared machine |
+
+### Fault
+
+`tests/faults/trimseq_early_arm.patch` (fault-logic-early-arm) arms the answer without
+waiting out the synchroniser's two cycles, so an early pulse that rose in the clock cycle
+before a request is taken as its answer. The logic bench reports 180 failures with it.
 
 ## Documents
 
