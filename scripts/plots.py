@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -24,12 +25,14 @@ class PlotError(RuntimeError):
     """A run that is missing or can't be read."""
 
 
-def runs(folder, bench):
-    """{run folder name: path} of one bench's nominal-die runs in a signoff sim out folder."""
+def runs(folder, bench, corners_only=False):
+    """{run folder name: path} of one bench's nominal-die runs in a signoff sim out folder,
+    or of its runs at the locked corners' own conditions alone."""
     where = Path(folder) / "spec" / bench
     if not where.is_dir():
         raise PlotError(f"{where}: no {bench} runs; did signoff sim finish?")
-    found = {path.name: path for path in sorted(where.iterdir()) if path.is_dir() and "_sample_" not in path.name}
+    found = {path.name: path for path in sorted(where.iterdir()) if path.is_dir() and "_sample_" not in path.name
+             and (path.name in CORNERS or not corners_only)}
     if not found:
         raise PlotError(f"{where}: no {bench} runs")
     return found
@@ -48,7 +51,8 @@ def corner_of(name):
 
 
 def footer(fig, text):
-    fig.text(0.01, 0.01, text, fontsize=7, color="0.3")
+    width = int(fig.get_figwidth() * 17)
+    fig.text(0.01, 0.01, textwrap.fill(text, width), fontsize=7, color="0.3")
 
 
 def save(fig, name):
@@ -75,7 +79,7 @@ def read_curves(path):
 
 def sp(args):
     fig, axes = plt.subplots(1, 3, figsize=(12, 3.6))
-    for name, path in runs(args.folder, "sp").items():
+    for name, path in runs(args.folder, "sp", corners_only=True).items():
         data = read_curves(path / "sp_curves.txt")
         f = data[:, 0] / 1e9
         axes[0].plot(f, data[:, 1], label=corner_of(name))
@@ -94,9 +98,9 @@ def sp(args):
     axes[1].set_ylim(-30, 0)
     axes[1].axhline(-7, color="k", lw=0.8, ls="--")
     axes[2].axhline(1, color="k", lw=0.8, ls="--")
-    axes[0].legend(fontsize=7)
+    axes[2].legend(fontsize=7, loc="upper right")
     footer(fig, f"{command(args.folder)}; extracted core, nominal die at its trimmed code")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     save(fig, "sp.png")
 
 
@@ -145,7 +149,7 @@ def det(args):
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
     footer(fig, f"{command(args.folder)}; extracted core")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.tight_layout(rect=(0, 0.1, 1, 1))
     save(fig, "det.png")
 
 
