@@ -7,6 +7,7 @@ BENCHES_TYP := sp dc compress codestep cmkick det trim
 JOBS   ?= $(shell nproc)
 DIE    ?= 7
 ALL_CORNERS := tt,slow,fast,slow_cold,skew_under
+COMPRESS_CORNERS := slow,fast
 RUNS   := build/signoff
 
 # Each block's shortest bench: driver and output stage, bias, trim DAC, detector
@@ -80,7 +81,7 @@ crossing-%: venv netlist
 
 # P1dB sweeps at slow and fast
 compress: venv netlist
-	$(call sim,compress --corner slow,fast --samples 0 --at sweep=1,$(RUNS)/compress)
+	$(call sim,compress --corner $(COMPRESS_CORNERS) --samples 0 --at sweep=1,$(RUNS)/compress)
 	$(PY) scripts/records.py compress $(RUNS)/compress
 
 test: venv

@@ -8,7 +8,6 @@ op
 let tcorner = @riref[temp]
 set tcorner = "$&tcorner"
 set vcorner = "$&vdd_corner"
-option temp=27
 alterparam vdd=1.1
 set tcode = 0
 set tbit = 8
@@ -23,9 +22,16 @@ repeat 4
   alterparam dlev1 = $&b1
   alterparam dlev0 = $&b0
   set ttrial = "$&trial"
+  * reset brings the deck's .temp back, so set 27 C after it
   reset
+  option temp=27
   tran 0.2n 400n 300n
   meas tran m_trim_iq avg i(vsupco) from=300n to=400n
+  let tnow = @riref[temp]
+  if abs(tnow - 27) gt 0.01
+    echo "trimmed: the trim step ran at $&tnow C, not 27 C"
+    quit 1
+  end
   let iq = -m_trim_iq
   if iq le 18.24e-3
     set tcode = $ttrial
@@ -43,7 +49,7 @@ alterparam dlev2 = $&b2
 alterparam dlev1 = $&b1
 alterparam dlev0 = $&b0
 alterparam vdd = $vcorner
-option temp=$tcorner
 reset
+option temp=$tcorner
 echo "trim_code = $tcode"
 .endc
