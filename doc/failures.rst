@@ -284,3 +284,15 @@ Transients ten times slower on the extraction
    (``extracted``). cmkick at tt takes 2.4 minutes. The compress bench now runs 1.21 ns
    transients over a 40-cycle window and stops once 2 dBm out is bracketed; the sweep to
    P1dB is ``make compress``.
+
+Trim in the whole-circuit benches ran at the corner's temperature
+   What failed: at slow_cold the sp, dc, compress, cmkick and det benches ran at code 8,
+   while the trim bench gave the same die code 9 at 27 C and 1.1 V (``make corners``).
+   Cause: the search in ``benches/trimmed.inc`` set 27 C once and then ran ``reset``
+   before each step, and ``reset`` brings back the deck's ``.temp``. Each step therefore ran
+   at -40 C at slow_cold (and at 125 C at slow, -40 C at fast and skew_under, where the
+   code happened to come out the same). A rerun of the dc bench at slow_cold printed the
+   step temperature as -40 C.
+   Fix: the search sets 27 C after each ``reset`` and stops the run if a step finds the
+   circuit at any other temperature. The dc bench at slow_cold now trims to code 9, the
+   trim bench's code, and draws 18.41 mA at -40 C.
