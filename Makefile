@@ -88,7 +88,7 @@ test: venv
 	$(PY) -m pytest -q tests
 
 # tests, sign-off, open rows
-check: test netlist core
+check: test netlist core model
 	set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS); done
 	@echo "== open rows (signoff/pending)"; cat signoff/pending
@@ -123,8 +123,13 @@ logic:
 flow:
 	bash scripts/flow.sh
 
-model:
-	@echo "model: the Verilog-A model is not built yet (signoff/pending: model)"; exit 1
+
+# Verilog-A model
+model: build/model/bayneut.osdi
+
+build/model/bayneut.osdi: model/bayneut.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 clean:
 	rm -rf build

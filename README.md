@@ -44,7 +44,7 @@ that are not met stand in `signoff/pending` with their reasons.
 | s21_band_mc: S21, 20 dies at tt | at least 10 dB | 24.1 dB nominal | 23.47 dB on die 5 | sp | met |
 | k_1_200_mc: K, 20 dies at tt | above 1 | 26.4 nominal | 16.1 on die 18 | sp | met |
 | s11_band_mc: S11, 20 dies at tt | at most -7 dB | -13.8 dB nominal | -11.4 dB on die 2 | sp | met |
-| model_s21_79g | within 1 dB | | | model | not built |
+| model_s21_79g: \|model - transistors\| at 79 GHz | at most 1 dB | 0.005 dB | 0.017 dB at slow | model | met |
 | logic_bench: failed checks of the sequencer's bench and reset test | none | 0 | | logic | met |
 | logic_setup_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 13.97 ns at slow | flow | met |
 | logic_hold_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 0.0995 ns at fast | flow | met |
@@ -91,6 +91,7 @@ that failed stands in `signoff/pending`.
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, recorded in `doc/records/crossings.rst` |
 | `make logic` | the trim sequencer's self-checking bench and reset test in Icarus |
 | `make flow` | the trim sequencer through the kit's stock OpenROAD flow, routed, timed at slow and fast and checked |
+| `make model` | compiles the Verilog-A model `model/bayneut.va` to `build/model/bayneut.osdi` with OpenVAF |
 | `make netlist` | the xschem leaf cells to `build/netlist/` |
 | `make core` | draws the core (output stage and bias) to `build/gds/core.gds`, then matches and extracts it to `build/extracted/core.spice` |
 | `make core-png` | redraws `doc/core.png`, the picture of the core's layout |
@@ -171,6 +172,7 @@ and a planted layout fault that LVS catches.
 | cmkick | a 20 ps, 200 uA kick into each stage's bases, in common mode and differentially | cm_decay, the worst late (2.0 to 2.5 ns after) over early peak-to-peak of the kicked stage's collectors |
 | det | five 79 GHz drive levels | vdet_m10dbm_mv, vdet_0dbm_mv, vdet_2dbm_mv (VDET - VDREF at the output power named), vdref_mv |
 | trim | the trim procedure on one die, then its current at the run's supply | iq_err_pct (a magnitude), iq_pre_err_pct (at code 1000), iq_drift_pct, code |
+| model | the trim on the transistors, then each stage and the bias fitted from their own runs, then the Verilog-A model and the transistors at the trimmed code | s21_model_db, s21_tr_db, s21_err_db at 79 GHz; trim_code |
 | corebias (core.toml) | the core alone: IREF 100 uA, a fixed 20 uA trim sink, collectors at the supply | ipair_ma, iref_v |
 
 Every whole-circuit deck first runs the product's trim at 27 C and 1.1 V and prints
@@ -270,6 +272,62 @@ not by a block of 0.0135 mm2. The script prints their count too.
 `tests/faults/trimseq_early_arm.patch` (fault-logic-early-arm) arms the answer without
 waiting out the synchroniser's two cycles, so an early pulse that rose in the clock cycle
 before a request is taken as its answer. The logic bench reports 180 failures with it.
+
+## Model
+
+`model/bayneut.va` is a behavioural model of the macro for runs that are too long on
+transistors. Each stage is a differential two-port whose Y-parameters are a conductance
+plus a capacitance, fitted at 79 GHz, with the forward transfer acting on
+vlim tanh(v / vlim). The output stage is split into its pair, between the inner nodes of Lg
+and Ld, and a bridge between their outer nodes, which holds the crossed Cneu branches and
+the detector's tap. The bias gives I(VCCO) against code, temperature and supply. The
+baluns, tuning capacitors, Lg, Ld and the centre-tap resistors are the SPICE ones: the
+bench copies the `bayneut` subcircuit of `spice/bayneut.spice` and replaces only the
+driver, core, detector and DAC, so its wrapper `bayneut_model` has the same ports and
+parameters as `bayneut`.
+
+| module | ports | parameters |
+|---|---|---|
+| bayneut_stage | bp bn cp cn gnd | g11 c11 g12 c12 g21 c21 g22 c22, vlim, idc (quiescent current) |
+| bayneut_bridge | ip in op on | g11 c11 g12 c12 g21 c21 g22 c22 |
+| bayneut_bias | d3 d2 d1 d0 iref vcc cp cn vbo vbd gnd | i0 i1 i2 i4 i8, tc1 tc2 about tnom, kv1 kv2 about vnom, vbo_dc vbd_dc, viref |
+
+The model bench (`python -m bayneut.model`, run by signoff once a corner) works at the
+run's corner. It trims the die at 27 C and 1.1 V on the transistors with the product's
+search (`bayneut.trim`) and then runs these, all at the trimmed code:
+
+1. the driver alone as a four-port and the core with the detector as an eight-port, for
+   their differential Y at 79 GHz;
+2. each stage driven at four levels at 79 GHz into 50 ohm a side, for vlim;
+3. the top level without its driver and detector at codes 0, 1, 2, 4, 8 and 15, and at
+   code 8 at -40 and 125 C and at 1.045 and 1.155 V, for the bias;
+4. the model and the whole transistor circuit from 77 to 81 GHz.
+
+The fitted parameters, the stages' compression, the bias points against the model and
+S21 of both across the band are written to `model_report.txt` in the run's folder.
+One corner takes about 40 s on one thread.
+
+| corner | trim code | model S21 | transistors S21 | error at 79 GHz | largest error, 77 to 81 GHz |
+|---|---|---|---|---|---|
+| tt | 8 | 24.507 dB | 24.502 dB | 0.005 dB | 0.72 dB |
+| slow | 9 | 14.504 dB | 14.487 dB | 0.017 dB | 0.83 dB |
+| fast | 7 | 35.495 dB | 35.505 dB | 0.010 dB | 0.76 dB |
+| slow_cold | 9 | 24.067 dB | 24.059 dB | 0.008 dB | 0.66 dB |
+| skew_under | 8 | 23.117 dB | 23.110 dB | 0.007 dB | 0.70 dB |
+
+These come from `signoff sim signoff/bayneut.toml model --corner tt,slow,fast -j 2` and
+`--corner slow_cold,skew_under`, on the nominal die with the extracted core.
+
+The fit is exact at 79 GHz, so the error there is what the split of the output stage and
+the common mode leave out (the coupling between the pair and the bridge is below 0.03 %
+of the pair's y21). Away from 79 GHz a constant conductance and capacitance can't follow
+the stages' phase, and the model's S21 climbs about 1.5 dB more than the transistors' from
+77 to 81 GHz, up to 0.83 dB off at the band's edges. The model does not drive VDET and VDREF, which are
+held by 1 Mohm, and its IREF pin is a resistor.
+
+The planted fault `fault-model-differential-current` takes each pair's differential
+current as Ip - In in the fits, which doubles every admittance handed to the model. It
+moves the model's S21 at 79 GHz by 4.4 to 6.5 dB over the five corners, so the row fails.
 
 ## Documents
 
