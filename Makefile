@@ -22,7 +22,7 @@ cross_q16.5_slow   := --corner slow --at passive_q=16.5
 cross_q13.5_fast   := --corner fast --at passive_q=13.5
 cross_q16.5_fast   := --corner fast --at passive_q=16.5
 
-.PHONY: all venv netlist embed embed-drv tune typ corners mc test check core core-gds core-png trim compress model clean crossings plots logic flow
+.PHONY: all venv netlist embed embed-drv tune typ corners mc test check core core-gds core-png trim compress model yield clean crossings plots logic flow
 
 # Run signoff sim into an out folder and keep its command line there. Missed rows (exit 1)
 # still make a record; a configuration it can't read (exit 2) stops the target.
@@ -130,6 +130,10 @@ model: build/model/bayneut.osdi
 build/model/bayneut.osdi: model/bayneut.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
+
+# 200 model dies a trim corner, recorded in doc/records/yield.rst
+yield: venv netlist core model
+	$(PY) -m bayneut.trimyield
 
 clean:
 	rm -rf build

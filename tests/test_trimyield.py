@@ -1,0 +1,66 @@
+"""Trim-yield record tests"""
+
+import numpy as np
+import pytest
+
+from bayneut import trim
+from bayneut.trimyield import YieldError, dies, read_spread
+
+RECORD = """trim at tt temp=27, 20 dies
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - dies
+     - min
+     - max
+     - mean
+     - sigma
+   * - iq_pre_err_pct
+     - 20
+     - -5.884
+     - 13.84
+     - 1.369
+     - 5.93
+
+trim at slow temp=27, 20 dies
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - iq_pre_err_pct
+     - 20
+     - -8.074
+     - 10.68
+     - -1.198
+     - 5.61
+"""
+
+
+def test_the_spread_is_read_for_each_corner():
+    assert read_spread(RECORD, "tt") == (1.369, 5.93)
+    assert read_spread(RECORD, "slow") == (-1.198, 5.61)
+
+
+def test_a_missing_or_garbled_spread_fails():
+    with pytest.raises(YieldError):
+        read_spread(RECORD, "fast")
+    with pytest.raises(YieldError):
+        read_spread(RECORD.replace("5.93", "five"), "tt")
+    with pytest.raises(YieldError):
+        read_spread(RECORD.replace("iq_pre_err_pct\n     - 20\n     - -5.884", "iq_pre_err_pct\n     - 20"), "tt")
+
+
+def test_dies_are_trimmed_by_the_product_search():
+    # A linear DAC from 0.8x to 1.2x of a nominal 18 mA at code 1000, flat against supply
+    table = {(code, vdd): 18e-3 / (0.8 + 0.4 * 8 / 15) * (0.8 + 0.4 * code / 15)
+             for code in range(16) for vdd in (1.045, 1.1, 1.155)}
+    results = dies(table, 10.0, 1e-9, np.random.default_rng(1))
+    scale = 1.1 * 18e-3 / table[(8, 1.1)]
+    code, _ = trim.search(lambda c: scale * table[(c, 1.1)])
+    assert {c for _, c, _ in results} == {code}
+    assert code < 8
+    assert all(max(errors) < 2 for _, _, errors in results)

@@ -70,7 +70,7 @@ iq_err_pct 0.93 % at 1.045 V and 0.14 % at 1.155 V (`doc/records/trim_die7.rst`)
 
 ## Commands
 
-You need ngspice 45, xschem, Magic, KLayout (with its Python module in `$PYTHON_EXE`),
+You need ngspice 45, OpenVAF, xschem, Magic, KLayout (with its Python module in `$PYTHON_EXE`),
 netgen, Python 3.11 or newer, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys
 with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
 and `signoff`, the sign-off command installed on the machine, which judges every row. Only
@@ -92,6 +92,7 @@ that failed stands in `signoff/pending`.
 | `make logic` | the trim sequencer's self-checking bench and reset test in Icarus |
 | `make flow` | the trim sequencer through the kit's stock OpenROAD flow, routed, timed at slow and fast and checked |
 | `make model` | compiles the Verilog-A model `model/bayneut.va` to `build/model/bayneut.osdi` with OpenVAF |
+| `make yield` | 200 dies a trim corner on the model's bias, trimmed by the product's search, recorded in `doc/records/yield.rst` |
 | `make netlist` | the xschem leaf cells to `build/netlist/` |
 | `make core` | draws the core (output stage and bias) to `build/gds/core.gds`, then matches and extracts it to `build/extracted/core.spice` |
 | `make core-png` | redraws `doc/core.png`, the picture of the core's layout |
@@ -114,6 +115,7 @@ circuit. The corners record has not been written yet, and trim_die7 is from this
 | `corners.rst` | every figure of every bench at each locked corner, and signoff's verdict on each row there |
 | `mc.rst` | min, max, mean and sigma of every figure over the 20 dies, for sp at tt and for the trim at each trim corner and supply end |
 | `trim_die7.rst` | each search step's code, I(VCCO) and compare bit on die 7, the final code, and iq_err_pct at 1.045, 1.1 and 1.155 V |
+| `yield.rst` | the share of 200 model dies within 4 % of 18 mA after trim at tt, slow, fast and skew_under at 1.045 and 1.155 V, and their trimmed codes |
 | `crossings.rst` | which block missed which row or stopped at each crossing, with every figure |
 
 ## Layout
@@ -324,6 +326,15 @@ of the pair's y21). Away from 79 GHz a constant conductance and capacitance can'
 the stages' phase, and the model's S21 climbs about 1.5 dB more than the transistors' from
 77 to 81 GHz, up to 0.83 dB off at the band's edges. The model does not drive VDET and VDREF, which are
 held by 1 Mohm, and its IREF pin is a resistor.
+
+`make yield` fits the model's bias at tt, slow, fast and skew_under on the nominal die,
+tabulates the compiled model's I(VCCO) against code at 1.1, 1.045 and 1.155 V, and
+scales it for 200 dies a corner whose current at code 1000 follows a normal spread with
+the mean and sigma of iq_pre_err_pct in `doc/records/mc.rst` (numpy seed fixed). Each die
+is trimmed by `bayneut.trim.search`. The mismatch is taken as a scale on the whole
+current, since the die's mirrors set it. The record was last written from the mc record
+of the first circuit, so its spread is that circuit's until `make mc` is rerun. Every die
+ended within 4 % at both supply ends at every trim corner (worst 3.26 % at tt).
 
 The planted fault `fault-model-differential-current` takes each pair's differential
 current as Ip - In in the fits, which doubles every admittance handed to the model. It
