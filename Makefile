@@ -3,7 +3,7 @@ SHELL  := /bin/bash
 PY     := .venv/bin/python
 KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
 CFG    := signoff/bayneut.toml
-BENCHES_TYP := sp dc compress codestep cmkick det trim
+BENCHES_TYP := sp dc compress codestep cmkick det trim model
 JOBS   ?= $(shell nproc)
 DIE    ?= 7
 ALL_CORNERS := tt,slow,fast,slow_cold,skew_under
@@ -58,11 +58,11 @@ embed-drv: venv netlist
 	$(PY) -m bayneut.embed --band 76e9 81e9 --q 15 --stage drv
 
 # every bench at tt
-typ: venv netlist
+typ: venv netlist model
 	signoff sim $(CFG) $(BENCHES_TYP) --corner tt
 
 # every bench at every corner
-corners: venv netlist
+corners: venv netlist model
 	$(call sim,$(BENCHES_TYP) --corner $(ALL_CORNERS) --samples 0,$(RUNS)/corners)
 	$(PY) scripts/records.py corners $(RUNS)/corners
 
@@ -114,6 +114,7 @@ trim: venv netlist
 plots: venv
 	$(PY) scripts/plots.py sp $(RUNS)/corners
 	$(PY) scripts/plots.py det $(RUNS)/corners
+	$(PY) scripts/plots.py codes $(RUNS)/corners
 	$(PY) scripts/plots.py compress $(RUNS)/compress $(RUNS)/corners
 
 # Run the trim sequencer's bench and reset test, and its flow

@@ -18,6 +18,9 @@ CORNERS = ("tt", "slow", "fast", "slow_cold", "skew_under")
 BAND = (76, 81)
 
 COMPRESS_STEP = re.compile(r"(?m)^step: pin (\S+) dBm, pout (\S+) dBm, compression (\S+) dB, vce peak (\S+) V\s*$")
+BIAS_POINT = re.compile(r"([01]{4}) 1\.1 27: (\S+) (\S+)")
+BIAS_FIT = re.compile(r"(?m)^bias \(bayneut_bias\): (.*)$")
+THRESHOLD_MA = 18.24
 DET_STEP = re.compile(r"(?m)^step: pout (\S+) dBm, vdet - vdref (\S+) mV\s*$")
 
 
@@ -153,6 +156,47 @@ def det(args):
     save(fig, "det.png")
 
 
+# Output-stage current against code
+
+def read_bias(path):
+    """Transistor points {code: mA} at 27 C and 1.1 V, and the model's {code: mA} at all 16 codes."""
+    if not path.is_file():
+        raise PlotError(f"{path}: not written; the model bench writes it")
+    text = path.read_text(errors="replace")
+    line = text[text.find("bias points"):].splitlines()[0] if "bias points" in text else ""
+    points = {int(code, 2): float(tr) for code, tr, _ in BIAS_POINT.findall(line)}
+    fit = BIAS_FIT.search(text)
+    if len(points) < 2 or not fit:
+        raise PlotError(f"{path}: no bias points or bias fit")
+    params = dict(re.findall(r"(\w+)=(\S+)", fit.group(1)))
+    try:
+        weights = [float(params[name]) for name in ("i1", "i2", "i4", "i8")]
+        model = {code: 1e3 * (float(params["i0"]) + sum(w for bit, w in enumerate(weights) if code >> bit & 1))
+                 for code in range(16)}
+    except (KeyError, ValueError) as error:
+        raise PlotError(f"{path}: bias fit unreadable ({error})") from None
+    return points, model
+
+
+def codes(args):
+    fig, ax = plt.subplots(figsize=(5.5, 3.6))
+    for name, path in runs(args.folder, "model", corners_only=True).items():
+        points, model = read_bias(path / "model_report.txt")
+        line, = ax.plot(list(model), list(model.values()), "-", lw=1, label=f"{name} (model)")
+        ax.plot(list(points), list(points.values()), "o", ms=4, color=line.get_color())
+    ax.axhline(THRESHOLD_MA, color="k", lw=0.8, ls="--")
+    ax.text(0.2, THRESHOLD_MA + 0.15, "compare threshold 18.24 mA", fontsize=7)
+    ax.set_xlabel("trim code D[3:0]")
+    ax.set_ylabel("I(VCCO) (mA)")
+    ax.set_xticks(range(0, 16, 3))
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    footer(fig, f"{command(args.folder)}; nominal die, 27 C, 1.1 V; dots: transistors with the extracted core, "
+                "lines: the model's bias fit")
+    fig.tight_layout(rect=(0, 0.1, 1, 1))
+    save(fig, "iq_code.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/plots.py",
                                      description="Write the datasheet's PNG plots under doc/ from signoff sim's out folders.")
@@ -163,6 +207,9 @@ def main(argv=None):
     one = commands.add_parser("compress", help="output power and gain against input power")
     one.add_argument("folders", nargs="+")
     one.set_defaults(run=compress)
+    one = commands.add_parser("codes", help="I(VCCO) against code at every corner")
+    one.add_argument("folder")
+    one.set_defaults(run=codes)
     one = commands.add_parser("det", help="VDET against output power")
     one.add_argument("folder")
     one.set_defaults(run=det)
