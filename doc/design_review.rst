@@ -141,13 +141,17 @@ unprinted.
      - Benches at a fixed mid code measure a die other than the one shipped.
      - high
      - Every whole-circuit bench runs at its own trimmed code.
-     - sp, dc, cmkick, compress and det print trim_code (8 at tt).
+     - sp, dc, cmkick, compress and det print trim_code (8 at tt), and the model bench
+       trims with the trim bench's search. The search in ``benches/trimmed.inc`` stops
+       the run if a step finds the circuit at any temperature but 27 C, because it once
+       trimmed slow_cold at -40 C (code 8 in place of 9).
    * - C2
      - Outer-port K and a common-mode kick cannot see a differential loop inside.
      - high
      - cmkick kicks each stage in common mode and differentially; the worst decay is
        cm_decay.
-     - cmkick at every corner on the extracted core: worst decay about 2.5e-10.
+     - cmkick at every corner on the extracted core: worst decay 5.2e-5 at slow
+       (2.4e-10 at tt).
    * - C3
      - A stale compare bit from code 0000 gives 1111.
      - high
