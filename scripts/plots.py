@@ -49,7 +49,7 @@ def command(folder):
 def corner_of(name):
     """A run folder's name as a legend label (tt_temp_-40 as tt -40 C)."""
     label = re.sub(r"_temp_(-?[0-9.]+)", r" \1 C", name)
-    label = re.sub(r"_sweep_[0-9]+", "", label)
+    label = re.sub(r"_sweep_[0-9.]+", "", label)
     return re.sub(r"_(passive_q|vdd)_([0-9.]+)", r" \1 \2", label)
 
 
@@ -111,9 +111,13 @@ def sp(args):
 
 def compress(args):
     fig, axes = plt.subplots(1, 2, figsize=(9, 3.4))
-    sources = []
+    sources, seen = [], set()
     for folder in args.folders:
         for name, path in runs(folder, "compress").items():
+            # Take each corner from the first folder that has it
+            if corner_of(name) in seen:
+                continue
+            seen.add(corner_of(name))
             log = path / "run.log"
             steps = np.array(COMPRESS_STEP.findall(log.read_text(errors="replace")) if log.is_file() else [], dtype=float)
             if len(steps) < 2:
