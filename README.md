@@ -104,11 +104,16 @@ are eight separate runs, so `make -j 2 crossings JOBS=1` runs two of them at onc
 ## Records
 
 Each record target reruns its simulations and rewrites its file under `doc/records/`
-through `scripts/records.py`, with the command, corners, netlist kind and date of the run.
-Rerun the target after a change to the circuit rather than edit a record. The mc and
-crossings records were made on the first circuit, before the stages were stabilized and
-the networks retuned, and have not been rerun since, so their figures describe that
-circuit. The corners record has not been written yet, and trim_die7 is from this circuit.
+through `scripts/records.py` (the yield record through `python -m bayneut.trimyield`), with
+the command, corners, netlist kind and date of the run. Rerun the target after a change to
+the circuit rather than edit a record. Every record below is from the circuit described
+here, with the drawn core's extraction.
+
+At the crossings every binding row holds. The gain ripple misses its stretch limit at fast
+with the passives at Q = 13.5 and 16.5 (2.84 and 3.12 dB), as it does at fast itself. The
+detector bench first stopped at slow with the passives at Q = 13.5, because its top drive
+level gave 1.98 dBm out and so did not bracket 2 dBm. The bench now has a sixth level, 6 dB
+above the 2 dBm point in small signal, and the crossing was run again.
 
 | record | what it shows |
 |---|---|
@@ -117,6 +122,7 @@ circuit. The corners record has not been written yet, and trim_die7 is from this
 | `trim_die7.rst` | each search step's code, I(VCCO) and compare bit on die 7, the final code, and iq_err_pct at 1.045, 1.1 and 1.155 V |
 | `yield.rst` | the share of 200 model dies within 4 % of 18 mA after trim at tt, slow, fast and skew_under at 1.045 and 1.155 V, and their trimmed codes |
 | `crossings.rst` | which block missed which row or stopped at each crossing, with every figure |
+| `compress.rst` | the P1dB sweeps at slow and fast: each drive level's output power, compression and peak collector voltage |
 
 ## Layout
 
