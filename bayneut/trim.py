@@ -6,8 +6,11 @@ import os
 import re
 import subprocess
 import sys
+import time
 from collections import namedtuple
 from pathlib import Path
+
+import numpy as np
 
 # Trim at 27 C and 1.1 V with RF idle, by a four-step binary search of D[3:0] from 0000
 # (architecture, section "Trim procedure", and design review, finding R4). The compare
@@ -96,15 +99,52 @@ def _finite(i):
 
 # Resolve these from the working folder, so start the bench in the project's root.
 SPICE = ("spice/passives.spice", "spice/bayneut.spice")
+VERILOG = ("rtl/trimseq.sv", "benches/trim_tester.v")
+TOP = "trim_cosim"
 
 # Ramp, settle, then average
 TRAN = "tran 0.1n 300n 0 1n"
 WINDOW = (200e-9, 300e-9)
 
-# Limit one ngspice run
-MINUTES = 20
+# Let the co-simulated transient take steps of up to 2 ns, which moves its currents by under
+# 0.0001 % and the settling by 0.3 ns against 1 ns steps, and halves its time
+COSIM_STEP = 2e-9
 
-BENCH = """\
+# Clock trimseq at 50 MHz, and start its search once code 0000 has settled from power-up
+CLOCK = 20e-9
+START = 200e-9
+
+# The tester answers 160 ns after each request, and trimseq puts the trial code on the pins
+# one clock before the request, so each answer comes 180 ns or more after its edge. The 0000
+# to 1000 step settles to 0.25 % in 66.8 to 72.8 ns over 20 dies at tt, slow, fast and
+# skew_under. A run fails if any step takes more than half of the time from its edge to its
+# answer, which for an exponential step also keeps the current read there within 0.01 %.
+WAIT = 160e-9
+SETTLE_BAND = 0.0025
+
+# Average each point after the search over this long, in the same transient
+HOLD = 60e-9
+
+# Let the rails settle this long after their step from 1.1 V to the run's supply
+SUPPLY_SETTLE = 150e-9
+
+# Limit one ngspice run, and call it stalled once it has used no CPU for STALL seconds.
+# d_cosim's Icarus thread now and then deadlocks (about one co-simulated run in 160 here),
+# so a stalled run starts again, up to ATTEMPTS times in all.
+MINUTES = 20
+STALL = 20
+ATTEMPTS = 3
+
+# Let the static deck's current at 27 C and 1.1 V differ from the co-simulated one by this
+# share at most, since both decks must draw the same mismatch
+SAME_DIE = 2e-4
+
+# Columns of the co-simulated transient's waveform file
+WAVE = "trim_wave.txt"
+WAVE_COLUMNS = ("i_vcco", "i_vcc", "v(iref)", "v(svcc)", "v(d3)", "v(d2)", "v(d1)", "v(d0)",
+                "v(areq)", "v(avalid)", "v(acmp)", "v(adone)")
+
+CIRCUIT = """\
 * The models, seed, .temp 27 and .param vdd=1.1, then the cells, then the levels above them.
 .include "{header}"
 .include "{netlist}"
@@ -123,6 +163,14 @@ Rvcco svcco vcco 0.1
 * IREF: 100 uA from the system's bias generator, which ramps with the rail, 1 Mohm in parallel
 Iiref 0 iref pwl(0 0 1n 100u)
 Riref iref 0 1meg
+{pins}\
+* VDET and VDREF into 1 Mohm, as a DC reader
+Rvdet vdet 0 1meg
+Rvdref vdref 0 1meg
+Xdut rfin rfout vdet vdref iref d3 d2 d1 d0 vcc vcco 0 bayneut
+"""
+
+STATIC_PINS = """\
 * D[3:0]: static levels, 0 or the supply, through 1 kohm
 Vd3 sd3 0 pwl(0 0 1n 0)
 Rd3 sd3 d3 1k
@@ -132,10 +180,30 @@ Vd1 sd1 0 pwl(0 0 1n 0)
 Rd1 sd1 d1 1k
 Vd0 sd0 0 pwl(0 0 1n 0)
 Rd0 sd0 d0 1k
-* VDET and VDREF into 1 Mohm, as a DC reader
-Rvdet vdet 0 1meg
-Rvdref vdref 0 1meg
-Xdut rfin rfout vdet vdref iref d3 d2 d1 d0 vcc vcco 0 bayneut
+"""
+
+COSIM_PINS = """\
+* trimseq and the bench tester in Icarus. Every bridge and the co-simulation's outputs get a
+* 1 ps delay, since XSPICE's default of 1 ns would shift each edge.
+.model trim_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p
+.model to_logic adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+.model to_level dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
+* Reset until 10 ns
+Vrst srst 0 pwl(0 0 10n 0 11n 1)
+* The tester's compare: 1 while I(VCCO) <= {threshold} A
+Bcmp scmp 0 v = -i(vvcco) <= {threshold} ? 1 : 0
+alogic [srst scmp] [rst_n cmp_in] to_logic
+aseq [rst_n cmp_in] [ld3 ld2 ld1 ld0 req cmp_valid cmp done] trim_logic
+alevel [ld3 ld2 ld1 ld0 req cmp_valid cmp done] [ad3 ad2 ad1 ad0 areq avalid acmp adone] to_level
+* D[3:0] at the rail's level, through 1 kohm with 100 ps edges
+Bd3 sd3 0 v = v(ad3) * v(svcc)
+Bd2 sd2 0 v = v(ad2) * v(svcc)
+Bd1 sd1 0 v = v(ad1) * v(svcc)
+Bd0 sd0 0 v = v(ad0) * v(svcc)
+Rd3 sd3 d3 1k
+Rd2 sd2 d2 1k
+Rd1 sd1 d1 1k
+Rd0 sd0 d0 1k
 """
 
 # Log lines that void a run
@@ -143,6 +211,13 @@ _ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) ab
                     r"no such (command|vector)|is not a valid .* line|^\s*undefined parameter|unable to open|"
                     r"cannot open|^\s*too (few|many) parameters for subcircuit|unknown subckt")
 _MEASURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s+from=")
+_ANSWER = re.compile(r"(?m)^tester: answer (\S+) sampled at (\S+) ns: code (\S+) compare (\S+)\s*$")
+_DONE = re.compile(r"(?m)^tester: done at (\S+) ns: code (\S+)\s*$")
+
+Answer = namedtuple("Answer", "number time code compare")
+StepReading = namedtuple("StepReading", "code current compare edge sample settle")
+Plan = namedtuple("Plan", "search_end trim_window supply_step run_window stop")
+Trim = namedtuple("Trim", "code steps done plan readings trimmed at_27 cold hot check problems")
 
 
 class BenchError(RuntimeError):
@@ -165,26 +240,88 @@ def patch_header(text, vdd=TRIM_VDD, temp=TRIM_TEMP):
     return "\n".join(lines) + "\n"
 
 
+def point_lines(n, vdd, temp, levels):
+    """The .control lines that measure point n: rails, temperature, one transient and its averages.
+
+    levels gives the alter line of each D pin's source, d3 first.
+    """
+    lines = [f"alter @vvcc[pwl] = [ 0 0 1e-9 {vdd:g} ]",
+             f"alter @vvcco[pwl] = [ 0 0 1e-9 {vdd:g} ]", *levels,
+             f"option temp={temp:g}", TRAN]
+
+    # Average window and halves
+    start, stop, middle = WINDOW[0], WINDOW[1], sum(WINDOW) / 2
+    lines += [f"meas tran ivcco_{n} avg i(vvcco) from={start:g} to={stop:g}",
+              f"meas tran ivcc_{n} avg i(vvcc) from={start:g} to={stop:g}",
+              f"meas tran viref_{n} avg v(iref) from={start:g} to={stop:g}",
+              f"meas tran early_{n} avg i(vvcco) from={start:g} to={middle:g}",
+              f"meas tran late_{n} avg i(vvcco) from={middle:g} to={stop:g}"]
+    return lines
+
+
 def control(points):
-    """The .control block that measures each point in turn, in one ngspice run."""
+    """The .control block that measures each point in turn on the static bench, in one ngspice run."""
     lines = [".control", "set num_threads=1", "save vvcco#branch vvcc#branch iref"]
     for n, (code, vdd, temp) in enumerate(points):
-        # Set supplies, code and temperature
-        lines += [f"* point {n}: code {code:04b}, {vdd:g} V, {temp:g} C",
-                  f"alter @vvcc[pwl] = [ 0 0 1e-9 {vdd:g} ]",
-                  f"alter @vvcco[pwl] = [ 0 0 1e-9 {vdd:g} ]"]
-        lines += [f"alter @vd{bit}[pwl] = [ 0 0 1e-9 {vdd if code >> bit & 1 else 0:g} ]" for bit in range(BITS - 1, -1, -1)]
-        lines += [f"option temp={temp:g}", TRAN]
-
-        # Average window and halves
-        start, stop, middle = WINDOW[0], WINDOW[1], sum(WINDOW) / 2
-        lines += [f"meas tran ivcco_{n} avg i(vvcco) from={start:g} to={stop:g}",
-                  f"meas tran ivcc_{n} avg i(vvcc) from={start:g} to={stop:g}",
-                  f"meas tran viref_{n} avg v(iref) from={start:g} to={stop:g}",
-                  f"meas tran early_{n} avg i(vvcco) from={start:g} to={middle:g}",
-                  f"meas tran late_{n} avg i(vvcco) from={middle:g} to={stop:g}",
-                  "destroy all"]
+        levels = [f"alter @vd{bit}[pwl] = [ 0 0 1e-9 {vdd if code >> bit & 1 else 0:g} ]" for bit in range(BITS - 1, -1, -1)]
+        lines += [f"* point {n}: code {code:04b}, {vdd:g} V, {temp:g} C", *point_lines(n, vdd, temp, levels), "destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+
+def plan(vdd, temp, wait=WAIT):
+    """The times of the co-simulated transient, in s, for a run at vdd and temp.
+
+    trimseq takes six clocks a step besides the tester's wait, and the search ends five clocks
+    before search_end, which leaves its last code change time to settle. The trimmed code is
+    averaged over trim_window at 1.1 V. A run at 27 C and another supply then steps both rails
+    at supply_step and averages again over run_window; other runs measure their own point in
+    a transient of its own.
+    """
+    search_end = START + BITS * (wait + 6 * CLOCK) + 5 * CLOCK
+    trim_window = (search_end, search_end + HOLD)
+    if temp == TRIM_TEMP and vdd != TRIM_VDD:
+        step = trim_window[1]
+        run_window = (step + SUPPLY_SETTLE, step + SUPPLY_SETTLE + HOLD)
+        return Plan(search_end, trim_window, step, run_window, run_window[1] + 2e-9)
+    return Plan(search_end, trim_window, None, None, trim_window[1] + 2e-9)
+
+
+def cosim_control(schedule, vdd):
+    """The .control block of the co-simulated search and the points in the same transient."""
+    lines = [".control", "set num_threads=1",
+             "* Keep the usual truncation tolerance, which XSPICE parts would cut to 1",
+             "set xtrtol=7",
+             "save vvcco#branch vvcc#branch iref svcc d3 d2 d1 d0 areq avalid acmp adone"]
+
+    # Step the rails to the run's supply
+    if schedule.supply_step is not None:
+        step = schedule.supply_step
+        pwl = f"[ 0 0 1e-9 {TRIM_VDD:g} {step:g} {TRIM_VDD:g} {step + 1e-9:g} {vdd:g} ]"
+        lines += [f"alter @vvcc[pwl] = {pwl}", f"alter @vvcco[pwl] = {pwl}"]
+
+    # Search and write the waveform
+    lines += [f"tran 0.1n {schedule.stop:g} 0 {COSIM_STEP:g}",
+              "let i_vcco = -i(vvcco)", "let i_vcc = -i(vvcc)",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {WAVE} {' '.join(WAVE_COLUMNS)}"]
+    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+
+def _measures(text):
+    found = {}
+    for name, value in _MEASURE.findall(text):
+        try:
+            found.setdefault(name.lower(), []).append(float(value))
+        except ValueError:
+            raise BenchError(f"measure {name} gave {value!r}, not a number") from None
+    return found
+
+
+def _one(found, name):
+    got = found.get(name, [])
+    if len(got) != 1 or not math.isfinite(got[0]):
+        raise BenchError(f"measure {name} is {'missing' if not got else got}")
+    return got[0]
 
 
 def read_log(text, count):
@@ -196,23 +333,10 @@ def read_log(text, count):
     if errors:
         raise BenchError(f"ngspice reported: {errors[0][:160]}")
 
-    # Collect the measures
-    found = {}
-    for name, value in _MEASURE.findall(text):
-        try:
-            found.setdefault(name.lower(), []).append(float(value))
-        except ValueError:
-            raise BenchError(f"measure {name} gave {value!r}, not a number") from None
-
     # Take one reading a point
-    readings = []
+    found, readings = _measures(text), []
     for n in range(count):
-        values = []
-        for name in ("ivcco", "ivcc", "viref", "early", "late"):
-            got = found.get(f"{name}_{n}", [])
-            if len(got) != 1 or not math.isfinite(got[0]):
-                raise BenchError(f"measure {name}_{n} is {'missing' if not got else got}")
-            values.append(got[0])
+        values = [_one(found, f"{name}_{n}") for name in ("ivcco", "ivcc", "viref", "early", "late")]
 
         # Negate the source currents, since a source that delivers reads negative.
         i_vcco, i_vcc, v_iref, early, late = -values[0], -values[1], values[2], -values[3], -values[4]
@@ -220,10 +344,240 @@ def read_log(text, count):
     return readings
 
 
+def read_answers(text):
+    """The tester's four answers and the time of done, in s, from a co-simulated run's log.
+
+    Each Answer holds the answer's number, the time the tester sampled the compare, the code
+    trimseq drove and the compare. Raises BenchError unless answers 1 to 4 are there in order,
+    each with a code and a compare of 0 or 1, and done follows the last.
+    """
+    answers = []
+    for number, time, code, compare in _ANSWER.findall(text):
+        if not re.fullmatch(r"[01]{%d}" % BITS, code) or compare not in ("0", "1"):
+            raise BenchError(f"the tester's answer {number} holds code {code} and compare {compare}, not bits")
+        try:
+            answers.append(Answer(int(number), float(time) * 1e-9, int(code, 2), int(compare)))
+        except ValueError:
+            raise BenchError(f"the tester's answer {number} at {time} ns can't be read") from None
+    if [a.number for a in answers] != list(range(1, BITS + 1)):
+        raise BenchError(f"the tester gave answers {[a.number for a in answers]}, not 1 to {BITS}")
+    if any(later.time <= earlier.time for earlier, later in zip(answers, answers[1:])):
+        raise BenchError("the tester's answers are not in time order")
+
+    # Take done
+    done = _DONE.findall(text)
+    if len(done) != 1:
+        raise BenchError(f"the log holds {len(done)} done lines, not one")
+    try:
+        done_time = float(done[0][0]) * 1e-9
+    except ValueError:
+        raise BenchError(f"done at {done[0][0]} ns can't be read") from None
+    if not done_time > answers[-1].time:
+        raise BenchError("done came before the last answer")
+    return answers, done_time
+
+
+def read_wave(text, columns=WAVE_COLUMNS):
+    """The co-simulated transient's waveform file as a dict of arrays, time first.
+
+    Raises BenchError if the header names other columns, or a row is short or not numbers,
+    or time does not rise.
+    """
+    lines = text.strip().splitlines()
+    if len(lines) < 3:
+        raise BenchError("the waveform file holds fewer than two rows")
+    header, expected = lines[0].split(), ["time", *columns]
+    if header != expected:
+        raise BenchError(f"the waveform file's columns are {' '.join(header)}, not {' '.join(expected)}")
+    try:
+        rows = [[float(value) for value in line.split()] for line in lines[1:]]
+    except ValueError:
+        raise BenchError("the waveform file holds a value that is not a number") from None
+    if any(len(row) != len(expected) for row in rows):
+        raise BenchError("the waveform file holds a short or long row")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError("the waveform file holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise BenchError("time falls in the waveform file")
+    return {name: data[:, k] for k, name in enumerate(expected)}
+
+
+def pin_code(levels, rail):
+    """The code on D[3:0] from the pins' voltages in V, d3 first, against the rail in V.
+
+    Raises BenchError for a pin between 10 % and 90 % of the rail, which is no level.
+    """
+    if not rail > 0:
+        raise BenchError(f"the rail is at {rail} V")
+    code = 0
+    for bit, level in zip(range(BITS - 1, -1, -1), levels):
+        share = level / rail
+        if 0.1 < share < 0.9:
+            raise BenchError(f"pin d{bit} is at {level:.3f} V, neither low nor high against {rail:.3f} V")
+        code = code << 1 | int(share >= 0.9)
+    return code
+
+
+def settle_time(time, current, edge, sample, band=SETTLE_BAND):
+    """Time in s from edge until the current last leaves band times its value at sample.
+
+    time in s, current in A with a live stage positive. Raises ValueError if the current at
+    sample is not positive or sample is not after edge.
+    """
+    final = float(np.interp(sample, time, current))
+    if not final > 0:
+        raise ValueError(f"the current at {sample * 1e9:.1f} ns is {final} A, not a live stage's")
+    if not sample > edge:
+        raise ValueError(f"the sample at {sample * 1e9:.1f} ns is not after the edge at {edge * 1e9:.1f} ns")
+
+    # Find the last point outside the band
+    excess = np.abs(current - final) - band * final
+    outside = np.flatnonzero((time > edge) & (time <= sample) & (excess > 0))
+    if not len(outside):
+        return 0.0
+
+    # Interpolate to where the excess reaches zero
+    k = outside[-1]
+    if k + 1 >= len(time):
+        return float(time[k] - edge)
+    crossing = time[k] + (time[k + 1] - time[k]) * excess[k] / (excess[k] - excess[k + 1])
+    return float(min(crossing, sample) - edge)
+
+
+def mean(time, values, start, stop):
+    """The time average of values from start to stop, in s, by the trapezoid rule."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise BenchError(f"the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the transient")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
+def window_reading(wave, window):
+    """The Reading of the co-simulated transient averaged over window, (start, stop) in s."""
+    time, (start, stop) = wave["time"], window
+    middle = (start + stop) / 2
+    early, late = (mean(time, wave["i_vcco"], a, b) for a, b in ((start, middle), (middle, stop)))
+    return Reading(mean(time, wave["i_vcco"], start, stop), mean(time, wave["i_vcc"], start, stop),
+                   mean(time, wave["v(iref)"], start, stop), late - early)
+
+
+def read_steps(wave, answers):
+    """One StepReading an answer: the pins' code and I(VCCO) in A at the answer's sample, and settling.
+
+    A step's edge is the last change of the pins' code before its sample, and its settle is
+    settle_time() from that edge, in s.
+    """
+    time, current, rail = wave["time"], wave["i_vcco"], wave["v(svcc)"]
+    pins = [wave[f"v(d{bit})"] for bit in range(BITS - 1, -1, -1)]
+
+    # Track the code along the transient
+    codes = np.zeros(len(time), dtype=int)
+    for level in pins:
+        codes = codes << 1 | (level > 0.5 * rail)
+    changes = np.flatnonzero(np.diff(codes)) + 1
+
+    steps = []
+    for answer in answers:
+        at = answer.time
+        code = pin_code([float(np.interp(at, time, level)) for level in pins], float(np.interp(at, time, rail)))
+        before = changes[time[changes] <= at]
+        if not len(before):
+            raise BenchError(f"the pins never changed before answer {answer.number}")
+        edge = float((time[before[-1] - 1] + time[before[-1]]) / 2)
+        steps.append(StepReading(code, float(np.interp(at, time, current)), answer.compare, edge, at,
+                                 settle_time(time, current, edge, at)))
+    return steps
+
+
+def check_trim(steps, code, threshold=THRESHOLD):
+    """The ways in which a co-simulated search disagrees with search(), as messages.
+
+    Each compare the tester gave must equal (I(VCCO) <= threshold) at its sample, each code
+    on the pins must be the one that search() tries over the steps' currents, and the pins
+    must end on search()'s code.
+    """
+    problems = [f"step {n}: the tester answered {step.compare} at {step.current * 1e3:.5f} mA, "
+                f"but the threshold is {threshold * 1e3:.4f} mA"
+                for n, step in enumerate(steps, 1) if step.compare != int(step.current <= threshold)]
+
+    # Replay the steps through search()
+    tried = iter(enumerate(steps, 1))
+
+    def measure(trial):
+        n, step = next(tried)
+        if step.code != trial:
+            problems.append(f"step {n}: search() tries {trial:04b}, but the pins held {step.code:04b}")
+        return step.current
+
+    expected, _ = search(measure, threshold=threshold)
+    if code != expected:
+        problems.append(f"the pins ended at {code:04b}, but search() over the step currents gives {expected:04b}")
+    return problems
+
+
+def _cpu_seconds(pid):
+    """The CPU time that a process has used, in s, or None where /proc can't tell."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, ValueError, IndexError):
+        return None
+
+
+def _wait(process, deck):
+    """Wait for an ngspice process. Returns True if it stalled, after ending it."""
+    start = time.monotonic()
+    used, since = None, start
+    while True:
+        try:
+            process.wait(timeout=1)
+            return False
+        except subprocess.TimeoutExpired:
+            pass
+
+        # Stop at the limit, or on a stall
+        now = time.monotonic()
+        if now - start > 60 * MINUTES:
+            process.kill()
+            process.wait()
+            raise BenchError(f"ngspice ran past {MINUTES} minutes on {deck}")
+        cpu = _cpu_seconds(process.pid)
+        if cpu is None or cpu != used:
+            used, since = cpu, now
+        elif now - since > STALL:
+            process.kill()
+            process.wait()
+            return True
+
+
+def _ngspice(folder, name, text, attempts=1):
+    """Run one deck in folder and return its log, starting a stalled run again up to attempts times."""
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    for attempt in range(1, attempts + 1):
+        with open(log, "w") as out:
+            try:
+                process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
+                                           stdout=out, stderr=subprocess.STDOUT)
+            except FileNotFoundError:
+                raise BenchError("ngspice is not on the PATH") from None
+            stalled = _wait(process, deck)
+        if not stalled:
+            break
+        print(f"trim: ngspice used no CPU for {STALL} s on {deck} (attempt {attempt} of {attempts})", file=sys.stderr)
+    else:
+        raise BenchError(f"ngspice stalled on all {attempts} attempts on {deck}; see {log}")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode} on {deck}; see {log}")
+    return log.read_text(errors="replace")
+
+
 class Bench:
     """The idle bench around the top cell. measure() runs ngspice once for a list of points."""
 
-    def __init__(self, folder, header, netlist, spice):
+    def __init__(self, folder, header, netlist, spice, pins=STATIC_PINS):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         for path in (header, netlist, *spice):
@@ -241,7 +595,8 @@ class Bench:
 
         # Build the circuit
         includes = [f'.include "{Path(path).resolve()}"' for path in spice]
-        self.circuit = BENCH.format(header=trim_header, netlist=Path(netlist).resolve(), spice="\n".join(includes + params))
+        self.circuit = CIRCUIT.format(header=trim_header, netlist=Path(netlist).resolve(),
+                                      spice="\n".join(includes + params), pins=pins)
         self.readings, self.runs = {}, 0
 
     def measure(self, points):
@@ -254,32 +609,99 @@ class Bench:
 
             # Keep the circuit text below the title the same in every run, so that each run
             # draws the same mismatch from the header's seed. Only the .control block differs.
-            deck = self.folder / f"{name}.sp"
-            deck.write_text(f"* Trim bench (bayneut.trim): {purpose}\n{self.circuit}{control(new)}")
-
-            # Run ngspice
-            log = self.folder / f"{name}.log"
-            try:
-                with open(log, "w") as out:
-                    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=out,
-                                          stderr=subprocess.STDOUT, timeout=60 * MINUTES)
-            except FileNotFoundError:
-                raise BenchError("ngspice is not on the PATH") from None
-            except subprocess.TimeoutExpired:
-                raise BenchError(f"ngspice ran past {MINUTES} minutes on {deck}") from None
-
-            # Read the log
-            text = log.read_text(errors="replace")
-            if done.returncode != 0:
-                raise BenchError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
+            text = _ngspice(self.folder, name, f"* Trim bench (bayneut.trim): {purpose}\n{self.circuit}{control(new)}")
             try:
                 self.readings.update(zip(new, read_log(text, len(new))))
             except BenchError as error:
-                raise BenchError(f"{error} ({log})") from None
+                raise BenchError(f"{error} ({self.folder / name}.log)") from None
         return [self.readings[point] for point in points]
 
     def current(self, point):
         return self.measure([point])[0].i_vcco
+
+
+def compile_logic(folder, sources=VERILOG, wait=WAIT):
+    """Compile trimseq and the tester with Icarus into folder. Returns the vvp file's path."""
+    for path in sources:
+        if not Path(path).is_file():
+            raise BenchError(f"no such file: {path}")
+    vvp = Path(folder).resolve() / f"{TOP}.vvp"
+    command = ["iverilog", "-g2012", "-s", TOP, f"-P{TOP}.CLOCK_NS={CLOCK * 1e9:g}",
+               f"-P{TOP}.START_NS={START * 1e9:g}", f"-P{TOP}.WAIT_NS={wait * 1e9:g}",
+               "-o", str(vvp), *(str(Path(path).resolve()) for path in sources)]
+    try:
+        done = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError("iverilog ran past 2 minutes") from None
+    (Path(folder) / "iverilog.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0 or not vvp.is_file():
+        raise BenchError(f"iverilog failed on {' '.join(sources)}: {(done.stderr or done.stdout).strip()[:300]}")
+    return vvp
+
+
+class CosimBench(Bench):
+    """The idle bench with trimseq and the tester on D[3:0]. trim() searches in one ngspice run."""
+
+    def __init__(self, folder, header, netlist, spice, sources=VERILOG):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        vvp = compile_logic(folder, sources)
+        super().__init__(folder, header, netlist, spice, COSIM_PINS.format(vvp=vvp, threshold=f"{THRESHOLD:.9g}"))
+        self.static = Bench(folder, header, netlist, spice)
+
+    def trim(self, vdd, temp):
+        """Trim at 27 C and 1.1 V, then measure the trimmed code at vdd and temp and at the drift points.
+
+        d_cosim runs its Verilog once a process and can hang when it starts again, so the
+        points at other temperatures are measured on the static bench, which holds the same
+        die. That bench measures the trimmed code at 27 C and 1.1 V again as a check.
+        """
+        schedule = plan(vdd, temp)
+
+        # Run the search
+        self.runs += 1
+        text = _ngspice(self.folder, "trim_cosim",
+                        f"* Trim bench (bayneut.trim): trimseq through d_cosim at 27 C and 1.1 V\n"
+                        f"{self.circuit}{cosim_control(schedule, vdd)}", ATTEMPTS)
+        try:
+            read_log(text, 0)
+            answers, done = read_answers(text)
+            wave = read_wave((self.folder / WAVE).read_text() if (self.folder / WAVE).is_file() else "")
+            steps = read_steps(wave, answers)
+        except (BenchError, ValueError) as error:
+            raise BenchError(f"{error} ({self.folder / 'trim_cosim.log'})") from None
+
+        # Read the code at the end
+        code = pin_code([wave[f"v(d{bit})"][-1] for bit in range(BITS - 1, -1, -1)], wave["v(svcc)"][-1])
+        problems = check_trim(steps, code)
+
+        # Check the timing
+        if done > schedule.search_end - 2 * CLOCK:
+            problems.append(f"the search ended at {done * 1e9:.1f} ns, too late for the window at "
+                            f"{schedule.search_end * 1e9:.1f} ns")
+        for n, step in enumerate(steps, 1):
+            if step.settle > (step.sample - step.edge) / 2:
+                problems.append(f"step {n} settled to {SETTLE_BAND:.2%} in {step.settle * 1e9:.1f} ns, more than half "
+                                f"of the {(step.sample - step.edge) * 1e9:.1f} ns from its edge to its answer")
+
+        # Measure the other points on the static bench
+        at_27 = window_reading(wave, schedule.trim_window)
+        trimmed = Point(code, vdd, temp)
+        later = [Point(code, TRIM_VDD, t) for t in (TRIM_TEMP, *DRIFT_TEMPS)]
+        self.static.measure(later + ([] if schedule.run_window else [trimmed]))
+        readings = dict(self.static.readings)
+        check = readings[later[0]].i_vcco
+        if abs(check - at_27.i_vcco) > SAME_DIE * at_27.i_vcco:
+            problems.append(f"the static bench reads {check * 1e3:.5f} mA at code {code:04b}, 27 C and 1.1 V, where "
+                            f"the co-simulated one reads {at_27.i_vcco * 1e3:.5f} mA: they do not hold the same die")
+
+        # Take the co-simulated points
+        readings[later[0]] = at_27
+        if schedule.run_window:
+            readings[trimmed] = window_reading(wave, schedule.run_window)
+        return Trim(code, steps, done, schedule, readings, readings[trimmed], at_27,
+                    readings[later[1]], readings[later[2]], check, problems)
 
 
 def _environment(name):
@@ -289,78 +711,102 @@ def _environment(name):
     return value
 
 
+def report(trim, vdd, temp, corner):
+    """The lines of trim_report.txt."""
+    schedule = trim.plan
+    lines = [f"trim bench, corner {corner}, run at {vdd:g} V and {temp:g} C; trimmed at {TRIM_VDD:g} V, {TRIM_TEMP:g} C",
+             f"trimseq through d_cosim at {1e-6 / CLOCK:g} MHz, search from {START * 1e9:g} ns; "
+             f"the tester answers {WAIT * 1e9:g} ns after each request",
+             f"threshold {THRESHOLD * 1e3:.4f} mA; {schedule.stop * 1e9:g} ns co-simulated, other points "
+             f"on the static bench over {WINDOW[0] * 1e9:g} to {WINDOW[1] * 1e9:g} ns",
+             "search (code on the pins and I(VCCO) at each answer, and the tester's compare):"]
+    lines += [f"  step {n}: code {s.code:04b}  I(VCCO) {s.current * 1e3:.5f} mA  compare {s.compare}"
+              for n, s in enumerate(trim.steps, 1)]
+    lines.append(f"settling (from the code's edge: the answer, and I(VCCO) within {SETTLE_BAND:.2%} of its value there):")
+    lines += [f"  step {n}: answer at {(s.sample - s.edge) * 1e9:.1f} ns, settled at {s.settle * 1e9:.1f} ns"
+              for n, s in enumerate(trim.steps, 1)]
+    lines += [f"done at {trim.done * 1e9:.1f} ns; result on the pins: code {trim.code:04b} ({trim.code})",
+              "readings (code, V, C: I(VCCO) mA, I(VCC) mA, V(IREF) V, I(VCCO) over the window's second half "
+              "less its first in uA):"]
+    lines += [f"  {p.code:04b} {p.vdd:g} {p.temp:g}: {r.i_vcco * 1e3:.5f} {r.i_vcc * 1e3:.5f} {r.v_iref:.4f} {r.settle * 1e6:.3f}"
+              for p, r in trim.readings.items()]
+    lines.append(f"static bench at 1.1 V and 27 C: {trim.check * 1e3:.5f} mA")
+    lines += [f"problem: {problem}" for problem in trim.problems]
+    return lines
+
+
 def run(spice=SPICE):
-    """Trim one sample and measure it. Returns (name, figure) pairs in the order printed."""
+    """Trim one sample and measure it. Returns (figures, problems): (name, figure) pairs in the
+    order printed, and the ways in which the run disagrees with the procedure."""
     folder = _environment("SIGNOFF_DIR")
     try:
         vdd, temp = float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_TEMP"))
     except ValueError:
         raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    bench = Bench(folder, _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"), spice)
-
-    # Search with one ngspice run a step. The first step, code 1000 at 27 C and 1.1 V, is
-    # also the reading before trim, which the bench keeps rather than simulate twice.
-    code, trace = search(lambda trial: bench.current(Point(trial, TRIM_VDD, TRIM_TEMP)))
-
-    # Measure the trimmed code
-    trimmed = Point(code, vdd, temp)
-    at_27, cold, hot = (Point(code, TRIM_VDD, t) for t in (TRIM_TEMP, *DRIFT_TEMPS))
-    bench.measure([trimmed, at_27, cold, hot])
-    pre = bench.current(Point(MID_CODE, TRIM_VDD, TRIM_TEMP))
-    i_trimmed = bench.current(trimmed)
+    bench = CosimBench(folder, _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"), spice)
+    trim = bench.trim(vdd, temp)
 
     # Write the report
-    report = [f"trim bench, corner {corner}, run at {vdd:g} V and {temp:g} C; trimmed at {TRIM_VDD:g} V, {TRIM_TEMP:g} C",
-              f"threshold {THRESHOLD * 1e3:.4f} mA; {bench.runs} ngspice runs", "search:"]
-    report += [f"  step {n + 1}: code {s.code:04b}  I(VCCO) {s.current * 1e3:.5f} mA  compare {s.compare}"
-               for n, s in enumerate(trace)]
-    report += [f"result: code {code:04b} ({code})", "readings (code, V, C: I(VCCO) mA, I(VCC) mA, V(IREF) V, "
-               "I(VCCO) over 250-300 ns less 200-250 ns in uA):"]
-    report += [f"  {p.code:04b} {p.vdd:g} {p.temp:g}: {r.i_vcco * 1e3:.5f} {r.i_vcc * 1e3:.5f} {r.v_iref:.4f} {r.settle * 1e6:.3f}"
-               for p, r in bench.readings.items()]
-
-    # Warn on unsettled points
-    unsettled = [p for p, r in bench.readings.items() if abs(r.settle) > 0.05 * LSB]
+    lines = report(trim, vdd, temp, corner)
+    unsettled = [p for p, r in trim.readings.items() if abs(r.settle) > 0.05 * LSB]
     if unsettled:
-        report.append("not settled within 0.05 LSB over the window: " + ", ".join(f"{p.code:04b} {p.vdd:g} V {p.temp:g} C" for p in unsettled))
+        lines.append("not settled within 0.05 LSB over the window: " + ", ".join(f"{p.code:04b} {p.vdd:g} V {p.temp:g} C" for p in unsettled))
         print(f"trim: warning: I(VCCO) still moves by more than 0.05 LSB over the window at {len(unsettled)} points; "
               f"see {bench.folder / 'trim_report.txt'}", file=sys.stderr)
-    (bench.folder / "trim_report.txt").write_text("\n".join(report) + "\n")
+    (bench.folder / "trim_report.txt").write_text("\n".join(lines) + "\n")
 
     # Take each figure only when it is printed, so that one that can't be taken is left out
     # and the others still print.
-    figures = [("iq_err_pct", lambda: iq_err_pct(i_trimmed)),
-               ("iq_pre_err_pct", lambda: iq_pre_err_pct(pre)),
-               ("iq_drift_pct", lambda: iq_drift_pct(bench.current(cold), bench.current(hot), bench.current(at_27))),
-               ("code", lambda: code),
-               ("iq_ma", lambda: i_trimmed * 1e3),
-               ("iq_pre_ma", lambda: pre * 1e3)]
-    return figures
+    first = trim.steps[0]
+
+    def settle_1000():
+        if first.code != MID_CODE:
+            raise ValueError(f"the first step put {first.code:04b} on the pins, not {MID_CODE:04b}")
+        return first.settle * 1e9
+
+    figures = [("iq_err_pct", lambda: iq_err_pct(trim.trimmed.i_vcco)),
+               ("iq_pre_err_pct", lambda: iq_pre_err_pct(first.current)),
+               ("iq_drift_pct", lambda: iq_drift_pct(trim.cold.i_vcco, trim.hot.i_vcco, trim.at_27.i_vcco)),
+               ("code", lambda: trim.code),
+               ("iq_ma", lambda: trim.trimmed.i_vcco * 1e3),
+               ("iq_pre_ma", lambda: first.current * 1e3),
+               ("settle_1000_ns", settle_1000)]
+    return figures, trim.problems
 
 
 EPILOG = """\
 Run under signoff, once a corner and mismatch sample. It reads SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER, trims at
-27 C and 1.1 V, and measures the trimmed code at the run's supply and temperature and
-at 1.1 V at -40, 27 and 125 C. Decks, logs and trim_report.txt stay in SIGNOFF_DIR.
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER, compiles
+rtl/trimseq.sv and benches/trim_tester.v with iverilog, and runs one ngspice deck in which
+trimseq searches through d_cosim against the whole circuit at 27 C and 1.1 V, with the
+bench tester answering its handshake from I(VCCO). The same transient then holds the
+trimmed code at 1.1 V and, for a run at 27 C, at the run's supply. A second deck, with
+the code on static sources, measures it at 27, -40 and 125 C at 1.1 V and at the run's own
+temperature. Decks, logs, the waveform file and trim_report.txt stay in SIGNOFF_DIR.
 
 Its standard output is these lines only, each as "name = number".
   iq_err_pct      |I(VCCO) - 18 mA| / 18 mA in %, trimmed, at the run's supply and temperature
   iq_pre_err_pct  (I(VCCO) - 18 mA) / 18 mA in %, at code 1000, 27 C and 1.1 V, before trim
   iq_drift_pct    larger excursion of the trimmed current at -40 or 125 C from 27 C, in %
-  code            trimmed code, in decimal
+  code            trimmed code on the pins, in decimal
   iq_ma           trimmed I(VCCO) at the run's supply and temperature, in mA
   iq_pre_ma       I(VCCO) at code 1000, 27 C and 1.1 V, in mA
+  settle_1000_ns  settling of I(VCCO) after the 0000 to 1000 step to 0.25 % of its value at
+                  the tester's first answer, in ns
 
-It exits 1, and prints no figure it did not measure, when a run fails or a value
-can't be read.
+It exits 1 when a run fails or a value can't be read, printing no figure it did not
+measure. It also exits 1, after printing its figures, when the run disagrees with
+search(): a compare that is not (I(VCCO) <= 18.24 mA) at its answer, a code on the pins
+that search() would not try over the step currents, or a step that did not settle within
+half of its time before the answer. The two decks must also agree at 27 C and 1.1 V within
+0.02 %, as they hold the same die.
 """
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bayneut.trim",
-                                     description="Trim one die by the four-step search on I(VCCO), "
+                                     description="Trim one die with trimseq against the transistors, "
                                                  "then measure it and print its figures.",
                                      epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--spice", action="append", metavar="FILE",
@@ -369,7 +815,7 @@ def main(argv=None):
 
     # Run the bench
     try:
-        figures = run(tuple(args.spice) if args.spice else SPICE)
+        figures, problems = run(tuple(args.spice) if args.spice else SPICE)
     except (BenchError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -384,7 +830,11 @@ def main(argv=None):
             failed = True
             continue
         print(f"{name} = {value}" if name == "code" else f"{name} = {value:.4f}")
-    return 1 if failed else 0
+
+    # Fail on any disagreement with the procedure
+    for problem in problems:
+        print(f"trim: {problem}", file=sys.stderr)
+    return 1 if failed or problems else 0
 
 
 if __name__ == "__main__":

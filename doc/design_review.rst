@@ -136,7 +136,12 @@ unprinted.
      - The sequencer never runs against the transistors; a reversed D[3:0] passes.
      - high
      - A whole-circuit trim bench runs the sequencer through d_cosim.
-     - Not built yet.
+     - trim bench (row iq_trimmed) at tt, slow, fast and skew_under, 20 dies and both
+       supply ends: ``trimseq`` trims against the transistors, the bench replays
+       ``search()`` over the step currents, and the 0000 to 1000 step settles in 66.8 to
+       72.8 ns against the tester's 180 ns. ``tests/faults/d_reversed.patch`` reverses
+       D[3:0] in the bench: on the nominal die at tt the pins end at 0111 where
+       ``search()`` gives 1110, and the run fails. Its ``[[fault]]`` entry is open.
    * - C1
      - Benches at a fixed mid code measure a die other than the one shipped.
      - high

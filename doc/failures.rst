@@ -296,3 +296,16 @@ Trim in the whole-circuit benches ran at the corner's temperature
    Fix: the search sets 27 C after each ``reset`` and stops the run if a step finds the
    circuit at any other temperature. The dc bench at slow_cold now trims to code 9, the
    trim bench's code, and draws 18.41 mA at -40 C.
+
+Trim bench hung in d_cosim
+   What failed: with the search and the -40 and 125 C points in one ngspice process, 4 of
+   164 trim runs at the four trim corners stopped using CPU and hung until they were
+   ended. Three hung as the first transient after the co-simulated one started (ngspice
+   had logged "This VVP simulation has already run and can not be reused"), and one as
+   the co-simulated transient itself started.
+   Cause: d_cosim starts its Icarus simulation in every analysis, once a process, on a
+   thread of its own, and the hand-over between that thread and ngspice now and then
+   deadlocks.
+   Fix: the co-simulated deck runs one transient, and the later points run on the static
+   bench in a second process. The bench ends a co-simulated run that has used no CPU for
+   20 s and starts it again, up to three times in all.

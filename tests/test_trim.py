@@ -1,12 +1,17 @@
 """Trim search and bench tests"""
 
+import math
+import os
 import re
 
 import numpy as np
 import pytest
 
-from bayneut.trim import (LSB, THRESHOLD, Bench, BenchError, Point, control, iq_drift_pct, iq_err_pct,
-                          iq_pre_err_pct, patch_header, read_log, search)
+from bayneut import trim
+from bayneut.trim import (LSB, THRESHOLD, WAVE_COLUMNS, Answer, Bench, BenchError, Point, check_trim,
+                          compile_logic, control, cosim_control, iq_drift_pct, iq_err_pct, iq_pre_err_pct,
+                          patch_header, pin_code, plan, read_answers, read_log, read_steps,
+                          read_wave, search, settle_time, window_reading)
 
 MA = 1e-3
 
@@ -207,3 +212,239 @@ def test_plain_header_adds_no_parameter(tmp_path):
     (tmp_path / "cells.spice").write_text("* cells\n")
     circuit = Bench(tmp_path / "run", header, tmp_path / "cells.spice", ()).circuit
     assert not re.findall(r"(?m)^\.param", circuit)
+
+
+# Co-simulated bench
+
+def test_plan_steps_the_rails_only_for_a_run_at_27_c_and_another_supply():
+    at_1045 = plan(1.045, 27.0, wait=160e-9)
+    assert at_1045.search_end == pytest.approx(1420e-9)
+    assert at_1045.trim_window == pytest.approx((1420e-9, 1480e-9))
+    assert at_1045.supply_step == pytest.approx(1480e-9)
+    assert at_1045.run_window == pytest.approx((1630e-9, 1690e-9))
+    assert at_1045.stop > at_1045.run_window[1]
+
+    # Measure 1.1 V in the search's window, and other temperatures later
+    for vdd, temp in ((1.1, 27.0), (1.045, 125.0)):
+        other = plan(vdd, temp, wait=160e-9)
+        assert other.supply_step is None and other.run_window is None
+        assert other.stop > other.trim_window[1]
+
+
+def test_cosim_control_steps_the_rails_and_writes_the_waveform():
+    text = cosim_control(plan(1.155, 27.0), 1.155)
+    assert "set xtrtol=7\n" in text
+    assert "alter @vvcco[pwl] = [ 0 0 1e-9 1.1 1.48e-06 1.1 1.481e-06 1.155 ]" in text
+    assert "wrdata trim_wave.txt i_vcco i_vcc v(iref) v(svcc) v(d3) v(d2) v(d1) v(d0)" in text
+    assert len(re.findall(r"(?m)^tran ", text)) == 1
+    assert "pwl" not in cosim_control(plan(1.1, 27.0), 1.1)
+
+
+ANSWERS = """\
+tester: answer 1 sampled at 410.000 ns: code 1000 compare 1
+Instance: aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.
+tester: answer 2 sampled at 690.000 ns: code 1100 compare 0
+tester: answer 3 sampled at 970.000 ns: code 1010 compare 0
+tester: answer 4 sampled at 1250.000 ns: code 1001 compare 0
+tester: done at 1310.000 ns: code 1000
+"""
+
+
+def test_read_answers_takes_times_codes_and_compares():
+    answers, done = read_answers(ANSWERS)
+    assert [a.number for a in answers] == [1, 2, 3, 4]
+    assert answers[0].time == pytest.approx(410e-9) and answers[3].time == pytest.approx(1250e-9)
+    assert [a.code for a in answers] == [0b1000, 0b1100, 0b1010, 0b1001]
+    assert [a.compare for a in answers] == [1, 0, 0, 0]
+    assert done == pytest.approx(1310e-9)
+
+
+@pytest.mark.parametrize("log, why", [
+    (ANSWERS.replace("tester: answer 3", "tester: answr 3"), r"answers \[1, 2, 4\]"),
+    (ANSWERS.replace("compare 0\ntester: answer 4", "compare x\ntester: answer 4"), "not bits"),
+    (ANSWERS.replace("code 1010", "code 10z0"), "not bits"),
+    (ANSWERS.replace("690.000", "6.9O"), "can't be read"),
+    (ANSWERS.replace("tester: done", "tester: gone"), "0 done lines"),
+    (ANSWERS.replace("970.000", "600.000"), "not in time order"),
+    ("", r"answers \[\]"),
+])
+def test_read_answers_fails_on_a_missing_or_garbled_log(log, why):
+    with pytest.raises(BenchError, match=why):
+        read_answers(log)
+
+
+def wave_text(rows):
+    return " ".join(["time", *WAVE_COLUMNS]) + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows) + "\n"
+
+
+def test_read_wave_takes_columns_by_name():
+    wave = read_wave(wave_text([[0.0] + [1.0] * 12, [1e-9] + [2.0] * 12]))
+    assert list(wave) == ["time", *WAVE_COLUMNS]
+    assert wave["time"][1] == 1e-9 and wave["v(d3)"][1] == 2.0
+
+
+@pytest.mark.parametrize("mangle, why", [
+    (lambda text: text.replace("v(d2)", "v(d1)", 1), "columns are"),
+    (lambda text: text.rsplit(" ", 2)[0] + "\n", "short or long row"),
+    (lambda text: text.replace("2.0000000000e+00", "nan", 1), "not finite"),
+    (lambda text: text.replace("2.0000000000e+00", "2.O", 1), "not a number"),
+    (lambda text: text.splitlines()[0], "fewer than two rows"),
+    (lambda text: "", "fewer than two rows"),
+])
+def test_read_wave_fails_on_a_garbled_file(mangle, why):
+    text = wave_text([[0.0] + [1.0] * 12, [1e-9] + [2.0] * 12, [2e-9] + [2.0] * 12])
+    with pytest.raises(BenchError, match=why):
+        read_wave(mangle(text))
+
+
+def test_read_wave_fails_when_time_falls():
+    with pytest.raises(BenchError, match="time falls"):
+        read_wave(wave_text([[0.0] + [1.0] * 12, [2e-9] + [1.0] * 12, [1e-9] + [1.0] * 12]))
+
+
+def test_pin_code_reads_d3_first():
+    assert pin_code([1.1, 0.0, 0.0, 1.09], 1.1) == 0b1001
+    assert pin_code([0.01, 1.045, 1.04, 0.0], 1.045) == 0b0110
+
+    # Reject a pin between the levels, or a dead rail
+    with pytest.raises(BenchError, match="pin d1 is at 0.550 V"):
+        pin_code([1.1, 0.0, 0.55, 0.0], 1.1)
+    with pytest.raises(BenchError, match="rail"):
+        pin_code([0.0] * 4, 0.0)
+
+
+def exponential(i_start, i_final, tau, edge, stop=1e-6, points=20001):
+    time = np.linspace(0.0, stop, points)
+    current = np.where(time < edge, i_start, i_final + (i_start - i_final) * np.exp(-(time - edge) / tau))
+    return time, current
+
+
+def test_settle_time_of_a_known_exponential():
+    # Take 14.39 to 18.21 mA with a 12 ns time constant
+    tau, edge, sample = 12e-9, 230e-9, 700e-9
+    time, current = exponential(14.39e-3, 18.21e-3, tau, edge)
+    expected = tau * math.log((18.21 - 14.39) / (0.0025 * 18.21))
+    assert settle_time(time, current, edge, sample) == pytest.approx(expected, abs=0.1e-9)
+
+    # Catch a doubled band, which would shorten it by tau ln 2
+    assert settle_time(time, current, edge, sample, band=0.005) == pytest.approx(expected - tau * math.log(2), abs=0.1e-9)
+
+    # Settle a falling step alike
+    time, current = exponential(20.13e-3, 19.17e-3, tau, edge)
+    assert settle_time(time, current, edge, sample) == pytest.approx(tau * math.log(0.96 / (0.0025 * 19.17)), abs=0.1e-9)
+
+
+def test_settle_time_needs_a_live_stage_read_with_the_right_sign():
+    # Reject the source's own sign, which reads negative
+    time, current = exponential(14.39e-3, 18.21e-3, 12e-9, 230e-9)
+    with pytest.raises(ValueError, match="not a live stage"):
+        settle_time(time, -current, 230e-9, 700e-9)
+    with pytest.raises(ValueError, match="not after the edge"):
+        settle_time(time, current, 700e-9, 230e-9)
+
+    # Return 0 for a flat current
+    assert settle_time(time, np.full_like(time, 18e-3), 230e-9, 700e-9) == 0.0
+
+
+def test_window_reading_averages_by_time():
+    time = np.array([0.0, 1e-9, 3e-9, 4e-9])
+    wave = {"time": time, "i_vcco": np.array([0.0, 1.0, 3.0, 4.0]), "i_vcc": np.full(4, 2.0), "v(iref)": np.full(4, 0.8)}
+    reading = window_reading(wave, (0.0, 4e-9))
+    assert reading.i_vcco == pytest.approx(2.0)
+    assert reading.i_vcc == pytest.approx(2.0) and reading.v_iref == pytest.approx(0.8)
+
+    # Take late less early
+    assert reading.settle == pytest.approx(2.0)
+    with pytest.raises(BenchError, match="outside the transient"):
+        window_reading(wave, (1e-9, 5e-9))
+
+
+def search_wave(i_die, order=(3, 2, 1, 0), tau=12e-9, rail=1.1):
+    """A co-simulated transient of a linear DAC die searched by trimseq's timing, with the code
+    on the pins whose order lists d3's bit first. Returns the wave and the tester's answers."""
+    code, edges, answers = 0, [], []
+    for n, bit in enumerate(range(3, -1, -1)):
+        trial = code | 1 << bit
+        edge, sample = 230e-9 + n * 280e-9, 410e-9 + n * 280e-9
+        edges.append((edge, trial))
+        compare = int(dac(i_die)(trial) <= THRESHOLD)
+        answers.append(Answer(n + 1, sample, trial, compare))
+        code = trial if compare else code
+    edges.append((1290e-9, code))
+
+    # Build the waveform
+    time = np.linspace(0.0, 1400e-9, 14001)
+    current = np.full_like(time, dac(i_die)(0))
+    pins = np.zeros((4, len(time)))
+    for edge, trial in edges:
+        after = time >= edge
+        current[after] = dac(i_die)(trial) + (current[after] - dac(i_die)(trial)) * np.exp(-(time[after] - edge) / tau)
+        for k, bit in enumerate(order):
+            pins[k, after] = rail * (trial >> bit & 1)
+    wave = {"time": time, "i_vcco": current, "v(svcc)": np.full_like(time, rail)}
+    wave.update({f"v(d{3 - k})": pins[k] for k in range(4)})
+    return wave, answers
+
+
+def test_read_steps_takes_each_answer():
+    # Use the die of code 5: trials 1000, 0100, 0110, 0101
+    wave, answers = search_wave(19.2857 * MA)
+    steps = read_steps(wave, answers)
+    assert [s.code for s in steps] == [0b1000, 0b0100, 0b0110, 0b0101]
+    assert [s.compare for s in steps] == [0, 1, 0, 1]
+    assert steps[3].current == pytest.approx(18.000 * MA, rel=1e-5)
+    assert [s.edge for s in steps] == pytest.approx([230e-9, 510e-9, 790e-9, 1070e-9], abs=0.1e-9)
+    expected = 12e-9 * math.log((dac(19.2857 * MA)(8) - dac(19.2857 * MA)(0)) / (0.0025 * dac(19.2857 * MA)(8)))
+    assert steps[0].settle == pytest.approx(expected, abs=0.2e-9)
+    assert check_trim(steps, 0b0101) == []
+
+
+def test_check_trim_catches_a_compare_that_disagrees_with_the_current():
+    steps = read_steps(*search_wave(19.2857 * MA))
+    flipped = [steps[0], steps[1]._replace(compare=0), *steps[2:]]
+    assert any("step 2: the tester answered 0 at" in p for p in check_trim(flipped, 0b0101))
+
+    # Catch currents read at twice their value
+    doubled = [s._replace(current=2 * s.current) for s in steps]
+    assert any("step 2: the tester answered 1" in p for p in check_trim(doubled, 0b0101))
+
+
+def test_check_trim_catches_d_reversed_between_trimseq_and_the_pins():
+    # Reverse the pins: the tester's answers follow the currents that the reversed codes draw
+    wave, answers = search_wave(19.2857 * MA, order=(0, 1, 2, 3))
+    steps = read_steps(wave, answers)
+    assert steps[0].code == 0b0001
+    problems = check_trim(steps, 0b1010)
+    assert "step 1: search() tries 1000, but the pins held 0001" in problems
+
+
+def test_check_trim_catches_pins_that_end_on_another_code():
+    steps = read_steps(*search_wave(19.2857 * MA))
+    assert check_trim(steps, 0b0100) == ["the pins ended at 0100, but search() over the step currents gives 0101"]
+
+
+def test_compile_logic_needs_its_sources(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        compile_logic(tmp_path, ("rtl/trimseq.sv", "benches/no_such_tester.v"))
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# Stall on the first call, as a deadlocked d_cosim thread does, then finish
+if [ ! -e "$0.ran" ]; then touch "$0.ran"; exec sleep 30; fi
+echo "ngspice done"
+"""
+
+
+def test_a_stalled_ngspice_run_starts_again(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    monkeypatch.setattr(trim, "STALL", 1)
+    assert trim._ngspice(tmp_path, "deck", "* deck\n", attempts=2) == "ngspice done\n"
+
+    # Fail once every attempt stalls
+    (tmp_path / "bin" / "ngspice.ran").unlink()
+    with pytest.raises(BenchError, match="stalled on all 1 attempts"):
+        trim._ngspice(tmp_path, "deck", "* deck\n", attempts=1)

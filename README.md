@@ -57,7 +57,8 @@ current 11.46 mA, IREF pin at 0.864 V, and the trimmed current 0.94 % higher at 
 than at 1.045 V. Over 20 dies at each of tt, slow, fast and skew_under the current at
 code 1000 before trim spans -7.9 % to +14.1 % of 18 mA (-5.6 % to +11.1 % at tt), and the
 nominal die's trimmed current drifts 0.67 % from 27 C to the ends of the temperature range
-at tt. VDET - VDREF reads 13.8 mV at -10 dBm output power, 79.0 mV at 0 dBm and 109.3 mV at
+at tt. The trim's first step, 0000 to 1000, settles to 0.25 % in 68.6 ns at tt (66.8 to
+72.8 ns over those 80 dies). VDET - VDREF reads 13.8 mV at -10 dBm output power, 79.0 mV at 0 dBm and 109.3 mV at
 2 dBm (det).
 
 signoff's table (`build/signoff/bayneut/spec/table.md`) labels each of these figures "on
@@ -70,9 +71,10 @@ iq_err_pct 0.93 % at 1.045 V and 0.14 % at 1.155 V (`doc/records/trim_die7.rst`)
 
 ## Commands
 
-You need ngspice 45, OpenVAF, xschem, Magic, KLayout (with its Python module in `$PYTHON_EXE`),
-netgen, Python 3.11 or newer, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys
-with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+You need ngspice 45 (with its XSPICE code models and d_cosim's `ivlng` library), OpenVAF,
+xschem, Magic, KLayout (with its Python module in `$PYTHON_EXE`), netgen, Python 3.11 or
+newer, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
 and `signoff`, the sign-off command installed on the machine, which judges every row. Only
 a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`.
@@ -179,7 +181,7 @@ and a planted layout fault that LVS catches.
 | codestep | D[3:0] from 0111 to 1000 at 400 ns | overshoot (beyond the final current, as a share of the step), settle_ns (to within 10 % of the step), step_ma |
 | cmkick | a 20 ps, 200 uA kick into each stage's bases, in common mode and differentially | cm_decay, the worst late (2.0 to 2.5 ns after) over early peak-to-peak of the kicked stage's collectors |
 | det | five 79 GHz drive levels | vdet_m10dbm_mv, vdet_0dbm_mv, vdet_2dbm_mv (VDET - VDREF at the output power named), vdref_mv |
-| trim | the trim procedure on one die, then its current at the run's supply | iq_err_pct (a magnitude), iq_pre_err_pct (at code 1000), iq_drift_pct, code |
+| trim | `trimseq` trims one die through d_cosim against the whole circuit, then its current is measured at the run's supply | iq_err_pct (a magnitude), iq_pre_err_pct (at code 1000), iq_drift_pct, code, iq_ma, iq_pre_ma, settle_1000_ns |
 | model | the trim on the transistors, then each stage and the bias fitted from their own runs, then the Verilog-A model and the transistors at the trimmed code | s21_model_db, s21_tr_db, s21_err_db at 79 GHz; trim_code |
 | corebias (core.toml) | the core alone: IREF 100 uA, a fixed 20 uA trim sink, collectors at the supply | ipair_ma, iref_v |
 
@@ -345,6 +347,53 @@ ended within 4 % at both supply ends at every trim corner (worst 3.26 % at tt).
 The planted fault `fault-model-differential-current` takes each pair's differential
 current as Ip - In in the fits, which doubles every admittance handed to the model. It
 moves the model's S21 at 79 GHz by 4.4 to 6.5 dB over the five corners, so the row fails.
+
+## Trim bench
+
+The trim bench (`python -m bayneut.trim`, run by signoff once a corner, die and supply)
+runs the product's sequencer against the transistors. It compiles `rtl/trimseq.sv` and the
+bench tester `benches/trim_tester.v` with Icarus into the run's folder, and one ngspice
+deck loads them through d_cosim beside the whole circuit at 27 C and 1.1 V with RF idle.
+`trimseq` drives D[3:0] through a dac_bridge at the rail's level and 1 kohm with 100 ps
+edges. A behavioural source compares I(VCCO) with 18.24 mA, and an adc_bridge hands the
+result to the tester, which answers the four-phase handshake after its wait. Every bridge
+and the co-simulation's outputs have a 1 ps delay.
+
+| item | value |
+|---|---|
+| clock | 50 MHz, made in the Verilog top `trim_cosim` |
+| reset | released at 10 ns |
+| start | one clock wide, from 210 ns, once code 0000 has settled from power-up |
+| tester's wait | 160 ns from each request to its sample of the compare, about 180 ns from the code's edge |
+| compare to valid | one clock |
+| done | at 1310 ns |
+
+The tester's wait covers the 0000 to 1000 step, the largest of the search, with a margin
+of about 2.5 over its worst settling to 0.25 % (72.8 ns over 20 dies at tt, slow, fast and
+skew_under). After the search the same transient averages the trimmed current at 1.1 V
+and, for a run at 27 C, steps both rails to the run's supply and averages it there. This
+transient takes steps of up to 2 ns. d_cosim runs its Verilog once a process, so a second
+ngspice run with the code on static sources measures the points at -40 and 125 C (and at
+the run's own temperature, if that is not 27 C), as the former Python search did. Both
+decks draw the same mismatch, and the second measures 27 C and 1.1 V again as a check.
+Now and then d_cosim's Icarus thread deadlocks (4 runs of 164 in a first version that ran
+a second transient in the co-simulated process, one of them as it started), so the bench
+starts a co-simulated run again, up to three times in all, once it has used no CPU for
+20 s.
+
+The bench checks itself and exits 1, after printing its figures, when any check fails:
+
+- each compare that the tester gave equals (I(VCCO) <= 18.24 mA) at its sample,
+- `search()` in `bayneut/trim.py`, replayed over the step currents, tries the codes that the
+  pins held and ends on the code that they hold at the end,
+- each step settles within half of its time from edge to answer,
+- the two decks agree at 27 C and 1.1 V within 0.02 %.
+
+`trim_report.txt` in the run's folder lists each step's code, current, compare and
+settling, and every point's currents. `tests/faults/d_reversed.patch` reverses D[3:0]
+between `trimseq` and the pins, as a wrapper that reorders ports would. On the nominal die
+at tt the pins then end at 0111 where `search()` gives 1110, and the run fails. Its
+`[[fault]]` entry is still open (`signoff/pending`).
 
 ## Documents
 
