@@ -661,6 +661,7 @@ class CosimBench(Bench):
 
         # Run the search
         self.runs += 1
+        (self.folder / WAVE).unlink(missing_ok=True)
         text = _ngspice(self.folder, "trim_cosim",
                         f"* Trim bench (bayneut.trim): trimseq through d_cosim at 27 C and 1.1 V\n"
                         f"{self.circuit}{cosim_control(schedule, vdd)}", ATTEMPTS)
