@@ -38,7 +38,7 @@ module trim_tester #(
 
 endmodule
 
-// The sequencer, its clock and start, and the tester, as one co-simulated part
+// Wrap the sequencer, its clock and start, and the tester for d_cosim
 module trim_cosim #(
     parameter real CLOCK_NS = 20.0,
     parameter real START_NS = 200.0,

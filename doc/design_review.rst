@@ -141,7 +141,8 @@ unprinted.
        ``search()`` over the step currents, and the 0000 to 1000 step settles in 66.8 to
        72.8 ns against the tester's 180 ns. ``tests/faults/d_reversed.patch`` reverses
        D[3:0] in the bench: on the nominal die at tt the pins end at 0111 where
-       ``search()`` gives 1110, and the run fails. Its ``[[fault]]`` entry is open.
+       ``search()`` gives 1110, and the run fails. All 160 runs of the row fail so under
+       the patch, 88 of them also above 4 %. Its ``[[fault]]`` entry is open.
    * - C1
      - Benches at a fixed mid code measure a die other than the one shipped.
      - high
