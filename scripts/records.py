@@ -404,7 +404,13 @@ def crossings(args):
     if summary:
         text += table(["crossing", "block", "row", "bound", "limit", "worst", "where", "signoff"], summary) + "\n"
     else:
-        text += "Every row was met and every bench ran at every crossing.\n\n"
+        text += "Every binding row was met and every bench ran at every crossing.\n\n"
+    stretch = [[name, row_name, row["limit"], f"{row['worst']} {row['unit']}".strip(), row["where"]]
+               for name, result in results for row in result.rows
+               for row_name in [BY_ABOUT.get(row["about"], row["about"])]
+               if ROWS.get(row_name, {}).get("stretch") and row["status"].startswith("missed")]
+    if stretch:
+        text += table(["crossing", "stretch row missed", "limit", "worst", "where"], stretch) + "\n"
 
     # List every figure
     for name, result in results:
