@@ -217,7 +217,7 @@ _DONE = re.compile(r"(?m)^tester: done at (\S+) ns: code (\S+)\s*$")
 Answer = namedtuple("Answer", "number time code compare")
 StepReading = namedtuple("StepReading", "code current compare edge sample settle")
 Plan = namedtuple("Plan", "search_end trim_window supply_step run_window stop")
-Trim = namedtuple("Trim", "code steps done plan readings trimmed at_27 cold hot check problems")
+Trim = namedtuple("Trim", "code steps done plan readings trimmed at_27 cold hot check problems sequence")
 
 
 class BenchError(RuntimeError):
@@ -491,18 +491,17 @@ def read_steps(wave, answers):
     return steps
 
 
-def check_trim(steps, code, threshold=THRESHOLD):
-    """The ways in which a co-simulated search disagrees with search(), as messages.
+def check_compares(steps, threshold=THRESHOLD):
+    """The tester's answers that disagree with (I(VCCO) <= threshold) at their samples, as messages."""
+    return [f"step {n}: the tester answered {step.compare} at {step.current * 1e3:.5f} mA, "
+            f"but the threshold is {threshold * 1e3:.4f} mA"
+            for n, step in enumerate(steps, 1) if step.compare != int(step.current <= threshold)]
 
-    Each compare the tester gave must equal (I(VCCO) <= threshold) at its sample, each code
-    on the pins must be the one that search() tries over the steps' currents, and the pins
-    must end on search()'s code.
-    """
-    problems = [f"step {n}: the tester answered {step.compare} at {step.current * 1e3:.5f} mA, "
-                f"but the threshold is {threshold * 1e3:.4f} mA"
-                for n, step in enumerate(steps, 1) if step.compare != int(step.current <= threshold)]
 
-    # Replay the steps through search()
+def check_sequence(steps, code, threshold=THRESHOLD):
+    """The ways in which the codes on the pins disagree with search() replayed over the steps'
+    currents, as messages: each trial code, then the code that the pins end on."""
+    problems = []
     tried = iter(enumerate(steps, 1))
 
     def measure(trial):
@@ -515,6 +514,11 @@ def check_trim(steps, code, threshold=THRESHOLD):
     if code != expected:
         problems.append(f"the pins ended at {code:04b}, but search() over the step currents gives {expected:04b}")
     return problems
+
+
+def check_trim(steps, code, threshold=THRESHOLD):
+    """Every way in which a co-simulated search disagrees with search(), as messages."""
+    return check_compares(steps, threshold) + check_sequence(steps, code, threshold)
 
 
 def _cpu_seconds(pid):
@@ -675,7 +679,8 @@ class CosimBench(Bench):
 
         # Read the code at the end
         code = pin_code([wave[f"v(d{bit})"][-1] for bit in range(BITS - 1, -1, -1)], wave["v(svcc)"][-1])
-        problems = check_trim(steps, code)
+        problems = check_compares(steps)
+        sequence = check_sequence(steps, code)
 
         # Check the timing
         if done > schedule.search_end - 2 * CLOCK:
@@ -702,7 +707,7 @@ class CosimBench(Bench):
         if schedule.run_window:
             readings[trimmed] = window_reading(wave, schedule.run_window)
         return Trim(code, steps, done, schedule, readings, readings[trimmed], at_27,
-                    readings[later[1]], readings[later[2]], check, problems)
+                    readings[later[1]], readings[later[2]], check, problems, sequence)
 
 
 def _environment(name):
@@ -733,6 +738,7 @@ def report(trim, vdd, temp, corner):
               for p, r in trim.readings.items()]
     lines.append(f"static bench at 1.1 V and 27 C: {trim.check * 1e3:.5f} mA")
     lines += [f"problem: {problem}" for problem in trim.problems]
+    lines += [f"sequence: {problem}" for problem in trim.sequence]
     return lines
 
 
@@ -761,9 +767,9 @@ def run(spice=SPICE):
     # and the others still print.
     first = trim.steps[0]
 
+    # The first step is 0000 to 1000 unless the pins disagree with the search, which
+    # seq_errors counts
     def settle_1000():
-        if first.code != MID_CODE:
-            raise ValueError(f"the first step put {first.code:04b} on the pins, not {MID_CODE:04b}")
         return first.settle * 1e9
 
     figures = [("iq_err_pct", lambda: iq_err_pct(trim.trimmed.i_vcco)),
@@ -772,8 +778,9 @@ def run(spice=SPICE):
                ("code", lambda: trim.code),
                ("iq_ma", lambda: trim.trimmed.i_vcco * 1e3),
                ("iq_pre_ma", lambda: first.current * 1e3),
-               ("settle_1000_ns", settle_1000)]
-    return figures, trim.problems
+               ("settle_1000_ns", settle_1000),
+               ("seq_errors", lambda: len(trim.sequence))]
+    return figures, trim.problems, trim.sequence
 
 
 EPILOG = """\
@@ -793,14 +800,15 @@ Its standard output is these lines only, each as "name = number".
   code            trimmed code on the pins, in decimal
   iq_ma           trimmed I(VCCO) at the run's supply and temperature, in mA
   iq_pre_ma       I(VCCO) at code 1000, 27 C and 1.1 V, in mA
-  settle_1000_ns  settling of I(VCCO) after the 0000 to 1000 step to 0.25 % of its value at
-                  the tester's first answer, in ns
+  settle_1000_ns  settling of I(VCCO) after the first step (0000 to 1000) to 0.25 % of its
+                  value at the tester's first answer, in ns
+  seq_errors      codes on the pins that differ from search() replayed over the step
+                  currents: each of the four trial codes and the final code, 0 to 5
 
 It exits 1 when a run fails or a value can't be read, printing no figure it did not
-measure. It also exits 1, after printing its figures, when the run disagrees with
-search(): a compare that is not (I(VCCO) <= 18.24 mA) at its answer, a code on the pins
-that search() would not try over the step currents, or a step that did not settle within
-half of its time before the answer. The two decks must also agree at 27 C and 1.1 V within
+measure. It also exits 1, after printing its figures, when the bench itself can't vouch
+for them: a compare that is not (I(VCCO) <= 18.24 mA) at its answer, or a step that did
+not settle within half of its time before the answer. The two decks must also agree at 27 C and 1.1 V within
 0.02 %, as they hold the same die.
 """
 
@@ -816,7 +824,7 @@ def main(argv=None):
 
     # Run the bench
     try:
-        figures, problems = run(tuple(args.spice) if args.spice else SPICE)
+        figures, problems, sequence = run(tuple(args.spice) if args.spice else SPICE)
     except (BenchError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -830,9 +838,12 @@ def main(argv=None):
             print(f"trim: {name} can't be taken: {error}", file=sys.stderr)
             failed = True
             continue
-        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if name in ("code", "seq_errors") else f"{name} = {value:.4f}")
 
-    # Fail on any disagreement with the procedure
+    # Report the pins' disagreements with the search, which seq_errors judges, and fail on
+    # any other disagreement, since the bench can't then vouch for its figures
+    for problem in sequence:
+        print(f"trim: {problem}", file=sys.stderr)
     for problem in problems:
         print(f"trim: {problem}", file=sys.stderr)
     return 1 if failed or problems else 0

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from bayneut import trim
-from bayneut.trim import (LSB, THRESHOLD, WAVE_COLUMNS, Answer, Bench, BenchError, Point, check_trim,
+from bayneut.trim import (LSB, THRESHOLD, WAVE_COLUMNS, Answer, Bench, BenchError, Point, check_compares,
+                          check_sequence, check_trim,
                           compile_logic, control, cosim_control, iq_drift_pct, iq_err_pct, iq_pre_err_pct,
                           patch_header, pin_code, plan, read_answers, read_log, read_steps,
                           read_wave, search, settle_time, window_reading)
@@ -448,3 +449,17 @@ def test_a_stalled_ngspice_run_starts_again(tmp_path, monkeypatch):
     (tmp_path / "bin" / "ngspice.ran").unlink()
     with pytest.raises(BenchError, match="stalled on all 1 attempts"):
         trim._ngspice(tmp_path, "deck", "* deck\n", attempts=1)
+
+
+def test_reversed_pins_are_sequence_errors_and_not_tester_errors():
+    # The answers still follow the currents, so only the sequence disagrees
+    steps = read_steps(*search_wave(19.2857 * MA, order=(0, 1, 2, 3)))
+    assert check_compares(steps) == []
+    assert len(check_sequence(steps, 0b1010)) >= 2
+
+
+def test_a_wrong_compare_is_a_tester_error_and_not_a_sequence_error():
+    steps = read_steps(*search_wave(19.2857 * MA))
+    flipped = [steps[0], steps[1]._replace(compare=0), *steps[2:]]
+    assert len(check_compares(flipped)) == 1
+    assert check_sequence(steps, 0b0101) == []
