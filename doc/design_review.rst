@@ -136,13 +136,15 @@ unprinted.
      - The sequencer never runs against the transistors; a reversed D[3:0] passes.
      - high
      - A whole-circuit trim bench runs the sequencer through d_cosim.
-     - trim bench (row iq_trimmed) at tt, slow, fast and skew_under, 20 dies and both
-       supply ends: ``trimseq`` trims against the transistors, the bench replays
-       ``search()`` over the step currents, and the 0000 to 1000 step settles in 66.8 to
-       72.8 ns against the tester's 180 ns. ``tests/faults/d_reversed.patch`` reverses
-       D[3:0] in the bench: on the nominal die at tt the pins end at 0111 where
-       ``search()`` gives 1110, and the run fails. All 160 runs of the row fail so under
-       the patch, 88 of them also above 4 %. Its ``[[fault]]`` entry is open.
+     - trim bench (rows iq_trimmed and trim_sequence) at tt, slow, fast and skew_under,
+       20 dies and both supply ends: ``trimseq`` trims against the transistors, the bench
+       replays ``search()`` over the step currents and prints the codes on the pins that
+       differ (seq_errors, 0 in every run), and the 0000 to 1000 step settles in 66.8 to
+       72.8 ns against the tester's 180 ns. The planted fault fault-d-reversed
+       (``tests/faults/d_reversed.patch``) reverses D[3:0] in the bench. On the nominal die
+       at tt the pins then end at 0111 where ``search()`` gives 1110 (seq_errors 4, and
+       iq_err_pct 1.45 %, inside its limit), so row trim_sequence catches it. Over the
+       whole row under the patch, 88 of 160 runs are also above 4 %.
    * - C1
      - Benches at a fixed mid code measure a die other than the one shipped.
      - high

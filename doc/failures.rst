@@ -309,3 +309,12 @@ Trim bench hung in d_cosim
    Fix: the co-simulated deck runs one transient, and the later points run on the static
    bench in a second process. The bench ends a co-simulated run that has used no CPU for
    20 s and starts it again, up to three times in all.
+
+Trim run stopped by an ngspice bus error
+   What failed: one of 160 trim runs of ``make mc`` (skew_under, 1.155 V, die 15, with the
+   former Python search) ended with ``internal error -- bus error`` in its fifth ngspice
+   run.
+   Cause: not found. The same deck, run again twice by hand, finished with the same
+   figures as its neighbours, and no other run of the records or of CI has shown it.
+   Fix: none. The run's failure is kept as a failure: signoff counts such a run as one
+   that can't run, so a repeat in CI fails the check.

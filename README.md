@@ -34,16 +34,17 @@ that are not met stand in `signoff/pending` with their reasons.
 | s21_band: S21, 76 to 81 GHz | at least 10 dB | 24.1 dB | 14.0 dB at slow | sp | met |
 | k_1_200: Rollett K, 1 to 200 GHz | above 1 | 26.4 | 1.42 at fast | sp | met |
 | b1_1_200: B1, 1 to 200 GHz | above 0 | 0.052 | 0.052 at every corner | sp | met |
-| s11_band: S11, 76 to 81 GHz | at most -7 dB | -13.8 dB | -10.8 dB at slow_cold | sp | met |
+| s11_band: S11, 76 to 81 GHz | at most -7 dB | -13.8 dB | -10.77 dB at slow_cold | sp | met |
 | compression_79g: at 2 dBm out | under 1 dB at tt | 0.32 dB | | compress | met |
 | iq_trimmed: I(VCCO) after trim, 20 dies, both supply ends | within 4 % of 18 mA | 1.95 % | 2.47 % at fast, 1.155 V, die 6 | trim | met |
 | pdc_typ: DC power | at most 62 mW at tt | 38.0 mW | | dc | met |
 | bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.028 | 0.126 at fast | codestep | met |
 | cm_stability: kick decay | at most 0.1 | 2.4e-10 | 5.2e-5 at slow | cmkick | met |
-| k_1_200_temp: K at tt, -40 and 125 C | above 1 | 26.4 at 27 C | 15.1 at -40 C (54.0 at 125 C) | sp | met |
+| k_1_200_temp: K at tt, -40 and 125 C | above 1 | 26.4 at 27 C | 14.9 at -40 C (54.0 at 125 C) | sp | met |
 | s21_band_mc: S21, 20 dies at tt | at least 10 dB | 24.1 dB nominal | 23.47 dB on die 5 | sp | met |
 | k_1_200_mc: K, 20 dies at tt | above 1 | 26.4 nominal | 16.1 on die 18 | sp | met |
 | s11_band_mc: S11, 20 dies at tt | at most -7 dB | -13.8 dB nominal | -11.4 dB on die 2 | sp | met |
+| trim_sequence: codes on D[3:0] that differ from the search, 4 corners, 20 dies, both supply ends | none | 0 | 0 in every run | trim | met |
 | model_s21_79g: \|model - transistors\| at 79 GHz | at most 1 dB | 0.005 dB | 0.017 dB at slow | model | met |
 | logic_bench: failed checks of the sequencer's bench and reset test | none | 0 | | logic | met |
 | logic_setup_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 13.97 ns at slow | flow | met |
@@ -65,9 +66,13 @@ signoff's table (`build/signoff/bayneut/spec/table.md`) labels each of these fig
 the schematic". The decks it ran hold the core's extraction (the `core` subcircuit in each
 run's `cells.spice`), so the figures are those of the extracted core.
 
-The crossings and `make mc` were last run on the first circuit, before its stages were
-stabilized (see Records). `make trim DIE=7` on this circuit ends at code 0110 with
-iq_err_pct 0.93 % at 1.045 V and 0.14 % at 1.155 V (`doc/records/trim_die7.rst`).
+The same figures come from the records (`make corners`, `make mc`), which also hold every
+figure at every corner. The crossings (`make crossings`) meet every binding row, and the
+P1dB sweeps (`make compress`) give 2.12 dBm at slow and 6.18 dBm at fast, with a peak
+collector voltage of 1.44 and 1.84 V there. At fast the collector reaches the model card's
+1.6 V near 4 dBm out. The 0000 to 1000 step of the trim settles to 0.25 % in 66.8 to
+72.8 ns over the trim corners and dies. On 200 model dies a trim corner (`make yield`)
+every die ends within 4 % at both supply ends.
 
 ## Commands
 
@@ -340,13 +345,16 @@ tabulates the compiled model's I(VCCO) against code at 1.1, 1.045 and 1.155 V, a
 scales it for 200 dies a corner whose current at code 1000 follows a normal spread with
 the mean and sigma of iq_pre_err_pct in `doc/records/mc.rst` (numpy seed fixed). Each die
 is trimmed by `bayneut.trim.search`. The mismatch is taken as a scale on the whole
-current, since the die's mirrors set it. The record was last written from the mc record
-of the first circuit, so its spread is that circuit's until `make mc` is rerun. Every die
-ended within 4 % at both supply ends at every trim corner (worst 3.26 % at tt).
+current, since the die's mirrors set it. Every die ends within 4 % at both supply ends at
+every trim corner (worst 2.47 % at fast, `doc/records/yield.rst`).
 
 The planted fault `fault-model-differential-current` takes each pair's differential
 current as Ip - In in the fits, which doubles every admittance handed to the model. It
 moves the model's S21 at 79 GHz by 4.4 to 6.5 dB over the five corners, so the row fails.
+The planted fault `fault-model-output-capacitance` is a slip in the Verilog-A itself: the
+stages leave out the capacitive part of their output admittance (c22). On a patched copy
+the model's S21 at 79 GHz falls 6.4 to 12.2 dB away from the transistors' over the five
+corners.
 
 ## Trim bench
 
