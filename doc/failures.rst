@@ -318,3 +318,11 @@ Trim run stopped by an ngspice bus error
    figures as its neighbours, and no other run of the records or of CI has shown it.
    Fix: none. The run's failure is kept as a failure: signoff counts such a run as one
    that can't run, so a repeat in CI fails the check.
+
+Model bench's compression runs too slow
+   What failed: the first compression run of the model bench took about 6 minutes for one
+   drive level of one stage.
+   Cause: the stage fixtures fed their DC through 1 H, which held ngspice's time step near
+   0.01 ps in the 79 GHz transient.
+   Fix: the large-signal fixtures feed through 10 nH (5 kohm at 79 GHz), and the
+   small-signal ones keep 1 H. A corner of the model bench takes about 40 s.
