@@ -83,14 +83,15 @@ unprinted.
      - Base ballast sized at beta_max triples its drop at beta_min.
      - medium
      - Ballast sized from beta's lower end.
-     - dc at every corner on the first circuit: output stage 17.77 to 18.41 mA at the
-       trimmed code (not rerun since); trim bench spread as in R6.
+     - dc at every corner (``make corners``): output stage 17.82 to 18.41 mA at the
+       trimmed code; trim bench spread as in R6.
    * - R11
      - A 130 ohm load swings the collectors past 1.6 V at fast.
      - medium
      - Differential collector load at most about 115 ohm; compress prints peak Vce.
-     - compress at tt prints vce_2dbm_v; ``make compress`` (slow and fast, to P1dB with
-       vce_peak_v) exists but has not been run and recorded on this circuit.
+     - compress at every corner prints vce_2dbm_v (1.53 V at fast); ``make compress``
+       runs slow and fast to P1dB: 1.44 V at slow, and at fast 1.62 V at 4 dBm out and
+       1.84 V at P1dB (6.2 dBm), beyond the 2 dBm operating point. The datasheet says so.
    * - R12
      - The whole amplifier is unstable at fast although each output half circuit holds
        K >= 2.

@@ -91,7 +91,8 @@ that failed stands in `signoff/pending`.
 | `make embed` | the output stage's Lg, Ld, Cneu, Cneu's series resistor and base resistor from the half circuit's .sp data at slow, tt, fast and skew_under: the largest Gma at slow with K >= 1.3 and B1 >= 0.05 from 70 to 200 GHz at all four |
 | `make embed-drv` | the same sweep for the driver's crossed Cn1 (no Lg or Ld) |
 | `make tune` | the baluns and tuning capacitors of the top level: the largest least S21 over the locked corners and tt at -40 and 125 C with K >= 1.5, B1 >= 0.05 and S11 <= -10 dB, on each stage's ngspice four-port (the extracted core when built) |
-| `make compress` | P1dB sweeps at slow and fast with the peak collector voltage (`--at sweep=1`); not yet run on this circuit |
+| `make compress` | P1dB sweeps at slow and fast with the peak collector voltage (`--at sweep=1`), recorded in `doc/records/compress.rst` |
+| `make plots` | the datasheet's PNG plots from the runs of `make corners` and `make compress` |
 | `make corners` | every bench at every locked corner on the nominal die, recorded in `doc/records/corners.rst` |
 | `make mc` | sp at tt and the trim at tt, slow, fast and skew_under on 20 fixed-seed dies, recorded in `doc/records/mc.rst` |
 | `make trim DIE=7` | the product's four-step trim search on mismatch die 7 at 27 C and 1.1 V, then the trimmed current at both supply ends, recorded in `doc/records/trim_die7.rst` |
@@ -185,8 +186,8 @@ and a planted layout fault that LVS catches.
 | compress | 79 GHz transients at rising drive, 1 dB then 2 dB steps from just below 2 dBm out | gss_db, comp_db at 2 dBm out, vce_2dbm_v there; with `sweep=1` (`make compress`) also op1db_dbm and vce_peak_v at the first level past 1 dB |
 | codestep | D[3:0] from 0111 to 1000 at 400 ns | overshoot (beyond the final current, as a share of the step), settle_ns (to within 10 % of the step), step_ma |
 | cmkick | a 20 ps, 200 uA kick into each stage's bases, in common mode and differentially | cm_decay, the worst late (2.0 to 2.5 ns after) over early peak-to-peak of the kicked stage's collectors |
-| det | five 79 GHz drive levels | vdet_m10dbm_mv, vdet_0dbm_mv, vdet_2dbm_mv (VDET - VDREF at the output power named), vdref_mv |
-| trim | `trimseq` trims one die through d_cosim against the whole circuit, then its current is measured at the run's supply | iq_err_pct (a magnitude), iq_pre_err_pct (at code 1000), iq_drift_pct, code, iq_ma, iq_pre_ma, settle_1000_ns |
+| det | six 79 GHz drive levels | vdet_m10dbm_mv, vdet_0dbm_mv, vdet_2dbm_mv (VDET - VDREF at the output power named), vdref_mv |
+| trim | `trimseq` trims one die through d_cosim against the whole circuit, then its current is measured at the run's supply | iq_err_pct (a magnitude), iq_pre_err_pct (at code 1000), iq_drift_pct, code, iq_ma, iq_pre_ma, settle_1000_ns, seq_errors |
 | model | the trim on the transistors, then each stage and the bias fitted from their own runs, then the Verilog-A model and the transistors at the trimmed code | s21_model_db, s21_tr_db, s21_err_db at 79 GHz; trim_code |
 | corebias (core.toml) | the core alone: IREF 100 uA, a fixed 20 uA trim sink, collectors at the supply | ipair_ma, iref_v |
 
@@ -400,9 +401,11 @@ The bench checks itself and exits 1, after printing its figures, when any check 
 `trim_report.txt` in the run's folder lists each step's code, current, compare and
 settling, and every point's currents. `tests/faults/d_reversed.patch` reverses D[3:0]
 between `trimseq` and the pins, as a wrapper that reorders ports would. On the nominal die
-at tt the pins then end at 0111 where `search()` gives 1110, and the run fails. All 160
-runs of row iq_trimmed fail this way under the patch, and 88 of them also end more than
-4 % off. Its `[[fault]]` entry is still open (`signoff/pending`).
+at tt the pins then end at 0111 where `search()` gives 1110. The bench prints the number
+of codes on the pins that differ from the replayed search as `seq_errors` (4 there), and
+the project's own row trim_sequence holds it at 0 at every trim corner, supply end and
+die, so the planted fault fault-d-reversed is caught there. Over the whole row under the
+patch, 88 of 160 runs also end more than 4 % off.
 
 ## Documents
 
