@@ -651,7 +651,10 @@ class CosimBench(Bench):
     def __init__(self, folder, header, netlist, spice, sources=VERILOG):
         Path(folder).mkdir(parents=True, exist_ok=True)
         vvp = compile_logic(folder, sources)
-        super().__init__(folder, header, netlist, spice, COSIM_PINS.format(vvp=vvp, threshold=f"{THRESHOLD:.9g}"))
+
+        # Name the compiled logic by its file name alone, since ngspice runs in its folder and
+        # lowercases the .model line, which breaks a path with capitals in it
+        super().__init__(folder, header, netlist, spice, COSIM_PINS.format(vvp=vvp.name, threshold=f"{THRESHOLD:.9g}"))
         self.static = Bench(folder, header, netlist, spice)
 
     def trim(self, vdd, temp):

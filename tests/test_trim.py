@@ -3,6 +3,7 @@
 import math
 import os
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -463,3 +464,16 @@ def test_a_wrong_compare_is_a_tester_error_and_not_a_sequence_error():
     flipped = [steps[0], steps[1]._replace(compare=0), *steps[2:]]
     assert len(check_compares(flipped)) == 1
     assert check_sequence(steps, 0b0101) == []
+
+
+def test_cosim_deck_names_the_logic_without_its_folder(tmp_path, monkeypatch):
+    # ngspice lowercases the .model line, so a folder with capitals must not appear in it
+    folder = tmp_path / "Run_A"
+    monkeypatch.setattr(trim, "compile_logic", lambda where, sources: Path(where).resolve() / "trim_cosim.vvp")
+    files = []
+    for name in ("header.spice", "netlist.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+        files.append(tmp_path / name)
+    bench = trim.CosimBench(folder, *files, spice=())
+    assert 'sim_args=["trim_cosim.vvp"]' in bench.circuit
+    assert "Run_A" not in bench.circuit.split("sim_args")[1].splitlines()[0]
