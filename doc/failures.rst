@@ -326,3 +326,13 @@ Model bench's compression runs too slow
    0.01 ps in the 79 GHz transient.
    Fix: the large-signal fixtures feed through 10 nH (5 kohm at 79 GHz), and the
    small-signal ones keep 1 H. A corner of the model bench takes about 40 s.
+
+Trim bench could not open its compiled logic in a clean clone
+   What failed: in CI on a clean clone under a folder with capitals in its name, every
+   trim run stopped with ``trim_cosim.vvp: Unable to open input file``, and the path in
+   the message was in lower case.
+   Cause: ngspice lowercases the ``.model`` line, so the absolute path to the compiled
+   Icarus file in ``sim_args`` of the d_cosim model pointed nowhere. The runs made while
+   building the bench were all in folders without capitals.
+   Fix: the deck names the file alone, since ngspice runs in the run's folder, and a test
+   holds the folder's name out of that line.
