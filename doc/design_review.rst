@@ -144,7 +144,8 @@ unprinted.
        72.8 ns against the tester's 180 ns. The planted fault fault-d-reversed
        (``tests/faults/d_reversed.patch``) reverses D[3:0] in the bench. On the nominal die
        at tt the pins then end at 0111 where ``search()`` gives 1110 (seq_errors 4, and
-       iq_err_pct 1.45 %, inside its limit), so row trim_sequence catches it. Over the
+       iq_err_pct 1.45 %, inside its limit), so rows trim_sequence and trim_sequence_nominal
+       (the nominal die, the fault's short row) catch it. Over the
        whole row under the patch, 88 of 160 runs are also above 4 %.
    * - C1
      - Benches at a fixed mid code measure a die other than the one shipped.

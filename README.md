@@ -45,6 +45,7 @@ that are not met stand in `signoff/pending` with their reasons.
 | k_1_200_mc: K, 20 dies at tt | above 1 | 26.4 nominal | 16.1 on die 18 | sp | met |
 | s11_band_mc: S11, 20 dies at tt | at most -7 dB | -13.8 dB nominal | -11.4 dB on die 2 | sp | met |
 | trim_sequence: codes on D[3:0] that differ from the search, 4 corners, 20 dies, both supply ends | none | 0 | 0 in every run | trim | met |
+| trim_sequence_nominal: the same on the nominal die | none | 0 | 0 in every run | trim | met |
 | model_s21_79g: \|model - transistors\| at 79 GHz | at most 1 dB | 0.005 dB | 0.017 dB at slow | model | met |
 | logic_bench: failed checks of the sequencer's bench and reset test | none | 0 | | logic | met |
 | logic_setup_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 13.97 ns at slow | flow | met |
@@ -404,7 +405,8 @@ between `trimseq` and the pins, as a wrapper that reorders ports would. On the n
 at tt the pins then end at 0111 where `search()` gives 1110. The bench prints the number
 of codes on the pins that differ from the replayed search as `seq_errors` (4 there), and
 the project's own row trim_sequence holds it at 0 at every trim corner, supply end and
-die, so the planted fault fault-d-reversed is caught there. Over the whole row under the
+die. The planted fault fault-d-reversed is aimed at trim_sequence_nominal, the same row on
+the nominal die alone, whose eight runs a fault can rerun in CI's time. Over the whole row under the
 patch, 88 of 160 runs also end more than 4 % off.
 
 ## Documents
