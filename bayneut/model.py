@@ -284,15 +284,25 @@ def run_deck(folder, name, text):
     log = folder / f"{name}.log"
     deck.write_text(text)
     started = time.monotonic()
-    try:
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=60 * MINUTES)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"ngspice ran past {MINUTES} minutes on {deck}") from None
-    output = log.read_text(errors="replace")
+
+    # Start the same deck again if ngspice itself crashes (trim.crashed)
+    for attempt in range(1, trim.ATTEMPTS + 1):
+        try:
+            with open(log, "w") as out:
+                done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                      timeout=60 * MINUTES)
+        except FileNotFoundError:
+            raise ModelError("ngspice is not on the PATH") from None
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"ngspice ran past {MINUTES} minutes on {deck}") from None
+        output = log.read_text(errors="replace")
+        if not trim.crashed(done.returncode, output):
+            break
+        print(f"model: ngspice crashed with exit {done.returncode} on {deck.name} (attempt {attempt} of "
+              f"{trim.ATTEMPTS})", file=sys.stderr, flush=True)
+        log.rename(log.with_suffix(f".crash{attempt}.log"))
+    else:
+        raise ModelError(f"ngspice crashed on all {trim.ATTEMPTS} attempts on {deck}; see {folder}")
     errors = [line.strip() for line in output.splitlines() if _ERROR.search(line)]
     if done.returncode != 0 or errors:
         reason = errors[0][:160] if errors else f"exit {done.returncode}"

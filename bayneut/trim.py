@@ -130,7 +130,8 @@ SUPPLY_SETTLE = 150e-9
 
 # Limit one ngspice run, and call it stalled once it has used no CPU for STALL seconds.
 # d_cosim's Icarus thread now and then deadlocks (about one co-simulated run in 160 here),
-# so a stalled run starts again, up to ATTEMPTS times in all.
+# and ngspice itself now and then crashes, so a stalled or crashed run starts again, up to
+# ATTEMPTS times in all.
 MINUTES = 20
 STALL = 20
 ATTEMPTS = 3
@@ -211,6 +212,10 @@ _ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) ab
                     r"no such (command|vector)|is not a valid .* line|^\s*undefined parameter|unable to open|"
                     r"cannot open|^\s*too (few|many) parameters for subcircuit|unknown subckt")
 _MEASURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s+from=")
+
+# ngspice's own crashes, seen about once in 200 runs here: 'internal error -- bus error', and
+# glibc's heap checks ('malloc_consolidate(): unaligned fastbin chunk detected')
+_CRASH = re.compile(r"(?im)^\s*internal error --|^\s*malloc\w*\(\)|double free or corruption|^\s*free\(\): ")
 _ANSWER = re.compile(r"(?m)^tester: answer (\S+) sampled at (\S+) ns: code (\S+) compare (\S+)\s*$")
 _DONE = re.compile(r"(?m)^tester: done at (\S+) ns: code (\S+)\s*$")
 
@@ -556,8 +561,15 @@ def _wait(process, deck):
             return True
 
 
-def _ngspice(folder, name, text, attempts=1):
-    """Run one deck in folder and return its log, starting a stalled run again up to attempts times."""
+def crashed(returncode, text):
+    """Whether ngspice itself crashed: killed by a signal, or its own 'internal error' or heap
+    check in the log. A deck's own errors exit 1 without these and are not crashes."""
+    return returncode < 0 or bool(_CRASH.search(text))
+
+
+def _ngspice(folder, name, text, attempts=ATTEMPTS):
+    """Run one deck in folder and return its log. A stalled or crashed run starts again, up to
+    attempts times in all; the deck is the same, so a run that finishes gives its figures."""
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text)
     for attempt in range(1, attempts + 1):
@@ -568,11 +580,16 @@ def _ngspice(folder, name, text, attempts=1):
             except FileNotFoundError:
                 raise BenchError("ngspice is not on the PATH") from None
             stalled = _wait(process, deck)
-        if not stalled:
+        if stalled:
+            print(f"trim: ngspice used no CPU for {STALL} s on {deck} (attempt {attempt} of {attempts})", file=sys.stderr)
+        elif crashed(process.returncode, log.read_text(errors="replace")):
+            print(f"trim: ngspice crashed with exit {process.returncode} on {deck} (attempt {attempt} of {attempts})",
+                  file=sys.stderr)
+            log.rename(log.with_suffix(f".crash{attempt}.log"))
+        else:
             break
-        print(f"trim: ngspice used no CPU for {STALL} s on {deck} (attempt {attempt} of {attempts})", file=sys.stderr)
     else:
-        raise BenchError(f"ngspice stalled on all {attempts} attempts on {deck}; see {log}")
+        raise BenchError(f"ngspice stalled or crashed on all {attempts} attempts on {deck}; see {folder}")
     if process.returncode != 0:
         raise BenchError(f"ngspice exited with {process.returncode} on {deck}; see {log}")
     return log.read_text(errors="replace")
@@ -671,7 +688,7 @@ class CosimBench(Bench):
         (self.folder / WAVE).unlink(missing_ok=True)
         text = _ngspice(self.folder, "trim_cosim",
                         f"* Trim bench (bayneut.trim): trimseq through d_cosim at 27 C and 1.1 V\n"
-                        f"{self.circuit}{cosim_control(schedule, vdd)}", ATTEMPTS)
+                        f"{self.circuit}{cosim_control(schedule, vdd)}")
         try:
             read_log(text, 0)
             answers, done = read_answers(text)

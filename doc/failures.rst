@@ -316,8 +316,21 @@ Trim run stopped by an ngspice bus error
    run.
    Cause: not found. The same deck, run again twice by hand, finished with the same
    figures as its neighbours, and no other run of the records or of CI has shown it.
-   Fix: none. The run's failure is kept as a failure: signoff counts such a run as one
-   that can't run, so a repeat in CI fails the check.
+   Fix: see the next entry, which met the same kind of crash again.
+
+ngspice crashes in the trim and model benches
+   What failed: a CI run on a clean clone lost the model bench at slow. The bias fixture's
+   ngspice run (ten transients in one process) ended with
+   ``malloc_consolidate(): unaligned fastbin chunk detected`` and exit -6, so row
+   model_s21_79g had no value there and both model faults could catch nothing.
+   Cause: ngspice itself crashes now and then (twice in about 450 trim-bench runs of
+   several transients each, once as a bus error and once in glibc's heap check). The same
+   decks finish when run again, with the same figures. The fault is in the simulator and
+   was not traced further.
+   Fix: the trim and model benches start a run again when ngspice is killed by a signal or
+   logs such a crash, up to three times in all, keep the crashed run's log beside it, and
+   fail if every attempt crashes. A deck's own errors are never retried. Tests hold the
+   crash signs apart from deck errors.
 
 Model bench's compression runs too slow
    What failed: the first compression run of the model bench took about 6 minutes for one

@@ -448,7 +448,7 @@ def test_a_stalled_ngspice_run_starts_again(tmp_path, monkeypatch):
 
     # Fail once every attempt stalls
     (tmp_path / "bin" / "ngspice.ran").unlink()
-    with pytest.raises(BenchError, match="stalled on all 1 attempts"):
+    with pytest.raises(BenchError, match="stalled or crashed on all 1 attempts"):
         trim._ngspice(tmp_path, "deck", "* deck\n", attempts=1)
 
 
@@ -477,3 +477,42 @@ def test_cosim_deck_names_the_logic_without_its_folder(tmp_path, monkeypatch):
     bench = trim.CosimBench(folder, *files, spice=())
     assert 'sim_args=["trim_cosim.vvp"]' in bench.circuit
     assert "Run_A" not in bench.circuit.split("sim_args")[1].splitlines()[0]
+
+
+@pytest.mark.parametrize("returncode,text,want", [
+    (-6, "", True),
+    (-11, "tran done\n", True),
+    (1, "internal error -- bus error\n", True),
+    (1, "malloc_consolidate(): unaligned fastbin chunk detected\n", True),
+    (1, "Error: unknown subckt: x1 a b driver\n", False),
+    (1, "timestep too small; time = 1e-9\n", False),
+    (0, "ngspice-45 done\n", False),
+])
+def test_crashes_are_told_from_deck_errors(returncode, text, want):
+    assert trim.crashed(returncode, text) is want
+
+
+def test_a_crashed_run_starts_again_and_three_crashes_fail(tmp_path, monkeypatch):
+    runs = []
+
+    class Process:
+        def __init__(self, command, cwd, stdout, **kwargs):
+            runs.append(command)
+            crash = len(runs) < crash_until
+            stdout.write("malloc(): corrupted top size\n" if crash else "ivcco_0 = 1 from= 0 to= 1\n")
+            self.returncode = -6 if crash else 0
+            self.pid = 0
+
+    monkeypatch.setattr(trim.subprocess, "Popen", Process)
+    monkeypatch.setattr(trim, "_wait", lambda process, deck: False)
+
+    # Crash twice, then finish
+    crash_until = 3
+    assert "ivcco_0" in trim._ngspice(tmp_path, "deck", "* deck\n")
+    assert len(runs) == 3 and len(list(tmp_path.glob("deck.crash*.log"))) == 2
+
+    # Crash on every attempt
+    runs.clear()
+    crash_until = 99
+    with pytest.raises(BenchError, match="stalled or crashed on all 3 attempts"):
+        trim._ngspice(tmp_path, "deck", "* deck\n")
