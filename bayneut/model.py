@@ -48,6 +48,7 @@ BIAS_CODES = (0, 1, 2, 4, 8, 15)
 BIAS_TEMPS = (-40.0, 125.0)
 BIAS_SUPPLIES = (1.045, 1.155)
 BIAS_CODE = 8
+BIAS_POINTS_A_RUN = 4
 
 # Limit one ngspice run
 MINUTES = 10
@@ -612,6 +613,11 @@ def run():
     points = [trim.Point(c, trim.TRIM_VDD, trim.TRIM_TEMP) for c in BIAS_CODES]
     points += [trim.Point(BIAS_CODE, trim.TRIM_VDD, t) for t in BIAS_TEMPS]
     points += [trim.Point(BIAS_CODE, v, trim.TRIM_TEMP) for v in BIAS_SUPPLIES]
+
+    # Run a few points a process, because ngspice crashed in its heap on the tenth transient
+    # of one process at slow in CI, every time it was started again
+    for start in range(0, len(points), BIAS_POINTS_A_RUN):
+        bias_bench.measure(points[start:start + BIAS_POINTS_A_RUN])
     readings = bias_bench.measure(points)
     bias_p = fit_bias(points, [r.i_vcco for r in readings])
     viref = float(np.mean([r.v_iref for r, p in zip(readings, points) if p.temp == trim.TRIM_TEMP]))

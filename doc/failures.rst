@@ -330,7 +330,10 @@ ngspice crashes in the trim and model benches
    Fix: the trim and model benches start a run again when ngspice is killed by a signal or
    logs such a crash, up to three times in all, keep the crashed run's log beside it, and
    fail if every attempt crashes. A deck's own errors are never retried. Tests hold the
-   crash signs apart from deck errors.
+   crash signs apart from deck errors. The next CI run crashed on the same deck in all
+   three attempts, on the tenth transient each time, though the deck finished every time
+   it was run by hand in the same folder. The bias fixture now runs four points a process
+   (three processes), and gives the same fit (s21_err_db 0.0171 dB at slow).
 
 Model bench's compression runs too slow
    What failed: the first compression run of the model bench took about 6 minutes for one

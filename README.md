@@ -24,7 +24,7 @@ output power.
 Every figure below is on the whole circuit with the drawn core's extraction (driver,
 detector and trim DAC on their schematics with estimated wire loads), at the code that the
 trim gives the corner's own die at 27 C and 1.1 V. Each comes from `make check` on a clean
-clone (about 21 minutes on 8 cores), which runs `signoff run signoff/bayneut.toml`, and the bench named
+clone (about 25 minutes on 8 cores), which runs `signoff run signoff/bayneut.toml`, and the bench named
 (`signoff sim signoff/bayneut.toml BENCH --corner CORNER` gives the same figures). Rows
 that are not met stand in `signoff/pending` with their reasons.
 
@@ -387,9 +387,12 @@ ngspice run with the code on static sources measures the points at -40 and 125 C
 the run's own temperature, if that is not 27 C), as the former Python search did. Both
 decks draw the same mismatch, and the second measures 27 C and 1.1 V again as a check.
 Now and then d_cosim's Icarus thread deadlocks (4 runs of 164 in a first version that ran
-a second transient in the co-simulated process, one of them as it started), so the bench
-starts a co-simulated run again, up to three times in all, once it has used no CPU for
-20 s.
+a second transient in the co-simulated process, one of them as it started), and ngspice
+itself now and then crashes (a bus error or a failed heap check, twice in about 450 runs).
+The bench therefore starts a run again, up to three times in all, once it has used no CPU
+for 20 s or when ngspice is killed by a signal or logs such a crash, and keeps the crashed
+run's log beside it. The model bench does the same for its own runs. A deck's own errors
+are never retried.
 
 The bench checks itself and exits 1, after printing its figures, when any check fails:
 
