@@ -10,6 +10,10 @@ ALL_CORNERS := tt,slow,fast,slow_cold,skew_under
 COMPRESS_CORNERS := slow,fast
 RUNS   := build/signoff
 
+# What every signoff run simulates: the leaf netlists, the drawn core's extraction and the
+# compiled model, which the configuration loads into every ngspice run
+BUILT  := venv netlist core model
+
 # Each block's shortest bench: driver and output stage, bias, trim DAC, detector
 CROSSING_BENCHES := sp dc codestep det
 CROSSINGS := slow_cold fast_hot_low q13.5_tt q16.5_tt q13.5_slow q16.5_slow q13.5_fast q16.5_fast
@@ -22,7 +26,7 @@ cross_q16.5_slow   := --corner slow --at passive_q=16.5
 cross_q13.5_fast   := --corner fast --at passive_q=13.5
 cross_q16.5_fast   := --corner fast --at passive_q=16.5
 
-.PHONY: all venv netlist embed embed-drv tune typ corners mc test check core core-gds core-png trim compress model yield clean crossings plots logic flow
+.PHONY: all venv netlist embed window embed-drv tune typ corners mc test check core core-gds core-png trim compress model yield clean crossings plots logic flow
 
 # Run signoff sim into an out folder and keep its command line there. Missed rows (exit 1)
 # still make a record; a configuration it can't read (exit 2) stops the target.
@@ -45,42 +49,48 @@ venv: .venv/.done
 netlist:
 	bash scripts/netlist.sh
 
-# output stage network
-embed: venv netlist
+# output stage network on the half circuit, then the whole chain's window with the wiring
+embed: venv netlist core
 	$(PY) -m bayneut.embed --band 76e9 81e9 --q 15 --stage out
+	$(PY) -m bayneut.embed --band 76e9 81e9 --q 15 --window -j $(JOBS)
+
+# the whole chain's stability window alone
+window: venv netlist core
+	$(PY) -m bayneut.embed --band 76e9 81e9 --q 15 --window -j $(JOBS)
 
 # baluns and tuning capacitors against every corner
-tune: venv netlist
+tune: venv netlist core
 	$(PY) -m bayneut.tune -j $$(nproc)
 
 # driver neutralization
-embed-drv: venv netlist
+embed-drv: venv netlist core
 	$(PY) -m bayneut.embed --band 76e9 81e9 --q 15 --stage drv
 
 # every bench at tt
-typ: venv netlist model
+typ: $(BUILT)
 	signoff sim $(CFG) $(BENCHES_TYP) --corner tt
 
 # every bench at every corner
-corners: venv netlist model
+corners: $(BUILT)
 	$(call sim,$(BENCHES_TYP) --corner $(ALL_CORNERS) --samples 0,$(RUNS)/corners)
 	$(PY) scripts/records.py corners $(RUNS)/corners
 
-# 20 fixed-seed dies: sp at tt, trim at its four corners
-mc: venv netlist
-	$(call sim,sp --corner tt --samples 20,$(RUNS)/mc_sp)
+# 20 fixed-seed dies: sp at tt, fast and skew_under (the edges of neutralization) and at slow
+# (the least gain), every wiring scale that a row names; the trim at its four corners
+mc: $(BUILT)
+	$(call sim,sp --corner tt,slow,fast,skew_under --samples 20,$(RUNS)/mc_sp)
 	$(call sim,trim --samples 20,$(RUNS)/mc_trim)
 	$(PY) scripts/records.py mc $(RUNS)/mc_sp $(RUNS)/mc_trim
 
 # Run the crossings outside CI. Each is its own run, so `make -j 2 crossings JOBS=1` runs two at once.
-crossings: venv netlist $(CROSSINGS:%=crossing-%)
+crossings: $(BUILT) $(CROSSINGS:%=crossing-%)
 	$(PY) scripts/records.py crossings $(foreach x,$(CROSSINGS),$(x)=$(RUNS)/crossings/$(x))
 
-crossing-%: venv netlist
+crossing-%: $(BUILT)
 	$(call sim,$(CROSSING_BENCHES) --samples 0 $(cross_$*),$(RUNS)/crossings/$*)
 
 # P1dB sweeps at slow and fast
-compress: venv netlist
+compress: $(BUILT)
 	$(call sim,compress --corner $(COMPRESS_CORNERS) --samples 0 --at sweep=1,$(RUNS)/compress)
 	$(PY) scripts/records.py compress $(RUNS)/compress
 
@@ -106,7 +116,7 @@ core-png: core
 	$(KLAYOUT_PY) scripts/core_png.py build/gds/core.gds doc/core.png
 
 # Trim one mismatch die. signoff numbers its samples from 1, so dies 1 to DIE all run.
-trim: venv netlist
+trim: $(BUILT)
 	$(call sim,trim --corner tt --samples $(if $(filter 1,$(DIE)),2,$(DIE)),$(RUNS)/trim_die$(DIE))
 	$(PY) scripts/records.py trim $(RUNS)/trim_die$(DIE) --die $(DIE)
 

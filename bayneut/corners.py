@@ -41,8 +41,11 @@ def load(path: Path = LIMITS) -> dict[str, dict]:
     return out
 
 
-def header(name: str, temp: float | None = None, vdd: float | None = None) -> str:
-    """ngspice header lines, title first, for corner name, optionally at another temp or vdd."""
+def header(name: str, temp: float | None = None, vdd: float | None = None, die: int = 0) -> str:
+    """ngspice header lines, title first, for corner name, optionally at another temp or vdd.
+
+    die N > 0 takes the kit's mismatch sections with seed N, as signoff's sample N does.
+    """
     table = load()
     if name not in table:
         raise KeyError(f"corners: unknown corner {name!r}; known: {', '.join(table)}")
@@ -51,14 +54,19 @@ def header(name: str, temp: float | None = None, vdd: float | None = None) -> st
     v = c["vdd"] if vdd is None else vdd
 
     # Name the kit's library sections
+    if die < 0:
+        raise ValueError(f"corners: die {die} must be 0 (nominal) or a sample number")
+    m = "_mismatch" if die else ""
     return "\n".join([
-        f"* corner {name}: {c['process']}, res {c['res']}, cap {c['cap']}, hbt {c['hbt']}, {v} V, {t} C",
-        f".lib cornerMOSlv.lib mos_{c['process']}",
-        f".lib cornerMOShv.lib mos_{c['process']}",
-        f".lib cornerRES.lib res_{c['res']}",
-        f".lib cornerCAP.lib cap_{c['cap']}",
-        f".lib cornerHBT.lib hbt_{c['hbt']}",
+        f"* corner {name}: {c['process']}, res {c['res']}, cap {c['cap']}, hbt {c['hbt']}, {v} V, {t} C"
+        + (f", mismatch die {die}" if die else ""),
+        f".lib cornerMOSlv.lib mos_{c['process']}{m}",
+        f".lib cornerMOShv.lib mos_{c['process']}{m}",
+        f".lib cornerRES.lib res_{c['res']}{m}",
+        f".lib cornerCAP.lib cap_{c['cap']}{m}",
+        f".lib cornerHBT.lib hbt_{c['hbt']}{m}",
         f".lib cornerDIO.lib dio_{c['process']}",
+        *([f".option seed={die}"] if die else []),
         f".temp {t}",
         f".param vdd={v}",
         "",

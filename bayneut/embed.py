@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bayneut import corners, passives, twoport
+from bayneut import corners, passives, twoport, window
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "embed_half.sp"
@@ -448,6 +448,13 @@ picks has the largest band-minimum Gma at the first corner (slow by default) wit
 and B1 >= 0.05 from 70 to 200 GHz at every corner run. Where no network holds 1.3, it aims
 at the highest K that one holds, rounded down to 0.01.
 
+The half circuit's Lg and Ld are the whole network from the Cneu node to the pair, the
+core's wiring (spice/wiring.spice) included. With --window it runs the whole chain instead,
+cut at Lg, Ld and the wiring (bayneut.window), and prints K, S11 and S21 against
+wire_scale and the stable stretches of wire_scale, lumped Lg and lumped Ld at fast and
+skew_under, nominal die and 20 dies; it exits 1 unless wire_scale 0.5 to 2 is stable on
+every die.
+
 It then simulates the pick at the first corner with both sides drawn out in
 benches/embed_diff.sp, Lg and Ld as ind_q15, Cneu as the kit's cap_cmim, and reduces that
 four-port to its differential mode. It exits 1 if Gma there misses the equations by more
@@ -469,6 +476,10 @@ def main(argv=None) -> int:
                     help="out: the output stage, Lg, Ld and Cneu swept; drv: the driver, plain crossed Cn1 (Lg = Ld = 0)")
     ap.add_argument("--touchstone", nargs="+", metavar="S2P",
                     help="use these half-circuit files (one per corner, same order) instead of running ngspice")
+    ap.add_argument("--window", action="store_true",
+                    help="report the whole chain's stability window in wire_scale, Lg and Ld at fast and skew_under"
+                         " on the nominal die and 20 dies instead (bayneut.window)")
+    ap.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs at once for --window")
     a = ap.parse_args(argv)
 
     # Refuse another Q
@@ -477,6 +488,12 @@ def main(argv=None) -> int:
               file=sys.stderr)
         return 2
     band = (min(a.band), max(a.band))
+    if a.window:
+        if tuple(band) != window.BAND:
+            print(f"embed: the window is judged from {window.BAND[0] / 1e9:g} to {window.BAND[1] / 1e9:g} GHz,"
+                  " as the sp rows are", file=sys.stderr)
+            return 2
+        return window.run_all(["fast", "skew_under"], 20, window.CODE, window.EXTRACTED, a.jobs)
 
     # Read or run the half circuits
     try:
@@ -491,12 +508,16 @@ def main(argv=None) -> int:
         print(str(e), file=sys.stderr)
         return 1
 
-    # Check the frequencies agree
+    # Check the frequencies agree and reach the band
     f = next(iter(nets.values())).f
     for c, n in nets.items():
         if n.f.shape != f.shape or not np.allclose(n.f, f):
             print(f"embed: {c}'s frequencies differ from the first corner's", file=sys.stderr)
             return 1
+    if not ((f >= band[0]) & (f <= band[1])).any():
+        print(f"embed: no data point lies in the band {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz"
+              f" ({f[0] / 1e9:g} to {f[-1] / 1e9:g} GHz in the data)", file=sys.stderr)
+        return 1
 
     # Sweep and pick
     ym = {c: n.y for c, n in nets.items()}

@@ -19,6 +19,7 @@ from bayneut import trim
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "bayneut.spice"
 PASSIVES = ROOT / "spice" / "passives.spice"
+WIRING = ROOT / "spice" / "wiring.spice"
 HARNESS = ROOT / "benches" / "harness.inc"
 OSDI = ROOT / "build" / "model" / "bayneut.osdi"
 
@@ -364,7 +365,7 @@ class Decks:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        for path in (header, netlist, TOP, PASSIVES, HARNESS):
+        for path in (header, netlist, TOP, PASSIVES, WIRING, HARNESS):
             if not Path(path).is_file():
                 raise ModelError(f"no such file: {path}")
         self.header = Path(header).resolve()
@@ -381,7 +382,7 @@ class Decks:
         lines = [f"* {title}", f'.include "{self.header}"']
         if cells:
             lines.append(f'.include "{self.netlist}"')
-        lines.append(f'.include "{PASSIVES}"')
+        lines += [f'.include "{PASSIVES}"', f'.include "{WIRING}"']
         lines += [f'.include "{path}"' for path in extra]
         return "\n".join(lines + self.params) + "\n"
 
@@ -447,8 +448,10 @@ class Decks:
             stage_ma = "(i(lcp) + i(lcn) + i(lop) + i(lon)) * 1e3"
             ports = ("inp", "inn", "bp", "bn", "cp", "cn", "outp", "outn")
         else:
+            # Drive through Lg, the base damping and the core's wiring, as the top level does
+            dut[0] = "xcore cinp cinn cbp cbn ccp ccn coutp coutn iref itrim vbo vbd vcc 0 core"
             dut += [top_parameters(self.head)]
-            dut += [line_of(self.body, name) for name in ("xlgp", "xlgn", "xldp", "xldn")]
+            dut += [line_of(self.body, name) for name in ("xlgp", "xlgn", "xldp", "xldn", "xrbt", "xwire")]
             stage_ma = "(i(lop) + i(lon)) * 1e3"
             ports = None
         op = ["op", f"let stage_ma = {stage_ma}", 'echo "stage_ma = $&stage_ma"',
@@ -540,9 +543,9 @@ def model_card(name, module, parameters):
 def wrapper(top_text, cards):
     """The model's subckt bayneut_model: the top level with its blocks replaced by the Verilog-A devices."""
     replace = {"xdrv": ["ndrv dbp dbn dcp dcn gnd bayneut_driver"],
-               "xcore": ["npair bp bn cp cn gnd bayneut_pair",
-                         "nbridge inp inn outp outn bayneut_bridge",
-                         "nbias d3 d2 d1 d0 iref vcc cp cn vbo vbd gnd bayneut_bias"],
+               "xcore": ["npair cbp cbn ccp ccn gnd bayneut_pair",
+                         "nbridge cinp cinn coutp coutn bayneut_bridge",
+                         "nbias d3 d2 d1 d0 iref vcc ccp ccn vbo vbd gnd bayneut_bias"],
                "xdet": ["* The model does not cover the detector's outputs; its tap is in the bridge.",
                         "rdet vdet gnd 1meg", "rdref vdref gnd 1meg"],
                "xdac": []}
@@ -576,7 +579,7 @@ def run():
 
     # Trim this die at 27 C and 1.1 V on the transistors
     print("model: trim search on the transistors", file=sys.stderr, flush=True)
-    bench = trim.Bench(folder / "trim", header, netlist, (PASSIVES, TOP))
+    bench = trim.Bench(folder / "trim", header, netlist, (PASSIVES, WIRING, TOP))
     code, trace = trim.search(lambda trial: bench.current(trim.Point(trial, trim.TRIM_VDD, trim.TRIM_TEMP)))
     report.append(f"trim code {code:04b} ({code}); steps " +
                   ", ".join(f"{s.code:04b} {s.current * 1e3:.4f} mA" for s in trace))
@@ -609,7 +612,7 @@ def run():
     fixture = folder / "bias_fixture.spice"
     fixture.write_text("* bayneut without its driver and detector, written by bayneut.model\n" +
                        edited_top(decks.top_text, "bayneut", drop=BIAS_FIXTURE_DROPS))
-    bias_bench = trim.Bench(folder / "bias", header, netlist, (PASSIVES, fixture))
+    bias_bench = trim.Bench(folder / "bias", header, netlist, (PASSIVES, WIRING, fixture))
     points = [trim.Point(c, trim.TRIM_VDD, trim.TRIM_TEMP) for c in BIAS_CODES]
     points += [trim.Point(BIAS_CODE, trim.TRIM_VDD, t) for t in BIAS_TEMPS]
     points += [trim.Point(BIAS_CODE, v, trim.TRIM_TEMP) for v in BIAS_SUPPLIES]

@@ -98,7 +98,7 @@ def _finite(i):
 # Bench
 
 # Resolve these from the working folder, so start the bench in the project's root.
-SPICE = ("spice/passives.spice", "spice/bayneut.spice")
+SPICE = ("spice/passives.spice", "spice/wiring.spice", "spice/bayneut.spice")
 VERILOG = ("rtl/trimseq.sv", "benches/trim_tester.v")
 TOP = "trim_cosim"
 

@@ -18,7 +18,7 @@ OUT = ROOT / "build" / "tune"
 STAGE_DECK = ROOT / "benches" / "tune_stage.sp"
 NETLIST = ROOT / "build" / "netlist"
 TOP = ROOT / "spice" / "bayneut.spice"
-EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "core_merged.spice"
 
 # Judge the chain where the locked corners and the temperature row do
 CONDITIONS = ("tt", "slow", "fast", "slow_cold", "skew_under", "tt@-40", "tt@125")
@@ -185,6 +185,20 @@ def top_params(path: Path = TOP) -> dict[str, str]:
     return {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", text)}
 
 
+def top_line(name: str, path: Path = TOP) -> str:
+    """One instance line of the bayneut subckt, as written there but with gnd as 0.
+
+    Raises TuneError if the subckt or the instance is missing.
+    """
+    if not path.is_file():
+        raise TuneError(f"tune: {path} not found")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [name]:
+            return " ".join("0" if w == "gnd" else w for w in words)
+    raise TuneError(f"tune: no instance {name} in {path}")
+
+
 # Each stage between its four ports (ip, in, op, on), fed through 1 H from its own bias.
 # The core sits at its bias beside the driver, which takes VBD from it.
 DUT = {
@@ -192,7 +206,9 @@ DUT = {
 xlgn in bn ind_q15 L={lg} RDC=0.05
 xldp cp op ind_q15 L={ld} RDC=0.05
 xldn cn on ind_q15 L={ld} RDC=0.05
-xcore ip in bp bn cp cn op on iref itrim vbo vbd vcc 0 core
+{xrbt}
+xwire ip in bp bn cp cn op on cip cin cbp cbn ccp ccn cop con core_wiring
+xcore cip cin cbp cbn ccp ccn cop con iref itrim vbo vbd vcc 0 core
 lbp vbo ip 1
 lbn vbo in 1
 lcp vcc op 1
@@ -224,9 +240,9 @@ def stage_deck(condition: str, stage: str, core: Path) -> str:
     top = top_params()
     lines = [corners.header(name, temp=temp)]
     lines += [f'.include "{c}"' for c in cells]
-    lines += [f'.include "{ROOT / "spice" / "passives.spice"}"',
+    lines += [f'.include "{ROOT / "spice" / "passives.spice"}"', f'.include "{ROOT / "spice" / "wiring.spice"}"',
               ".param " + " ".join(f"dbit{i}={b}" for i, b in enumerate(bits)),
-              DUT[stage].replace("{lg}", top["lg"]).replace("{ld}", top["ld"])]
+              DUT[stage].replace("{lg}", top["lg"]).replace("{ld}", top["ld"]).replace("{xrbt}", top_line("xrbt"))]
     return "\n".join(lines) + "\n" + STAGE_DECK.read_text()
 
 

@@ -242,6 +242,8 @@ def _scan(path, text):
     # Check the frequencies
     if not rows:
         raise TouchstoneError(f"{path}: no network data")
+    if rows[0] < 0:
+        raise TouchstoneError(f"{path}: a negative frequency ({rows[0]:g} in the file's unit)")
     if not all(map(math.isfinite, rows)):
         raise TouchstoneError(f"{path}: a frequency that is not finite")
     return len(rows)

@@ -3,6 +3,7 @@
 * self-heating stalls when started cold at zero current. RF transients set ramp = 0 and start
 * from the operating point. riref doubles as the deck's thermometer (@riref[temp]).
 .include spice/passives.spice
+.include spice/wiring.spice
 .include spice/bayneut.spice
 .param dlev3=0 dlev2=0 dlev1=0 dlev0=0 tsw=1 ramp=1
 .param dnew3={dlev3} dnew2={dlev2} dnew1={dlev1} dnew0={dlev0}

@@ -70,14 +70,14 @@ C {sg13g2_pr/rsil.sym} 500 200 0 0 {name=RB1b model=rsil spiceprefix=X w=6e-06 l
 C {devices/lab_pin.sym} 500 170 0 0 {name=l43 lab=bn}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l44 lab=qbn}
 T {base resistor: raises K across the corners (make embed)} 520 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C1a model=cap_cmim w=2.35e-06 l=2.35e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C1a model=cap_cmim w=2.25e-06 l=2.25e-06 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l45 lab=bp}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l46 lab=neutp}
-T {Cn1 8.7 fF: cancels the side's Cbc; value from make embed-drv} 720 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=C1b model=cap_cmim w=2.35e-06 l=2.35e-06 m=1 spiceprefix=X}
+T {Cn1 8.0 fF: cancels the side's Cbc; from make embed-drv and make window} 720 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=C1b model=cap_cmim w=2.25e-06 l=2.25e-06 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 170 0 0 {name=l47 lab=bn}
 C {devices/lab_pin.sym} 700 230 0 0 {name=l48 lab=neutn}
-T {Cn1 8.7 fF: cancels the side's Cbc; value from make embed-drv} 720 190 0 0 0.2 0.2 {}
+T {Cn1 8.0 fF: cancels the side's Cbc; from make embed-drv and make window} 720 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 850 0 0 0 {name=RN1a model=rsil spiceprefix=X w=1e-06 l=2.4e-06 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 850 -30 0 0 {name=l49 lab=neutp}
 C {devices/lab_pin.sym} 850 30 0 0 {name=l50 lab=cn}

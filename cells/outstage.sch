@@ -96,22 +96,22 @@ C {devices/lab_pin.sym} 720 170 0 0 {name=l61 lab=cn}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l62 lab=qbn}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l63 lab=gnd}
 C {devices/lab_pin.sym} 720 200 0 0 {name=l64 lab=gnd}
-C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=RB2a model=rsil spiceprefix=X w=2e-06 l=5e-07 m=1 b=0 body=gnd}
+C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=RB2a model=rsil spiceprefix=X w=2e-06 l=9.3e-07 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l65 lab=bp}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l66 lab=qbp}
 T {base resistor: raises K across the corners (make embed)} 820 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 800 200 0 0 {name=RB2b model=rsil spiceprefix=X w=2e-06 l=5e-07 m=1 b=0 body=gnd}
+C {sg13g2_pr/rsil.sym} 800 200 0 0 {name=RB2b model=rsil spiceprefix=X w=2e-06 l=9.3e-07 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l67 lab=bn}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l68 lab=qbn}
 T {base resistor: raises K across the corners (make embed)} 820 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2a model=cap_cmim w=3.22e-06 l=3.22e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2a model=cap_cmim w=3.09e-06 l=3.09e-06 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l69 lab=inp}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l70 lab=neutp}
-T {Cneu 16.1 fF: with Lg, Ld and its series rsil, from make embed} 920 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=C2b model=cap_cmim w=3.22e-06 l=3.22e-06 m=1 spiceprefix=X}
+T {Cneu 14.8 fF: with Lg, Ld and its series rsil, from make embed and make window} 920 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=C2b model=cap_cmim w=3.09e-06 l=3.09e-06 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l71 lab=inn}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l72 lab=neutn}
-T {Cneu 16.1 fF: with Lg, Ld and its series rsil, from make embed} 920 190 0 0 0.2 0.2 {}
+T {Cneu 14.8 fF: with Lg, Ld and its series rsil, from make embed and make window} 920 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1050 0 0 0 {name=RN2a model=rsil spiceprefix=X w=1e-06 l=3.75e-06 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 1050 -30 0 0 {name=l73 lab=neutp}
 C {devices/lab_pin.sym} 1050 30 0 0 {name=l74 lab=outn}

@@ -10,10 +10,11 @@ DRIVER = dict(
     # 5 a side at the output pair's density of 1.125 mA a unit make 11.25 mA, within the 12 mA budget
     units=5,
 
-    # Cn1 with rsil in series and a base resistor a side, from `make embed-drv` (K >= 1.3 and
-    # B1 >= 0.05 at every corner from 70 to 200 GHz, largest Gma at slow)
-    # (8.25 fF, 25 ohm, 2 ohm)
-    cn_w=2.35e-6, cn_l=2.35e-6,
+    # Cn1 with rsil in series and a base resistor a side. The series rsil and base resistor
+    # come from `make embed-drv`. Cn1 is 0.75 fF under that pick (7.5 fF, 25 ohm, 2 ohm),
+    # because the over-neutralized driver at fast narrowed the whole chain's stability window
+    # in Lg and Ld (`make window`).
+    cn_w=2.25e-6, cn_l=2.25e-6,
     rn_w=1e-6, rn_l=2.4e-6,
     rb_w=6e-6, rb_l=0.5e-6,
 
@@ -24,12 +25,13 @@ OUTSTAGE = dict(
     # 8 a side at 1.125 mA make 18 mA for the pair, near peak fT and under ikf (2.25 mA a unit)
     units=8,
 
-    # Cneu with rsil in series, Lg and Ld 10 pH, and a base resistor a side, from `make embed`
-    # (K >= 1.3 and B1 >= 0.05 at every corner from 70 to 200 GHz, largest Gma at slow)
-    # (15.5 fF, 35 ohm, 6 ohm)
-    cn_w=3.22e-6, cn_l=3.22e-6,
+    # Cneu with rsil in series and a base resistor a side (14.25 fF, 35 ohm, 7.7 ohm). `make
+    # embed` picked 15.5 fF and 6.2 ohm on the half circuit. Cneu is 1.25 fF lower and the
+    # base resistor 1.5 ohm higher, because the whole chain at fast on 20 dies held K > 1 only
+    # inside a narrow window of Lg and Ld, and its wiring can move by 0.5x to 2x (`make window`).
+    cn_w=3.09e-6, cn_l=3.09e-6,
     rn_w=1e-6, rn_l=3.75e-6,
-    rb_w=2e-6, rb_l=0.5e-6,
+    rb_w=2e-6, rb_l=0.93e-6,
 
     # No estimated wire loads: the stage is drawn in the core, whose extraction gives them
 )
@@ -153,7 +155,7 @@ def driver():
 
     # Cross Cn1 to far collectors
     c = cmim_ff(p["cn_w"], p["cn_l"])
-    why = f"Cn1 {c:.1f} fF: cancels the side's Cbc; value from make embed-drv"
+    why = f"Cn1 {c:.1f} fF: cancels the side's Cbc; from make embed-drv and make window"
     sh.cmim("C1a", 700, 0, "bp", "neutp", p["cn_w"], p["cn_l"], why)
     sh.cmim("C1b", 700, 200, "bn", "neutn", p["cn_w"], p["cn_l"], why)
     neutral_resistors(sh, p, "1", 850, ["cn", "cp"])
@@ -179,7 +181,7 @@ def outstage():
 
     # Cross Cneu between outer nodes
     c = cmim_ff(p["cn_w"], p["cn_l"])
-    why = f"Cneu {c:.1f} fF: with Lg, Ld and its series rsil, from make embed"
+    why = f"Cneu {c:.1f} fF: with Lg, Ld and its series rsil, from make embed and make window"
     sh.cmim("C2a", 900, 0, "inp", "neutp", p["cn_w"], p["cn_l"], why)
     sh.cmim("C2b", 900, 200, "inn", "neutn", p["cn_w"], p["cn_l"], why)
     neutral_resistors(sh, p, "2", 1050, ["outn", "outp"])

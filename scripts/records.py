@@ -246,8 +246,9 @@ def mc(args):
     mark_missing(results)
     text = preamble("Record: mismatch dies", "make mc", results,
                     "Each die is signoff's fixed-seed mismatch sample of the same number. The "
-                    "S-parameters are taken at tt, and the trim at tt, slow, fast and skew_under, "
-                    "each die at the code that its own trim gives at 27 C and 1.1 V.")
+                    "S-parameters are taken at tt, slow, fast and skew_under at each wiring scale "
+                    "that a row names there, and the trim at tt, slow, fast and skew_under, each die "
+                    "at the code that its own trim gives at 27 C and 1.1 V.")
     for result in results:
         text += "\n" + rows_table(result, f"Rows ({result.command.split()[3]})", sampled=True) + "\n"
 

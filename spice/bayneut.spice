@@ -1,6 +1,7 @@
 * bayneut top level
 * Tuning capacitors are the kit's cap_cmim drawn square, w = l = sqrt(C / 1.5 fF/um2) from
-* the area term of the kit's model card. Lg and Ld come from `make embed`. The baluns and
+* the area term of the kit's model card. Lg and Ld are the lumped parts of the output
+* network, whose stability window `make window` shows with the core's wiring. The baluns and
 * tuning capacitors come from `python -m bayneut.tune`, which maximises the least S21 from 76
 * to 81 GHz over the locked corners and tt at -40 and 125 C, holding K >= 1.5, B1 >= 0.05
 * and S11 <= -10 dB there, on the stages' ngspice data; the sp bench judges the result.
@@ -8,7 +9,7 @@
 + lpi=31p lsi=79.7p kmi=0.75 cpi=54.4f csi=15.8f
 + lpm=120p lsm=32.4p kmm=0.75 cpm=2.66f csm=13.4f
 + lpo=132p lso=292p kmo=0.75 cpo=6.14f cso=2.63f
-+ lg=10p ld=10p
++ lg=5p ld=2p
 * input balun
 * Each winding's DC resistance is 1 ohm per nH, from TopMetal2 at about 11 mohm a square and
 * 8 um wide (100 pH is about 70 um of a one-turn winding, 9 squares, 0.1 ohm).
@@ -30,12 +31,22 @@ xbm   dcp dcn vcc inp inn vbot balun_q15 LP={lpm} LS={lsm} KM={kmm} KH=0 RDCP={l
 xcpm  dcp dcn cap_cmim w={sqrt(cpm/1.5e-3)} l={sqrt(cpm/1.5e-3)} m=1
 xcsm  inp inn cap_cmim w={sqrt(csm/1.5e-3)} l={sqrt(csm/1.5e-3)} m=1
 * Lg and Ld
+* The network is Lg = 15 pH and Ld = 12 pH from the Cneu node to the pair, of which the core's
+* wiring (spice/wiring.spice) holds 10 pH a side at wire_scale = 1.
 xlgp  inp bp ind_q15 L={lg} RDC=0.05
 xlgn  inn bn ind_q15 L={lg} RDC=0.05
 xldp  cp outp ind_q15 L={ld} RDC=0.05
 xldn  cn outn ind_q15 L={ld} RDC=0.05
-* drawn core
-xcore inp inn bp bn cp cn outp outn iref itrim vbo vbd vcc gnd core
+* base damping
+* Put 450 ohm of rsil (0.5 by 32 um) across the output stage's base ports. It lets the output
+* stage hold K > 1 with up to about 35 pH of base wiring at fast, where the inductive base
+* otherwise gives the collectors a negative resistance near 58 GHz. rsil's +3100 ppm/K puts
+* it near 300 ohm at fast (-40 C, res bcs) and near 650 ohm at slow (125 C, res wcs), so it
+* damps most where the chain has the most gain. It carries no DC current.
+xrbt  bp bn gnd rsil w=0.5u l=32u m=1 b=0
+* drawn core and its wiring
+xwire inp inn bp bn cp cn outp outn cinp cinn cbp cbn ccp ccn coutp coutn core_wiring
+xcore cinp cinn cbp cbn ccp ccn coutp coutn iref itrim vbo vbd vcc gnd core
 * output balun
 xbo   outp outn vcco rfout gnd nbo_ct balun_q15 LP={lpo} LS={lso} KM={kmo} KH=0 RDCP={lpo*1e9} RDCS={lso*1e9}
 xcpo  outp outn cap_cmim w={sqrt(cpo/1.5e-3)} l={sqrt(cpo/1.5e-3)} m=1

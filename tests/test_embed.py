@@ -1,9 +1,12 @@
 """Half-circuit equation tests"""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from bayneut import embed, nodal, passives
 
+CASES = Path(__file__).resolve().parent / "cases"
 RNG = np.random.default_rng(20261222)
 F = np.array([10e9, 40e9, 79e9, 150e9])
 
@@ -94,6 +97,20 @@ def test_cli_fails_on_garbled_touchstone(tmp_path):
     bad.write_text("# Hz S RI R 50\n1e9 0.1 0.2 banana 0.4\n")
     rc = embed.main(["--band", "76e9", "81e9", "--q", "15", "--corners", "tt", "--touchstone", str(bad)])
     assert rc != 0
+
+
+def test_cli_fails_on_a_negative_frequency(capsys):
+    rc = embed.main(["--band", "76e9", "81e9", "--q", "15", "--corners", "tt",
+                     "--touchstone", str(CASES / "negative_frequency.s2p")])
+    assert rc == 1
+    assert "negative frequency" in capsys.readouterr().err
+
+
+def test_cli_fails_on_a_band_without_data(capsys):
+    rc = embed.main(["--band", "76e9", "81e9", "--q", "15", "--corners", "tt",
+                     "--touchstone", str(CASES / "below_band.s2p")])
+    assert rc == 1
+    assert "no data point lies in the band 76 to 81 GHz" in capsys.readouterr().err
 
 
 def test_cli_refuses_another_q(tmp_path):

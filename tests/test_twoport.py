@@ -159,6 +159,7 @@ def test_touchstone_2_read():
     ("garbled_order.s2p", "does not rise"),
     ("truncated_v2.ts", "3 frequencies take 27"),
     ("one_port.s1p", "not a two-port"),
+    ("negative_frequency.s2p", "negative frequency"),
 ])
 def test_garbled_touchstone_fails(name, why):
     with pytest.raises(TouchstoneError, match=why):

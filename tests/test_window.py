@@ -1,0 +1,152 @@
+"""Chain stability window tests"""
+import numpy as np
+import pytest
+
+from bayneut import corners, nodal, passives, window
+from bayneut.window import PORTS, WindowError
+
+F = np.array([1e9, 40e9, 79e9, 150e9])
+N = len(PORTS)
+WIRING = {"wire_inp": 5e-12, "wire_bp": 5e-12, "wire_cp": 5e-12, "wire_outp": 5e-12}
+RNG = np.random.default_rng(20261223)
+
+
+def write_columns(folder, y_measured):
+    """Column files as the fixture's ngspice run writes them: the sources' currents for each drive."""
+    for k in range(N):
+        current = -y_measured[:, :, k]
+        table = np.empty((len(F), 1 + 2 * N))
+        table[:, 0] = F
+        table[:, 1::2], table[:, 2::2] = current.real, current.imag
+        header = "frequency " + " ".join(f"i(vq{j}) i(vq{j})" for j in range(1, N + 1))
+        np.savetxt(folder / f"column{k + 1}.txt", table, header=header, comments="")
+
+
+def test_read_y_takes_the_blocking_capacitors_off(tmp_path):
+    # Make a passive-looking Y, then add the 1 nF blocks at ports 3 on as the fixture does
+    a = RNG.normal(size=(len(F), N, N)) + 1j * RNG.normal(size=(len(F), N, N))
+    y_true = 1e-3 * (a @ np.conj(np.swapaxes(a, 1, 2))) + 1e-2 * np.eye(N)
+    z = np.linalg.inv(y_true)
+    for k in range(2, N):
+        z[:, k, k] += 1 / (2j * np.pi * F * window.BLOCK)
+    write_columns(tmp_path, np.linalg.inv(z))
+
+    f, y = window.read_y(tmp_path)
+    assert np.allclose(f, F)
+    assert np.allclose(y, y_true, rtol=1e-6, atol=1e-12)
+
+
+def test_read_y_fails_on_a_missing_column(tmp_path):
+    write_columns(tmp_path, np.tile(np.eye(N), (len(F), 1, 1)).astype(complex))
+    (tmp_path / f"column{N}.txt").unlink()
+    with pytest.raises(WindowError, match=f"column{N}.txt"):
+        window.read_y(tmp_path)
+
+
+def test_read_y_fails_on_a_short_row(tmp_path):
+    write_columns(tmp_path, np.tile(np.eye(N), (len(F), 1, 1)).astype(complex))
+    path = tmp_path / "column3.txt"
+    path.write_text(path.read_text().replace("\n", " 1.0\n", 2))
+    with pytest.raises(WindowError):
+        window.read_y(tmp_path)
+
+
+def series_block():
+    """A block that joins rfin to inp, cbp to ccp and outp to rfout (and the same on the n
+    side) by a milliohm, with every node held to ground by 1 Mohm."""
+    net = nodal.Network(len(F))
+    for a, b in (("rfin", "inp"), ("cbp", "ccp"), ("outp", "rfout"),
+                 ("rfin", "inn"), ("cbn", "ccn"), ("outn", "rfout")):
+        net.impedance(a, b, np.full(len(F), 1e-3))
+    for node in PORTS:
+        net.admittance(node, "0", np.full(len(F), 1e-6))
+    return net.port_y(list(PORTS))
+
+
+def test_chain_puts_lg_ld_and_the_wiring_in_series():
+    # Both sides run in parallel from rfin to rfout, each through Lg, the base and collector
+    # wires and Ld, so S21 is that of half a side's impedance in series between the ports
+    coeffs = passives.read_coefficients()
+    lg, ld = 6e-12, 3e-12
+    jw = 2j * np.pi * F
+    for scale in (0.5, 2.0):
+        s = window.chain_s(F, series_block(), lg, ld, scale, WIRING, coeffs)
+        side = (passives.z_ind(F, lg, window.RDC_LD, coeffs) + passives.z_ind(F, ld, window.RDC_LD, coeffs)
+                + jw * scale * (WIRING["wire_bp"] + WIRING["wire_cp"]) + 3e-3)
+        want = 2 * 50 / (2 * 50 + side / 2)
+        assert np.allclose(s[:, 1, 0], want, rtol=1e-3), scale
+        assert np.allclose(s[:, 0, 1], s[:, 1, 0])
+
+
+def test_chain_tells_the_wire_scale_apart():
+    coeffs = passives.read_coefficients()
+    y = series_block()
+    low = window.chain_s(F, y, 5e-12, 2e-12, 0.5, WIRING, coeffs)
+    high = window.chain_s(F, y, 5e-12, 2e-12, 2.0, WIRING, coeffs)
+    assert abs(high[2, 1, 0]) < abs(low[2, 1, 0])
+
+
+def test_span_takes_the_stretch_around_the_centre_in_either_order():
+    values = [0.0, 0.5, 1.0, 1.5, 2.0, 2.5]
+    assert window.span(values, [False, True, True, True, False, True], 1.0) == (0.5, 1.5)
+    assert window.span(values, [True, True, True, False, True, True], 1.0) == (0.0, 1.0)
+    assert window.span(values, [True, True, False, True, True, True], 1.0) is None
+    assert window.span(values[::-1], [True, False, True, True, True, False], 1.0) == (0.5, 1.5)
+
+
+def test_covers_needs_both_ends():
+    assert window.covers((0.25, 3.0))
+    assert not window.covers((0.75, 3.0))
+    assert not window.covers((0.0, 1.5))
+    assert not window.covers(None)
+
+
+def fig(k, b1=0.05):
+    return {"k_min": k, "b1_min": b1, "s11_max_db": -10.0, "s21_min_db": 12.0}
+
+
+def test_windows_hold_every_die():
+    lumped = {"lg": 5e-12, "ld": 2e-12}
+    good = {key: [fig(2.0) for _ in values] for key, values in
+            (("scale", window.SCALES), ("lg", window.LUMPED), ("ld", window.LUMPED))}
+    bad = {key: list(v) for key, v in good.items()}
+    bad["scale"] = [fig(0.5) if s > 2.5 else fig(2.0) for s in window.SCALES]
+    bad["lg"] = [fig(2.0, b1=-0.1) if lg < 2e-12 else fig(2.0) for lg in window.LUMPED]
+    for results in ([good, bad], [bad, good]):
+        found = window.windows(results, lumped)
+        assert found["scale"] == (0.0, 2.5)
+        assert found["lg"][0] == pytest.approx(2.5e-12)
+        assert found["ld"] == (0.0, window.LUMPED[-1])
+
+
+def test_wiring_values_read_the_file(tmp_path):
+    assert window.wiring_values() == pytest.approx(WIRING)
+    path = tmp_path / "wiring.spice"
+    path.write_text(".param wire_scale=1\n.param wire_inp=5p wire_bp=5p wire_cp=5p\n")
+    with pytest.raises(WindowError, match="wire_outp"):
+        window.wiring_values(path)
+
+
+def test_cut_top_makes_the_cut_nodes_ports():
+    text = window.cut_top(window.tune.TOP.read_text())
+    head = text.splitlines()[0].split()
+    first = next(k for k, w in enumerate(head) if "=" in w)
+    assert head[first - len(PORTS) + 2:first] == list(PORTS[2:])
+    for name in window.CUT:
+        assert f"\n{name} " not in text
+    assert "lfeed0p inp bp 1" in text and "lfeed5n outn coutn 1" in text
+
+
+def test_cut_top_needs_every_cut_instance():
+    text = window.tune.TOP.read_text().replace("xwire ", "xwires ")
+    with pytest.raises(WindowError, match="xwire"):
+        window.cut_top(text)
+
+
+def test_a_die_takes_the_mismatch_sections_and_its_seed():
+    nominal, die = corners.header("fast"), corners.header("fast", die=7)
+    assert "_mismatch" not in nominal and "seed" not in nominal
+    assert ".lib cornerHBT.lib hbt_bcs_mismatch" in die and ".option seed=7" in die
+    assert ".lib cornerDIO.lib dio_ff\n" in die
+    with pytest.raises(ValueError):
+        corners.header("fast", die=-1)
