@@ -8,6 +8,7 @@ JOBS   ?= $(shell nproc)
 DIE    ?= 7
 ALL_CORNERS := tt,slow,fast,slow_cold,skew_under
 COMPRESS_CORNERS := slow,fast
+MC_SP_CORNERS := tt,slow,fast,skew_under
 RUNS   := build/signoff
 
 # What every signoff run simulates: the leaf netlists, the drawn core's extraction and the
@@ -78,7 +79,7 @@ corners: $(BUILT)
 # 20 fixed-seed dies: sp at tt, fast and skew_under (the edges of neutralization) and at slow
 # (the least gain), every wiring scale that a row names; the trim at its four corners
 mc: $(BUILT)
-	$(call sim,sp --corner tt,slow,fast,skew_under --samples 20,$(RUNS)/mc_sp)
+	$(call sim,sp --corner $(MC_SP_CORNERS) --samples 20,$(RUNS)/mc_sp)
 	$(call sim,trim --samples 20,$(RUNS)/mc_trim)
 	$(PY) scripts/records.py mc $(RUNS)/mc_sp $(RUNS)/mc_trim
 

@@ -3,8 +3,8 @@ from __future__ import annotations
 
 import argparse
 import json
-import sys
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -30,13 +30,13 @@ FEED = 1.0
 BLOCK = 1e-9
 SWEEP = "ac lin 399 1e9 200e9"
 
-# Bias the chain at mid code, within one step of every trimmed code (design review, finding R14)
+# Bias every die at code 1000. Bias moves S21 by well under 1 dB (design review, finding R14),
+# and the sp rows judge each die at its own trimmed code.
 CODE = 8
 
 # Judge K and B1 as the sp rows do, with the plan's margin on K
 K_MIN = 1.05
 B1_MIN = 0.0
-S11_MAX_DB = -7.0
 BAND = (76e9, 81e9)
 
 # Sweep the wiring from none to twice the largest scale that a row runs, and each lumped
@@ -44,9 +44,6 @@ BAND = (76e9, 81e9)
 SCALES = np.round(np.arange(0.0, 4.001, 0.25), 2)
 NEED = (0.5, 2.0)
 LUMPED = np.arange(0.0, 40.1, 2.5) * 1e-12
-
-# DC resistance of the lumped Lg and Ld, as in spice/bayneut.spice
-RDC_LD = 0.05
 
 
 class WindowError(RuntimeError):
@@ -65,12 +62,16 @@ def wiring_values(path: Path = WIRING) -> dict[str, float]:
 
 
 def lumped_values(top: Path = tune.TOP) -> dict[str, float]:
-    """Lg and Ld of the top level, in henry."""
+    """Lg and Ld of the top level, in henry, and their DC resistance (rdc) in ohm."""
     p = tune.top_params(top)
     try:
-        return {name: float(p[name].rstrip("pP")) * 1e-12 for name in ("lg", "ld")}
-    except (KeyError, ValueError):
-        raise WindowError(f"window: {top} gives no lg and ld in pH") from None
+        found = {name: float(p[name].rstrip("pP")) * 1e-12 for name in ("lg", "ld")}
+        rdc = {float(re.search(r"\bRDC=([0-9.eE+-]+)", tune.top_line(name, top))[1]) for name in ("xlgp", "xldp")}
+    except (KeyError, ValueError, TypeError, tune.TuneError):
+        raise WindowError(f"window: {top} gives no lg and ld in pH, or no RDC on xlgp and xldp") from None
+    if len(rdc) != 1:
+        raise WindowError(f"window: {top} gives Lg and Ld different DC resistances")
+    return dict(found, rdc=rdc.pop())
 
 
 def cut_top(text: str) -> str:
@@ -179,8 +180,9 @@ def run(corner: str, die: int, folder: Path, core: Path = EXTRACTED, code: int =
     return f, y, iq
 
 
-def chain_s(f, y, lg, ld, scale, wiring, coeffs=None):
-    """S at 50 ohm of the whole amplifier: the fixture's Y with Lg, Ld and the wiring put back."""
+def chain_s(f, y, lg, ld, scale, wiring, rdc, coeffs=None):
+    """S at 50 ohm of the whole amplifier: the fixture's Y with Lg and Ld (each with rdc ohm)
+    and the wiring put back."""
     net = nodal.Network(len(f))
     net.block(list(PORTS), y)
     jw = 2j * np.pi * np.asarray(f, dtype=float)
@@ -188,8 +190,8 @@ def chain_s(f, y, lg, ld, scale, wiring, coeffs=None):
 
     # Put back Lg, Ld and the wiring on each side
     for side in "pn":
-        net.impedance(f"in{side}", f"b{side}", passives.z_ind(f, lg, RDC_LD, c))
-        net.impedance(f"c{side}", f"out{side}", passives.z_ind(f, ld, RDC_LD, c))
+        net.impedance(f"in{side}", f"b{side}", passives.z_ind(f, lg, rdc, c))
+        net.impedance(f"c{side}", f"out{side}", passives.z_ind(f, ld, rdc, c))
         for near, far, name in (("in", "cin", "wire_inp"), ("b", "cb", "wire_bp"), ("c", "cc", "wire_cp"),
                                 ("out", "cout", "wire_outp")):
             # A wire of no inductance is a short: give it a micro-ohm
@@ -225,9 +227,10 @@ def span(values, ok, centre):
 
 def sweep(f, y, lumped, wiring, coeffs):
     """Figures with the wiring scaled, and with each lumped inductor swept at wire_scale 1."""
-    return {"scale": [figures(f, chain_s(f, y, lumped["lg"], lumped["ld"], s, wiring, coeffs)) for s in SCALES],
-            "lg": [figures(f, chain_s(f, y, lg, lumped["ld"], 1.0, wiring, coeffs)) for lg in LUMPED],
-            "ld": [figures(f, chain_s(f, y, lumped["lg"], ld, 1.0, wiring, coeffs)) for ld in LUMPED]}
+    lg0, ld0, rdc = lumped["lg"], lumped["ld"], lumped["rdc"]
+    return {"scale": [figures(f, chain_s(f, y, lg0, ld0, s, wiring, rdc, coeffs)) for s in SCALES],
+            "lg": [figures(f, chain_s(f, y, lg, ld0, 1.0, wiring, rdc, coeffs)) for lg in LUMPED],
+            "ld": [figures(f, chain_s(f, y, lg0, ld, 1.0, wiring, rdc, coeffs)) for ld in LUMPED]}
 
 
 def windows(results, lumped):

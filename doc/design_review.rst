@@ -26,7 +26,7 @@ unprinted.
      - A centre tap on each winding: primary to VCC, secondary to VBO; ``core`` has a
        ``vbo`` port.
      - dc at tt: driver 11.46 mA through the interstage centre tap, output stage
-       18.21 mA; sp at tt: S21 24.1 dB.
+       18.21 mA; sp at tt: S21 21.9 dB.
    * - R2
      - The trim read a current that no pin carries.
      - high
@@ -65,8 +65,9 @@ unprinted.
      - The corners reached only over-neutralization.
      - medium
      - Corners fast (over) and skew_under (under) are locked.
-     - sp at fast and skew_under on the extracted core: K 1.42 at fast, 8.1 at
-       skew_under. ``make embed`` holds K >= 1.3 and B1 >= 0.05 at both.
+     - sp at fast and skew_under on the extracted core: K 7.49 at fast, 8.47 at
+       skew_under. ``make embed`` holds K >= 1.3 and B1 >= 0.05 at both on the half
+       circuit, and ``make window`` holds the whole chain at both on 20 dies (R19, R34).
    * - R8
      - A fixed series R gives Q = 1.9 at 10 GHz and invents damping below the band.
      - medium
@@ -77,7 +78,7 @@ unprinted.
      - The slow corner loses about 3.3 dB a stage and s21_band fails.
      - high
      - Gain budgeted from slow upward; ``embed`` runs on slow data.
-     - sp at slow on the extracted core: 14.0 dB. ``make embed`` and ``make embed-drv``
+     - sp at slow on the extracted core: 12.3 dB. ``make embed`` and ``make embed-drv``
        pick the largest Gma at slow (9.1 dB output stage, 11.7 dB driver, band minimum).
    * - R10
      - Base ballast sized at beta_max triples its drop at beta_min.
@@ -89,9 +90,10 @@ unprinted.
      - A 130 ohm load swings the collectors past 1.6 V at fast.
      - medium
      - Differential collector load at most about 115 ohm; compress prints peak Vce.
-     - compress at every corner prints vce_2dbm_v (1.53 V at fast); ``make compress``
-       runs slow and fast to P1dB: 1.44 V at slow, and at fast 1.62 V at 4 dBm out and
-       1.84 V at P1dB (6.2 dBm), beyond the 2 dBm operating point. The datasheet says so.
+     - compress at every corner prints vce_2dbm_v (1.48 V at fast); ``make compress``
+       runs slow and fast to P1dB: 1.39 V at slow, and at fast 1.56 V at 3.95 dBm out,
+       1.66 V at 5.64 dBm and 1.76 V at P1dB (6.05 dBm), beyond the 2 dBm operating
+       point. The datasheet says so.
    * - R12
      - The whole amplifier is unstable at fast although each output half circuit holds
        K >= 2.
@@ -100,33 +102,36 @@ unprinted.
        resistor and an rsil in series with its crossed capacitor, chosen by ``embed`` for
        K >= 1.3 and B1 >= 0.05 from 70 to 200 GHz at every corner; the networks are chosen
        on the whole chain by ``python -m bayneut.tune``.
-     - sp at fast: K 1.42; cmkick at every corner: worst decay about 2.5e-10. pytest
-       ``test_pick_refuses_a_row_whose_b1_is_negative``.
+     - sp at fast: K 7.49; cmkick at every corner: worst decay 3.8e-10. pytest
+       ``test_pick_refuses_a_row_whose_b1_is_negative``. The whole chain on 20 dies and
+       over the wiring's range: R19.
    * - R13
      - A 20 dB peak near 25 GHz gives K = 0.74 at tt and -40 C.
      - high
      - Damp every resonance below the band.
-     - Row ``k_1_200_temp`` (sp at tt, -40 and 125 C): K 14.5 at -40 C, 51 at 125 C;
-       sp at every corner.
+     - Row ``k_1_200_temp`` (sp at tt, -40 and 125 C): K 13.6 at -40 C, 45.9 at 125 C;
+       row ``k_1_200_temp_wire`` with twice the wiring: 10.0 at -40 C; sp at every
+       corner.
    * - R14
      - Bias current is no gain lever; the wcs HBT at 125 C costs 6 dB.
      - high
      - Networks chosen against the slow device, regeneration held down
        (``python -m bayneut.tune``).
-     - sp at slow 14.0 dB, at fast 33.6 dB with K 1.42, at tt 24.1 dB.
+     - sp at slow 12.3 dB, at fast 31.3 dB with K 7.49, at tt 21.9 dB.
    * - R15
      - The chain loses 11.6 dB from tt to slow against the device's 2 to 3.4 dB a stage.
      - high
      - Budget from slow upward; reverse gain at most -37 dB at fast.
-     - sp: tt to slow now loses 10.1 dB, against 11.6 dB before. The device's own fall is
-       larger with the stabilizing resistors (``embed``: Gma 13.7 to 9.1 dB output stage,
-       16.7 to 11.7 dB driver), so the gain is set from slow. S12 at fast about -53 dB at
-       79 GHz, and K >= 1.42 holds there.
+     - sp: tt to slow now loses 9.6 dB (21.9 to 12.3 dB), against 11.6 dB in the first
+       circuit. The device's own fall is larger with the stabilizing resistors
+       (``embed``: Gma 13.7 to 9.1 dB output stage, 16.7 to 11.7 dB driver), so the gain
+       is set from slow. Fast has 31.3 dB with K 7.49, since the base damping takes most
+       gain at cold (R19).
    * - R16
      - A centre-tap resistor cannot damp the differential 25 GHz mode.
      - high
      - A smaller primary (795 to 120 pH) with the stages' base resistors.
-     - sp at every corner and at tt over temperature: K 14.5 at tt and -40 C.
+     - sp at every corner and at tt over temperature: K 13.6 at tt and -40 C.
    * - R17
      - The DAC's reach is -21 % to +18 % about code 1000, not symmetric.
      - medium
@@ -160,8 +165,8 @@ unprinted.
      - high
      - cmkick kicks each stage in common mode and differentially; the worst decay is
        cm_decay.
-     - cmkick at every corner on the extracted core: worst decay 5.2e-5 at slow
-       (2.4e-10 at tt).
+     - cmkick at every corner on the extracted core: worst decay 3.8e-10 at slow
+       (3.6e-10 at tt).
    * - C3
      - A stale compare bit from code 0000 gives 1111.
      - high
@@ -173,3 +178,135 @@ unprinted.
      - high
      - iq_err_pct is a magnitude.
      - pytest ``test_iq_err_pct_fails_both_sides_and_a_dead_stage``.
+
+A third round was held on the signed-off macro, with its benches run beyond the locked
+corners, on 20 dies at fast, with series inductance at the core's ports, with a PMOS-mirror
+reference in place of the bench's ideal source, and with the drawn core's wiring measured
+from its GDS. Its findings R19 to R37 follow. "Open" rows are parts not built yet, each a
+row of ``signoff/pending`` that names the work that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - K < 1 on 3 of 20 dies at fast (-0.19 on die 18), with every locked row met, since
+       the mismatch rows ran at tt alone.
+     - high
+     - Base damping across the output stage's base ports (450 ohm rsil), Cn1 and Cneu
+       smaller, the output stage's base resistor larger, chosen on the whole chain over
+       20 dies (``make window``).
+     - Rows ``k_1_200_edges_mc``, ``b1_1_200_edges_mc`` and ``s11_band_edges_mc``: sp at
+       fast and skew_under on 20 dies at wire_scale 0.5, 1 and 2. WINDOW_R19
+   * - R20
+     - The drawn core's RF wiring (14 to 44 pH a collector net, 17 to 35 pH a base net,
+       ports on opposite sides) is in no netlist.
+     - high
+     - Open in part. Every bench now has series inductors at the core's eight RF ports
+       (``spice/wiring.spice``, the plan's 5 pH a net, scaled by ``wire_scale``), and the
+       lumped Lg and Ld are the network less them. The estimate from a GDS comes with
+       the next drawing of the core as an RF layout.
+     - Rows ``k_1_200_wire``, ``b1_1_200_wire``, ``s21_band_wire`` and ``s11_band_wire``
+       (every corner at wire_scale 0.5 and 2); pending row ``core-rf-layout``.
+   * - R21
+     - 22 mA/um in a 0.4 um Metal3 bar and single vias at 1.1 mA an emitter.
+     - high
+     - Open: widths and via arrays sized by DC current in the next drawing of the core.
+     - Pending row ``core-rf-layout``.
+   * - R22
+     - The decoupling MIMs reach ground through 164 to 342 pH and self-resonate near 6 to
+       8 GHz.
+     - medium
+     - Open: decoupling beside the pair with short, wide straps in the next drawing of the
+       core, and cmkick with its estimate.
+     - Pending row ``core-rf-layout``.
+   * - R23
+     - Bias mirrors neither common-centroid nor dummied; reference units at row ends.
+     - medium
+     - Open: interdigitated mirrors and dummy units in the next drawing of the core.
+     - Pending row ``core-rf-layout``.
+   * - R24
+     - The IREF pin sits at 0.864 to 0.973 V; with a PMOS-mirror source iq_trimmed fails.
+     - high
+     - Open: a low-voltage IREF input and a PMOS-mirror source in the benches, in the
+       bias work that follows.
+     - Pending row ``bias-real-reference``.
+   * - R25
+     - The PMOS feeding the reference is in triode at slow_cold.
+     - high
+     - Open, with R33.
+     - Pending row ``bias-real-reference``.
+   * - R26
+     - The dc bench finds no operating point on die 20 at slow_cold.
+     - medium
+     - Open: idle transients from a converged operating point at full supply.
+     - Pending row ``bias-real-reference``.
+   * - R27
+     - D[3:0] have no pull-down inside the macro.
+     - medium
+     - Open: resistor pull-downs on D[3:0].
+     - Pending row ``bias-real-reference``.
+   * - R28
+     - No circuit slip shows that the model follows the circuit.
+     - medium
+     - Open: a second circuit fault aimed at the DAC's step row.
+     - Pending row ``fault-second-circuit``.
+   * - R29
+     - ``make typ`` fails on a fresh clone: no ``build/extracted/core_merged.spice``.
+     - medium
+     - Every target that simulates builds what it simulates: the netlists, the core's
+       extraction and the compiled model.
+     - TYP_R29
+   * - R30
+     - The model is exact near 79 GHz only: 1.1 to 1.3 dB off at 76 GHz.
+     - medium
+     - Open: a model of the band, with the driver drawn.
+     - Pending row ``model-band``.
+   * - R31
+     - ``python -m bayneut.embed`` ends in a traceback when the band holds no data point,
+       and reads a Touchstone file with a negative frequency.
+     - low
+     - A clear error and exit 1 for both.
+     - pytest ``test_cli_fails_on_a_band_without_data``,
+       ``test_cli_fails_on_a_negative_frequency`` and ``test_garbled_touchstone_fails``
+       (``negative_frequency.s2p``).
+   * - R32
+     - Leaf schematics are placed devices with labels; two are written by a script.
+     - medium
+     - Open: hand-drawn schematics with wires.
+     - Pending row ``schematics-by-hand``.
+   * - R33
+     - The reference's collector at Vbe leaves its PMOS feed 15 to 95 mV at slow_cold.
+     - high
+     - Open: the reference branch budgeted first, its collector held below its base.
+     - Pending row ``bias-real-reference``.
+   * - R34
+     - A 10 pH wiring estimate can't pass 0.5x and 2x inside a 9 to 20 pH window.
+     - high
+     - The window widened (R19's fix) and shown with the wiring by ``make window``: the
+       stable stretch of wire_scale on every die must hold 0.5 to 2.
+     - ``make window``: at fast every die holds K >= 1.05 for wire_scale 0 to 3.25, a
+       window 32.5 pH of wiring wide on each side against the 15 pH that 0.5 to 2 spans;
+       at skew_under the whole sweep, 0 to 4. Rows ``k_1_200_wire`` and the others at
+       every corner at wire_scale 0.5 and 2 (``make corners``): K at least 6.63 (fast,
+       0.5x), S21 at least 12.12 dB (slow, 2x), S11 at most -9.31 dB (slow_cold, 2x).
+   * - R35
+     - A pin at 0.75 V leaves a source on 1.045 V under the 0.3 V it needs.
+     - high
+     - Open: the pin at most 0.70 V, with R24.
+     - Pending row ``bias-real-reference``.
+   * - R36
+     - The DAC fault of the plan escapes, and no row holds the DAC's step.
+     - medium
+     - Open: a row on each bit's weight and the 0111 to 1000 step.
+     - Pending rows ``bias-real-reference`` and ``fault-second-circuit``.
+   * - R37
+     - "Every MOS saturated" fails in a working circuit.
+     - low
+     - Open: the row names the mirror, source and sink devices that carry bias current.
+     - Pending row ``bias-real-reference``.

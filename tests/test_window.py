@@ -1,13 +1,17 @@
 """Chain stability window tests"""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from bayneut import corners, nodal, passives, window
 from bayneut.window import PORTS, WindowError
 
+CASES = Path(__file__).resolve().parent / "cases"
 F = np.array([1e9, 40e9, 79e9, 150e9])
 N = len(PORTS)
 WIRING = {"wire_inp": 5e-12, "wire_bp": 5e-12, "wire_cp": 5e-12, "wire_outp": 5e-12}
+RDC = 0.05
 RNG = np.random.default_rng(20261223)
 
 
@@ -70,8 +74,8 @@ def test_chain_puts_lg_ld_and_the_wiring_in_series():
     lg, ld = 6e-12, 3e-12
     jw = 2j * np.pi * F
     for scale in (0.5, 2.0):
-        s = window.chain_s(F, series_block(), lg, ld, scale, WIRING, coeffs)
-        side = (passives.z_ind(F, lg, window.RDC_LD, coeffs) + passives.z_ind(F, ld, window.RDC_LD, coeffs)
+        s = window.chain_s(F, series_block(), lg, ld, scale, WIRING, RDC, coeffs)
+        side = (passives.z_ind(F, lg, RDC, coeffs) + passives.z_ind(F, ld, RDC, coeffs)
                 + jw * scale * (WIRING["wire_bp"] + WIRING["wire_cp"]) + 3e-3)
         want = 2 * 50 / (2 * 50 + side / 2)
         assert np.allclose(s[:, 1, 0], want, rtol=1e-3), scale
@@ -81,8 +85,8 @@ def test_chain_puts_lg_ld_and_the_wiring_in_series():
 def test_chain_tells_the_wire_scale_apart():
     coeffs = passives.read_coefficients()
     y = series_block()
-    low = window.chain_s(F, y, 5e-12, 2e-12, 0.5, WIRING, coeffs)
-    high = window.chain_s(F, y, 5e-12, 2e-12, 2.0, WIRING, coeffs)
+    low = window.chain_s(F, y, 5e-12, 2e-12, 0.5, WIRING, RDC, coeffs)
+    high = window.chain_s(F, y, 5e-12, 2e-12, 2.0, WIRING, RDC, coeffs)
     assert abs(high[2, 1, 0]) < abs(low[2, 1, 0])
 
 
@@ -117,6 +121,15 @@ def test_windows_hold_every_die():
         assert found["scale"] == (0.0, 2.5)
         assert found["lg"][0] == pytest.approx(2.5e-12)
         assert found["ld"] == (0.0, window.LUMPED[-1])
+
+
+def test_lumped_values_read_the_top_level(tmp_path):
+    case = CASES / "top_lumped.spice"
+    assert window.lumped_values(case) == pytest.approx({"lg": 7.5e-12, "ld": 3e-12, "rdc": 0.2})
+    top = tmp_path / "bayneut.spice"
+    top.write_text(case.read_text().replace("xldp  cp rfout ind_q15 L={ld} RDC=0.2", "xldp  cp rfout ind_q15 L={ld} RDC=0.5"))
+    with pytest.raises(WindowError, match="different DC resistances"):
+        window.lumped_values(top)
 
 
 def test_wiring_values_read_the_file(tmp_path):

@@ -89,13 +89,14 @@ that failed stands in `signoff/pending`.
 |---|---|
 | `make typ` | the whole amplifier at typical: every bench at tt |
 | `make check` | the test command that CI runs: pytest, then `signoff run` on each configuration in `signoff/`, then the open rows |
-| `make embed` | the output stage's Lg, Ld, Cneu, Cneu's series resistor and base resistor from the half circuit's .sp data at slow, tt, fast and skew_under: the largest Gma at slow with K >= 1.3 and B1 >= 0.05 from 70 to 200 GHz at all four |
+| `make embed` | the output stage's Lg, Ld, Cneu, Cneu's series resistor and base resistor from the half circuit's .sp data at slow, tt, fast and skew_under: the largest Gma at slow with K >= 1.3 and B1 >= 0.05 from 70 to 200 GHz at all four; then `make window` |
+| `make window` | the whole chain's stability window with the core's wiring: K, B1, S11 and S21 against `wire_scale`, and the stable stretches of `wire_scale`, lumped Lg and lumped Ld at fast and skew_under on the nominal die and 20 dies; fails unless `wire_scale` 0.5 to 2 is stable on every die |
 | `make embed-drv` | the same sweep for the driver's crossed Cn1 (no Lg or Ld) |
 | `make tune` | the baluns and tuning capacitors of the top level: the largest least S21 over the locked corners and tt at -40 and 125 C with K >= 1.5, B1 >= 0.05 and S11 <= -10 dB, on each stage's ngspice four-port (the extracted core when built) |
 | `make compress` | P1dB sweeps at slow and fast with the peak collector voltage (`--at sweep=1`), recorded in `doc/records/compress.rst` |
 | `make plots` | the datasheet's PNG plots from the runs of `make corners` and `make compress` |
 | `make corners` | every bench at every locked corner on the nominal die, recorded in `doc/records/corners.rst` |
-| `make mc` | sp at tt and the trim at tt, slow, fast and skew_under on 20 fixed-seed dies, recorded in `doc/records/mc.rst` |
+| `make mc` | sp at tt, slow, fast and skew_under and the trim at tt, slow, fast and skew_under on 20 fixed-seed dies, recorded in `doc/records/mc.rst` |
 | `make trim DIE=7` | the product's four-step trim search on mismatch die 7 at 27 C and 1.1 V, then the trimmed current at both supply ends, recorded in `doc/records/trim_die7.rst` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, recorded in `doc/records/crossings.rst` |
 | `make logic` | the trim sequencer's self-checking bench and reset test in Icarus |
@@ -103,7 +104,7 @@ that failed stands in `signoff/pending`.
 | `make model` | compiles the Verilog-A model `model/bayneut.va` to `build/model/bayneut.osdi` with OpenVAF |
 | `make yield` | 200 dies a trim corner on the model's bias, trimmed by the product's search, recorded in `doc/records/yield.rst` |
 | `make netlist` | the xschem leaf cells to `build/netlist/` |
-| `make core` | draws the core (output stage and bias) to `build/gds/core.gds`, then matches and extracts it to `build/extracted/core.spice` |
+| `make core` | draws the core (output stage and bias) to `build/gds/core.gds`, then matches and extracts it to `build/extracted/core.spice`; every target that simulates runs it first |
 | `make core-png` | redraws `doc/core.png`, the picture of the core's layout |
 
 `.ci/run` installs the Python packages into `.venv` and calls `make check`. Every target
@@ -127,7 +128,7 @@ above the 2 dBm point in small signal, and the crossing was run again.
 | record | what it shows |
 |---|---|
 | `corners.rst` | every figure of every bench at each locked corner, and signoff's verdict on each row there |
-| `mc.rst` | min, max, mean and sigma of every figure over the 20 dies, for sp at tt and for the trim at each trim corner and supply end |
+| `mc.rst` | min, max, mean and sigma of every figure over the 20 dies, for sp at tt, slow, fast and skew_under at each wiring scale and for the trim at each trim corner and supply end |
 | `trim_die7.rst` | each search step's code, I(VCCO) and compare bit on die 7, the final code, and iq_err_pct at 1.045, 1.1 and 1.155 V |
 | `yield.rst` | the share of 200 model dies within 4 % of 18 mA after trim at tt, slow, fast and skew_under at 1.045 and 1.155 V, and their trimmed codes |
 | `crossings.rst` | which block missed which row or stopped at each crossing, with every figure |
@@ -177,6 +178,47 @@ row on the core alone, the pair's current with IREF at 100 uA and a fixed 20 uA 
 and a planted layout fault that LVS catches.
 
 ![core layout](doc/core.png)
+
+## Wiring and stability window
+
+Magic extracts capacitance only, so the series inductance of the core's RF wiring is in
+every bench as inductors at the core's eight RF ports (`spice/wiring.spice`, subcircuit
+`core_wiring`). Each is the plan's budget of 5 pH a net, from the lumped element's terminal
+to the farthest unit, and the next drawing of the core replaces them with an estimate from
+its GDS. The global parameter `wire_scale` (default 1) scales all of them, and
+`signoff sim ... --at wire_scale=2` reaches it. The top level places the wiring between
+its nodes (inp, bp, cp, outp) and the core's ports (cinp, cbp, ccp, coutp), so that the
+network from the Cneu node to the pair is Lg = 5 + 10 = 15 pH and Ld = 2 + 10 = 12 pH at
+`wire_scale` 1.
+
+The output stage holds K > 1 at fast only inside a window of base and collector
+inductance. Below it the chain regenerates near 87 GHz through the interstage, and above
+it the inductive base termination gives the collectors a negative resistance near 58 GHz.
+450 ohm of rsil across the output stage's base ports (`xrbt`) damps that mode, and rsil's
++3100 ppm/K makes it about 300 ohm at fast and 650 ohm at slow, so it costs least where
+the gain is lowest. With Cn1 and Cneu 0.75 and 1.25 fF under the half circuits' picks and
+the output stage's base resistor at 7.7 ohm, the window holds the wiring's range on every
+die.
+
+`make window` (`python -m bayneut.embed --band 76e9 81e9 --q 15 --window`) shows it.
+It runs the whole circuit in ngspice at fast and skew_under, on the nominal die and 20
+dies at code 1000, cut at Lg, Ld and the wiring into an 18-port (`bayneut/window.py`).
+Each port is driven in turn in an AC sweep from 1 to 200 GHz, and Python puts Lg, Ld and
+the wiring back at any value. The run takes about 40 s on 8 cores.
+
+| corner | stable wire_scale, every die | Lg network there | Ld network there | lumped Lg, wiring at 1x | lumped Ld, wiring at 1x | least K, 0.5x to 2x | worst S11, 0.5x to 2x |
+|---|---|---|---|---|---|---|---|
+| fast | 0 to 3.25 | 5.0 to 37.5 pH | 2.0 to 34.5 pH | 2.5 to 20 pH | 0 to 40 pH (the whole sweep) | 1.92 | -8.95 dB |
+| skew_under | 0 to 4 (the whole sweep) | 5.0 to 45 pH | 2.0 to 42 pH | 0 to 32.5 pH | 0 to 40 pH (the whole sweep) | 5.58 | -10.02 dB |
+
+The window at fast is 32.5 pH of wiring wide on each side, against the 15 pH that
+`wire_scale` 0.5 to 2 spans (1.5 times the 10 pH estimate), and the 20 dies are inside
+it. Its upper edge is the 58 GHz mode; on the nominal die it lies at 3.5. These figures
+are from `make window` at code 1000 with the drawn core's extraction; K is judged at
+1.05, the plan's margin.
+
+The sp rows at `wire_scale` 0.5, 1 and 2 (`k_1_200_edges_mc`, `k_1_200_wire` and the
+others in the table of results) judge the trimmed dies in the sp bench itself.
 
 ## Benches
 
