@@ -245,6 +245,14 @@ def report(f, ym_by_corner, band, choice, k_held, l_min, out=sys.stdout) -> dict
         print(f"note: no network of the grid holds K >= {K_AIM} at every corner; the highest K held is {k_held:.2f}",
               file=out)
 
+    # Take the core's wiring off
+    wiring = window.wiring_values()
+    wg, wd = wiring["wire_inp"] + wiring["wire_bp"], wiring["wire_cp"] + wiring["wire_outp"]
+    print(f"the core's wiring holds {wg * 1e12:.1f} pH of Lg and {wd * 1e12:.1f} pH of Ld at wire_scale 1"
+          f" (spice/wiring.spice), which leaves lumped Lg {(lg - wg) * 1e12:.1f} pH and Ld {(ld - wd) * 1e12:.1f} pH;"
+          " the whole chain's window (--window) decides the top level's values", file=out)
+    summary["lumped_lg_h"], summary["lumped_ld_h"] = lg - wg, ld - wd
+
     # Print each corner
     inb = (f >= band[0]) & (f <= band[1])
     stab = f >= STABLE_FROM

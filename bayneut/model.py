@@ -439,7 +439,11 @@ class Decks:
     # Output stage between the outer and inner nodes of Lg and Ld, with the detector's tap
     def output(self, code, large=None):
         feed = FEED_SMALL if large is None else FEED_LARGE
-        dut = ["xcore inp inn bp bn cp cn outp outn iref itrim vbo vbd vcc 0 core",
+
+        # Take the core alone at its eight ports for S, and drive the large-signal runs
+        # through Lg, the base damping and the core's wiring, as the top level does
+        ports8 = "inp inn bp bn cp cn outp outn" if large is None else "cinp cinn cbp cbn ccp ccn coutp coutn"
+        dut = [f"xcore {ports8} iref itrim vbo vbd vcc 0 core",
                line_of(self.body, "xdet"), "rvdet vdet 0 1meg", "rvdref vdref 0 1meg",
                line_of(self.body, "xrcmo"),
                f"lip vbot inp {feed}", f"lin vbot inn {feed}", f"lop vcco outp {feed}", f"lon vcco outn {feed}"]
@@ -448,8 +452,6 @@ class Decks:
             stage_ma = "(i(lcp) + i(lcn) + i(lop) + i(lon)) * 1e3"
             ports = ("inp", "inn", "bp", "bn", "cp", "cn", "outp", "outn")
         else:
-            # Drive through Lg, the base damping and the core's wiring, as the top level does
-            dut[0] = "xcore cinp cinn cbp cbn ccp ccn coutp coutn iref itrim vbo vbd vcc 0 core"
             dut += [top_parameters(self.head)]
             dut += [line_of(self.body, name) for name in ("xlgp", "xlgn", "xldp", "xldn", "xrbt", "xwire")]
             stage_ma = "(i(lop) + i(lon)) * 1e3"
@@ -553,6 +555,27 @@ def wrapper(top_text, cards):
         edited_top(top_text, "bayneut_model", replace=replace)
 
 
+# Bias fixture
+
+def bias_fixture(folder, bench_folder, header, netlist):
+    """The trim bench on the top level without its driver and detector, which the bias fit runs.
+
+    The fixture's netlist is written to folder, the bench's decks to bench_folder.
+    """
+    fixture = Path(folder) / "bias_fixture.spice"
+    fixture.write_text("* bayneut without its driver and detector, written by bayneut.model\n" +
+                       edited_top(TOP.read_text(), "bayneut", drop=BIAS_FIXTURE_DROPS))
+    return trim.Bench(bench_folder, header, netlist, (PASSIVES, WIRING, fixture))
+
+
+def bias_points():
+    """The codes, temperatures and supplies at which the bias is fitted."""
+    points = [trim.Point(c, trim.TRIM_VDD, trim.TRIM_TEMP) for c in BIAS_CODES]
+    points += [trim.Point(BIAS_CODE, trim.TRIM_VDD, t) for t in BIAS_TEMPS]
+    points += [trim.Point(BIAS_CODE, v, trim.TRIM_TEMP) for v in BIAS_SUPPLIES]
+    return points
+
+
 # Bench
 
 def _environment(name):
@@ -609,13 +632,8 @@ def run():
 
     # Fit the bias with the DAC
     print("model: bias and DAC fixture", file=sys.stderr, flush=True)
-    fixture = folder / "bias_fixture.spice"
-    fixture.write_text("* bayneut without its driver and detector, written by bayneut.model\n" +
-                       edited_top(decks.top_text, "bayneut", drop=BIAS_FIXTURE_DROPS))
-    bias_bench = trim.Bench(folder / "bias", header, netlist, (PASSIVES, WIRING, fixture))
-    points = [trim.Point(c, trim.TRIM_VDD, trim.TRIM_TEMP) for c in BIAS_CODES]
-    points += [trim.Point(BIAS_CODE, trim.TRIM_VDD, t) for t in BIAS_TEMPS]
-    points += [trim.Point(BIAS_CODE, v, trim.TRIM_TEMP) for v in BIAS_SUPPLIES]
+    bias_bench = bias_fixture(folder, folder / "bias", header, netlist)
+    points = bias_points()
 
     # Run a few points a process, because ngspice crashed in its heap on the tenth transient
     # of one process at slow in CI, every time it was started again

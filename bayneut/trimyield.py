@@ -71,12 +71,8 @@ def bias_parameters(corner, folder):
         if not path.is_file():
             raise YieldError(f"{path} not found (make netlist core)")
     netlist.write_text("\n".join(path.read_text() for path in CELLS))
-    fixture = folder / "bias_fixture.spice"
-    fixture.write_text(model.edited_top(model.TOP.read_text(), "bayneut", drop=model.BIAS_FIXTURE_DROPS))
-    bench = trim.Bench(folder, header, netlist, (model.PASSIVES, fixture))
-    points = [trim.Point(c, trim.TRIM_VDD, trim.TRIM_TEMP) for c in model.BIAS_CODES]
-    points += [trim.Point(model.BIAS_CODE, trim.TRIM_VDD, t) for t in model.BIAS_TEMPS]
-    points += [trim.Point(model.BIAS_CODE, v, trim.TRIM_TEMP) for v in model.BIAS_SUPPLIES]
+    bench = model.bias_fixture(folder, folder, header, netlist)
+    points = model.bias_points()
     readings = bench.measure(points)
     found = model.fit_bias(points, [r.i_vcco for r in readings])
     found.update(viref=float(np.mean([r.v_iref for r in readings])))

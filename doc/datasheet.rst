@@ -19,7 +19,11 @@ detector gives a DC voltage that follows the output power.
     D[3:0] -------> trim DAC (binary-weighted sinks) --> output-stage current
 
 The drawn core holds the output pair, Cneu and the bias. The baluns, Lg and Ld are lumped
-models with a Q of 15 outside it, and you draw them with the rest of the transmitter.
+models with a Q of 15 outside it, and you draw them with the rest of the transmitter. The
+output stage's network from the Cneu node to the pair is Lg = 15 pH and Ld = 12 pH, of
+which the core's own RF wiring holds 10 pH a side, so the lumped parts are 5 and 2 pH. A
+450 ohm rsil across the output stage's base ports damps it at cold, where its gain is
+highest.
 
 Pins
 ----
@@ -100,24 +104,24 @@ marked as printed.
      - margin
    * - S21, 76 to 81 GHz
      - at least 10 dB
-     - 24.08 dB
-     - 13.97 dB (slow)
-     - 3.97 dB
+     - 21.90 dB
+     - 12.32 dB (slow)
+     - 2.32 dB
    * - S21, 76 to 81 GHz, 20 dies at tt
      - at least 10 dB
-     - 24.08 dB
-     - 23.47 dB (die 5)
-     - 13.47 dB
+     - 21.90 dB
+     - 21.39 dB (die 5)
+     - 11.39 dB
    * - Rollett K, 1 to 200 GHz
      - above 1
-     - 26.4
-     - 1.42 (fast)
-     - 0.42
+     - 23.5
+     - 7.49 (fast)
+     - 6.49
    * - Rollett K at tt, -40 and 125 C
      - above 1
-     - 26.4
-     - 14.9 (-40 C)
-     - 13.9
+     - 23.5
+     - 13.6 (-40 C)
+     - 12.6
    * - B1, 1 to 200 GHz
      - above 0
      - 0.052
@@ -125,23 +129,23 @@ marked as printed.
      - 0.052
    * - S11, 76 to 81 GHz
      - at most -7 dB
-     - -13.83 dB
-     - -10.77 dB (slow_cold)
-     - 3.77 dB
+     - -11.48 dB
+     - -9.41 dB (slow_cold)
+     - 2.41 dB
    * - gain compression at 79 GHz and 2 dBm out
      - under 1 dB at tt
-     - 0.32 dB
-     - 0.96 dB at slow (printed)
-     - 0.68 dB at tt
+     - 0.37 dB
+     - 1.05 dB at slow (printed)
+     - 0.63 dB at tt
    * - I(VCCO) after trim, 4 corners, 1.045 and 1.155 V, 20 dies
      - within 4 % of 18 mA
-     - 1.95 %
-     - 2.47 % (fast, 1.155 V, die 6)
-     - 1.53 %
+     - 2.06 %
+     - 2.63 % (slow, 1.045 V, die 2)
+     - 1.37 %
    * - DC power
      - at most 62 mW at tt
-     - 37.97 mW
-     - 40.02 mW at fast (printed)
+     - 37.96 mW
+     - 40.72 mW at skew_under (printed)
      - 24.0 mW at tt
    * - overshoot after code 0111 to 1000
      - at most 0.3 of the step
@@ -150,13 +154,13 @@ marked as printed.
      - 0.174
    * - common-mode kick decay
      - at most 0.1
-     - 2.4e-10
-     - 5.2e-5 (slow)
+     - 3.6e-10
+     - 3.8e-10 (slow)
      - 0.1
    * - model S21 against the transistors at 79 GHz
      - within 1 dB
-     - 0.005 dB
-     - 0.017 dB (slow)
+     - 0.016 dB
+     - 0.021 dB (slow)
      - 0.98 dB
    * - trimseq bench and reset test
      - no failure
@@ -180,24 +184,22 @@ marked as printed.
      - met
    * - S21 stretch, 76 to 81 GHz
      - at least 13 dB at tt
-     - 24.08 dB
+     - 21.90 dB
      -
-     - 11.08 dB
+     - 8.90 dB
    * - gain ripple stretch, 76 to 81 GHz
      - at most 2 dB
-     - 0.65 dB
-     - 2.99 dB (fast)
-     - missed by 0.99 dB
+     - 0.77 dB
+     - 1.22 dB (skew_under)
+     - 0.78 dB
 
-Printed figures: S21 at 79 GHz is 24.5 dB at tt. The output stage draws 18.21 mA and the
+Printed figures: S21 at 79 GHz is 22.3 dB at tt. The output stage draws 18.21 mA and the
 driver 11.46 mA at tt, and the trimmed current moves 0.94 % from 1.045 to 1.155 V. Before
-trim, the current at code 1000 spans -7.9 % to +14.1 % of 18 mA over tt, slow, fast and
+trim, the current at code 1000 spans -11.0 % to +14.7 % of 18 mA over tt, slow, fast and
 skew_under and 20 dies, inside the DAC's reach of -17 % to +23 %. The nominal die's trimmed
-current drifts by 0.67 % from 27 C to either end of the temperature range at tt (2.1 % at
+current drifts by 0.69 % from 27 C to either end of the temperature range at tt (2.2 % at
 slow). The IREF pin sits at 0.864 V at tt.
 
-The gain ripple at fast misses its stretch limit, because the chain's gain peaks at 37 dB
-near 84 GHz there, above the band.
 
 The corners are the process, resistor, capacitor and HBT model sections of the kit with
 their own supply and temperature.
@@ -248,6 +250,63 @@ their own supply and temperature.
    The slow and fast sweeps run to 1 dB compression (``make compress``). The other corners
    stop once 2 dBm out is passed (``make corners``).
 
+Wiring and stability
+--------------------
+
+The series inductance of the core's RF wiring is in every figure above as 5 pH at each of
+the core's eight RF ports, the plan's budget (``spice/wiring.spice``), and the lumped Lg
+and Ld are the network less it. Because that is an estimate, the sp bench also runs with
+the wiring at half and twice its value (``wire_scale`` 0.5 and 2) at every corner, and on
+20 dies at fast and skew_under, the two edges of neutralization, and at slow, where the
+gain is least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - 0.5x
+     - 1x
+     - 2x
+   * - Rollett K, fast, 20 dies and the nominal die
+     - above 1
+     - 1.96 (die 18)
+     - 2.53 (die 18)
+     - 2.82
+   * - Rollett K, skew_under, 20 dies and the nominal die
+     - above 1
+     - 8.44
+     - 7.16
+     - 5.48
+   * - S11, fast, 20 dies and the nominal die
+     - at most -7 dB
+     - -9.34 dB
+     - -9.33 dB
+     - -8.95 dB (die 2)
+   * - S21, slow, 20 dies and the nominal die
+     - at least 10 dB
+     - 11.96 dB
+     - 11.92 dB
+     - 11.64 dB (die 5)
+   * - S21, every corner, nominal die
+     - at least 10 dB
+     - 12.31 dB (slow)
+     - 12.32 dB (slow)
+     - 12.12 dB (slow)
+   * - S11, every corner, nominal die
+     - at most -7 dB
+     - -9.37 dB (slow_cold)
+     - -9.41 dB (slow_cold)
+     - -9.31 dB (slow_cold)
+
+The dies' figures come from ``make mc`` and the corners' from ``make corners``, on the
+whole circuit with the drawn core's extraction at each die's trimmed code. The whole
+chain's window (``make window``, at code 1000) holds K >= 1.05 at fast on every die for
+wire_scale 0 to 3.25, that is 0 to 32.5 pH of wiring on each side of Lg and of Ld. With
+the wiring at its estimate, the lumped Lg may lie from 2.5 to 20 pH and the lumped Ld
+anywhere from 0 to 40 pH on every die. Draw Lg and Ld, their leads included, inside those
+ranges.
+
 Trim
 ----
 
@@ -269,7 +328,7 @@ current at code 1000, so the search reaches a die whose current at code 1000 lie
    * - timing
      - value
    * - settling of the largest step (0000 to 1000) to 0.25 %
-     - 66.8 to 72.8 ns over 20 dies at tt, slow, fast and skew_under
+     - 66.7 to 72.9 ns over 20 dies at tt, slow, fast and skew_under
    * - wait before each compare in the whole-circuit trim bench
      - 160 ns from the request, about 180 ns from the code's edge
    * - search in the whole-circuit trim bench
@@ -338,29 +397,29 @@ VDET - VDREF rises with the output power at 79 GHz. Read it into at least 100 ko
      - 2 dBm out
      - VDREF
    * - tt
-     - 13.8 mV
-     - 79.0 mV
-     - 109.3 mV
+     - 13.7 mV
+     - 78.9 mV
+     - 109.0 mV
      - 98.9 mV
    * - slow
      - 9.9 mV
-     - 65.3 mV
-     - 91.6 mV
+     - 65.1 mV
+     - 91.3 mV
      - 110.9 mV
    * - fast
      - 19.4 mV
-     - 98.1 mV
-     - 133.0 mV
+     - 98.0 mV
+     - 132.7 mV
      - 95.5 mV
    * - slow_cold
      - 15.4 mV
-     - 82.5 mV
-     - 112.6 mV
+     - 82.3 mV
+     - 112.1 mV
      - 64.3 mV
    * - skew_under
      - 14.7 mV
      - 78.7 mV
-     - 107.2 mV
+     - 107.0 mV
      - 92.5 mV
 
 The table gives VDET - VDREF at each output power on the nominal die (det bench in
@@ -380,9 +439,9 @@ on transistors. Compile it with OpenVAF (``make model``) and load the OSDI file 
 ngspice. Its wrapper ``bayneut_model`` has the same ports and parameters as ``bayneut``.
 Each stage is a differential two-port whose Y-parameters are a conductance plus a
 capacitance fitted at 79 GHz, with the forward transfer compressed by a tanh. The baluns,
-tuning capacitors, Lg and Ld are the SPICE ones, and the bias gives I(VCCO) against code,
-temperature and supply. The model bench fits it afresh at each corner on the die's trimmed
-code.
+tuning capacitors, Lg, Ld, the base damping and the core's wiring are the SPICE ones, and
+the bias gives I(VCCO) against code, temperature and supply. The model bench fits it
+afresh at each corner on the die's trimmed code.
 
 .. list-table::
    :header-rows: 1
@@ -395,39 +454,39 @@ code.
      - largest error, 77 to 81 GHz
    * - tt
      - 8
-     - 24.51 dB
-     - 24.50 dB
-     - 0.005 dB
-     - 0.72 dB
+     - 22.34 dB
+     - 22.32 dB
+     - 0.016 dB
+     - 0.68 dB
    * - slow
      - 9
-     - 14.50 dB
-     - 14.49 dB
-     - 0.017 dB
-     - 0.83 dB
+     - 12.79 dB
+     - 12.77 dB
+     - 0.021 dB
+     - 0.82 dB
    * - fast
      - 7
-     - 35.50 dB
-     - 35.51 dB
-     - 0.010 dB
-     - 0.76 dB
+     - 32.04 dB
+     - 32.03 dB
+     - 0.007 dB
+     - 0.65 dB
    * - slow_cold
      - 9
-     - 24.07 dB
-     - 24.06 dB
-     - 0.008 dB
-     - 0.70 dB
-   * - skew_under
-     - 8
-     - 23.12 dB
-     - 23.11 dB
-     - 0.007 dB
+     - 21.71 dB
+     - 21.69 dB
+     - 0.020 dB
      - 0.66 dB
+   * - skew_under
+     - 9
+     - 21.32 dB
+     - 21.30 dB
+     - 0.014 dB
+     - 0.64 dB
 
 The figures come from the model bench in ``make corners`` (nominal die, extracted core on
 the transistor side).
 
-The fit is exact at 79 GHz only. Across 77 to 81 GHz the model's S21 rises about 1.5 dB
+The fit is exact at 79 GHz only. Across 77 to 81 GHz the model's S21 rises about 1.3 dB
 more than the transistors', so use it at the band's centre, not for ripple. It models
 differential signals only, and VDET and VDREF are plain resistive loads in it.
 
@@ -439,7 +498,7 @@ differential signals only, and VDET and VDREF are plain resistive loads in it.
 
 The 200-die trim-yield record (``make yield``) trims 200 model dies at each trim corner,
 with the spread of the current at code 1000 taken from the 20 transistor dies of
-``make mc``. Every one of the 200 dies ends within 4 % of 18 mA at both supply ends at each of tt, slow, fast and skew_under. The worst is 2.47 % at fast.
+``make mc``. Every one of the 200 dies ends within 4 % of 18 mA at both supply ends at each of tt, slow, fast and skew_under. The worst is 2.51 % at fast.
 
 Layout
 ------
@@ -458,13 +517,17 @@ Open items
 Every binding limit of the specification is met. These items are open or limited, and
 ``signoff/pending`` lists whatever is not yet met:
 
-- The gain ripple at fast is 2.99 dB against the stretch limit of 2 dB (2.84 and 3.12 dB
-  with the passives at Q = 13.5 and 16.5). The chain peaks at 37 dB near 84 GHz there.
-- At fast the peak collector-emitter voltage reaches 1.6 V, the model card's vce_max, near
-  4 dBm out, and 1.84 V at P1dB (6.2 dBm). Keep the output below 4 dBm at fast-process,
-  high-supply conditions.
-- At slow the output reaches 1 dB compression at 2.1 dBm (0.96 dB at 2 dBm out). The
-  specification binds compression at tt only, where it is 0.32 dB at 2 dBm out.
+- The core's RF wiring in every figure is the plan's budget of 5 pH a net, not an
+  estimate from the drawn core, whose wiring today is several times that. The rows at
+  half and twice the budget hold (see Wiring below), and the next drawing of the core
+  will give its own estimate.
+- At fast the peak collector-emitter voltage reaches 1.6 V, the model card's vce_max,
+  between 4 and 5.6 dBm out (1.56 V at 3.95 dBm, 1.66 V at 5.64 dBm), and 1.76 V at P1dB
+  (6.05 dBm). Keep the output below 4 dBm at fast-process, high-supply conditions.
+- At slow the output reaches 1 dB compression at 1.84 dBm (1.05 dB at 2 dBm out). The
+  specification binds compression at tt only, where it is 0.37 dB at 2 dBm out.
+- The bias meets its trim row only with the benches' ideal 100 uA IREF source; the pin
+  sits at 0.86 V at tt, too high for a PMOS-mirror source at the low supply end.
 - The trim sequencer's violation count leaves out the kit's chip-level density rules, which
   the chip's fill meets. KLayout's deck reports 15 density violations on the block alone.
 - The model is fitted at 79 GHz and is for the band's centre, as described above.

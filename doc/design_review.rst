@@ -52,15 +52,15 @@ unprinted.
      - Self-heating makes the supply term of the trim budget +-1.7 to 2.2 %.
      - medium
      - Supply term at most +-1.5 %, or a reference that heats as the pair does.
-     - trim bench at 1.045 and 1.155 V over 20 dies: worst 2.47 % at fast (1.95 % at
+     - trim bench at 1.045 and 1.155 V over 20 dies: worst 2.63 % at slow (2.06 % at
        tt); dc: iq_dvdd_pct 0.94 % at tt.
    * - R6
      - A 100 uA reference feeding every base current spreads the current by -37 % to
        +24 %; one reference device spreads it by +-20 %.
      - high
      - Reference of four unit npn13G2 at the pair's density, fed by a PMOS mirror.
-     - trim bench: iq_pre_err_pct -5.6 % to +11.1 % over 20 dies at tt, -7.9 % to
-       +14.1 % over tt, slow, fast and skew_under.
+     - trim bench: iq_pre_err_pct -8.8 % to +11.7 % over 20 dies at tt, -11.0 % to
+       +14.7 % over tt, slow, fast and skew_under.
    * - R7
      - The corners reached only over-neutralization.
      - medium
@@ -84,7 +84,7 @@ unprinted.
      - Base ballast sized at beta_max triples its drop at beta_min.
      - medium
      - Ballast sized from beta's lower end.
-     - dc at every corner (``make corners``): output stage 17.82 to 18.41 mA at the
+     - dc at every corner (``make corners``): output stage 17.80 to 18.61 mA at the
        trimmed code; trim bench spread as in R6.
    * - R11
      - A 130 ohm load swings the collectors past 1.6 V at fast.
@@ -136,7 +136,7 @@ unprinted.
      - The DAC's reach is -21 % to +18 % about code 1000, not symmetric.
      - medium
      - Untrimmed spread budget at code 1000 of -17 % to +23 %.
-     - trim bench at every trim corner and 20 dies (iq_pre_err_pct): -7.9 % to +14.1 %,
+     - trim bench at every trim corner and 20 dies (iq_pre_err_pct): -11.0 % to +14.7 %,
        inside -17 % to +23 %.
    * - R18
      - The sequencer never runs against the transistors; a reversed D[3:0] passes.
@@ -145,8 +145,8 @@ unprinted.
      - trim bench (rows iq_trimmed and trim_sequence) at tt, slow, fast and skew_under,
        20 dies and both supply ends: ``trimseq`` trims against the transistors, the bench
        replays ``search()`` over the step currents and prints the codes on the pins that
-       differ (seq_errors, 0 in every run), and the 0000 to 1000 step settles in 66.8 to
-       72.8 ns against the tester's 180 ns. The planted fault fault-d-reversed
+       differ (seq_errors, 0 in every run), and the 0000 to 1000 step settles in 66.7 to
+       72.9 ns against the tester's 180 ns. The planted fault fault-d-reversed
        (``tests/faults/d_reversed.patch``) reverses D[3:0] in the bench. On the nominal die
        at tt the pins then end at 0111 where ``search()`` gives 1110 (seq_errors 4, and
        iq_err_pct 1.45 %, inside its limit), so rows trim_sequence and trim_sequence_nominal
@@ -202,7 +202,10 @@ row of ``signoff/pending`` that names the work that covers it.
        smaller, the output stage's base resistor larger, chosen on the whole chain over
        20 dies (``make window``).
      - Rows ``k_1_200_edges_mc``, ``b1_1_200_edges_mc`` and ``s11_band_edges_mc``: sp at
-       fast and skew_under on 20 dies at wire_scale 0.5, 1 and 2. WINDOW_R19
+       fast and skew_under on 20 dies at wire_scale 0.5, 1 and 2 (``make mc``): K at
+       fast at least 1.96, 2.53 and 2.82 at 0.5x, 1x and 2x (die 18 the worst at 0.5x
+       and 1x), at skew_under at least 5.48; S11 at most -8.95 dB (fast, 2x, die 2). Die 18
+       at fast had K -0.19 before the fix.
    * - R20
      - The drawn core's RF wiring (14 to 44 pH a collector net, 17 to 35 pH a base net,
        ports on opposite sides) is in no netlist.

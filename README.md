@@ -24,44 +24,55 @@ output power.
 Every figure below is on the whole circuit with the drawn core's extraction (driver,
 detector and trim DAC on their schematics with estimated wire loads), at the code that the
 trim gives the corner's own die at 27 C and 1.1 V. Each comes from `make check` on a clean
-clone (about 25 minutes on 8 cores), which runs `signoff run signoff/bayneut.toml`, and the bench named
+clone (CI_MINUTES on 8 cores), which runs `signoff run signoff/bayneut.toml`, and the bench named
 (`signoff sim signoff/bayneut.toml BENCH --corner CORNER` gives the same figures). Rows
 that are not met stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
-| s21_band_typ: S21, 76 to 81 GHz | at least 10 dB at tt | 24.1 dB | | sp | met |
-| s21_band: S21, 76 to 81 GHz | at least 10 dB | 24.1 dB | 14.0 dB at slow | sp | met |
-| k_1_200: Rollett K, 1 to 200 GHz | above 1 | 26.4 | 1.42 at fast | sp | met |
+| s21_band_typ: S21, 76 to 81 GHz | at least 10 dB at tt | 21.9 dB | | sp | met |
+| s21_band: S21, 76 to 81 GHz | at least 10 dB | 21.9 dB | 12.3 dB at slow | sp | met |
+| k_1_200: Rollett K, 1 to 200 GHz | above 1 | 23.5 | 7.49 at fast | sp | met |
 | b1_1_200: B1, 1 to 200 GHz | above 0 | 0.052 | 0.052 at every corner | sp | met |
-| s11_band: S11, 76 to 81 GHz | at most -7 dB | -13.8 dB | -10.77 dB at slow_cold | sp | met |
-| compression_79g: at 2 dBm out | under 1 dB at tt | 0.32 dB | | compress | met |
-| iq_trimmed: I(VCCO) after trim, 20 dies, both supply ends | within 4 % of 18 mA | 1.95 % | 2.47 % at fast, 1.155 V, die 6 | trim | met |
+| s11_band: S11, 76 to 81 GHz | at most -7 dB | -11.5 dB | -9.41 dB at slow_cold | sp | met |
+| compression_79g: at 2 dBm out | under 1 dB at tt | 0.37 dB | | compress | met |
+| iq_trimmed: I(VCCO) after trim, 20 dies, both supply ends | within 4 % of 18 mA | 2.06 % | 2.63 % at slow, 1.045 V, die 2 | trim | met |
 | pdc_typ: DC power | at most 62 mW at tt | 38.0 mW | | dc | met |
 | bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.028 | 0.126 at fast | codestep | met |
-| cm_stability: kick decay | at most 0.1 | 2.4e-10 | 5.2e-5 at slow | cmkick | met |
-| k_1_200_temp: K at tt, -40 and 125 C | above 1 | 26.4 at 27 C | 14.9 at -40 C (54.0 at 125 C) | sp | met |
-| s21_band_mc: S21, 20 dies at tt | at least 10 dB | 24.1 dB nominal | 23.47 dB on die 5 | sp | met |
-| k_1_200_mc: K, 20 dies at tt | above 1 | 26.4 nominal | 16.1 on die 18 | sp | met |
-| s11_band_mc: S11, 20 dies at tt | at most -7 dB | -13.8 dB nominal | -11.4 dB on die 2 | sp | met |
+| cm_stability: kick decay | at most 0.1 | 3.6e-10 | 3.8e-10 at slow | cmkick | met |
+| k_1_200_temp: K at tt, -40 and 125 C | above 1 | 23.5 at 27 C | 13.6 at -40 C (45.9 at 125 C) | sp | met |
+| s21_band_mc: S21, 20 dies at tt | at least 10 dB | 21.9 dB nominal | 21.39 dB on die 5 | sp | met |
+| k_1_200_mc: K, 20 dies at tt | above 1 | 23.5 nominal | 18.0 on die 2 | sp | met |
+| s11_band_mc: S11, 20 dies at tt | at most -7 dB | -11.5 dB nominal | -9.56 dB on die 2 | sp | met |
+| k_1_200_wire: K, wiring at 0.5x and 2x | above 1 | 18.1 at 2x | 6.63 at fast, 0.5x | sp | met |
+| b1_1_200_wire: B1, wiring at 0.5x and 2x | above 0 | 0.052 | 0.052 at every corner | sp | met |
+| s21_band_wire: S21, wiring at 0.5x and 2x | at least 10 dB | 21.75 dB at 2x | 12.12 dB at slow, 2x | sp | met |
+| s11_band_wire: S11, wiring at 0.5x and 2x | at most -7 dB | -11.34 dB at 0.5x | -9.31 dB at slow_cold, 2x | sp | met |
+| k_1_200_edges_mc: K, fast and skew_under, 20 dies, wiring at 0.5x, 1x and 2x | above 1 | | 1.96 at fast, 0.5x, die 18 | sp | met |
+| b1_1_200_edges_mc: B1, the same runs | above 0 | | 0.052 in every run | sp | met |
+| s11_band_edges_mc: S11, the same runs | at most -7 dB | | -8.95 dB at fast, 2x, die 2 | sp | met |
+| s21_band_slow_mc: S21, slow, 20 dies, wiring at 2x | at least 10 dB | | 11.64 dB on die 5 | sp | met |
+| k_1_200_temp_wire: K at tt, -40 and 125 C, wiring at 2x | above 1 | | 10.0 at -40 C (36.7 at 125 C) | sp | met |
 | trim_sequence: codes on D[3:0] that differ from the search, 4 corners, 20 dies, both supply ends | none | 0 | 0 in every run | trim | met |
 | trim_sequence_nominal: the same on the nominal die | none | 0 | 0 in every run | trim | met |
-| model_s21_79g: \|model - transistors\| at 79 GHz | at most 1 dB | 0.005 dB | 0.017 dB at slow | model | met |
+| model_s21_79g: \|model - transistors\| at 79 GHz | at most 1 dB | 0.016 dB | 0.021 dB at slow | model | met |
 | logic_bench: failed checks of the sequencer's bench and reset test | none | 0 | | logic | met |
 | logic_setup_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 13.97 ns at slow | flow | met |
 | logic_hold_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 0.0995 ns at fast | flow | met |
 | logic_violations: routing and DRC of the routed trimseq | none | 0 | | flow | met |
 
-Printed figures at tt: S21 at 79 GHz 24.5 dB, gain ripple 0.65 dB (2.99 dB at fast, over
-the stretch limit of 2 dB), small-signal gain in the compress bench 24.5 dB with a peak
-collector voltage of 1.48 V at 2 dBm out, output-stage current 18.21 mA at code 8, driver
-current 11.46 mA, IREF pin at 0.864 V, and the trimmed current 0.94 % higher at 1.155 V
-than at 1.045 V. Over 20 dies at each of tt, slow, fast and skew_under the current at
-code 1000 before trim spans -7.9 % to +14.1 % of 18 mA (-5.6 % to +11.1 % at tt), and the
-nominal die's trimmed current drifts 0.67 % from 27 C to the ends of the temperature range
-at tt. The trim's first step, 0000 to 1000, settles to 0.25 % in 68.6 ns at tt (66.8 to
-72.8 ns over those 80 dies). VDET - VDREF reads 13.8 mV at -10 dBm output power, 79.0 mV at 0 dBm and 109.3 mV at
-2 dBm (det).
+Printed figures at tt: S21 at 79 GHz 22.3 dB, gain ripple 0.77 dB (1.22 dB at
+skew_under, within the stretch limit of 2 dB), small-signal gain in the compress bench
+22.3 dB with a peak collector voltage of 1.43 V at 2 dBm out, output-stage current
+18.21 mA at code 8, driver current 11.46 mA, IREF pin at 0.864 V, and the trimmed current
+0.94 % higher at 1.155 V than at 1.045 V. Over 20 dies at each of tt, slow, fast and
+skew_under the current at code 1000 before trim spans -11.0 % to +14.7 % (-8.8 % to +11.7 % at tt) of 18 mA, and the nominal
+die's trimmed current drifts 0.69 % from 27 C to the ends of the temperature range at tt.
+The trim's first step, 0000 to 1000, settles to 0.25 % in 68.3 ns at tt (66.7 to 72.9 ns
+over those 80 dies). VDET - VDREF reads 13.7 mV at -10 dBm output power, 78.9 mV at 0 dBm
+and 109.0 mV at 2 dBm (det). The stretch row s21_band_13 (13 dB at tt) is met at tt
+(21.9 dB); it is printed as missed at the other corners, where the specification does
+not set it.
 
 signoff's table (`build/signoff/bayneut/spec/table.md`) labels each of these figures "on
 the schematic". The decks it ran hold the core's extraction (the `core` subcircuit in each
@@ -69,10 +80,10 @@ run's `cells.spice`), so the figures are those of the extracted core.
 
 The same figures come from the records (`make corners`, `make mc`), which also hold every
 figure at every corner. The crossings (`make crossings`) meet every binding row, and the
-P1dB sweeps (`make compress`) give 2.12 dBm at slow and 6.18 dBm at fast, with a peak
-collector voltage of 1.44 and 1.84 V there. At fast the collector reaches the model card's
-1.6 V near 4 dBm out. The 0000 to 1000 step of the trim settles to 0.25 % in 66.8 to
-72.8 ns over the trim corners and dies. On 200 model dies a trim corner (`make yield`)
+P1dB sweeps (`make compress`) give 1.84 dBm at slow and 6.05 dBm at fast, with a peak
+collector voltage of 1.39 and 1.76 V there. At fast the collector reaches the model card's
+1.6 V between 4 and 5.6 dBm out (1.56 V at 3.95 dBm). The 0000 to 1000 step of the trim
+settles to 0.25 % in 66.7 to 72.9 ns over the trim corners and dies. On 200 model dies a trim corner (`make yield`)
 every die ends within 4 % at both supply ends.
 
 ## Commands
@@ -119,11 +130,11 @@ the command, corners, netlist kind and date of the run. Rerun the target after a
 the circuit rather than edit a record. Every record below is from the circuit described
 here, with the drawn core's extraction.
 
-At the crossings every binding row holds. The gain ripple misses its stretch limit at fast
-with the passives at Q = 13.5 and 16.5 (2.84 and 3.12 dB), as it does at fast itself. The
-detector bench first stopped at slow with the passives at Q = 13.5, because its top drive
-level gave 1.98 dBm out and so did not bracket 2 dBm. The bench now has a sixth level, 6 dB
-above the 2 dBm point in small signal, and the crossing was run again.
+At the crossings every binding row holds, and every bench runs. The only rows missed there
+are the stretch row s21_band_13, which the specification sets at tt alone, at slow with
+the passives at Q = 13.5 and 16.5 (11.92 and 12.64 dB). The detector bench has a sixth
+drive level, 6 dB above the 2 dBm point in small signal, because at slow with the
+passives at Q = 13.5 its top level once gave only 1.98 dBm out.
 
 | record | what it shows |
 |---|---|
@@ -161,8 +172,8 @@ at the left.
 | wiring | 1,563 fF in all |
 | qbp, qbn | 8.0 fF each, 6.5 of it to gnd and 0.82 between them |
 | cp, cn | 10.5 fF each, 8.6 of it to gnd and 1.19 between them |
-| bp, bn / inp, inn / outp, outn / neutp, neutn | 0.50 / 0.54 / 0.27 / 1.36 fF each |
-| pair current (corebias) | 17.88 mA at tt, 17.22 at slow, 18.47 at fast |
+| bp, bn / inp, inn / outp, outn / neutp, neutn | 0.46 / 0.55 / 0.27 / 1.35 fF each |
+| pair current (corebias) | 17.87 mA at tt, 17.20 at slow, 18.47 at fast |
 
 Each net's figure includes all its coupling, and the p and n nets agree within 0.02 fF.
 About 2.3 fF of each base and collector net lies inside the kit's npn13G2 cells. The
@@ -337,10 +348,11 @@ before a request is taken as its answer. The logic bench reports 180 failures wi
 `model/bayneut.va` is a behavioural model of the macro for runs that are too long on
 transistors. Each stage is a differential two-port whose Y-parameters are a conductance
 plus a capacitance, fitted at 79 GHz, with the forward transfer acting on
-vlim tanh(v / vlim). The output stage is split into its pair, between the inner nodes of Lg
-and Ld, and a bridge between their outer nodes, which holds the crossed Cneu branches and
-the detector's tap. The bias gives I(VCCO) against code, temperature and supply. The
-baluns, tuning capacitors, Lg, Ld and the centre-tap resistors are the SPICE ones: the
+vlim tanh(v / vlim). The output stage is split into its pair, between the core's base and
+collector ports, and a bridge between its Cneu ports, which holds the crossed Cneu
+branches and the detector's tap. The bias gives I(VCCO) against code, temperature and
+supply. The baluns, tuning capacitors, Lg, Ld, the base damping, the core's wiring and
+the centre-tap resistors are the SPICE ones: the
 bench copies the `bayneut` subcircuit of `spice/bayneut.spice` and replaces only the
 driver, core, detector and DAC, so its wrapper `bayneut_model` has the same ports and
 parameters as `bayneut`.
@@ -368,20 +380,20 @@ One corner takes about 40 s on one thread.
 
 | corner | trim code | model S21 | transistors S21 | error at 79 GHz | largest error, 77 to 81 GHz |
 |---|---|---|---|---|---|
-| tt | 8 | 24.507 dB | 24.502 dB | 0.005 dB | 0.72 dB |
-| slow | 9 | 14.504 dB | 14.487 dB | 0.017 dB | 0.83 dB |
-| fast | 7 | 35.495 dB | 35.505 dB | 0.010 dB | 0.76 dB |
-| slow_cold | 9 | 24.067 dB | 24.059 dB | 0.008 dB | 0.66 dB |
-| skew_under | 8 | 23.117 dB | 23.110 dB | 0.007 dB | 0.70 dB |
+| tt | 8 | 22.337 dB | 22.322 dB | 0.016 dB | 0.68 dB |
+| slow | 9 | 12.790 dB | 12.770 dB | 0.021 dB | 0.82 dB |
+| fast | 7 | 32.042 dB | 32.035 dB | 0.007 dB | 0.65 dB |
+| slow_cold | 9 | 21.706 dB | 21.686 dB | 0.020 dB | 0.66 dB |
+| skew_under | 9 | 21.316 dB | 21.301 dB | 0.014 dB | 0.64 dB |
 
-These come from `signoff sim signoff/bayneut.toml model --corner tt,slow,fast -j 2` and
-`--corner slow_cold,skew_under`, on the nominal die with the extracted core.
+These come from the model bench in `make corners`, on the nominal die with the extracted
+core.
 
 The fit is exact at 79 GHz, so the error there is what the split of the output stage and
 the common mode leave out (the coupling between the pair and the bridge is below 0.03 %
 of the pair's y21). Away from 79 GHz a constant conductance and capacitance can't follow
-the stages' phase, and the model's S21 climbs about 1.5 dB more than the transistors' from
-77 to 81 GHz, up to 0.83 dB off at the band's edges. The model does not drive VDET and VDREF, which are
+the stages' phase, and the model's S21 climbs about 1.3 dB more than the transistors' from
+77 to 81 GHz, up to 0.82 dB off at the band's edges. The model does not drive VDET and VDREF, which are
 held by 1 Mohm, and its IREF pin is a resistor.
 
 `make yield` fits the model's bias at tt, slow, fast and skew_under on the nominal die,
@@ -390,7 +402,7 @@ scales it for 200 dies a corner whose current at code 1000 follows a normal spre
 the mean and sigma of iq_pre_err_pct in `doc/records/mc.rst` (numpy seed fixed). Each die
 is trimmed by `bayneut.trim.search`. The mismatch is taken as a scale on the whole
 current, since the die's mirrors set it. Every die ends within 4 % at both supply ends at
-every trim corner (worst 2.47 % at fast, `doc/records/yield.rst`).
+every trim corner (worst 2.51 % at fast, `doc/records/yield.rst`).
 
 The planted fault `fault-model-differential-current` takes each pair's differential
 current as Ip - In in the fits, which doubles every admittance handed to the model. It
