@@ -264,7 +264,9 @@ row of ``signoff/pending`` that names the work that covers it.
      - medium
      - Every target that simulates builds what it simulates: the netlists, the core's
        extraction and the compiled model.
-     - TYP_R29
+     - ``make typ`` on a fresh clone with an empty HOME: it netlists the cells, draws,
+       matches and extracts the core and compiles the model before ``signoff sim``, then
+       prints every bench at tt with every row met there (28 minutes).
    * - R30
      - The model is exact near 79 GHz only: 1.1 to 1.3 dB off at 76 GHz.
      - medium

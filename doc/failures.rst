@@ -357,8 +357,8 @@ Stable only inside a narrow window of Lg and Ld, and on the nominal die
    What failed: with the drawn core's extraction,
    ``signoff sim signoff/bayneut.toml sp --corner fast --samples 20`` gave K < 1 on 3 of
    20 dies (-0.19 on die 18, S11 -8.3 dB), and K at fast held above 1 only for Lg and Ld
-   from about 9 to 20 pH on the nominal die. The wiring of a drawn core adds 5 to 20 pH a side, so no lumped value held from
-   half to twice it.
+   from about 9 to 20 pH on the nominal die. The wiring of a drawn core adds 5 to 20 pH a
+   side, so no lumped value held from half to twice it.
    Cause: two edges close the window at fast, where the chain has its most gain (33 to
    38 dB). Below it the chain regenerates near 87 GHz through the interstage. Above it
    the inductive base termination gives the output stage's collectors a negative
@@ -366,16 +366,18 @@ Stable only inside a narrow window of Lg and Ld, and on the nominal die
    Mismatch moves the lower edge up.
    Fix: the chain was cut at Lg, Ld and the wiring into an 18-port and put back together
    in Python (``make window``), so that the window could be swept on 20 dies at once.
-   The fix that held took three changes together: 450 ohm of rsil across the output
-   stage's base ports (``xrbt``), whose +3100 ppm/K damps most at cold; Cn1 0.75 fF and
-   Cneu 1.25 fF smaller; and the output stage's base resistor 1.5 ohm larger. The lumped
-   Lg and Ld are now 5 and 2 pH, with 10 pH of wiring a side. Damping across the
-   interstage secondary alone held K at fast on the dies only up to wire_scale 2.5, since
-   it does not reach the base-side mode. The same 450 ohm in rppd, whose resistance
+   The fix that held took three changes together. 450 ohm of rsil lies across the output
+   stage's base ports (``xrbt``), whose +3100 ppm/K damps most at cold. Cn1 and Cneu are
+   0.75 and 1.25 fF smaller, and the output stage's base resistor 1.5 ohm larger. The lumped
+   Lg and Ld are now 5 and 2 pH, with 10 pH of wiring a side. Other choices were swept on
+   the earlier extraction, with the changes put in as elements of the cut chain. Damping
+   across the interstage secondary alone held K at fast on the dies only up to wire_scale
+   2.5, since it does not reach the base-side mode. The same 450 ohm in rppd, whose resistance
    hardly moves with temperature, gave K 1.4 in place of 1.8 at wire_scale 0.5 on the
    dies and 0.3 dB less S21 at slow. ``make window``: K at fast holds above 1.05 on every
-   die for wire_scale 0 to 3.25, and S21 at slow is
-   12.1 dB at wire_scale 2 (sp bench).
+   die for wire_scale 0 to 3.25, and S21 at slow is 12.1 dB at wire_scale 2 (sp bench). The
+   gain ripple at fast fell from 2.99 to 0.93 dB with the same changes, so the ripple
+   stretch row is now met at every corner (1.22 dB at skew_under, ``make corners``).
 
 Many-port S-parameters too slow in ngspice
    What failed: the first cut-chain fixture used ngspice's ``sp`` analysis with 14 ports.

@@ -24,7 +24,7 @@ output power.
 Every figure below is on the whole circuit with the drawn core's extraction (driver,
 detector and trim DAC on their schematics with estimated wire loads), at the code that the
 trim gives the corner's own die at 27 C and 1.1 V. Each comes from `make check` on a clean
-clone (CI_MINUTES on 8 cores), which runs `signoff run signoff/bayneut.toml`, and the bench named
+clone (about 35 minutes on 8 cores), which runs `signoff run signoff/bayneut.toml`, and the bench named
 (`signoff sim signoff/bayneut.toml BENCH --corner CORNER` gives the same figures). Rows
 that are not met stand in `signoff/pending` with their reasons.
 
@@ -224,9 +224,9 @@ the wiring back at any value. The run takes about 40 s on 8 cores.
 
 The window at fast is 32.5 pH of wiring wide on each side, against the 15 pH that
 `wire_scale` 0.5 to 2 spans (1.5 times the 10 pH estimate), and the 20 dies are inside
-it. Its upper edge is the 58 GHz mode; on the nominal die it lies at 3.5. These figures
-are from `make window` at code 1000 with the drawn core's extraction; K is judged at
-1.05, the plan's margin.
+it. Its upper edge is the 58 GHz mode, at 3.5 on the nominal die. These figures are from
+`make window` at code 1000 with the drawn core's extraction, and K is judged at 1.05, the
+plan's margin.
 
 The sp rows at `wire_scale` 0.5, 1 and 2 (`k_1_200_edges_mc`, `k_1_200_wire` and the
 others in the table of results) judge the trimmed dies in the sp bench itself.
