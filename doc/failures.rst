@@ -388,3 +388,29 @@ Many-port S-parameters too slow in ngspice
    source and takes the Y-parameters from the sources' currents, 18 sweeps in about 4 s.
    The 1 nF blocking capacitors at the cut nodes are taken off again in Python (pytest
    ``test_read_y_takes_the_blocking_capacitors_off``).
+
+Yield record without the core's wiring
+   What failed: ``make yield`` stopped with ``unknown subckt ... core_wiring`` after the
+   wiring joined the top level.
+   Cause: the yield record built its own copy of the model bench's bias fixture and listed
+   the SPICE files itself, without ``spice/wiring.spice``.
+   Fix: one function in ``bayneut.model`` writes the fixture and its bench, and both the
+   model bench and the yield record call it.
+
+make mc ran at tt alone, into a folder named slow
+   What failed: after the corners of the sp runs in ``make mc`` were written as
+   ``--corner tt,slow,fast,skew_under`` inside the Makefile's ``sim`` call, the runs went
+   to tt only and into a folder ``slow`` at the project's root.
+   Cause: make's ``$(call ...)`` splits its arguments at commas.
+   Fix: the corners are a variable (``MC_SP_CORNERS``), as the other targets' are.
+
+Detector bench near signoff's time limit
+   What failed (seen in the run times, before any run stopped): the detector's transient
+   takes about 19 to 22 minutes on one core, and eight of them at once beside other runs
+   reached 15 minutes of wall time for 7 minutes of work, against signoff's default limit
+   of 30 minutes a run.
+   Cause: the 61 ns transient at 0.1 ps steps. signoff gives a run 30 minutes unless the
+   bench sets more, and whether it counts wall or CPU time was not tested here.
+   Fix: the bench is allowed 45 minutes (``minutes = 45``). Its run is the longest one of
+   CI, which signoff starts after the runs of the rows that come first in the limits, at
+   about 12.5 minutes, so CI now takes about 35 minutes.
