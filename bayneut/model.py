@@ -54,6 +54,10 @@ BIAS_POINTS_A_RUN = 4
 # Limit one ngspice run
 MINUTES = 10
 
+# Supplies and IREF as the harness feeds them, at a fixed level
+SUPPLIES = ("vsupcc vccs 0 dc {vdd}", "rfeedcc vccs vcc 0.1", "vsupco vccos 0 dc {vdd}", "rfeedco vccos vcco 0.1",
+            "iiref vccs iref dc 100u", "riref iref 0 1meg")
+
 # Top-level instances that the model replaces, and those a block fixture leaves out
 MODEL_REPLACES = ("xdrv", "xcore", "xdet", "xdac")
 BIAS_FIXTURE_DROPS = ("xdrv", "xdet")
@@ -408,8 +412,7 @@ class Decks:
 
     def bias_sources(self, code):
         """Supplies, IREF and the code as the harness feeds them, at a fixed level."""
-        lines = ["vsupcc vccs 0 dc {vdd}", "rfeedcc vccs vcc 0.1", "vsupco vccos 0 dc {vdd}", "rfeedco vccos vcco 0.1",
-                 "iiref vccs iref dc 100u", "riref iref 0 1meg"]
+        lines = list(SUPPLIES)
         lines += [f"vd{k} d{k} 0 dc {{{code >> k & 1}*vdd}}" for k in range(trim.BITS - 1, -1, -1)]
         lines.append(line_of(self.body, "xdac"))
         return "\n".join(lines) + "\n"

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from bayneut import corners, passives, twoport
+from bayneut import corners, model, passives, twoport
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tune"
@@ -185,20 +185,6 @@ def top_params(path: Path = TOP) -> dict[str, str]:
     return {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", text)}
 
 
-def top_line(name: str, path: Path = TOP) -> str:
-    """One instance line of the bayneut subckt, as written there but with gnd as 0.
-
-    Raises TuneError if the subckt or the instance is missing.
-    """
-    if not path.is_file():
-        raise TuneError(f"tune: {path} not found")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] == [name]:
-            return " ".join("0" if w == "gnd" else w for w in words)
-    raise TuneError(f"tune: no instance {name} in {path}")
-
-
 # Each stage between its four ports (ip, in, op, on), fed through 1 H from its own bias.
 # The core sits at its bias beside the driver, which takes VBD from it.
 DUT = {
@@ -238,11 +224,15 @@ def stage_deck(condition: str, stage: str, core: Path) -> str:
         if not c.is_file():
             raise TuneError(f"tune: {c} not found (make netlist, or make core for the extraction)")
     top = top_params()
+    try:
+        damping = model.line_of(model.top_subckt(TOP.read_text())[1], "xrbt")
+    except model.ModelError as error:
+        raise TuneError(f"tune: {error}") from None
     lines = [corners.header(name, temp=temp)]
     lines += [f'.include "{c}"' for c in cells]
     lines += [f'.include "{ROOT / "spice" / "passives.spice"}"', f'.include "{ROOT / "spice" / "wiring.spice"}"',
               ".param " + " ".join(f"dbit{i}={b}" for i, b in enumerate(bits)),
-              DUT[stage].replace("{lg}", top["lg"]).replace("{ld}", top["ld"]).replace("{xrbt}", top_line("xrbt"))]
+              DUT[stage].replace("{lg}", top["lg"]).replace("{ld}", top["ld"]).replace("{xrbt}", damping)]
     return "\n".join(lines) + "\n" + STAGE_DECK.read_text()
 
 

@@ -66,8 +66,9 @@ def lumped_values(top: Path = tune.TOP) -> dict[str, float]:
     p = tune.top_params(top)
     try:
         found = {name: float(p[name].rstrip("pP")) * 1e-12 for name in ("lg", "ld")}
-        rdc = {float(re.search(r"\bRDC=([0-9.eE+-]+)", tune.top_line(name, top))[1]) for name in ("xlgp", "xldp")}
-    except (KeyError, ValueError, TypeError, tune.TuneError):
+        body = model.top_subckt(top.read_text())[1]
+        rdc = {float(re.search(r"\bRDC=([0-9.eE+-]+)", model.line_of(body, name))[1]) for name in ("xlgp", "xldp")}
+    except (KeyError, ValueError, TypeError, model.ModelError):
         raise WindowError(f"window: {top} gives no lg and ld in pH, or no RDC on xlgp and xldp") from None
     if len(rdc) != 1:
         raise WindowError(f"window: {top} gives Lg and Ld different DC resistances")
@@ -111,8 +112,7 @@ def deck(corner: str, die: int, core: Path = EXTRACTED, code: int = CODE) -> str
     lines += [f'.include "{ROOT / "spice" / "passives.spice"}"', cut_top(tune.TOP.read_text())]
 
     # Feed it as the harness does, at a fixed code
-    lines += ["vsupcc vccs 0 dc {vdd}", "rfeedcc vccs vcc 0.1", "vsupco vccos 0 dc {vdd}",
-              "rfeedco vccos vcco 0.1", "iiref vccs iref dc 100u", "riref iref 0 1meg"]
+    lines += list(model.SUPPLIES)
     for bit in (3, 2, 1, 0):
         lines += [f"vd{bit} d{bit}s 0 dc {{{code >> bit & 1}*vdd}}", f"rd{bit} d{bit}s d{bit} 1k"]
     lines.append("xamp rfin rfout vdet vdref iref d3 d2 d1 d0 vcc vcco 0 " + " ".join(PORTS[2:]) + " bayneut_cut")
@@ -199,13 +199,6 @@ def chain_s(f, y, lg, ld, scale, wiring, rdc, coeffs=None):
     return skrf.network.y2s(net.port_y(["rfin", "rfout"]), 50.0)
 
 
-def figures(f, s):
-    """K and B1 from 1 to 200 GHz, S11 and S21 over the band, as the sp bench takes them."""
-    found = tune.figures(f, s, BAND)
-    return {"k_min": found["k_min"], "b1_min": found["b1_min"], "s11_max_db": found["s11_max_db"],
-            "s21_min_db": found["s21_min_db"]}
-
-
 def stable(fig) -> bool:
     return fig["k_min"] >= K_MIN and fig["b1_min"] > B1_MIN
 
@@ -226,11 +219,16 @@ def span(values, ok, centre):
 
 
 def sweep(f, y, lumped, wiring, coeffs):
-    """Figures with the wiring scaled, and with each lumped inductor swept at wire_scale 1."""
+    """The sp bench's figures (tune.figures) with the wiring scaled, and with each lumped
+    inductor swept at wire_scale 1."""
     lg0, ld0, rdc = lumped["lg"], lumped["ld"], lumped["rdc"]
-    return {"scale": [figures(f, chain_s(f, y, lg0, ld0, s, wiring, rdc, coeffs)) for s in SCALES],
-            "lg": [figures(f, chain_s(f, y, lg, ld0, 1.0, wiring, rdc, coeffs)) for lg in LUMPED],
-            "ld": [figures(f, chain_s(f, y, lg0, ld, 1.0, wiring, rdc, coeffs)) for ld in LUMPED]}
+
+    def figures(lg, ld, scale):
+        return tune.figures(f, chain_s(f, y, lg, ld, scale, wiring, rdc, coeffs), BAND)
+
+    return {"scale": [figures(lg0, ld0, s) for s in SCALES],
+            "lg": [figures(lg, ld0, 1.0) for lg in LUMPED],
+            "ld": [figures(lg0, ld, 1.0) for ld in LUMPED]}
 
 
 def windows(results, lumped):
