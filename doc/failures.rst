@@ -413,4 +413,5 @@ Detector bench near signoff's time limit
    bench sets more, and whether it counts wall or CPU time was not tested here.
    Fix: the bench is allowed 45 minutes (``minutes = 45``). Its run is the longest one of
    CI, which signoff starts after the runs of the rows that come first in the limits, at
-   about 12.5 minutes, so CI now takes about 35 minutes.
+   about 12.5 minutes. CI took 29 minutes on a clean clone alone on the machine, and 36
+   beside another run.

@@ -24,7 +24,7 @@ output power.
 Every figure below is on the whole circuit with the drawn core's extraction (driver,
 detector and trim DAC on their schematics with estimated wire loads), at the code that the
 trim gives the corner's own die at 27 C and 1.1 V. Each comes from `make check` on a clean
-clone (about 35 minutes on 8 cores), which runs `signoff run signoff/bayneut.toml`, and the bench named
+clone (about 29 minutes on 8 cores), which runs `signoff run signoff/bayneut.toml`, and the bench named
 (`signoff sim signoff/bayneut.toml BENCH --corner CORNER` gives the same figures). Rows
 that are not met stand in `signoff/pending` with their reasons.
 
