@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "bayneut.spice"
 PASSIVES = ROOT / "spice" / "passives.spice"
 WIRING = ROOT / "spice" / "wiring.spice"
+IREF_SOURCE = ROOT / "spice" / "iref_source.spice"
 HARNESS = ROOT / "benches" / "harness.inc"
 OSDI = ROOT / "build" / "model" / "bayneut.osdi"
 
@@ -56,7 +57,7 @@ MINUTES = 10
 
 # Supplies and IREF as the harness feeds them, at a fixed level
 SUPPLIES = ("vsupcc vccs 0 dc {vdd}", "rfeedcc vccs vcc 0.1", "vsupco vccos 0 dc {vdd}", "rfeedco vccos vcco 0.1",
-            "iiref vccs iref dc 100u", "riref iref 0 1meg")
+            "iiref irefd 0 dc 100u", "xsrc iref irefd vcc iref_source")
 
 # Top-level instances that the model replaces, and those a block fixture leaves out
 MODEL_REPLACES = ("xdrv", "xcore", "xdet", "xdac")
@@ -369,7 +370,7 @@ class Decks:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        for path in (header, netlist, TOP, PASSIVES, WIRING, HARNESS):
+        for path in (header, netlist, TOP, PASSIVES, WIRING, IREF_SOURCE, HARNESS):
             if not Path(path).is_file():
                 raise ModelError(f"no such file: {path}")
         self.header = Path(header).resolve()
@@ -386,7 +387,7 @@ class Decks:
         lines = [f"* {title}", f'.include "{self.header}"']
         if cells:
             lines.append(f'.include "{self.netlist}"')
-        lines += [f'.include "{PASSIVES}"', f'.include "{WIRING}"']
+        lines += [f'.include "{PASSIVES}"', f'.include "{WIRING}"', f'.include "{IREF_SOURCE}"']
         lines += [f'.include "{path}"' for path in extra]
         return "\n".join(lines + self.params) + "\n"
 
@@ -431,7 +432,7 @@ class Decks:
     def driver(self, code, large=None):
         feed = FEED_SMALL if large is None else FEED_LARGE
         dut = ["xdrv bp bn cp cn 0 driver",
-               "xcore xbp xbn xbp xbn xcp xcn xcp xcn iref itrim vbo vbd vcc 0 core",
+               "xcore xbp xbn xbp xbn xcp xcn xcp xcn iref ng itrim vbo vbd vcc 0 core",
                f"lxbp vbo xbp {feed}", f"lxbn vbo xbn {feed}", f"lxcp vcco xcp {feed}", f"lxcn vcco xcn {feed}",
                line_of(self.body, "xrcmd"),
                f"lbp vbdt bp {feed}", f"lbn vbdt bn {feed}", f"lcp vcc cp {feed}", f"lcn vcc cn {feed}"]
@@ -446,7 +447,7 @@ class Decks:
         # Take the core alone at its eight ports for S, and drive the large-signal runs
         # through Lg, the base damping and the core's wiring, as the top level does
         ports8 = "inp inn bp bn cp cn outp outn" if large is None else "cinp cinn cbp cbn ccp ccn coutp coutn"
-        dut = [f"xcore {ports8} iref itrim vbo vbd vcc 0 core",
+        dut = [f"xcore {ports8} iref ng itrim vbo vbd vcc 0 core",
                line_of(self.body, "xdet"), "rvdet vdet 0 1meg", "rvdref vdref 0 1meg",
                line_of(self.body, "xrcmo"),
                f"lip vbot inp {feed}", f"lin vbot inn {feed}", f"lop vcco outp {feed}", f"lon vcco outn {feed}"]

@@ -98,7 +98,7 @@ def _finite(i):
 # Bench
 
 # Resolve these from the working folder, so start the bench in the project's root.
-SPICE = ("spice/passives.spice", "spice/wiring.spice", "spice/bayneut.spice")
+SPICE = ("spice/passives.spice", "spice/wiring.spice", "spice/iref_source.spice", "spice/bayneut.spice")
 VERILOG = ("rtl/trimseq.sv", "benches/trim_tester.v")
 TOP = "trim_cosim"
 
@@ -114,12 +114,11 @@ COSIM_STEP = 2e-9
 CLOCK = 20e-9
 START = 200e-9
 
-# The tester answers 160 ns after each request, and trimseq puts the trial code on the pins
-# one clock before the request, so each answer comes 180 ns or more after its edge. The 0000
-# to 1000 step settles to 0.25 % in 66.8 to 72.8 ns over 20 dies at tt, slow, fast and
-# skew_under. A run fails if any step takes more than half of the time from its edge to its
-# answer, which for an exponential step also keeps the current read there within 0.01 %.
-WAIT = 160e-9
+# The tester answers 240 ns after each request, and trimseq puts the trial code on the pins
+# one clock before the request, so each answer comes 260 ns or more after its edge. A run
+# fails if any step takes more than half of the time from its edge to its answer, which for
+# an exponential step also keeps the current read there within 0.01 %.
+WAIT = 240e-9
 SETTLE_BAND = 0.0025
 
 # Average each point after the search over this long, in the same transient
@@ -156,14 +155,15 @@ CIRCUIT = """\
 Rrfin rfin 0 50
 Rrfout rfout 0 50
 * VCC and VCCO each from its own source through 0.1 ohm; I(VCCO) is the current of vvcco alone.
-* Every source ramps from 0 in 1 ns; each run sets the level with alter.
-Vvcc svcc 0 pwl(0 0 1n 1.1)
+* Each run sets the level with alter, from time 0, so that it starts from a converged
+* operating point at full supply.
+Vvcc svcc 0 pwl(0 1.1 1n 1.1)
 Rvcc svcc vcc 0.1
-Vvcco svcco 0 pwl(0 0 1n 1.1)
+Vvcco svcco 0 pwl(0 1.1 1n 1.1)
 Rvcco svcco vcco 0.1
-* IREF: 100 uA from the system's bias generator, which ramps with the rail, 1 Mohm in parallel
-Iiref 0 iref pwl(0 0 1n 100u)
-Riref iref 0 1meg
+* IREF: the system's bias generator, a 1:1 PMOS mirror on VCC with 100 uA in its diode
+Iiref irefd 0 dc 100u
+Xsrc iref irefd vcc iref_source
 {pins}\
 * VDET and VDREF into 1 Mohm, as a DC reader
 Rvdet vdet 0 1meg
@@ -211,6 +211,13 @@ Rd0 sd0 d0 1k
 _ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|"
                     r"no such (command|vector)|is not a valid .* line|^\s*undefined parameter|unable to open|"
                     r"cannot open|^\s*too (few|many) parameters for subcircuit|unknown subckt")
+# d_cosim's Icarus shim prints "Error: time reversal (a->b) in Icarus Shim VPI!" and goes on
+# when the analog solver rejects a step after the logic has run to its end: the logic then
+# leads the analog time by a - b seconds. A lead under LEAD_LIMIT moves no edge that the
+# tester or trimseq sees by more than one co-simulated step, so such lines are counted in
+# the report; a longer lead voids the run.
+_REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+LEAD_LIMIT = COSIM_STEP
 _MEASURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s+from=")
 
 # ngspice's own crashes, seen about once in 200 runs here: 'internal error -- bus error', and
@@ -222,7 +229,7 @@ _DONE = re.compile(r"(?m)^tester: done at (\S+) ns: code (\S+)\s*$")
 Answer = namedtuple("Answer", "number time code compare")
 StepReading = namedtuple("StepReading", "code current compare edge sample settle")
 Plan = namedtuple("Plan", "search_end trim_window supply_step run_window stop")
-Trim = namedtuple("Trim", "code steps done plan readings trimmed at_27 cold hot check problems sequence")
+Trim = namedtuple("Trim", "code steps done plan readings trimmed at_27 cold hot check problems sequence reversals")
 
 
 class BenchError(RuntimeError):
@@ -250,8 +257,8 @@ def point_lines(n, vdd, temp, levels):
 
     levels gives the alter line of each D pin's source, d3 first.
     """
-    lines = [f"alter @vvcc[pwl] = [ 0 0 1e-9 {vdd:g} ]",
-             f"alter @vvcco[pwl] = [ 0 0 1e-9 {vdd:g} ]", *levels,
+    lines = [f"alter @vvcc[pwl] = [ 0 {vdd:g} 1e-9 {vdd:g} ]",
+             f"alter @vvcco[pwl] = [ 0 {vdd:g} 1e-9 {vdd:g} ]", *levels,
              f"option temp={temp:g}", TRAN]
 
     # Average window and halves
@@ -268,7 +275,10 @@ def control(points):
     """The .control block that measures each point in turn on the static bench, in one ngspice run."""
     lines = [".control", "set num_threads=1", "save vvcco#branch vvcc#branch iref"]
     for n, (code, vdd, temp) in enumerate(points):
-        levels = [f"alter @vd{bit}[pwl] = [ 0 0 1e-9 {vdd if code >> bit & 1 else 0:g} ]" for bit in range(BITS - 1, -1, -1)]
+        levels = []
+        for bit in range(BITS - 1, -1, -1):
+            level = vdd if code >> bit & 1 else 0
+            levels.append(f"alter @vd{bit}[pwl] = [ 0 {level:g} 1e-9 {level:g} ]")
         lines += [f"* point {n}: code {code:04b}, {vdd:g} V, {temp:g} C", *point_lines(n, vdd, temp, levels), "destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
@@ -301,7 +311,7 @@ def cosim_control(schedule, vdd):
     # Step the rails to the run's supply
     if schedule.supply_step is not None:
         step = schedule.supply_step
-        pwl = f"[ 0 0 1e-9 {TRIM_VDD:g} {step:g} {TRIM_VDD:g} {step + 1e-9:g} {vdd:g} ]"
+        pwl = f"[ 0 {TRIM_VDD:g} 1e-9 {TRIM_VDD:g} {step:g} {TRIM_VDD:g} {step + 1e-9:g} {vdd:g} ]"
         lines += [f"alter @vvcc[pwl] = {pwl}", f"alter @vvcco[pwl] = {pwl}"]
 
     # Search and write the waveform
@@ -334,7 +344,7 @@ def read_log(text, count):
 
     Raises BenchError if the log holds an error or misses a value.
     """
-    errors = [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+    errors = [line.strip() for line in text.splitlines() if _ERROR.search(line) and not _REVERSAL.search(line)]
     if errors:
         raise BenchError(f"ngspice reported: {errors[0][:160]}")
 
@@ -347,6 +357,12 @@ def read_log(text, count):
         i_vcco, i_vcc, v_iref, early, late = -values[0], -values[1], values[2], -values[3], -values[4]
         readings.append(Reading(i_vcco, i_vcc, v_iref, late - early))
     return readings
+
+
+def reversals(text):
+    """The count of the Icarus shim's time reversals in a log, and the logic's longest lead, in s."""
+    leads = [float(a) - float(b) for a, b in _REVERSAL.findall(text)]
+    return len(leads), max(leads, default=0.0)
 
 
 def read_answers(text):
@@ -697,6 +713,12 @@ class CosimBench(Bench):
         except (BenchError, ValueError) as error:
             raise BenchError(f"{error} ({self.folder / 'trim_cosim.log'})") from None
 
+        # Bound the logic's lead over the analog time
+        count, lead = reversals(text)
+        if lead > LEAD_LIMIT:
+            raise BenchError(f"the logic led the analog time by {lead * 1e9:.3g} ns, more than "
+                             f"{LEAD_LIMIT * 1e9:g} ns ({self.folder / 'trim_cosim.log'})")
+
         # Read the code at the end
         code = pin_code([wave[f"v(d{bit})"][-1] for bit in range(BITS - 1, -1, -1)], wave["v(svcc)"][-1])
         problems = check_compares(steps)
@@ -727,7 +749,7 @@ class CosimBench(Bench):
         if schedule.run_window:
             readings[trimmed] = window_reading(wave, schedule.run_window)
         return Trim(code, steps, done, schedule, readings, readings[trimmed], at_27,
-                    readings[later[1]], readings[later[2]], check, problems, sequence)
+                    readings[later[1]], readings[later[2]], check, problems, sequence, (count, lead))
 
 
 def _environment(name):
@@ -757,6 +779,8 @@ def report(trim, vdd, temp, corner):
     lines += [f"  {p.code:04b} {p.vdd:g} {p.temp:g}: {r.i_vcco * 1e3:.5f} {r.i_vcc * 1e3:.5f} {r.v_iref:.4f} {r.settle * 1e6:.3f}"
               for p, r in trim.readings.items()]
     lines.append(f"static bench at 1.1 V and 27 C: {trim.check * 1e3:.5f} mA")
+    lines.append(f"time reversals in the Icarus shim: {trim.reversals[0]}, the logic's longest lead "
+                 f"{trim.reversals[1] * 1e9:.3g} ns (limit {LEAD_LIMIT * 1e9:g} ns)")
     lines += [f"problem: {problem}" for problem in trim.problems]
     lines += [f"sequence: {problem}" for problem in trim.sequence]
     return lines

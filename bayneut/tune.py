@@ -194,7 +194,7 @@ xldp cp op ind_q15 L={ld} RDC=0.05
 xldn cn on ind_q15 L={ld} RDC=0.05
 {xrbt}
 xwire ip in bp bn cp cn op on cip cin cbp cbn ccp ccn cop con core_wiring
-xcore cip cin cbp cbn ccp ccn cop con iref itrim vbo vbd vcc 0 core
+xcore cip cin cbp cbn ccp ccn cop con iref ng itrim vbo vbd vcc 0 core
 lbp vbo ip 1
 lbn vbo in 1
 lcp vcc op 1
@@ -202,7 +202,7 @@ lcn vcc on 1
 .nodeset v(op)=1.1 v(on)=1.1 v(vbo)=0.88 v(ip)=0.88 v(in)=0.88
 """,
     "drv": """xdrv ip in op on 0 driver
-xcore xbp xbn xbp xbn xcp xcn xcp xcn iref itrim vbo vbd vcc 0 core
+xcore xbp xbn xbp xbn xcp xcn xcp xcn iref ng itrim vbo vbd vcc 0 core
 lxbp vbo xbp 1
 lxbn vbo xbn 1
 lxcp vcc xcp 1
@@ -230,8 +230,8 @@ def stage_deck(condition: str, stage: str, core: Path) -> str:
         raise TuneError(f"tune: {error}") from None
     lines = [corners.header(name, temp=temp)]
     lines += [f'.include "{c}"' for c in cells]
-    lines += [f'.include "{ROOT / "spice" / "passives.spice"}"', f'.include "{ROOT / "spice" / "wiring.spice"}"',
-              ".param " + " ".join(f"dbit{i}={b}" for i, b in enumerate(bits)),
+    lines += [f'.include "{ROOT / "spice" / name}"' for name in ("passives.spice", "wiring.spice", "iref_source.spice")]
+    lines += [".param " + " ".join(f"dbit{i}={b}" for i, b in enumerate(bits)),
               DUT[stage].replace("{lg}", top["lg"]).replace("{ld}", top["ld"]).replace("{xrbt}", damping)]
     return "\n".join(lines) + "\n" + STAGE_DECK.read_text()
 

@@ -109,7 +109,8 @@ def deck(corner: str, die: int, core: Path = EXTRACTED, code: int = CODE) -> str
     """The cut chain between its ports at a corner and mismatch die (0: the nominal die)."""
     lines = [corners.header(corner, die=die)]
     lines += [f'.include "{path}"' for path in cells(core)]
-    lines += [f'.include "{ROOT / "spice" / "passives.spice"}"', cut_top(tune.TOP.read_text())]
+    lines += [f'.include "{ROOT / "spice" / name}"' for name in ("passives.spice", "iref_source.spice")]
+    lines.append(cut_top(tune.TOP.read_text()))
 
     # Feed it as the harness does, at a fixed code
     lines += list(model.SUPPLIES)

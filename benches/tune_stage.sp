@@ -1,13 +1,13 @@
 * one stage as a four-port at its bias
 vsupcc vccs 0 dc {vdd}
 rfeedcc vccs vcc 0.1
-iiref vccs iref dc 100u
-riref iref 0 1meg
+iiref irefd 0 dc 100u
+xsrc iref irefd vcc iref_source
 vd3 d3 0 {dbit0*vdd}
 vd2 d2 0 {dbit1*vdd}
 vd1 d1 0 {dbit2*vdd}
 vd0 d0 0 {dbit3*vdd}
-xdac d3 d2 d1 d0 iref itrim 0 trimdac
+xdac d3 d2 d1 d0 ng itrim vcc 0 trimdac
 
 * ports
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50

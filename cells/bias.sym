@@ -14,6 +14,9 @@ L 4 80 -20 80 80 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=iref dir=in}
 L 7 -100 0 -80 0 {}
 T {@@iref} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=ng dir=out}
+L 7 100 40 80 40 {}
+T {@@ng} 75 34 0 1 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=itrim dir=inout}
 L 7 -100 20 -80 20 {}
 T {@@itrim} -75 14 0 0 0.2 0.2 {}

@@ -14,6 +14,7 @@ C {devices/iopin.sym} -400 -450 0 0 {name=p6 lab=cn}
 C {devices/iopin.sym} -400 -420 0 0 {name=p7 lab=outp}
 C {devices/iopin.sym} -400 -390 0 0 {name=p8 lab=outn}
 C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=iref}
+C {devices/opin.sym} -400 -345 0 0 {name=p15 lab=ng}
 C {devices/iopin.sym} -400 -330 0 0 {name=p10 lab=itrim}
 C {devices/opin.sym} -400 -300 0 0 {name=p11 lab=vbo}
 C {devices/opin.sym} -400 -270 0 0 {name=p12 lab=vbd}
@@ -32,6 +33,7 @@ C {devices/lab_pin.sym} -80 160 0 0 {name=l9 lab=gnd}
 C {bias.sym} 400 0 0 0 {name=xbias}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l10 lab=iref}
 C {devices/lab_pin.sym} 300 20 0 0 {name=l11 lab=itrim}
+C {devices/lab_pin.sym} 500 40 0 1 {name=l16 lab=ng}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l12 lab=vbo}
 C {devices/lab_pin.sym} 500 20 0 1 {name=l13 lab=vbd}
 C {devices/lab_pin.sym} 300 40 0 0 {name=l14 lab=vcc}

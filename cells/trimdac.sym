@@ -23,15 +23,18 @@ T {@@d1} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=d0 dir=in}
 L 7 -100 60 -80 60 {}
 T {@@d0} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=iref dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=ng dir=in}
 L 7 -100 80 -80 80 {}
-T {@@iref} -75 74 0 0 0.2 0.2 {}
+T {@@ng} -75 74 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=itrim dir=inout}
 L 7 100 0 80 0 {}
 T {@@itrim} 75 -6 0 1 0.2 0.2 {}
-B 5 97.5 17.5 102.5 22.5 {name=gnd dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=vcc dir=inout}
 L 7 100 20 80 20 {}
-T {@@gnd} 75 14 0 1 0.2 0.2 {}
+T {@@vcc} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=gnd dir=inout}
+L 7 100 40 80 40 {}
+T {@@gnd} 75 34 0 1 0.2 0.2 {}
 T {@symname} -60 105 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}
 T {binary-weighted trim sinks} -60 125 0 0 0.15 0.15 {}

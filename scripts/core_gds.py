@@ -51,6 +51,12 @@ def netlist():
     return devices
 
 
+def ports():
+    """The bias cell's ports, which the core takes out as pins."""
+    text = (ROOT / "build/netlist/core.spice").read_text()
+    return next(line.split()[2:] for line in text.splitlines() if line.startswith(".subckt bias "))
+
+
 def um(value):
     """A SPICE length in um."""
     scale = {"u": 1, "n": 1e-3, "p": 1e-6}
@@ -201,10 +207,12 @@ class Drawing:
 
 # Parts
 
-def mos(model, finger, length, fingers, drain, gate, source, bulk, tallest):
+def mos(model, finger, length, fingers, drain, gate, source, bulk, tallest, body):
     """One kit MOS PCell: sources strapped down, drains up, gates through a poly bar below.
 
     The body tap runs above the tallest device of the row, so that all taps of a row line up.
+    Taps on body, the row's commonest bulk, share a bar through them. A PMOS on another bulk
+    has a well of its own, its tap strapped up to a bar.
     """
     name = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV"}[model]
     pitch = length + 0.38
@@ -240,17 +248,18 @@ def mos(model, finger, length, fingers, drain, gate, source, bulk, tallest):
             d.pcell("ptap1", x0 - 1.0, tap_y, w=f"{last - x0 + 1.0:.2f}u", l="0.78u")
             height, mid = 0.78, tap_y + 0.39
         d.via1(x0 - 0.6, mid, m1_wide=False)
-        pins.append((x0 - 0.6, mid, bulk, "at"))
+        pins.append((x0 - 0.6, mid, bulk, "at" if bulk == body else "above"))
         return max(box.right, last) + 0.5, tap_y + height + 0.4, pins
     return draw
 
 
-def resistor(width, length, one, two):
-    """One kit rppd PCell, its first end below and its second above."""
+def resistor(model, width, length, one, two):
+    """One kit rppd or rhigh PCell, its first end below and its second above."""
     def draw(d, x, y):
-        box = d.pcell("rppd", x, y, w=f"{width}u", l=f"{length}u", b=0)
+        box = d.pcell(model, x, y, w=f"{width}u", l=f"{length}u", b=0)
         pins = []
-        for cx in (x + 0.4, x + width - 0.4):
+        # Contact a narrow head once, at its middle
+        for cx in (x + 0.4, x + width - 0.4) if width >= 1.0 else (x + width / 2,):
             d.via1(cx, y - 0.28, m1_wide=False)
             d.via1(cx, y + length + 0.28, m1_wide=False)
             pins += [(cx, y - 0.28, one, "below"), (cx, y + length + 0.28, two, "above")]
@@ -512,15 +521,16 @@ def main():
             letter = "r" if dev["cell"] == "bias" else "ab"[dev["name"][2] == "b"]
             hbt[letter] += 1
             hbt_nets[letter] = (dev["nets"][0], dev["nets"][1])
-        elif model == "rppd":
-            part = resistor(um(dev["w"]), um(dev["l"]), dev["nets"][0], dev["nets"][1])
+        elif model in ("rppd", "rhigh"):
+            part = resistor(model, um(dev["w"]), um(dev["l"]), dev["nets"][0], dev["nets"][1])
             (damping if um(dev["w"]) > 20 else ballast).append(part)
         elif dev["cell"] == "outstage":
             kind = "cneu" if model == "cap_cmim" else dev["name"][:2].lower()
             rf[kind][dev["name"][-1]] = dict(w=um(dev["w"]), l=um(dev["l"]), nets=dev["nets"][:2])
         elif model == "cap_cmim":
             for _ in range(int(dev.get("m", 1))):
-                decoupling.append(mim(um(dev["w"]), um(dev["l"]), dev["nets"][0], dev["nets"][1]))
+                part = mim(um(dev["w"]), um(dev["l"]), dev["nets"][0], dev["nets"][1])
+                decoupling.append((um(dev["w"]) + 1.2, part))
 
     # Split MOS arrays into row pieces
     rows = []
@@ -536,11 +546,21 @@ def main():
         for width, piece in pieces + [(math.inf, None)]:
             if row and (piece is None or used + width > ROW_WIDTH):
                 tallest = max(args[1] for args in row)
-                rows.append([mos(*args, tallest) for args in row])
+                bulks = [args[7] for args in row]
+                body = max(bulks, key=bulks.count)
+                rows.append([mos(*args, tallest, body) for args in row])
                 row, used = [], 0.0
             row.append(piece)
             used += width + GAP
-    rows += [decoupling, damping, ballast]
+    # Fill rows of capacitors about as wide as the MOS rows
+    caps, used = [], math.inf
+    for width, part in decoupling:
+        if used + width > ROW_WIDTH:
+            caps.append([])
+            used = 0.0
+        caps[-1].append(part)
+        used += width + GAP
+    rows += caps + [damping, ballast]
 
     # Stack the rows upwards
     y = 0.0
@@ -553,8 +573,7 @@ def main():
 
     # Join the bars and label the bias ports
     trunk_x, spans = d.wire()
-    ports = ["iref", "itrim", "vbo", "vbd", "vcc", "gnd"]
-    for net in ports:
+    for net in ports():
         if net in trunk_x:
             ys = [yy for (n, yy) in spans if n == net]
             d.label("m4", trunk_x[net], max(ys), net)

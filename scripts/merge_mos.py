@@ -11,6 +11,11 @@ from pathlib import Path
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+_[np]mos)\s+(.*)$")
 AREA_KEYS = ("ad", "as", "pd", "ps")
 
+# The extraction names a net inside a schematic instance xbias_rc where the schematic's
+# netlist has xbias.rc. Give it the schematic's name, so that a bench probes the same
+# net on either netlist.
+INNER = re.compile(r"(?<!\S)(x[a-z0-9]+)_(\w+)(?!\S)")
+
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -25,6 +30,7 @@ def merge(lines):
     groups = OrderedDict()
     out = []
     for line in lines:
+        line = INNER.sub(r"\1.\2", line)
         hit = MOS.match(line)
         if not hit:
             out.append(line)

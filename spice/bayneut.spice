@@ -46,12 +46,13 @@ xldn  cn outn ind_q15 L={ld} RDC=0.05
 xrbt  bp bn gnd rsil w=0.5u l=32u m=1 b=0
 * drawn core and its wiring
 xwire inp inn bp bn cp cn outp outn cinp cinn cbp cbn ccp ccn coutp coutn core_wiring
-xcore cinp cinn cbp cbn ccp ccn coutp coutn iref itrim vbo vbd vcc gnd core
+xcore cinp cinn cbp cbn ccp ccn coutp coutn iref ng itrim vbo vbd vcc gnd core
 * output balun
 xbo   outp outn vcco rfout gnd nbo_ct balun_q15 LP={lpo} LS={lso} KM={kmo} KH=0 RDCP={lpo*1e9} RDCS={lso*1e9}
 xcpo  outp outn cap_cmim w={sqrt(cpo/1.5e-3)} l={sqrt(cpo/1.5e-3)} m=1
 xcso  rfout gnd cap_cmim w={sqrt(cso/1.5e-3)} l={sqrt(cso/1.5e-3)} m=1
 * detector and trim DAC
+* The DAC's sinks take the input's gate line ng, which the core brings out beside IREF.
 xdet  outp outn vdet vdref vcc gnd detector
-xdac  d3 d2 d1 d0 iref itrim gnd trimdac
+xdac  d3 d2 d1 d0 ng itrim vcc gnd trimdac
 .ends bayneut

@@ -34,3 +34,11 @@ def test_a_device_with_m_or_a_garbled_size_fails():
         merge_mos.merge([FINGER.format(n=0, d="a", s="vcc", ad=1.0) + " m=2"])
     with pytest.raises(ValueError, match="can't read"):
         merge_mos.merge([FINGER.format(n=0, d="a", s="vcc", ad="x1")])
+
+
+def test_inner_nets_take_the_schematic_names():
+    lines = [".subckt core iref vcc gnd", FINGER.format(n=0, d="xbias_rc", s="vcc", ad=1.0),
+             "C1 xbias_rc gnd 2f", "R1 X2_a gnd 1", ".ends"]
+    text, _, _ = merge_mos.merge(lines)
+    assert text[1].startswith("X0 xbias.rc g vcc vcc ")
+    assert "C1 xbias.rc gnd 2f" in text and "R1 X2_a gnd 1" in text

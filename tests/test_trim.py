@@ -9,10 +9,10 @@ import numpy as np
 import pytest
 
 from bayneut import trim
-from bayneut.trim import (LSB, THRESHOLD, WAVE_COLUMNS, Answer, Bench, BenchError, Point, check_compares,
+from bayneut.trim import (LEAD_LIMIT, LSB, THRESHOLD, WAVE_COLUMNS, Answer, Bench, BenchError, Point, check_compares,
                           check_sequence, check_trim,
                           compile_logic, control, cosim_control, iq_drift_pct, iq_err_pct, iq_pre_err_pct,
-                          patch_header, pin_code, plan, read_answers, read_log, read_steps,
+                          patch_header, pin_code, plan, read_answers, read_log, read_steps, reversals,
                           read_wave, search, settle_time, window_reading)
 
 MA = 1e-3
@@ -154,7 +154,7 @@ def test_header_gets_27_c_and_1_1_v():
 
 def test_control_sets_each_bit_on_its_own_pin():
     text = control([Point(0b1010, 1.045, 125)])
-    levels = dict(re.findall(r"alter @(v\w+)\[pwl\] = \[ 0 0 1e-9 (\S+) \]", text))
+    levels = dict(re.findall(r"alter @(v\w+)\[pwl\] = \[ 0 (\S+) 1e-9 \2 \]", text))
     assert levels == {"vvcc": "1.045", "vvcco": "1.045", "vd3": "1.045", "vd2": "0", "vd1": "1.045", "vd0": "0"}
     assert "option temp=125\n" in text
 
@@ -234,9 +234,9 @@ def test_plan_steps_the_rails_only_for_a_run_at_27_c_and_another_supply():
 
 
 def test_cosim_control_steps_the_rails_and_writes_the_waveform():
-    text = cosim_control(plan(1.155, 27.0), 1.155)
+    text = cosim_control(plan(1.155, 27.0, wait=160e-9), 1.155)
     assert "set xtrtol=7\n" in text
-    assert "alter @vvcco[pwl] = [ 0 0 1e-9 1.1 1.48e-06 1.1 1.481e-06 1.155 ]" in text
+    assert "alter @vvcco[pwl] = [ 0 1.1 1e-9 1.1 1.48e-06 1.1 1.481e-06 1.155 ]" in text
     assert "wrdata trim_wave.txt i_vcco i_vcc v(iref) v(svcc) v(d3) v(d2) v(d1) v(d0)" in text
     assert len(re.findall(r"(?m)^tran ", text)) == 1
     assert "pwl" not in cosim_control(plan(1.1, 27.0), 1.1)
@@ -516,3 +516,14 @@ def test_a_crashed_run_starts_again_and_three_crashes_fail(tmp_path, monkeypatch
     crash_until = 99
     with pytest.raises(BenchError, match="stalled or crashed on all 3 attempts"):
         trim._ngspice(tmp_path, "deck", "* deck\n")
+
+
+def test_shim_time_reversals_are_counted_and_bounded():
+    text = (Path(__file__).parent / "cases" / "cosim_reversal.log").read_text()
+    assert read_log(text, 0) == []
+    count, lead = reversals(text)
+    assert count == 2 and lead == pytest.approx(0.6e-9, rel=1e-6)
+    assert lead < LEAD_LIMIT
+    assert reversals("Error: time reversal (3e-07->2.9e-07) in Icarus Shim VPI!\n")[1] > LEAD_LIMIT
+    with pytest.raises(BenchError):
+        read_log(text + "Error: something else went wrong\n", 0)
