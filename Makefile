@@ -81,7 +81,9 @@ corners: $(BUILT)
 mc: $(BUILT)
 	$(call sim,sp --corner $(MC_SP_CORNERS) --samples 20,$(RUNS)/mc_sp)
 	$(call sim,trim --samples 20,$(RUNS)/mc_trim)
-	$(PY) scripts/records.py mc $(RUNS)/mc_sp $(RUNS)/mc_trim
+	$(call sim,dc --corner slow_cold --samples 20,$(RUNS)/mc_dc)
+	$(call sim,codestep --corner tt --samples 20,$(RUNS)/mc_codestep)
+	$(PY) scripts/records.py mc $(RUNS)/mc_sp $(RUNS)/mc_trim $(RUNS)/mc_dc $(RUNS)/mc_codestep
 
 # Run the crossings outside CI. Each is its own run, so `make -j 2 crossings JOBS=1` runs two at once.
 crossings: $(BUILT) $(CROSSINGS:%=crossing-%)

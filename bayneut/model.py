@@ -569,7 +569,7 @@ def bias_fixture(folder, bench_folder, header, netlist):
     fixture = Path(folder) / "bias_fixture.spice"
     fixture.write_text("* bayneut without its driver and detector, written by bayneut.model\n" +
                        edited_top(TOP.read_text(), "bayneut", drop=BIAS_FIXTURE_DROPS))
-    return trim.Bench(bench_folder, header, netlist, (PASSIVES, WIRING, fixture))
+    return trim.Bench(bench_folder, header, netlist, (PASSIVES, WIRING, IREF_SOURCE, fixture))
 
 
 def bias_points():
@@ -606,7 +606,7 @@ def run():
 
     # Trim this die at 27 C and 1.1 V on the transistors
     print("model: trim search on the transistors", file=sys.stderr, flush=True)
-    bench = trim.Bench(folder / "trim", header, netlist, (PASSIVES, WIRING, TOP))
+    bench = trim.Bench(folder / "trim", header, netlist, (PASSIVES, WIRING, IREF_SOURCE, TOP))
     code, trace = trim.search(lambda trial: bench.current(trim.Point(trial, trim.TRIM_VDD, trim.TRIM_TEMP)))
     report.append(f"trim code {code:04b} ({code}); steps " +
                   ", ".join(f"{s.code:04b} {s.current * 1e3:.4f} mA" for s in trace))

@@ -102,9 +102,12 @@ SPICE = ("spice/passives.spice", "spice/wiring.spice", "spice/iref_source.spice"
 VERILOG = ("rtl/trimseq.sv", "benches/trim_tester.v")
 TOP = "trim_cosim"
 
-# Ramp, settle, then average
+# Settle, then average. A point whose sources ramp from 0 takes the longer transient, since
+# the bias loop's filter takes several hundred ns to charge from 0.
 TRAN = "tran 0.1n 300n 0 1n"
 WINDOW = (200e-9, 300e-9)
+RAMPED_TRAN = "tran 0.1n 1000n 0 1n"
+RAMPED_WINDOW = (900e-9, 1000e-9)
 
 # Let the co-simulated transient take steps of up to 2 ns, which moves its currents by under
 # 0.0001 % and the settling by 0.3 ns against 1 ns steps, and halves its time
@@ -252,17 +255,20 @@ def patch_header(text, vdd=TRIM_VDD, temp=TRIM_TEMP):
     return "\n".join(lines) + "\n"
 
 
-def point_lines(n, vdd, temp, levels):
+def point_lines(n, vdd, temp, levels, ramp=False):
     """The .control lines that measure point n: rails, temperature, one transient and its averages.
 
-    levels gives the alter line of each D pin's source, d3 first.
+    levels gives the alter line of each D pin's source, d3 first. The rails start at their
+    level, or at 0 with ramp.
     """
-    lines = [f"alter @vvcc[pwl] = [ 0 {vdd:g} 1e-9 {vdd:g} ]",
-             f"alter @vvcco[pwl] = [ 0 {vdd:g} 1e-9 {vdd:g} ]", *levels,
-             f"option temp={temp:g}", TRAN]
+    start = 0 if ramp else vdd
+    lines = [f"alter @vvcc[pwl] = [ 0 {start:g} 1e-9 {vdd:g} ]",
+             f"alter @vvcco[pwl] = [ 0 {start:g} 1e-9 {vdd:g} ]", *levels,
+             f"option temp={temp:g}", RAMPED_TRAN if ramp else TRAN]
 
     # Average window and halves
-    start, stop, middle = WINDOW[0], WINDOW[1], sum(WINDOW) / 2
+    window = RAMPED_WINDOW if ramp else WINDOW
+    start, stop, middle = window[0], window[1], sum(window) / 2
     lines += [f"meas tran ivcco_{n} avg i(vvcco) from={start:g} to={stop:g}",
               f"meas tran ivcc_{n} avg i(vvcc) from={start:g} to={stop:g}",
               f"meas tran viref_{n} avg v(iref) from={start:g} to={stop:g}",
@@ -271,28 +277,34 @@ def point_lines(n, vdd, temp, levels):
     return lines
 
 
-def control(points):
-    """The .control block that measures each point in turn on the static bench, in one ngspice run."""
+def control(points, ramp=False):
+    """The .control block that measures each point in turn on the static bench, in one ngspice run.
+
+    Every source starts at its level, so that each transient starts from an operating point
+    at full supply, or with ramp rises from 0 in 1 ns.
+    """
     lines = [".control", "set num_threads=1", "save vvcco#branch vvcc#branch iref"]
     for n, (code, vdd, temp) in enumerate(points):
         levels = []
         for bit in range(BITS - 1, -1, -1):
             level = vdd if code >> bit & 1 else 0
-            levels.append(f"alter @vd{bit}[pwl] = [ 0 {level:g} 1e-9 {level:g} ]")
-        lines += [f"* point {n}: code {code:04b}, {vdd:g} V, {temp:g} C", *point_lines(n, vdd, temp, levels), "destroy all"]
+            levels.append(f"alter @vd{bit}[pwl] = [ 0 {0 if ramp else level:g} 1e-9 {level:g} ]")
+        lines += [f"* point {n}: code {code:04b}, {vdd:g} V, {temp:g} C", *point_lines(n, vdd, temp, levels, ramp),
+                  "destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
 def plan(vdd, temp, wait=WAIT):
     """The times of the co-simulated transient, in s, for a run at vdd and temp.
 
-    trimseq takes six clocks a step besides the tester's wait, and the search ends five clocks
-    before search_end, which leaves its last code change time to settle. The trimmed code is
+    trimseq takes six clocks a step besides the tester's wait, and the search ends twenty
+    clocks before search_end, which leaves its last code change time to settle within
+    SAME_DIE. The trimmed code is
     averaged over trim_window at 1.1 V. A run at 27 C and another supply then steps both rails
     at supply_step and averages again over run_window; other runs measure their own point in
     a transient of its own.
     """
-    search_end = START + BITS * (wait + 6 * CLOCK) + 5 * CLOCK
+    search_end = START + BITS * (wait + 6 * CLOCK) + 20 * CLOCK
     trim_window = (search_end, search_end + HOLD)
     if temp == TRIM_TEMP and vdd != TRIM_VDD:
         step = trim_window[1]
@@ -646,12 +658,32 @@ class Bench:
 
             # Keep the circuit text below the title the same in every run, so that each run
             # draws the same mismatch from the header's seed. Only the .control block differs.
-            text = _ngspice(self.folder, name, f"* Trim bench (bayneut.trim): {purpose}\n{self.circuit}{control(new)}")
             try:
+                text = _ngspice(self.folder, name, f"* Trim bench (bayneut.trim): {purpose}\n{self.circuit}{control(new)}")
                 self.readings.update(zip(new, read_log(text, len(new))))
             except BenchError as error:
-                raise BenchError(f"{error} ({self.folder / name}.log)") from None
+                # Take each point again in a run of its own, and ramp its sources from 0 if
+                # that fails too, since on some dies the operating point at full supply and
+                # 125 C fails
+                print(f"trim: {error} ({self.folder / name}.log); each point again in a run of its own",
+                      file=sys.stderr, flush=True)
+                for point in new:
+                    try:
+                        self.readings[point] = self._alone(point, False)
+                    except BenchError as alone:
+                        print(f"trim: {alone}; ramped from 0", file=sys.stderr, flush=True)
+                        self.readings[point] = self._alone(point, True)
         return [self.readings[point] for point in points]
+
+    def _alone(self, point, ramp):
+        self.runs += 1
+        name = f"trim_run{self.runs}"
+        purpose = f"code {point.code:04b} at {point.vdd:g} V, {point.temp:g} C" + (", ramped from 0" if ramp else "")
+        text = _ngspice(self.folder, name, f"* Trim bench (bayneut.trim): {purpose}\n{self.circuit}{control([point], ramp)}")
+        try:
+            return read_log(text, 1)[0]
+        except BenchError as error:
+            raise BenchError(f"{error} ({self.folder / name}.log)") from None
 
     def current(self, point):
         return self.measure([point])[0].i_vcco

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -30,22 +31,43 @@ class YieldError(RuntimeError):
     pass
 
 
-def read_spread(text, corner):
-    """(mean, sigma) in % of iq_pre_err_pct at a corner, from the mc record's trim table at 27 C."""
-    section = re.search(rf"(?ms)^trim at {re.escape(corner)} temp=27, \d+ dies\n-+\n(.*?)(?=^\S[^\n]*\n-+\n|\Z)", text)
+# Each die's spread: its current at code 1000 before the trim (mean, sigma in %), its bit
+# weights (sigma of each in LSB, bit 0 first) and its supply sensitivity (sigma in % over
+# 1.045 to 1.155 V)
+Spread = namedtuple("Spread", "current bits supply")
+
+BITS_PLACE = "codestep at tt"
+SUPPLY_PLACE = "dc at slow_cold"
+
+
+def read_figure(text, place, figure):
+    """(mean, sigma) of a figure in the mc record's table for a bench at a place, such as 'trim at tt temp=27'."""
+    section = re.search(rf"(?ms)^{re.escape(place)}, \d+ dies\n-+\n(.*?)(?=^\S[^\n]*\n-+\n|\Z)", text)
     if not section:
-        raise YieldError(f"{MC_RECORD}: no trim table for {corner} at 27 C")
-    row = re.search(r"(?m)^\s*\* - iq_pre_err_pct\n((?:\s+- \S+\n){5})", section[1])
+        raise YieldError(f"{MC_RECORD}: no table for {place}")
+    row = re.search(rf"(?m)^\s*\* - {re.escape(figure)}\n((?:\s+- \S+\n){{5}})", section[1])
     if not row:
-        raise YieldError(f"{MC_RECORD}: no iq_pre_err_pct row for {corner}")
+        raise YieldError(f"{MC_RECORD}: no {figure} row for {place}")
     words = [line.split("- ", 1)[1].strip() for line in row[1].splitlines()]
     try:
         mean, sigma = float(words[3]), float(words[4])
     except ValueError:
-        raise YieldError(f"{MC_RECORD}: the iq_pre_err_pct row for {corner} is garbled") from None
+        raise YieldError(f"{MC_RECORD}: the {figure} row for {place} is garbled") from None
     if not (np.isfinite(mean) and np.isfinite(sigma) and sigma > 0):
-        raise YieldError(f"{MC_RECORD}: iq_pre_err_pct at {corner} has mean {mean} and sigma {sigma}")
+        raise YieldError(f"{MC_RECORD}: {figure} at {place} has mean {mean} and sigma {sigma}")
     return mean, sigma
+
+
+def read_spread(text, corner):
+    """(mean, sigma) in % of iq_pre_err_pct at a corner, from the mc record's trim table at 27 C."""
+    return read_figure(text, f"trim at {corner} temp=27", "iq_pre_err_pct")
+
+
+def read_die_spread(text, corner):
+    """A corner's Spread from the mc record."""
+    bits = tuple(read_figure(text, BITS_PLACE, f"bit{k}_lsb")[1] for k in range(trim.BITS))
+    supply = read_figure(text, SUPPLY_PLACE, "iq_dvdd_pct")[1]
+    return Spread(read_spread(text, corner), bits, supply)
 
 
 def environment(folder):
@@ -124,37 +146,53 @@ def model_table(parameters, folder, env):
     return table
 
 
-def dies(table, mean, sigma, rng):
-    """Code and iq_err_pct at each supply end for DIES dies, each a scaled copy of the corner's table."""
-    spread = rng.normal(mean, sigma, DIES)
+def dies(table, spread, rng):
+    """Code and iq_err_pct at each supply end for DIES dies.
+
+    Each die is the corner's table with its own current at code 1000, its own error on each
+    bit's current and its own slope against supply, each drawn from the spread.
+    """
     nominal = table[(8, trim.TRIM_VDD)]
     results = []
-    for x in spread:
+    for _ in range(DIES):
+        x = rng.normal(*spread.current)
+        errors = [rng.normal(0, sigma) / (1 << k) for k, sigma in enumerate(spread.bits)]
+        slope = rng.normal(0, spread.supply)
+
+        def current(code, vdd):
+            base = table[(0, vdd)]
+            bits = sum((table[(1 << k, vdd)] - base) * (1 + errors[k]) for k in range(trim.BITS) if code >> k & 1)
+            return (base + bits) * (1 + slope / 100 * (vdd - trim.TRIM_VDD) / (SUPPLIES[1] - SUPPLIES[0]))
+
         scale = trim.I_TARGET * (1 + x / 100) / nominal
-        code, _ = trim.search(lambda c: scale * table[(c, trim.TRIM_VDD)])
-        errors = [trim.iq_err_pct(scale * table[(code, v)]) for v in SUPPLIES]
-        results.append((x, code, errors))
+        code, _ = trim.search(lambda c: scale * current(c, trim.TRIM_VDD))
+        results.append((x, code, [trim.iq_err_pct(scale * current(code, v)) for v in SUPPLIES]))
     return results
 
 
 def write_record(rows, histogram, spreads, command):
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = ["Record: trim yield on the model", "===============================", "",
-             f"{DIES} dies a corner, each the Verilog-A model's bias at that corner with its current at code 1000 "
-             "drawn from a normal spread, trimmed at 27 C and 1.1 V by the product's four-step search, then read "
-             f"at both supply ends. A die passes at a supply end when its current is within {LIMIT_PCT:g} % of 18 mA.",
+             f"{DIES} dies a corner, each the Verilog-A model's bias at that corner with its current at code 1000, "
+             "the error of each bit's current and its slope against supply drawn from normal spreads, trimmed at "
+             "27 C and 1.1 V by the product's four-step search, then read at both supply ends. A die passes at a "
+             f"supply end when its current is within {LIMIT_PCT:g} % of 18 mA.",
              "", "This record is generated by ``python -m bayneut.trimyield``. Run the command again to renew it "
              "rather than edit it.", "",
              f":Command: ``{command}``", f":Dies: {DIES} a corner, numpy seed {SEED}",
-             ":Spread: mean and sigma of iq_pre_err_pct at 27 C in doc/records/mc.rst",
+             ":Spread: in doc/records/mc.rst, the current from the mean and sigma of iq_pre_err_pct at 27 C at the "
+             f"corner, the bits from the sigma of bit0_lsb to bit3_lsb in the table {BITS_PLACE}, the supply slope "
+             f"from the sigma of iq_dvdd_pct in the table {SUPPLY_PLACE}",
              ":Model: bias fitted at each corner from the bias and DAC fixture of the model bench, on the nominal die, "
              "extracted core", f":Date: {when}", "",
              ".. list-table:: Share within 4 %", "   :header-rows: 1", "",
              "   * - corner", "     - spread mean %", "     - spread sigma %"]
+    lines += ["     - bit sigma LSB", "     - supply sigma %"]
     lines += [f"     - {v:g} V" for v in SUPPLIES] + ["     - worst iq_err_pct"]
     for corner, shares, worst in rows:
-        mean, sigma = spreads[corner]
-        lines += [f"   * - {corner}", f"     - {mean:g}", f"     - {sigma:g}"]
+        mean, sigma = spreads[corner].current
+        lines += [f"   * - {corner}", f"     - {mean:g}", f"     - {sigma:g}",
+                  "     - " + " ".join(f"{s:g}" for s in spreads[corner].bits), f"     - {spreads[corner].supply:g}"]
         lines += [f"     - {share:.1f} %" for share in shares] + [f"     - {worst:.2f}"]
     lines += ["", ".. list-table:: Trimmed codes (dies a code)", "   :header-rows: 1", "", "   * - corner"]
     lines += [f"     - {code}" for code in range(1 << trim.BITS)]
@@ -178,14 +216,14 @@ def main(argv=None):
         for corner in TRIM_CORNERS:
             # Fit the bias at the corner
             print(f"yield: {corner}: bias fixture", flush=True)
-            spreads[corner] = read_spread(text, corner)
+            spreads[corner] = read_die_spread(text, corner)
             folder = OUT / corner
             parameters = bias_parameters(corner, folder)
 
             # Trim the dies on the model
             print(f"yield: {corner}: {DIES} dies on the model", flush=True)
             table = model_table(parameters, folder, env)
-            results = dies(table, *spreads[corner], rng)
+            results = dies(table, spreads[corner], rng)
             shares = [100 * np.mean([errors[k] <= LIMIT_PCT for _, _, errors in results]) for k in range(len(SUPPLIES))]
             worst = max(max(errors) for _, _, errors in results)
             rows.append((corner, shares, worst))

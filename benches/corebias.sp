@@ -1,8 +1,10 @@
 * core bias: the output pair's current from IREF and a fixed trim sink
 * The sink stands for the DAC at code 7 (7 units of IREF/35). Lg and Ld are DC shorts,
-* and the interstage balun's centre tap reaches VBO through the top level's 30 ohm.
+* and the interstage balun's centre tap reaches VBO through the top level's 30 ohm. IREF
+* comes from the benches' PMOS mirror on VCC.
+.include spice/iref_source.spice
 .param isink=20u
-vsup   vs   0 dc {vdd} pwl(0 0 1n {vdd})
+vsup   vs   0 dc {vdd}
 rsup   vs   vcc 0.1
 vcp    vs   cp  dc 0
 vcn    vs   cn  dc 0
@@ -13,10 +15,10 @@ rlgn   bn   inn 0.05
 rctp   bp   vbot 0.1
 rctn   bn   vbot 0.1
 rcmo   vbot vbo 30
-iiref  vcc  iref dc 100u pwl(0 0 1n 100u)
-riref  iref 0 1meg
-itrim  itrim 0 dc {isink} pwl(0 0 1n {isink})
-xcore  inp inn bp bn cp cn outp outn iref itrim vbo vbd vcc 0 core
+iiref  irefd 0 dc 100u
+xsrc   iref irefd vcc iref_source
+itrim  itrim 0 dc {isink}
+xcore  inp inn bp bn cp cn outp outn iref ng itrim vbo vbd vcc 0 core
 .control
 save i(vcp) i(vcn) v(iref)
 tran 0.2n 300n

@@ -51,10 +51,12 @@ Pins
      - common ground
    * - IREF
      - bias input
-     - 100 uA from the system's bias generator; the pin sits near 0.86 V
+     - 100 uA from the system's bias generator, sourced from VCC; the pin sits at 0.31 to
+       0.45 V with 100 uA and at most 0.49 V with 120 uA
    * - D3 to D0
      - static CMOS inputs
-     - trim code, D3 the MSB; the output-stage current rises with code
+     - trim code, D3 the MSB; the output-stage current rises with code; a 200 kohm
+       pull-down inside each pin, so an open pin reads 0
    * - VDET, VDREF
      - DC outputs
      - detector output and its reference; read VDET - VDREF into at least 100 kohm
@@ -72,7 +74,7 @@ Operating conditions
    * - temperature
      - -40 to 125 C
    * - IREF
-     - 100 uA, pin voltage 0.2 to 2.0 V
+     - 100 uA +-20 %, from a source that stays in saturation down to 0.55 V below VCC
    * - D[3:0]
      - 0 or the supply, static after trim
    * - band
@@ -526,8 +528,12 @@ Every binding limit of the specification is met. These items are open or limited
   (6.05 dBm). Keep the output below 4 dBm at fast-process, high-supply conditions.
 - At slow the output reaches 1 dB compression at 1.84 dBm (1.05 dB at 2 dBm out). The
   specification binds compression at tt only, where it is 0.37 dB at 2 dBm out.
-- The bias meets its trim row only with the benches' ideal 100 uA IREF source; the pin
-  sits at 0.86 V at tt, too high for a PMOS-mirror source at the low supply end.
+- The DAC's steering switches drop 19.3 mV at fast at code 1111, over the 10 mV that the
+  project's own row allows. The steps still hold (dnl_lsb 0.043 LSB at fast), since the
+  bias cell's fixed sink has the same switch.
+- The bias loop's pass device MB is in triode at slow_cold (Vds - Vdsat -40 mV with
+  100 uA, -63 mV with 120 uA, at code 1111), because its drain sits at Vbe. The loop
+  still holds the trimmed current within 0.28 % with VCC alone 30 mV low there.
 - The trim sequencer's violation count leaves out the kit's chip-level density rules, which
   the chip's fill meets. KLayout's deck reports 15 density violations on the block alone.
 - The model is fitted at 79 GHz and is for the band's centre, as described above.

@@ -236,29 +236,41 @@ row of ``signoff/pending`` that names the work that covers it.
    * - R24
      - The IREF pin sits at 0.864 to 0.973 V; with a PMOS-mirror source iq_trimmed fails.
      - high
-     - Open: a low-voltage IREF input and a PMOS-mirror source in the benches, in the
-       bias work that follows.
-     - Pending row ``bias-real-reference``.
+     - IREF enters through a PMOS level shifter (MLS) onto the gate of an HV NMOS
+       diode (MN1), so the pin sits a PMOS Vsg below that gate. Every bench, the trim
+       bench and the model bench feed IREF from a 1:1 PMOS mirror of kit devices on VCC
+       (``spice/iref_source.spice``, 80u/2u a side).
+     - Row ``v_iref`` (dc at every corner with IREF 120 uA): at most 0.491 V (slow_cold);
+       0.340 V at tt with 100 uA. iq_trimmed with the PMOS source in the trim bench at
+       every trim corner (``signoff run signoff/bayneut.toml``).
    * - R25
      - The PMOS feeding the reference is in triode at slow_cold.
      - high
-     - Open, with R33.
-     - Pending row ``bias-real-reference``.
+     - The reference's collector current comes from a PMOS diode (MPD) whose copy MPC
+       meets the DAC's sink at itrim; the loop sets the bases through MB (R33).
+     - Rows ``iq_vccdrop`` and ``iq_vccdrop_mc``: I(VCCO) moves at most 0.295 % (fast)
+       with VCC alone 30 mV low, and at most 0.202 % on 20 dies at slow_cold. Row
+       ``sat_margin``: at least 98 mV (slow, IREF 120 uA), R37's devices.
    * - R26
      - The dc bench finds no operating point on die 20 at slow_cold.
      - medium
-     - Open: idle transients from a converged operating point at full supply.
-     - Pending row ``bias-real-reference``.
+     - Every source of the harness and the trim bench sits at its full level from time
+       0, so each transient starts from an operating point at full supply.
+     - dc at slow_cold on 20 dies (row ``iq_vccdrop_mc``, ``make mc``): every die gives
+       its figures.
    * - R27
      - D[3:0] have no pull-down inside the macro.
      - medium
-     - Open: resistor pull-downs on D[3:0].
-     - Pending row ``bias-real-reference``.
+     - A 200 kohm rhigh pull-down on each of D[3:0] inside the DAC.
+     - Row ``d_open``: with D[3:0] open and their sources high, I(VCCO) is within
+       0.0005 % of code 0000's at every corner and on 20 dies at slow_cold.
    * - R28
      - No circuit slip shows that the model follows the circuit.
      - medium
-     - Open: a second circuit fault aimed at the DAC's step row.
-     - Pending row ``fault-second-circuit``.
+     - The fault ``fault-dac-msb-half`` draws the DAC's MSB sink with 4 units. On a
+       patched copy at tt the model bench's bias fit takes i8 from 4.145 to 2.071 mA,
+       and the search ends at 1011 with the current that 0111 gives.
+     - ``[[fault]] fault-dac-msb-half``, caught by row ``dac_steps``.
    * - R29
      - ``make typ`` fails on a fresh clone: no ``build/extracted/core_merged.spice``.
      - medium
@@ -288,8 +300,13 @@ row of ``signoff/pending`` that names the work that covers it.
    * - R33
      - The reference's collector at Vbe leaves its PMOS feed 15 to 95 mV at slow_cold.
      - high
-     - Open: the reference branch budgeted first, its collector held below its base.
-     - Pending row ``bias-real-reference``.
+     - The reference's collector (rc) is held near 0.45 V by the diode MPD, well below
+       its base, so the branch that carries the reference current has 0.55 V across its
+       PMOS. Only the bases' current goes through the loop's pass device MB, whose
+       drain is at Vbe. MB is in triode at slow_cold (pass_margin_mv -63 mV with IREF
+       120 uA at 1111), which lowers the loop's gain only.
+     - dc: sat_margin_mv and pass_margin_mv at every corner; rows ``iq_vccdrop`` and
+       ``iq_vccdrop_mc`` hold the loop's regulation where MB is in triode.
    * - R34
      - A 10 pH wiring estimate can't pass 0.5x and 2x inside a 9 to 20 pH window.
      - high
@@ -303,15 +320,22 @@ row of ``signoff/pending`` that names the work that covers it.
    * - R35
      - A pin at 0.75 V leaves a source on 1.045 V under the 0.3 V it needs.
      - high
-     - Open: the pin at most 0.70 V, with R24.
-     - Pending row ``bias-real-reference``.
+     - The pin at most 0.70 V (R24's fix); the bench's source is 80u/2u a side.
+     - Row ``v_iref``: at most 0.491 V with IREF 120 uA (slow_cold), so the source has
+       at least 0.55 V at 1.045 V; the source's own margin is in sat_margin_mv.
    * - R36
      - The DAC fault of the plan escapes, and no row holds the DAC's step.
      - medium
-     - Open: a row on each bit's weight and the 0111 to 1000 step.
-     - Pending rows ``bias-real-reference`` and ``fault-second-circuit``.
+     - codestep prints each bit's weight and the 0111 to 1000 step in end-point LSB and
+       their worst deviation, dnl_lsb; the DAC's units are 9u/11.25u HV NMOS.
+     - Rows ``dac_steps`` (at most 0.043 LSB, fast) and ``dac_steps_mc`` (at most
+       0.036 LSB on 20 dies at tt); the fault ``fault-dac-msb-half``.
    * - R37
      - "Every MOS saturated" fails in a working circuit.
      - low
-     - Open: the row names the mirror, source and sink devices that carry bias current.
-     - Pending row ``bias-real-reference``.
+     - The dc deck names the mirrors, sources and sinks (MN1, MN2, MPC, MLS, the DAC's
+       four sinks and the IREF source's output) and reads each one's Vds - Vdsat from a
+       replica at its terminals' voltages. Switches are judged by their drop, and the
+       pull-downs are resistors.
+     - Row ``sat_margin`` (at least 98 mV at slow); row ``sw_drop`` (pending: 19.3 mV at
+       fast against 10 mV).

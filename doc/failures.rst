@@ -415,3 +415,50 @@ Detector bench near signoff's time limit
    CI, which signoff starts after the runs of the rows that come first in the limits, at
    about 12.5 minutes. CI took 29 minutes on a clean clone alone on the machine, and 36
    beside another run.
+
+Saturation probes missed the extracted core's inner nets
+   What failed: the dc bench's saturation margins read -270 mV at tt on the extracted core
+   and -128 mV on the schematic for the same circuit, and several measures had failed
+   without voiding the run.
+   Cause: the extraction names a net inside the bias ``xbias_sf`` where the schematic's
+   netlist has ``xbias.sf``, so ``v(xamp.xcore.xbias.sf)`` found no vector. On the
+   schematic, MS2, a switch in triode by design, had been counted as a sink.
+   Fix: ``scripts/merge_mos.py`` gives the extraction's inner nets the schematic's names
+   (pytest ``test_inner_nets_take_the_schematic_names``), and the margin names the
+   mirrors, sources and sinks alone.
+
+ngspice heap crash after an operating point on the extracted core
+   What failed: the first dc deck set its replica devices' terminals with ``alter`` and ran
+   ``op``. ngspice stopped with ``double free detected`` at the next ``reset`` on the
+   extracted core, and with ``malloc_consolidate(): unaligned fastbin chunk`` at an ``op``
+   after a transient. The schematic ran clean.
+   Cause: not traced in ngspice.
+   Fix: the replicas take their terminals from the circuit's nodes through unit-gain
+   voltage sources in the same transient, and their Vds - Vdsat is read at its end. The
+   deck runs no ``op``.
+
+Icarus shim's time reversals voided the trim bench
+   What failed: co-simulated trim runs stopped on ``Error: time reversal (2.5e-07->
+   2.496269946e-07) in Icarus Shim VPI!`` once the bias was fed from the PMOS source.
+   Cause: the shim prints this and goes on when ngspice rejects a time step after the
+   Verilog side has already run to its end, so the logic leads the analog time by the
+   rejected part of the step (0.37 ns here). The bench took every ``error:`` line as fatal.
+   Fix: the bench counts these lines and voids the run only if the lead exceeds one
+   co-simulated step (2 ns). The report gives the count and the longest lead (pytest
+   ``test_shim_time_reversals_are_counted_and_bounded``).
+
+DAC switch drop at fast
+   What failed: ``sw_drop`` (at most 10 mV) reads 19.3 mV at fast at code 1111 (dc bench,
+   extracted core), where itrim sits near 0.7 V and leaves the 40u/0.13u steering switches
+   about 0.45 V of gate drive at -40 C.
+   Attempts: (1) 40u/0.13u a unit, as the bias cell's MS2: 19.3 mV at fast, overshoot 0.019
+   after the 0111 to 1000 step. (2) 80u/0.13u a unit, charge dummies scaled with it:
+   11.2 mV, overshoot 0.16 at fast. (3) 120u/0.13u a unit: 7.9 mV, but the step's
+   overshoot at fast reaches 0.301, over the bias_step limit of 0.3. Each run was
+   ``signoff sim signoff/bayneut.toml dc --corner fast`` and ``codestep --corner fast``.
+   Cause: the unit's drain swings from the dump level (VCC less a threshold) to the steer
+   level when its bit turns on, and a wider switch couples that charge into itrim, the
+   loop's gate node, faster. The drop itself does not move the steps, since MS2 gives the
+   reference branch the same drop (dnl_lsb 0.043 at fast).
+   Fix: none yet. The switches stay at 40u, and the row stays in ``signoff/pending`` with
+   19.3 mV. A dump level held at the steer level would let the switch grow without the kick.

@@ -248,7 +248,9 @@ def mc(args):
                     "Each die is signoff's fixed-seed mismatch sample of the same number. The "
                     "S-parameters are taken at tt, slow, fast and skew_under at each wiring scale "
                     "that a row names there, and the trim at tt, slow, fast and skew_under, each die "
-                    "at the code that its own trim gives at 27 C and 1.1 V.")
+                    "at the code that its own trim gives at 27 C and 1.1 V. The idle currents are "
+                    "taken at slow_cold, where the bias has the least headroom, and the DAC's steps "
+                    "at tt.")
     for result in results:
         text += "\n" + rows_table(result, f"Rows ({result.command.split()[3]})", sampled=True) + "\n"
 

@@ -220,10 +220,10 @@ def test_plain_header_adds_no_parameter(tmp_path):
 
 def test_plan_steps_the_rails_only_for_a_run_at_27_c_and_another_supply():
     at_1045 = plan(1.045, 27.0, wait=160e-9)
-    assert at_1045.search_end == pytest.approx(1420e-9)
-    assert at_1045.trim_window == pytest.approx((1420e-9, 1480e-9))
-    assert at_1045.supply_step == pytest.approx(1480e-9)
-    assert at_1045.run_window == pytest.approx((1630e-9, 1690e-9))
+    assert at_1045.search_end == pytest.approx(1720e-9)
+    assert at_1045.trim_window == pytest.approx((1720e-9, 1780e-9))
+    assert at_1045.supply_step == pytest.approx(1780e-9)
+    assert at_1045.run_window == pytest.approx((1930e-9, 1990e-9))
     assert at_1045.stop > at_1045.run_window[1]
 
     # Measure 1.1 V in the search's window, and other temperatures later
@@ -236,7 +236,7 @@ def test_plan_steps_the_rails_only_for_a_run_at_27_c_and_another_supply():
 def test_cosim_control_steps_the_rails_and_writes_the_waveform():
     text = cosim_control(plan(1.155, 27.0, wait=160e-9), 1.155)
     assert "set xtrtol=7\n" in text
-    assert "alter @vvcco[pwl] = [ 0 1.1 1e-9 1.1 1.48e-06 1.1 1.481e-06 1.155 ]" in text
+    assert "alter @vvcco[pwl] = [ 0 1.1 1e-9 1.1 1.78e-06 1.1 1.781e-06 1.155 ]" in text
     assert "wrdata trim_wave.txt i_vcco i_vcc v(iref) v(svcc) v(d3) v(d2) v(d1) v(d0)" in text
     assert len(re.findall(r"(?m)^tran ", text)) == 1
     assert "pwl" not in cosim_control(plan(1.1, 27.0), 1.1)
@@ -527,3 +527,9 @@ def test_shim_time_reversals_are_counted_and_bounded():
     assert reversals("Error: time reversal (3e-07->2.9e-07) in Icarus Shim VPI!\n")[1] > LEAD_LIMIT
     with pytest.raises(BenchError):
         read_log(text + "Error: something else went wrong\n", 0)
+
+
+def test_control_ramps_every_source_from_zero_when_asked():
+    text = control([Point(0b1000, 1.155, 125)], ramp=True)
+    starts = dict(re.findall(r"alter @(v\w+)\[pwl\] = \[ 0 0 1e-9 (\S+) \]", text))
+    assert starts == {"vvcc": "1.155", "vvcco": "1.155", "vd3": "1.155", "vd2": "0", "vd1": "0", "vd0": "0"}

@@ -14,8 +14,8 @@ output power.
            Q = 15        crossed cap_cmim   c.t. VCC | VBO   |  Cneu + rsil crossed from Lg's   c.t. VCCO   |
            c.t. VBD      + rsil, base rsil                   |  outer node to the far Ld one                +-- detector: VDET, VDREF
                                                              |  base rsil a side
- IREF 100 uA --> bias: HV NMOS mirror -> PMOS mirror -> 4-unit HBT reference -> VBO, VBD (rppd ballast)
- D[3:0] -------> trim DAC: binary-weighted sg13_hv sinks beside the NMOS mirror, current rising with code
+ IREF 100 uA --> bias: PMOS level shift -> HV NMOS mirror (ng) -> loop around a 4-unit HBT reference -> VBO, VBD
+ D[3:0] -------> trim DAC: binary-weighted HV NMOS sinks on ng, rhigh pull-downs, current rising with code
                  drawn core = output stage + bias; baluns, Lg and Ld are lumped Q = 15 models
 ```
 
@@ -236,9 +236,9 @@ others in the table of results) judge the trimmed dies in the sp bench itself.
 | bench | what it measures | figures |
 |---|---|---|
 | sp | .sp from 1 to 200 GHz in 0.5 GHz steps, 50 ohm ports | s21_min_db, s11_max_db, ripple_db, s21_79_db in the band; k_min, b1_min from 1 to 200 GHz |
-| dc | idle currents from a transient | pdc_mw (both supplies and IREF), iq_ma (VCCO), idrv_ma, icc_ma, v_iref, iq_dvdd_pct (trimmed I(VCCO) from 1.045 to 1.155 V) |
+| dc | idle currents from a transient | pdc_mw (both supplies and IREF), iq_ma (VCCO), idrv_ma, icc_ma, v_iref, iq_dvdd_pct (trimmed I(VCCO) from 1.045 to 1.155 V), iq_vccdrop_pct (its change with VCC alone 30 mV low), sat_margin_mv (least Vds - Vdsat of the bias's mirrors, sources and sinks at codes 0000 and 1111), pass_margin_mv (the same for the loop's pass device MB), sw_drop_mv (largest on steering switch drop at 1111), iq_open_err_pct (D[3:0] open against code 0000) |
 | compress | 79 GHz transients at rising drive, 1 dB then 2 dB steps from just below 2 dBm out | gss_db, comp_db at 2 dBm out, vce_2dbm_v there; with `sweep=1` (`make compress`) also op1db_dbm and vce_peak_v at the first level past 1 dB |
-| codestep | D[3:0] from 0111 to 1000 at 400 ns | overshoot (beyond the final current, as a share of the step), settle_ns (to within 10 % of the step), step_ma |
+| codestep | D[3:0] from 0111 to 1000 at 400 ns, then codes 0000, 0001, 0010, 0100 and 1111 each from its own operating point | overshoot (beyond the final current, as a share of the step), settle_ns (to within 10 % of the step), step_ma; bit0_lsb to bit3_lsb and carry_lsb in end-point LSB, lsb_pct, dnl_lsb (their worst deviation from 1, 2, 4, 8 and 1) |
 | cmkick | a 20 ps, 200 uA kick into each stage's bases, in common mode and differentially | cm_decay, the worst late (2.0 to 2.5 ns after) over early peak-to-peak of the kicked stage's collectors |
 | det | six 79 GHz drive levels | vdet_m10dbm_mv, vdet_0dbm_mv, vdet_2dbm_mv (VDET - VDREF at the output power named), vdref_mv |
 | trim | `trimseq` trims one die through d_cosim against the whole circuit, then its current is measured at the run's supply | iq_err_pct (a magnitude), iq_pre_err_pct (at code 1000), iq_drift_pct, code, iq_ma, iq_pre_ma, settle_1000_ns, seq_errors |
@@ -247,8 +247,11 @@ others in the table of results) judge the trimmed dies in the sp bench itself.
 
 Every whole-circuit deck first runs the product's trim at 27 C and 1.1 V and prints
 trim_code, then measures at its own corner. The supplies come from `{vdd}` through
-0.1 ohm, IREF is a 100 uA source with 1 Mohm beside it, and D[3:0] are driven through
-1 kohm with 100 ps edges.
+0.1 ohm, and every source sits at its full level from time 0. IREF comes from the
+system's reference as the macro would see it, a 1:1 PMOS mirror of kit devices on VCC
+(`spice/iref_source.spice`, 80u/2u a side) with 100 uA in its diode (`iref_scale` scales
+it). D[3:0] are driven through 1 kohm (`rdrive`) with 100 ps edges; `vcc_drop` lowers VCC
+alone below VCCO.
 
 ## Trim sequencer
 
