@@ -330,11 +330,11 @@ current at code 1000, so the search reaches a die whose current at code 1000 lie
    * - timing
      - value
    * - settling of the largest step (0000 to 1000) to 0.25 %
-     - 66.7 to 72.9 ns over 20 dies at tt, slow, fast and skew_under
+     - 25.6 to 107.6 ns over 20 dies at tt, slow, fast and skew_under
    * - wait before each compare in the whole-circuit trim bench
-     - 160 ns from the request, about 180 ns from the code's edge
+     - 240 ns from the request, about 260 ns from the code's edge
    * - search in the whole-circuit trim bench
-     - 1.1 us from start to done at 50 MHz
+     - 1.4 us from start to done at 50 MHz
    * - compare threshold
      - 18.24 mA, to be measured to 0.25 %
 

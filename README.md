@@ -160,20 +160,22 @@ line through the array. A Metal3 bar through each row takes the emitters to gnd 
 the base bars from the collector bars. Each base resistor is in line with a base bar of its
 side, just beyond the rows' end, and each Cneu with its series rsil lies beyond the array,
 the p side's above and the n side's below. The reference units sit at row ends, and their
-bias wiring leaves the array sideways. The bias MOS, rppd and MIM are the kit's PCells,
-every bias net leaves its row on a Metal3 bar, and bars of one net meet on a Metal4 trunk
-at the left.
+bias wiring leaves the array sideways. The bias MOS, rppd, rhigh and MIM are the kit's
+PCells, every bias net leaves its row on a Metal3 bar, and bars of one net meet on a Metal4
+trunk at the left. The level shifter MLS, whose body is its source (ng), sits in an n-well
+of its own at the start of the first PMOS row, and the capacitors fill two rows no wider
+than the transistor rows.
 
 | figure | value |
 |---|---|
-| area | 49,320 um2 (196 by 251 um) |
+| area | 59,568 um2 (195 by 306 um) |
 | DRC (kit deck) | no errors |
-| LVS | matched (43 devices, 14 ports) |
-| wiring | 1,563 fF in all |
+| LVS | matched (43 devices, 15 ports) |
+| wiring | 1,661 fF in all |
 | qbp, qbn | 8.0 fF each, 6.5 of it to gnd and 0.82 between them |
 | cp, cn | 10.5 fF each, 8.6 of it to gnd and 1.19 between them |
 | bp, bn / inp, inn / outp, outn / neutp, neutn | 0.46 / 0.55 / 0.27 / 1.35 fF each |
-| pair current (corebias) | 17.87 mA at tt, 17.20 at slow, 18.47 at fast |
+| pair current (corebias) | 17.58 mA at tt, 16.67 at slow, 18.54 at fast |
 
 Each net's figure includes all its coupling, and the p and n nets agree within 0.02 fF.
 About 2.3 fF of each base and collector net lies inside the kit's npn13G2 cells. The
@@ -431,13 +433,16 @@ and the co-simulation's outputs have a 1 ps delay.
 | clock | 50 MHz, made in the Verilog top `trim_cosim` |
 | reset | released at 10 ns |
 | start | one clock wide, from 210 ns, once code 0000 has settled from power-up |
-| tester's wait | 160 ns from each request to its sample of the compare, about 180 ns from the code's edge |
+| tester's wait | 240 ns from each request to its sample of the compare, about 260 ns from the code's edge |
 | compare to valid | one clock |
-| done | at 1310 ns |
+| done | at 1630 ns |
 
 The tester's wait covers the 0000 to 1000 step, the largest of the search, with a margin
-of about 2.5 over its worst settling to 0.25 % (72.8 ns over 20 dies at tt, slow, fast and
-skew_under). After the search the same transient averages the trimmed current at 1.1 V
+of about 2.4 over its worst settling to 0.25 % (107.6 ns over 20 dies at tt, slow, fast and
+skew_under, `make check`). The bias loop's filter makes the step slower than the bias with
+an ideal IREF source had, so the wait grew from 160 ns. The search ends 400 ns before the
+trimmed current is averaged, so that its last code change has settled within 0.02 %.
+After the search the same transient averages the trimmed current at 1.1 V
 and, for a run at 27 C, steps both rails to the run's supply and averages it there. This
 transient takes steps of up to 2 ns. d_cosim runs its Verilog once a process, so a second
 ngspice run with the code on static sources measures the points at -40 and 125 C (and at
@@ -449,7 +454,16 @@ itself now and then crashes (a bus error or a failed heap check, twice in about 
 The bench therefore starts a run again, up to three times in all, once it has used no CPU
 for 20 s or when ngspice is killed by a signal or logs such a crash, and keeps the crashed
 run's log beside it. The model bench does the same for its own runs. A deck's own errors
-are never retried.
+are never retried. Every source starts at its level, so each transient starts from an
+operating point at full supply. Where the static deck's run fails (on die 6 at tt the
+operating point at 125 C after the other points does), each point is measured again in a
+run of its own, and with its sources ramped from 0 over a 1 us transient if that fails too.
+
+d_cosim's Icarus shim prints `Error: time reversal (a->b) in Icarus Shim VPI!` and goes on
+when ngspice rejects a time step after the Verilog side has run to its end, which leaves
+the logic ahead of the analog time by a - b. The bench counts these lines and voids the run
+only if the lead exceeds one co-simulated step (2 ns); `trim_report.txt` gives the count and
+the longest lead. In `make check`, 72 of 249 runs held one or two, with leads up to 1.2 ns.
 
 The bench checks itself and exits 1, after printing its figures, when any check fails:
 
