@@ -90,10 +90,10 @@ Performance
 
 Every figure below is of the whole macro with the drawn core's extraction (the driver,
 detector and trim DAC on their schematics with estimated wire loads), each die at the code
-that its own trim gives at 27 C and 1.1 V. The corner figures come from ``make corners``,
-the 20-die figures from ``make mc`` (signoff's fixed-seed mismatch samples 1 to 20), the
-logic figures from ``make check``, and all of them are limits of the specification unless
-marked as printed.
+that its own trim gives at 27 C and 1.1 V. The figures come from ``make check`` (its
+``signoff run signoff/bayneut.toml``), the 20-die ones from signoff's fixed-seed mismatch
+samples 1 to 20 in that run, and all of them are limits of the specification, or of the
+project's own rows on the bias, unless marked as printed.
 
 .. list-table::
    :header-rows: 1
@@ -106,24 +106,24 @@ marked as printed.
      - margin
    * - S21, 76 to 81 GHz
      - at least 10 dB
-     - 21.90 dB
-     - 12.32 dB (slow)
-     - 2.32 dB
+     - 21.83 dB
+     - 12.30 dB (slow)
+     - 2.30 dB
    * - S21, 76 to 81 GHz, 20 dies at tt
      - at least 10 dB
-     - 21.90 dB
-     - 21.39 dB (die 5)
-     - 11.39 dB
+     - 21.83 dB
+     - 21.58 dB (die 8)
+     - 11.58 dB
    * - Rollett K, 1 to 200 GHz
      - above 1
-     - 23.5
-     - 7.49 (fast)
-     - 6.49
+     - 23.7
+     - 7.50 (fast)
+     - 6.50
    * - Rollett K at tt, -40 and 125 C
      - above 1
-     - 23.5
-     - 13.6 (-40 C)
-     - 12.6
+     - 23.7
+     - 13.7 (-40 C)
+     - 12.7
    * - B1, 1 to 200 GHz
      - above 0
      - 0.052
@@ -131,39 +131,69 @@ marked as printed.
      - 0.052
    * - S11, 76 to 81 GHz
      - at most -7 dB
-     - -11.48 dB
+     - -11.52 dB
      - -9.41 dB (slow_cold)
      - 2.41 dB
    * - gain compression at 79 GHz and 2 dBm out
      - under 1 dB at tt
-     - 0.37 dB
-     - 1.05 dB at slow (printed)
-     - 0.63 dB at tt
+     - 0.42 dB
+     - 1.14 dB at slow (printed, ``make compress``)
+     - 0.58 dB at tt
    * - I(VCCO) after trim, 4 corners, 1.045 and 1.155 V, 20 dies
      - within 4 % of 18 mA
-     - 2.06 %
-     - 2.63 % (slow, 1.045 V, die 2)
-     - 1.37 %
+     - 2.03 %
+     - 2.57 % (fast, 1.045 V, die 11)
+     - 1.43 %
    * - DC power
      - at most 62 mW at tt
-     - 37.96 mW
-     - 40.72 mW at skew_under (printed)
-     - 24.0 mW at tt
+     - 37.03 mW
+     - 39.74 mW at skew_under (printed)
+     - 25.0 mW at tt
    * - overshoot after code 0111 to 1000
      - at most 0.3 of the step
-     - 0.028
-     - 0.126 (fast)
-     - 0.174
+     - 0.00005
+     - 0.019 (fast)
+     - 0.281
    * - common-mode kick decay
      - at most 0.1
-     - 3.6e-10
-     - 3.8e-10 (slow)
+     - 1.3e-4
+     - 1.3e-4 (skew_under)
      - 0.1
    * - model S21 against the transistors at 79 GHz
      - within 1 dB
-     - 0.016 dB
-     - 0.021 dB (slow)
+     - 0.015 dB
+     - 0.019 dB (slow_cold)
      - 0.98 dB
+   * - IREF pin, 120 uA (own row)
+     - at most 0.70 V
+     - 0.382 V
+     - 0.491 V (slow_cold)
+     - 0.209 V
+   * - bias saturation margin, IREF 120 uA, codes 0000 and 1111 (own row)
+     - at least 50 mV
+     - 110 mV
+     - 98 mV (slow)
+     - 48 mV
+   * - DAC steering switch drop, code 1111 (own row)
+     - at most 10 mV
+     - 3.3 mV
+     - 19.3 mV (fast)
+     - missed
+   * - trimmed I(VCCO) with VCC alone 30 mV low (own row)
+     - at most 1 %
+     - 0.075 %
+     - 0.295 % (fast); 0.202 % on 20 dies at slow_cold
+     - 0.705 %
+   * - I(VCCO) with D[3:0] open against code 0000 (own row)
+     - at most 0.1 %
+     - 0.0001 %
+     - 0.0003 % (slow_cold)
+     - 0.1 %
+   * - DAC bit weights and carry from nominal (own row)
+     - at most 0.1 LSB
+     - 0.012 LSB
+     - 0.043 LSB (fast); 0.036 LSB on 20 dies at tt
+     - 0.057 LSB
    * - trimseq bench and reset test
      - no failure
      - 0
@@ -186,21 +216,21 @@ marked as printed.
      - met
    * - S21 stretch, 76 to 81 GHz
      - at least 13 dB at tt
-     - 21.90 dB
+     - 21.83 dB
      -
-     - 8.90 dB
+     - 8.83 dB
    * - gain ripple stretch, 76 to 81 GHz
      - at most 2 dB
-     - 0.77 dB
-     - 1.22 dB (skew_under)
-     - 0.78 dB
+     - 0.75 dB
+     - 1.20 dB (skew_under)
+     - 0.80 dB
 
-Printed figures: S21 at 79 GHz is 22.3 dB at tt. The output stage draws 18.21 mA and the
-driver 11.46 mA at tt, and the trimmed current moves 0.94 % from 1.045 to 1.155 V. Before
-trim, the current at code 1000 spans -11.0 % to +14.7 % of 18 mA over tt, slow, fast and
-skew_under and 20 dies, inside the DAC's reach of -17 % to +23 %. The nominal die's trimmed
-current drifts by 0.69 % from 27 C to either end of the temperature range at tt (2.2 % at
-slow). The IREF pin sits at 0.864 V at tt.
+Printed figures: S21 at 79 GHz is 22.2 dB at tt. The output stage draws 18.30 mA at code
+1000 and the driver 11.19 mA at tt, and the trimmed current moves 1.49 % from 1.045 to
+1.155 V. Before trim, the current at code 1000 spans -14.4 % to +26.5 % of 18 mA over tt,
+slow, fast and skew_under and 20 dies, inside the DAC's reach of -16.5 % to +29 %. The
+nominal die's trimmed current drifts by 1.26 % from 27 C to either end of the temperature
+range at tt. The IREF pin sits at 0.340 V at tt with 100 uA from a PMOS mirror on VCC.
 
 
 The corners are the process, resistor, capacitor and HBT model sections of the kit with
@@ -524,16 +554,21 @@ Every binding limit of the specification is met. These items are open or limited
   half and twice the budget hold (see Wiring below), and the next drawing of the core
   will give its own estimate.
 - At fast the peak collector-emitter voltage reaches 1.6 V, the model card's vce_max,
-  between 4 and 5.6 dBm out (1.56 V at 3.95 dBm, 1.66 V at 5.64 dBm), and 1.76 V at P1dB
-  (6.05 dBm). Keep the output below 4 dBm at fast-process, high-supply conditions.
-- At slow the output reaches 1 dB compression at 1.84 dBm (1.05 dB at 2 dBm out). The
-  specification binds compression at tt only, where it is 0.37 dB at 2 dBm out.
+  between 3.9 and 5.6 dBm out (1.56 V at 3.92 dBm, 1.66 V at 5.59 dBm), and 1.76 V just
+  past P1dB (5.85 dBm). Keep the output below 3.9 dBm at fast-process, high-supply
+  conditions.
+- At slow the output reaches 1 dB compression at 1.60 dBm (1.14 dB at 2 dBm out). The
+  specification binds compression at tt only, where it is 0.42 dB at 2 dBm out.
 - The DAC's steering switches drop 19.3 mV at fast at code 1111, over the 10 mV that the
   project's own row allows. The steps still hold (dnl_lsb 0.043 LSB at fast), since the
   bias cell's fixed sink has the same switch.
 - The bias loop's pass device MB is in triode at slow_cold (Vds - Vdsat -40 mV with
   100 uA, -63 mV with 120 uA, at code 1111), because its drain sits at Vbe. The loop
   still holds the trimmed current within 0.28 % with VCC alone 30 mV low there.
+- The DAC reaches from -16.5 % to +29 % of 18 mA at code 1000, while the current there
+  spreads with a sigma of 6.9 to 7.8 % over mismatch. On 200 model dies a corner
+  (``make yield``) 1 % of the dies at slow and skew_under sit below the reach and end
+  up to 11 % low; every one of the 20 transistor dies a corner is trimmed within 2.57 %.
 - The trim sequencer's violation count leaves out the kit's chip-level density rules, which
   the chip's fill meets. KLayout's deck reports 15 density violations on the block alone.
 - The model is fitted at 79 GHz and is for the band's centre, as described above.

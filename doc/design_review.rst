@@ -91,9 +91,9 @@ unprinted.
      - medium
      - Differential collector load at most about 115 ohm; compress prints peak Vce.
      - compress at every corner prints vce_2dbm_v (1.48 V at fast); ``make compress``
-       runs slow and fast to P1dB: 1.39 V at slow, and at fast 1.56 V at 3.95 dBm out,
-       1.66 V at 5.64 dBm and 1.76 V at P1dB (6.05 dBm), beyond the 2 dBm operating
-       point. The datasheet says so.
+       runs slow and fast to P1dB: 1.39 V at slow, and at fast 1.56 V at 3.92 dBm out,
+       1.66 V at 5.59 dBm and 1.76 V just past P1dB (5.85 dBm), beyond the 2 dBm
+       operating point. The datasheet says so.
    * - R12
      - The whole amplifier is unstable at fast although each output half circuit holds
        K >= 2.
@@ -183,7 +183,8 @@ A third round was held on the signed-off macro, with its benches run beyond the 
 corners, on 20 dies at fast, with series inductance at the core's ports, with a PMOS-mirror
 reference in place of the bench's ideal source, and with the drawn core's wiring measured
 from its GDS. Its findings R19 to R37 follow. "Open" rows are parts not built yet, each a
-row of ``signoff/pending`` that names the work that covers it.
+row of ``signoff/pending`` that names the work that covers it. The figures of R24 to R28
+and R33 to R37 come from ``signoff run signoff/bayneut.toml`` on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -241,8 +242,9 @@ row of ``signoff/pending`` that names the work that covers it.
        bench and the model bench feed IREF from a 1:1 PMOS mirror of kit devices on VCC
        (``spice/iref_source.spice``, 80u/2u a side).
      - Row ``v_iref`` (dc at every corner with IREF 120 uA): at most 0.491 V (slow_cold);
-       0.340 V at tt with 100 uA. iq_trimmed with the PMOS source in the trim bench at
-       every trim corner (``signoff run signoff/bayneut.toml``).
+       0.340 V at tt with 100 uA. Row iq_trimmed with the PMOS source in the trim bench:
+       at most 2.57 % (fast, 1.045 V, die 11) over tt, slow, fast and skew_under, 20
+       dies and both supply ends (``signoff run signoff/bayneut.toml``).
    * - R25
      - The PMOS feeding the reference is in triode at slow_cold.
      - high
@@ -270,7 +272,8 @@ row of ``signoff/pending`` that names the work that covers it.
      - The fault ``fault-dac-msb-half`` draws the DAC's MSB sink with 4 units. On a
        patched copy at tt the model bench's bias fit takes i8 from 4.145 to 2.071 mA,
        and the search ends at 1011 with the current that 0111 gives.
-     - ``[[fault]] fault-dac-msb-half``, caught by row ``dac_steps``.
+     - ``[[fault]] fault-dac-msb-half``, caught by row ``dac_steps`` (dnl_lsb 5.09 LSB at
+       every corner).
    * - R29
      - ``make typ`` fails on a fresh clone: no ``build/extracted/core_merged.spice``.
      - medium

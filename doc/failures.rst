@@ -462,3 +462,12 @@ DAC switch drop at fast
    reference branch the same drop (dnl_lsb 0.043 at fast).
    Fix: none yet. The switches stay at 40u, and the row stays in ``signoff/pending`` with
    19.3 mV. A dump level held at the steer level would let the switch grow without the kick.
+
+Trim reach on the model's dies
+   What failed: ``make yield`` leaves 1 % of 200 model dies at slow and skew_under outside
+   4 % at 1.045 V (worst 11.1 %), where every die had ended within 2.51 % before.
+   Cause: the current at code 1000 spreads with a sigma of 6.9 to 7.8 % over the 20
+   transistor dies (``make mc``), against 5.1 to 5.7 % with the ideal IREF source, and
+   the DAC reaches down only to dies 16.5 % low. Which device of the new IREF branch adds
+   the spread has not been traced.
+   Fix: none yet. The row iq_trimmed, on 20 transistor dies a corner, holds (2.57 %).

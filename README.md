@@ -24,67 +24,80 @@ output power.
 Every figure below is on the whole circuit with the drawn core's extraction (driver,
 detector and trim DAC on their schematics with estimated wire loads), at the code that the
 trim gives the corner's own die at 27 C and 1.1 V. Each comes from `make check` on a clean
-clone (about 29 minutes on 8 cores), which runs `signoff run signoff/bayneut.toml`, and the bench named
+clone (about 40 minutes on 8 cores), which runs `signoff run signoff/bayneut.toml`, and the bench named
 (`signoff sim signoff/bayneut.toml BENCH --corner CORNER` gives the same figures). Rows
 that are not met stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
-| s21_band_typ: S21, 76 to 81 GHz | at least 10 dB at tt | 21.9 dB | | sp | met |
-| s21_band: S21, 76 to 81 GHz | at least 10 dB | 21.9 dB | 12.3 dB at slow | sp | met |
-| k_1_200: Rollett K, 1 to 200 GHz | above 1 | 23.5 | 7.49 at fast | sp | met |
+| s21_band_typ: S21, 76 to 81 GHz | at least 10 dB at tt | 21.8 dB | | sp | met |
+| s21_band: S21, 76 to 81 GHz | at least 10 dB | 21.8 dB | 12.3 dB at slow | sp | met |
+| k_1_200: Rollett K, 1 to 200 GHz | above 1 | 23.7 | 7.50 at fast | sp | met |
 | b1_1_200: B1, 1 to 200 GHz | above 0 | 0.052 | 0.052 at every corner | sp | met |
 | s11_band: S11, 76 to 81 GHz | at most -7 dB | -11.5 dB | -9.41 dB at slow_cold | sp | met |
-| compression_79g: at 2 dBm out | under 1 dB at tt | 0.37 dB | | compress | met |
-| iq_trimmed: I(VCCO) after trim, 20 dies, both supply ends | within 4 % of 18 mA | 2.06 % | 2.63 % at slow, 1.045 V, die 2 | trim | met |
-| pdc_typ: DC power | at most 62 mW at tt | 38.0 mW | | dc | met |
-| bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.028 | 0.126 at fast | codestep | met |
-| cm_stability: kick decay | at most 0.1 | 3.6e-10 | 3.8e-10 at slow | cmkick | met |
-| k_1_200_temp: K at tt, -40 and 125 C | above 1 | 23.5 at 27 C | 13.6 at -40 C (45.9 at 125 C) | sp | met |
-| s21_band_mc: S21, 20 dies at tt | at least 10 dB | 21.9 dB nominal | 21.39 dB on die 5 | sp | met |
-| k_1_200_mc: K, 20 dies at tt | above 1 | 23.5 nominal | 18.0 on die 2 | sp | met |
-| s11_band_mc: S11, 20 dies at tt | at most -7 dB | -11.5 dB nominal | -9.56 dB on die 2 | sp | met |
-| k_1_200_wire: K, wiring at 0.5x and 2x | above 1 | 18.1 at 2x | 6.63 at fast, 0.5x | sp | met |
+| compression_79g: at 2 dBm out | under 1 dB at tt | 0.42 dB | | compress | met |
+| iq_trimmed: I(VCCO) after trim, 20 dies, both supply ends | within 4 % of 18 mA | 2.03 % | 2.57 % at fast, 1.045 V, die 11 | trim | met |
+| pdc_typ: DC power | at most 62 mW at tt | 37.0 mW | | dc | met |
+| bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.00005 | 0.019 at fast | codestep | met |
+| cm_stability: kick decay | at most 0.1 | 1.3e-4 | 1.3e-4 at skew_under | cmkick | met |
+| k_1_200_temp: K at tt, -40 and 125 C | above 1 | 23.7 at 27 C | 13.7 at -40 C (46.1 at 125 C) | sp | met |
+| s21_band_mc: S21, 20 dies at tt | at least 10 dB | 21.8 dB nominal | 21.58 dB on die 8 | sp | met |
+| k_1_200_mc: K, 20 dies at tt | above 1 | 23.7 nominal | 18.9 on die 7 | sp | met |
+| s11_band_mc: S11, 20 dies at tt | at most -7 dB | -11.5 dB nominal | -10.23 dB on die 7 | sp | met |
+| k_1_200_wire: K, wiring at 0.5x and 2x | above 1 | 18.3 at 2x | 6.64 at fast, 0.5x | sp | met |
 | b1_1_200_wire: B1, wiring at 0.5x and 2x | above 0 | 0.052 | 0.052 at every corner | sp | met |
-| s21_band_wire: S21, wiring at 0.5x and 2x | at least 10 dB | 21.75 dB at 2x | 12.12 dB at slow, 2x | sp | met |
-| s11_band_wire: S11, wiring at 0.5x and 2x | at most -7 dB | -11.34 dB at 0.5x | -9.31 dB at slow_cold, 2x | sp | met |
-| k_1_200_edges_mc: K, fast and skew_under, 20 dies, wiring at 0.5x, 1x and 2x | above 1 | | 1.96 at fast, 0.5x, die 18 | sp | met |
+| s21_band_wire: S21, wiring at 0.5x and 2x | at least 10 dB | 21.68 dB at 0.5x | 12.11 dB at slow, 2x | sp | met |
+| s11_band_wire: S11, wiring at 0.5x and 2x | at most -7 dB | -11.37 dB at 0.5x | -9.31 dB at slow_cold, 2x | sp | met |
+| k_1_200_edges_mc: K, fast and skew_under, 20 dies, wiring at 0.5x, 1x and 2x | above 1 | | 3.84 at fast, 0.5x, die 12 | sp | met |
 | b1_1_200_edges_mc: B1, the same runs | above 0 | | 0.052 in every run | sp | met |
-| s11_band_edges_mc: S11, the same runs | at most -7 dB | | -8.95 dB at fast, 2x, die 2 | sp | met |
-| s21_band_slow_mc: S21, slow, 20 dies, wiring at 2x | at least 10 dB | | 11.64 dB on die 5 | sp | met |
-| k_1_200_temp_wire: K at tt, -40 and 125 C, wiring at 2x | above 1 | | 10.0 at -40 C (36.7 at 125 C) | sp | met |
+| s11_band_edges_mc: S11, the same runs | at most -7 dB | | -8.91 dB at fast, 2x, die 7 | sp | met |
+| s21_band_slow_mc: S21, slow, 20 dies, wiring at 2x | at least 10 dB | | 11.81 dB on die 7 | sp | met |
+| k_1_200_temp_wire: K at tt, -40 and 125 C, wiring at 2x | above 1 | | 10.1 at -40 C (36.9 at 125 C) | sp | met |
 | trim_sequence: codes on D[3:0] that differ from the search, 4 corners, 20 dies, both supply ends | none | 0 | 0 in every run | trim | met |
 | trim_sequence_nominal: the same on the nominal die | none | 0 | 0 in every run | trim | met |
-| model_s21_79g: \|model - transistors\| at 79 GHz | at most 1 dB | 0.016 dB | 0.021 dB at slow | model | met |
+| model_s21_79g: \|model - transistors\| at 79 GHz | at most 1 dB | 0.015 dB | 0.019 dB at slow_cold | model | met |
 | logic_bench: failed checks of the sequencer's bench and reset test | none | 0 | | logic | met |
 | logic_setup_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 13.97 ns at slow | flow | met |
 | logic_hold_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 0.0995 ns at fast | flow | met |
 | logic_violations: routing and DRC of the routed trimseq | none | 0 | | flow | met |
+| v_iref: IREF pin with 120 uA | at most 0.70 V | 0.382 V | 0.491 V at slow_cold | dc | met |
+| sat_margin: least Vds - Vdsat of the bias's mirrors, sources and sinks, codes 0000 and 1111, IREF 120 uA | at least 50 mV | 110 mV | 98 mV at slow | dc | met |
+| sw_drop: largest on steering switch drop, code 1111 | at most 10 mV | 3.3 mV | 19.3 mV at fast | dc | missed, pending |
+| iq_vccdrop: trimmed I(VCCO) with VCC alone 30 mV low | at most 1 % | 0.075 % | 0.295 % at fast | dc | met |
+| iq_vccdrop_mc: the same, 20 dies at slow_cold | at most 1 % | | 0.202 % on die 6 | dc | met |
+| d_open: I(VCCO) with D[3:0] open against code 0000 | at most 0.1 % | 0.0001 % | 0.0003 % at slow_cold | dc | met |
+| dac_steps: worst bit weight or carry step from nominal | at most 0.1 LSB | 0.012 LSB | 0.043 LSB at fast | codestep | met |
+| dac_steps_mc: the same, 20 dies at tt | at most 0.1 LSB | | 0.036 LSB on die 18 | codestep | met |
 
-Printed figures at tt: S21 at 79 GHz 22.3 dB, gain ripple 0.77 dB (1.22 dB at
+Printed figures at tt: S21 at 79 GHz 22.2 dB, gain ripple 0.75 dB (1.20 dB at
 skew_under, within the stretch limit of 2 dB), small-signal gain in the compress bench
-22.3 dB with a peak collector voltage of 1.43 V at 2 dBm out, output-stage current
-18.21 mA at code 8, driver current 11.46 mA, IREF pin at 0.864 V, and the trimmed current
-0.94 % higher at 1.155 V than at 1.045 V. Over 20 dies at each of tt, slow, fast and
-skew_under the current at code 1000 before trim spans -11.0 % to +14.7 % (-8.8 % to +11.7 % at tt) of 18 mA, and the nominal
-die's trimmed current drifts 0.69 % from 27 C to the ends of the temperature range at tt.
-The trim's first step, 0000 to 1000, settles to 0.25 % in 68.3 ns at tt (66.7 to 72.9 ns
-over those 80 dies). VDET - VDREF reads 13.7 mV at -10 dBm output power, 78.9 mV at 0 dBm
-and 109.0 mV at 2 dBm (det). The stretch row s21_band_13 (13 dB at tt) is met at tt
-(21.9 dB); it is printed as missed at the other corners, where the specification does
-not set it.
+22.2 dB with a peak collector voltage of 1.43 V at 2 dBm out, output-stage current
+18.30 mA at code 8, driver current 11.19 mA, IREF pin at 0.340 V with 100 uA from the
+PMOS source, and the trimmed current 1.49 % higher at 1.155 V than at 1.045 V. Over 20
+dies at each of tt, slow, fast and skew_under the current at code 1000 before trim spans
+-14.4 % to +26.5 % (-11.6 % to +21.2 % at tt) of 18 mA, inside the DAC's reach of -16.5 %
+to +29 % (codes 1111 and 0000 give 1.198 and 0.775 times the current at code 1000 at tt,
+codestep). The nominal die's trimmed current drifts 1.26 % from 27 C to the ends of the
+temperature range at tt. The trim's first step, 0000 to 1000, settles to 0.25 % in 75.1 ns
+at tt (25.6 to 107.6 ns over all 249 trim runs). VDET - VDREF reads 13.7 mV at -10 dBm
+output power, 79.1 mV at 0 dBm and 108.6 mV at 2 dBm (det). The stretch row s21_band_13
+(13 dB at tt) is met at tt (21.8 dB); it is printed as missed at the other corners, where
+the specification does not set it. The bias loop's pass device MB, whose drain sits at
+Vbe, has pass_margin_mv -40 mV at slow_cold with 100 uA (-63 mV with 120 uA at 1111),
+which the loop's regulation covers (iq_vccdrop above).
 
 signoff's table (`build/signoff/bayneut/spec/table.md`) labels each of these figures "on
 the schematic". The decks it ran hold the core's extraction (the `core` subcircuit in each
 run's `cells.spice`), so the figures are those of the extracted core.
 
 The same figures come from the records (`make corners`, `make mc`), which also hold every
-figure at every corner. The crossings (`make crossings`) meet every binding row, and the
-P1dB sweeps (`make compress`) give 1.84 dBm at slow and 6.05 dBm at fast, with a peak
-collector voltage of 1.39 and 1.76 V there. At fast the collector reaches the model card's
-1.6 V between 4 and 5.6 dBm out (1.56 V at 3.95 dBm). The 0000 to 1000 step of the trim
-settles to 0.25 % in 66.7 to 72.9 ns over the trim corners and dies. On 200 model dies a trim corner (`make yield`)
-every die ends within 4 % at both supply ends.
+figure at every corner. The P1dB sweeps (`make compress`) give 1.60 dBm at slow and
+5.85 dBm at fast, with a peak collector voltage of 1.39 V at slow and 1.76 V at fast at
+the first level past 1 dB. At fast the collector reaches the model card's 1.6 V between
+3.9 and 5.6 dBm out (1.56 V at 3.92 dBm, 1.66 V at 5.59 dBm). The 0000 to 1000 step of
+the trim settles to 0.25 % in 25.6 to 107.6 ns over the trim corners and dies. On 200
+model dies a trim corner (`make yield`) 99.0 % or more end within 4 % at both supply ends
+(see Model below).
 
 ## Commands
 
@@ -107,13 +120,13 @@ that failed stands in `signoff/pending`.
 | `make compress` | P1dB sweeps at slow and fast with the peak collector voltage (`--at sweep=1`), recorded in `doc/records/compress.rst` |
 | `make plots` | the datasheet's PNG plots from the runs of `make corners` and `make compress` |
 | `make corners` | every bench at every locked corner on the nominal die, recorded in `doc/records/corners.rst` |
-| `make mc` | sp at tt, slow, fast and skew_under and the trim at tt, slow, fast and skew_under on 20 fixed-seed dies, recorded in `doc/records/mc.rst` |
+| `make mc` | sp at tt, slow, fast and skew_under, the trim at tt, slow, fast and skew_under, dc at slow_cold and codestep at tt on 20 fixed-seed dies, recorded in `doc/records/mc.rst` |
 | `make trim DIE=7` | the product's four-step trim search on mismatch die 7 at 27 C and 1.1 V, then the trimmed current at both supply ends, recorded in `doc/records/trim_die7.rst` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, recorded in `doc/records/crossings.rst` |
 | `make logic` | the trim sequencer's self-checking bench and reset test in Icarus |
 | `make flow` | the trim sequencer through the kit's stock OpenROAD flow, routed, timed at slow and fast and checked |
 | `make model` | compiles the Verilog-A model `model/bayneut.va` to `build/model/bayneut.osdi` with OpenVAF |
-| `make yield` | 200 dies a trim corner on the model's bias, trimmed by the product's search, recorded in `doc/records/yield.rst` |
+| `make yield` | 200 dies a trim corner on the model's bias, each with its current, bit weights and supply slope drawn from `doc/records/mc.rst`, trimmed by the product's search, recorded in `doc/records/yield.rst` |
 | `make netlist` | the xschem leaf cells to `build/netlist/` |
 | `make core` | draws the core (output stage and bias) to `build/gds/core.gds`, then matches and extracts it to `build/extracted/core.spice`; every target that simulates runs it first |
 | `make core-png` | redraws `doc/core.png`, the picture of the core's layout |
@@ -128,10 +141,12 @@ Each record target reruns its simulations and rewrites its file under `doc/recor
 through `scripts/records.py` (the yield record through `python -m bayneut.trimyield`), with
 the command, corners, netlist kind and date of the run. Rerun the target after a change to
 the circuit rather than edit a record. Every record below is from the circuit described
-here, with the drawn core's extraction.
+here, with the drawn core's extraction, except `crossings.rst`. That record was made
+before IREF came from a PMOS mirror and before the bias was redrawn for it, and has not
+been run again on this circuit.
 
-At the crossings every binding row holds, and every bench runs. The only rows missed there
-are the stretch row s21_band_13, which the specification sets at tt alone, at slow with
+On that earlier circuit, at the crossings every binding row held, and every bench ran.
+The only rows missed there were the stretch row s21_band_13, which the specification sets at tt alone, at slow with
 the passives at Q = 13.5 and 16.5 (11.92 and 12.64 dB). The detector bench has a sixth
 drive level, 6 dB above the 2 dBm point in small signal, because at slow with the
 passives at Q = 13.5 its top level once gave only 1.98 dBm out.
@@ -139,9 +154,9 @@ passives at Q = 13.5 its top level once gave only 1.98 dBm out.
 | record | what it shows |
 |---|---|
 | `corners.rst` | every figure of every bench at each locked corner, and signoff's verdict on each row there |
-| `mc.rst` | min, max, mean and sigma of every figure over the 20 dies, for sp at tt, slow, fast and skew_under at each wiring scale and for the trim at each trim corner and supply end |
+| `mc.rst` | min, max, mean and sigma of every figure over the 20 dies, for sp at tt, slow, fast and skew_under at each wiring scale, for the trim at each trim corner and supply end, for dc at slow_cold and for codestep at tt |
 | `trim_die7.rst` | each search step's code, I(VCCO) and compare bit on die 7, the final code, and iq_err_pct at 1.045, 1.1 and 1.155 V |
-| `yield.rst` | the share of 200 model dies within 4 % of 18 mA after trim at tt, slow, fast and skew_under at 1.045 and 1.155 V, and their trimmed codes |
+| `yield.rst` | the share of 200 model dies within 4 % of 18 mA after trim at tt, slow, fast and skew_under at 1.045 and 1.155 V, each die with its own bit weights and supply slope, and their trimmed codes |
 | `crossings.rst` | which block missed which row or stopped at each crossing, with every figure |
 | `compress.rst` | the P1dB sweeps at slow and fast: each drive level's output power, compression and peak collector voltage |
 
@@ -385,29 +400,35 @@ One corner takes about 40 s on one thread.
 
 | corner | trim code | model S21 | transistors S21 | error at 79 GHz | largest error, 77 to 81 GHz |
 |---|---|---|---|---|---|
-| tt | 8 | 22.337 dB | 22.322 dB | 0.016 dB | 0.68 dB |
-| slow | 9 | 12.790 dB | 12.770 dB | 0.021 dB | 0.82 dB |
-| fast | 7 | 32.042 dB | 32.035 dB | 0.007 dB | 0.65 dB |
-| slow_cold | 9 | 21.706 dB | 21.686 dB | 0.020 dB | 0.66 dB |
-| skew_under | 9 | 21.316 dB | 21.301 dB | 0.014 dB | 0.64 dB |
+| tt | 7 | 22.260 dB | 22.245 dB | 0.015 dB | 0.68 dB |
+| slow | 9 | 12.768 dB | 12.757 dB | 0.011 dB | 0.83 dB |
+| fast | 6 | 32.008 dB | 31.997 dB | 0.011 dB | 0.65 dB |
+| slow_cold | 9 | 21.686 dB | 21.667 dB | 0.019 dB | 0.66 dB |
+| skew_under | 8 | 21.255 dB | 21.242 dB | 0.014 dB | 0.64 dB |
 
-These come from the model bench in `make corners`, on the nominal die with the extracted
+These come from the model bench in `make check`, on the nominal die with the extracted
 core.
 
 The fit is exact at 79 GHz, so the error there is what the split of the output stage and
 the common mode leave out (the coupling between the pair and the bridge is below 0.03 %
 of the pair's y21). Away from 79 GHz a constant conductance and capacitance can't follow
 the stages' phase, and the model's S21 climbs about 1.3 dB more than the transistors' from
-77 to 81 GHz, up to 0.82 dB off at the band's edges. The model does not drive VDET and VDREF, which are
+77 to 81 GHz, up to 0.83 dB off at the band's edges. The model does not drive VDET and VDREF, which are
 held by 1 Mohm, and its IREF pin is a resistor.
 
 `make yield` fits the model's bias at tt, slow, fast and skew_under on the nominal die,
 tabulates the compiled model's I(VCCO) against code at 1.1, 1.045 and 1.155 V, and
-scales it for 200 dies a corner whose current at code 1000 follows a normal spread with
-the mean and sigma of iq_pre_err_pct in `doc/records/mc.rst` (numpy seed fixed). Each die
-is trimmed by `bayneut.trim.search`. The mismatch is taken as a scale on the whole
-current, since the die's mirrors set it. Every die ends within 4 % at both supply ends at
-every trim corner (worst 2.51 % at fast, `doc/records/yield.rst`).
+draws 200 dies a corner from `doc/records/mc.rst` (numpy seed fixed). Each die's current
+at code 1000 follows a normal spread with the mean and sigma of iq_pre_err_pct at the
+corner, each bit's current is off by a normal error with the sigma of that bit's weight
+on 20 dies at tt (codestep), and its current moves with supply by the model's slope plus
+a normal error with the sigma of iq_dvdd_pct on 20 dies at slow_cold (dc). Each die is
+trimmed by `bayneut.trim.search`. At tt and fast every die ends within 4 % at both supply
+ends (worst 2.79 % at fast). At slow and skew_under 99.0 % do at 1.045 V and 99.5 % at
+1.155 V (worst 8.97 % and 11.11 %): the current at code 1000 now spreads with a sigma of
+6.9 to 7.8 % (it was 5.1 to 5.7 % with the ideal IREF source), and the dies that miss sit
+at code 1111, below the DAC's reach of -16.5 % (`doc/records/yield.rst`). The 20
+transistor dies of iq_trimmed all end within 2.57 %.
 
 The planted fault `fault-model-differential-current` takes each pair's differential
 current as Ip - In in the fits, which doubles every admittance handed to the model. It
@@ -416,6 +437,14 @@ The planted fault `fault-model-output-capacitance` is a slip in the Verilog-A it
 stages leave out the capacitive part of their output admittance (c22). On a patched copy
 the model's S21 at 79 GHz falls 6.4 to 12.2 dB away from the transistors' over the five
 corners.
+
+The planted fault `fault-dac-msb-half` is a slip in a circuit that the model follows: the
+DAC's MSB sink is drawn with 4 units in place of 8 (`tests/faults/dac_msb_half.patch`). On
+a patched copy at tt the model bench's bias fit takes the MSB's current i8 from 4.145 to
+2.071 mA, while i0 to i4 move by at most 0.002 mA. The search over the fitted currents
+then ends at 1011 with 17.85 mA, the current the correct DAC gives at 0111, so the trim
+alone hides the slip. The row dac_steps catches it on the nominal die at every corner
+(dnl_lsb 5.09 LSB, `make check`).
 
 ## Trim bench
 
