@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} -220 -500 0 1 {name=l6 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -180 -470 0 0 {name=l7 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -180 -500 0 0 {name=l8 sig_type=std_logic lab=ng}
 T {level shift, LV PMOS follower from the pin up to ng: body tied to its source (own n-well) so Vsg has no body effect;} -130 -530 0 0 0.20 0.20 {}
-T {Vsg 0.35 to 0.5 V stays under the HV input's Vth, so MN1 keeps 100 mV of saturation; L=1u for a steady Vth.} -130 -516 0 0 0.20 0.20 {}
+T {Vsg 0.35 to 0.5 V stays under the HV input's Vth, so MN1 keeps at least 59 mV of saturation; L=1u for a steady Vth.} -130 -516 0 0 0.20 0.20 {}
 C {sg13g2_pr/rhigh.sym} -600 -500 0 0 {name=RPU model=rhigh spiceprefix=X w=0.5u l=2.4u m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} -600 -530 0 0 {name=l9 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -600 -470 0 0 {name=l10 sig_type=std_logic lab=ng}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} -220 100 0 1 {name=l16 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -180 130 0 0 {name=l17 sig_type=std_logic lab=sf}
 C {devices/lab_pin.sym} -180 100 0 0 {name=l18 sig_type=std_logic lab=gnd}
 T {always-on copy of the DAC's unit switch (40u/0.13u a unit), 30 of them: the fixed sink sees the} -130 70 0 0 0.20 0.20 {}
-T {same few-mV drop as a DAC unit, with only 0.4 to 0.5 V of gate drive at itrim near 0.6 V.} -130 84 0 0 0.20 0.20 {}
+T {same drop as a DAC unit (3 mV at tt, 19 mV at fast), with only 0.4 to 0.5 V of gate drive at itrim.} -130 84 0 0 0.20 0.20 {}
 C {sg13g2_pr/npn13G2.sym} 1100 -400 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1120 -430 0 0 {name=l19 sig_type=std_logic lab=rc}
 C {devices/lab_pin.sym} 1080 -400 0 1 {name=l20 sig_type=std_logic lab=rb}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 520 -270 0 0 {name=l37 sig_type=std_logic lab=rc}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l38 sig_type=std_logic lab=vcc}
 T {PMOS diode on the reference's collectors, 38 units of 78u/0.65u ng=6 (4.5 mA, about 0.12 mA a unit):} 570 -330 0 0 0.20 0.20 {}
 T {rc sits one Vsg (0.45 to 0.6 V) below VCC and follows it as the pair's collectors follow VCCO, so the} 570 -316 0 0 0.20 0.20 {}
-T {reference needs no headroom of a source; Vbc forward 0.3 V at slow, 0.47 V at slow_cold, inside the card's range.} 570 -302 0 0 0.20 0.20 {}
+T {reference needs no headroom of a source; Vbc is forward, up to 0.52 V at slow_cold at code 1111.} 570 -302 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MPC model=sg13_lv_pmos spiceprefix=X w=78u l=0.65u ng=6 m=1}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l39 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 480 -100 0 1 {name=l40 sig_type=std_logic lab=rc}
@@ -89,8 +89,8 @@ C {devices/lab_pin.sym} 520 70 0 0 {name=l43 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 480 100 0 1 {name=l44 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 520 130 0 0 {name=l45 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 520 100 0 0 {name=l46 sig_type=std_logic lab=vcc}
-T {pass device of the base line: carries only the base currents (under 0.1 mA), so a short wide PMOS at} 570 70 0 0 0.20 0.20 {}
-T {Vsd 0.1 to 0.2 V; no follower between VCC and a base. Gate at itrim, the loop's high-impedance node.} 570 84 0 0 0.20 0.20 {}
+T {pass device of the base line: carries only the base currents (under 0.1 mA), a short wide PMOS at} 570 70 0 0 0.20 0.20 {}
+T {Vsd 0.07 to 0.2 V, in triode at slow_cold, where the loop's gain holds the current. Gate at itrim.} 570 84 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=RZ model=rppd spiceprefix=X w=2u l=8.8u m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l47 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l48 sig_type=std_logic lab=z}
