@@ -21,6 +21,7 @@ TOP = ROOT / "spice" / "bayneut.spice"
 PASSIVES = ROOT / "spice" / "passives.spice"
 WIRING = ROOT / "spice" / "wiring.spice"
 IREF_SOURCE = ROOT / "spice" / "iref_source.spice"
+LIBRARIES = (PASSIVES, WIRING, IREF_SOURCE)
 HARNESS = ROOT / "benches" / "harness.inc"
 OSDI = ROOT / "build" / "model" / "bayneut.osdi"
 
@@ -370,7 +371,7 @@ class Decks:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        for path in (header, netlist, TOP, PASSIVES, WIRING, IREF_SOURCE, HARNESS):
+        for path in (header, netlist, TOP, *LIBRARIES, HARNESS):
             if not Path(path).is_file():
                 raise ModelError(f"no such file: {path}")
         self.header = Path(header).resolve()
@@ -387,7 +388,7 @@ class Decks:
         lines = [f"* {title}", f'.include "{self.header}"']
         if cells:
             lines.append(f'.include "{self.netlist}"')
-        lines += [f'.include "{PASSIVES}"', f'.include "{WIRING}"', f'.include "{IREF_SOURCE}"']
+        lines += [f'.include "{path}"' for path in LIBRARIES]
         lines += [f'.include "{path}"' for path in extra]
         return "\n".join(lines + self.params) + "\n"
 
@@ -569,7 +570,7 @@ def bias_fixture(folder, bench_folder, header, netlist):
     fixture = Path(folder) / "bias_fixture.spice"
     fixture.write_text("* bayneut without its driver and detector, written by bayneut.model\n" +
                        edited_top(TOP.read_text(), "bayneut", drop=BIAS_FIXTURE_DROPS))
-    return trim.Bench(bench_folder, header, netlist, (PASSIVES, WIRING, IREF_SOURCE, fixture))
+    return trim.Bench(bench_folder, header, netlist, (*LIBRARIES, fixture))
 
 
 def bias_points():
@@ -606,7 +607,7 @@ def run():
 
     # Trim this die at 27 C and 1.1 V on the transistors
     print("model: trim search on the transistors", file=sys.stderr, flush=True)
-    bench = trim.Bench(folder / "trim", header, netlist, (PASSIVES, WIRING, IREF_SOURCE, TOP))
+    bench = trim.Bench(folder / "trim", header, netlist, (*LIBRARIES, TOP))
     code, trace = trim.search(lambda trial: bench.current(trim.Point(trial, trim.TRIM_VDD, trim.TRIM_TEMP)))
     report.append(f"trim code {code:04b} ({code}); steps " +
                   ", ".join(f"{s.code:04b} {s.current * 1e3:.4f} mA" for s in trace))

@@ -652,36 +652,33 @@ class Bench:
         """Readings at every point, from one ngspice run for the points not measured yet."""
         new = list(dict.fromkeys(point for point in points if point not in self.readings))
         if new:
-            self.runs += 1
-            name = f"trim_run{self.runs}"
-            purpose = "; ".join(f"code {p.code:04b} at {p.vdd:g} V, {p.temp:g} C" for p in new)
-
-            # Keep the circuit text below the title the same in every run, so that each run
-            # draws the same mismatch from the header's seed. Only the .control block differs.
             try:
-                text = _ngspice(self.folder, name, f"* Trim bench (bayneut.trim): {purpose}\n{self.circuit}{control(new)}")
-                self.readings.update(zip(new, read_log(text, len(new))))
+                self.readings.update(zip(new, self._run(new)))
             except BenchError as error:
                 # Take each point again in a run of its own, and ramp its sources from 0 if
                 # that fails too, since on some dies the operating point at full supply and
                 # 125 C fails
-                print(f"trim: {error} ({self.folder / name}.log); each point again in a run of its own",
-                      file=sys.stderr, flush=True)
+                print(f"trim: {error}; each point again in a run of its own", file=sys.stderr, flush=True)
                 for point in new:
                     try:
-                        self.readings[point] = self._alone(point, False)
+                        self.readings[point] = self._run([point])[0]
                     except BenchError as alone:
                         print(f"trim: {alone}; ramped from 0", file=sys.stderr, flush=True)
-                        self.readings[point] = self._alone(point, True)
+                        self.readings[point] = self._run([point], ramp=True)[0]
         return [self.readings[point] for point in points]
 
-    def _alone(self, point, ramp):
+    def _run(self, points, ramp=False):
+        """The Readings of points from one ngspice run."""
         self.runs += 1
         name = f"trim_run{self.runs}"
-        purpose = f"code {point.code:04b} at {point.vdd:g} V, {point.temp:g} C" + (", ramped from 0" if ramp else "")
-        text = _ngspice(self.folder, name, f"* Trim bench (bayneut.trim): {purpose}\n{self.circuit}{control([point], ramp)}")
+        purpose = "; ".join(f"code {p.code:04b} at {p.vdd:g} V, {p.temp:g} C" for p in points)
+        purpose += ", ramped from 0" if ramp else ""
+
+        # Keep the circuit text below the title the same in every run, so that each run
+        # draws the same mismatch from the header's seed. Only the .control block differs.
+        text = _ngspice(self.folder, name, f"* Trim bench (bayneut.trim): {purpose}\n{self.circuit}{control(points, ramp)}")
         try:
-            return read_log(text, 1)[0]
+            return read_log(text, len(points))
         except BenchError as error:
             raise BenchError(f"{error} ({self.folder / name}.log)") from None
 

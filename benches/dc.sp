@@ -31,9 +31,8 @@ xrdac1 r_x1    r_ng    0       0       sg13_hv_nmos w=9u l=11.25u ng=2 mm_ok=0
 xrdac2 r_x2    r_ng    0       0       sg13_hv_nmos w=9u l=11.25u ng=2 mm_ok=0
 xrdac3 r_x3    r_ng    0       0       sg13_hv_nmos w=9u l=11.25u ng=2 mm_ok=0
 xrsrc  r_iref  r_irefd r_vcc   r_vcc   sg13_lv_pmos w=80u l=2u ng=8 mm_ok=0
-.save i(vsupcc) i(vsupco) v(iref) @r.xamp.xbm.rpa[i] @r.xamp.xbm.rpb[i] v(vcc) v(irefd) v(xamp.ng)
-+ v(xamp.itrim) v(xamp.xcore.xbias.sf) v(xamp.xcore.xbias.rc) v(xamp.xcore.xbias.ref)
-+ v(xamp.xdac.x0) v(xamp.xdac.x1) v(xamp.xdac.x2) v(xamp.xdac.x3)
+.save i(vsupcc) i(vsupco) v(iref) @r.xamp.xbm.rpa[i] @r.xamp.xbm.rpb[i]
++ v(xamp.itrim) v(xamp.xdac.x0) v(xamp.xdac.x1) v(xamp.xdac.x2) v(xamp.xdac.x3)
 .include benches/trimmed.inc
 .control
 tran 0.2n 400n 300n
@@ -77,8 +76,7 @@ let iq_vccdrop_pct = 100 * abs(m_idrop / $ico - 1)
 echo "iq_vccdrop_pct = $&iq_vccdrop_pct"
 alterparam vcc_drop = 0
 
-* codes 0000 and 1111: Vds - Vdsat of each replica at the transient's end, and the
-* largest drop of an on steering switch at 1111
+* codes 0000 and 1111: Vds - Vdsat of each replica at the transient's end
 set least = 1
 set pass_least = 1
 foreach level 0 1
@@ -113,25 +111,25 @@ foreach level 0 1
   if pass lt $pass_least
     set pass_least = "$&pass"
   end
-  let across0 = v(xamp.itrim) - v(xamp.xdac.x0)
-  meas tran m_drop0 avg across0 from=100n to=200n
-  let across1 = v(xamp.itrim) - v(xamp.xdac.x1)
-  meas tran m_drop1 avg across1 from=100n to=200n
-  let across2 = v(xamp.itrim) - v(xamp.xdac.x2)
-  meas tran m_drop2 avg across2 from=100n to=200n
-  let across3 = v(xamp.itrim) - v(xamp.xdac.x3)
-  meas tran m_drop3 avg across3 from=100n to=200n
-  let drops = vector(4)
-  let drops[0] = m_drop0
-  let drops[1] = m_drop1
-  let drops[2] = m_drop2
-  let drops[3] = m_drop3
-  let drop = vecmax(drops)
-  set drop$level = "$&drop"
 end
 let sat_margin_mv = $least * 1e3
-let sw_drop_mv = $drop1 * 1e3
 let pass_margin_mv = $pass_least * 1e3
+
+* the largest drop of an on steering switch, from the last transient (code 1111)
+let across0 = v(xamp.itrim) - v(xamp.xdac.x0)
+meas tran m_drop0 avg across0 from=100n to=200n
+let across1 = v(xamp.itrim) - v(xamp.xdac.x1)
+meas tran m_drop1 avg across1 from=100n to=200n
+let across2 = v(xamp.itrim) - v(xamp.xdac.x2)
+meas tran m_drop2 avg across2 from=100n to=200n
+let across3 = v(xamp.itrim) - v(xamp.xdac.x3)
+meas tran m_drop3 avg across3 from=100n to=200n
+let drops = vector(4)
+let drops[0] = m_drop0
+let drops[1] = m_drop1
+let drops[2] = m_drop2
+let drops[3] = m_drop3
+let sw_drop_mv = vecmax(drops) * 1e3
 echo "sat_margin_mv = $&sat_margin_mv"
 echo "pass_margin_mv = $&pass_margin_mv"
 echo "sw_drop_mv = $&sw_drop_mv"

@@ -284,6 +284,18 @@ def mim(width, length, top, bottom):
     return draw
 
 
+def fill(items):
+    """Parts in rows no wider than ROW_WIDTH, in their order, from (width, part) pairs."""
+    rows, used = [], math.inf
+    for width, part in items:
+        if used + width > ROW_WIDTH:
+            rows.append([])
+            used = 0.0
+        rows[-1].append(part)
+        used += width + GAP
+    return rows
+
+
 def unit_order(counts, rows):
     """The units' letters, one string a row from the bottom, with a, b and r on one centroid.
 
@@ -542,25 +554,14 @@ def main():
             sizes = [fingers // count + (i < fingers % count) for i in range(count)]
             for n in sizes:
                 pieces.append((n * (length + 0.38) + 2, (model, finger, length, n, *dev["nets"])))
-        row, used = [], 0.0
-        for width, piece in pieces + [(math.inf, None)]:
-            if row and (piece is None or used + width > ROW_WIDTH):
-                tallest = max(args[1] for args in row)
-                bulks = [args[7] for args in row]
-                body = max(bulks, key=bulks.count)
-                rows.append([mos(*args, tallest, body) for args in row])
-                row, used = [], 0.0
-            row.append(piece)
-            used += width + GAP
-    # Fill rows of capacitors about as wide as the MOS rows
-    caps, used = [], math.inf
-    for width, part in decoupling:
-        if used + width > ROW_WIDTH:
-            caps.append([])
-            used = 0.0
-        caps[-1].append(part)
-        used += width + GAP
-    rows += caps + [damping, ballast]
+        for row in fill(pieces):
+            tallest = max(args[1] for args in row)
+            bulks = [args[7] for args in row]
+            body = max(bulks, key=bulks.count)
+            rows.append([mos(*args, tallest, body) for args in row])
+
+    # Fill rows of capacitors as wide as the MOS rows
+    rows += fill(decoupling) + [damping, ballast]
 
     # Stack the rows upwards
     y = 0.0
