@@ -253,6 +253,19 @@ Core layout: shorter collector join, less gain
    Fix: the joins stay where each base net couples about equally to both collector nets
    (0.24 and 0.20 fF).
 
+Core layout: centre-fed wide buses over 5 pH and detuning the chain
+   What failed: the single-row pair block with 6 um Metal5 buses over gnd planes estimates
+   9.0 to 12.8 pH from each base and collector port to its farthest unit (the plan: 5 pH),
+   and each bus carries 104 to 108 fF. With the networks tuned for the earlier core, sp at tt
+   gave S21 9.6 dB at the band's lowest against 21.8 dB, and 22.3 dB once the four buses'
+   wiring capacitors were taken out of the extraction.
+   Cause: sixteen units at the kit cell's 6.7 um pitch put the farthest unit 46 um from the
+   centre, and a line's inductance and capacitance a um trade at a fixed product (0.136
+   pH/um goes with about 0.35 fF/um). The base port's dive to its rsil and back costs 3.3 pH
+   and the buses' crossing 1.6 to 2.2 pH on top of the bar's 5.9.
+   Fix: open (pending row core-rf-layout): retune with ``make embed`` and ``make tune``
+   against this core; a shorter array (two rows) would roughly halve the bar's share of both.
+
 Crossings not rerun
    The three entries marked "first circuit" come from ``make crossings`` on the circuit
    before the stages were stabilized and the networks retuned. The crossings have not been

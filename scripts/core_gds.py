@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Core layout"""
-import itertools
 import math
 import os
 import re
@@ -14,6 +13,7 @@ sys.path[:0] = [str(PYCELLS), str(PYCELLS / "pycell4klayout-api/source/python")]
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+import core_pair  # noqa: E402
 
 L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m2=(10, 0), via2=(29, 0),
          m3=(30, 0), via3=(49, 0), m4=(50, 0), via4=(66, 0), m5=(67, 0), topvia1=(125, 0),
@@ -28,12 +28,6 @@ TRUNK = 0.6        # vertical Metal4 trunks, one a net, left of everything
 TRUNK_PITCH = 1.4
 ROW_WIDTH = 180.0  # split MOS arrays into pieces that fill rows about this wide
 GAP = 3.0          # between pieces in a row
-HBT_PITCH = 6.7    # the kit cell's pSD edges abut
-BASE_STEP = 6.66   # the same for two rows whose bases face each other
-COLLECTOR_STEP = 7.56
-SPREAD = 1.5       # each side's bar from the middle of its channel
-ROWS = 4
-MIRRORED = 0       # even rows: the bases take two shared channels a side, the collectors three
 
 
 def netlist():
@@ -296,222 +290,6 @@ def fill(items):
     return rows
 
 
-def unit_order(counts, rows):
-    """The units' letters, one string a row from the bottom, with a, b and r on one centroid.
-
-    The upper rows are the lower ones turned half round with a and b swapped. The lower rows
-    are alike, so that in the channel they share no long straps of the two sides run side by
-    side, and the reference units sit at row ends. Of these orders, take the one with the
-    shortest buses.
-    """
-    size = sum(counts.values()) // rows
-    per_row = {letter: count // rows for letter, count in counts.items()}
-    best = None
-    for a in itertools.combinations(range(size), per_row["a"]):
-        rest = [i for i in range(size) if i not in a]
-        for b in itertools.combinations(rest, per_row["b"]):
-            line = "".join("a" if i in a else "b" if i in b else "r" for i in range(size))
-            lower = [line] * (rows // 2)
-            order = lower + [turn(row) for row in reversed(lower)]
-            centred = all(sum(i for row in order for i, c in enumerate(row) if c == letter) * 2
-                          == (size - 1) * counts[letter] for letter in "abr")
-            if centred and line.strip("r").count("r") == 0:
-                cost = sum(join(order, kind)[0] for kind in (0, 1))
-                if best is None or cost < best[0]:
-                    best = (cost, order)
-    if best is None:
-        sys.exit(f"core_gds: no order of {counts} in {rows} rows has one centroid")
-    return best[1]
-
-
-def turn(line):
-    """A row turned half round, with the sides swapped."""
-    return line[::-1].translate(str.maketrans("ab", "ba"))
-
-
-def channel(row, kind):
-    """The channel that a row's bases (kind 0) or collectors (1) face; channel k lies below row k."""
-    mirrored = row % 2 == MIRRORED
-    return row + (mirrored == (kind == 0))
-
-
-def join(order, kind, avoid=()):
-    """Where the p side's bars of one kind meet (a cell boundary), and their length in pitches."""
-    size = len(order[0])
-    columns = {}
-    for row, line in enumerate(order):
-        for i, letter in enumerate(line):
-            if letter == "a":
-                columns.setdefault(channel(row, kind), []).append(i)
-    height = max(columns) - min(columns)
-    spans = []
-    for edge in [j + 0.5 for j in range(-1, size)]:
-        if abs(edge - (size - 1) / 2) > 0.1 and edge not in avoid:
-            spans.append((sum(max(*c, edge) - min(*c, edge) for c in columns.values()) + height, edge))
-    return min(spans)
-
-
-def halves(x_mid, y_mid):
-    """The p side as given and the n side turned half round the centre: (rotation, point map)."""
-    yield 0, lambda x, y: (x, y)
-    yield 2, lambda x, y: (2 * x_mid - x, 2 * y_mid - y)
-
-
-def pairs(d, floor, order, nets, parts):
-    """The pair and reference units in rows of the kit cell, and the RF parts around them.
-
-    Every other row is mirrored, so that neighbouring rows share the channel between them.
-    Each side's bars of a kind meet through the array on Metal5. Every RF part of the n side
-    is the p side's turned half round the centre.
-    """
-    d.target = d.layout.create_cell("pairs")
-    bars, d.bars = d.bars, []
-    first_label = len(d.labels)
-    size, count = len(order[0]), len(order)
-    x0, spread = 12.0, SPREAD
-    bias = nets["r"] + ("gnd",)
-
-    # Stack the rows
-    centres = [0.0]
-    for row in range(1, count):
-        centres.append(centres[-1] + (BASE_STEP if channel(row, 0) == row else COLLECTOR_STEP))
-    x_mid, y_mid = x0 + (size - 1) * HBT_PITCH / 2, centres[-1] / 2
-    middle = [(centres[k - 1] + centres[k]) / 2 for k in range(1, count)]
-    middle = [centres[0] - 1.73 - spread] + middle + [centres[-1] + 1.73 + spread]
-
-    # Put the p bar on the side of the row that feeds it more, so that fewer straps cross the n bar
-    crossings = [[0, 0] for _ in middle]
-    for row, line in enumerate(order):
-        for kind in (0, 1):
-            k = channel(row, kind)
-            for letter in line.replace("r", ""):
-                crossings[k][(letter == "a") != (row < k)] += 1
-    sign = [1 if up <= down else -1 for up, down in crossings]
-
-    def level(net, k):
-        side = [n for n, pair in nets.items() if net in pair][0]
-        return round(middle[k] + {"a": spread, "b": -spread, "r": 0.0}[side] * sign[k], 3)
-
-    # Place the units and strap their pins to their levels
-    pins = {}
-    for row, (cy, line) in enumerate(zip(centres, order)):
-        flip = -1 if row % 2 == MIRRORED else 1
-        for i, letter in enumerate(line):
-            cx = x0 + i * HBT_PITCH
-            d.kit_npn(cx, cy, mirror=flip < 0)
-            # Keep the straps of facing rows apart: the mirrored rows' left of centre
-            px = cx + 0.6 * flip
-            terminals = ((cy - 1.14 * flip, nets[letter][1]), (cy + 1.13 * flip, nets[letter][0]))
-            for kind, (py, net) in enumerate(terminals):
-                y = level(net, channel(row, kind))
-                d.via1(px, py, m1_wide=False)
-                d.box("m2", px - STRAP / 2, py, px + STRAP / 2, y)
-                d.via2(px, y)
-                pins.setdefault((net, y), []).append(px)
-            d.square("m2", cx, cy, 0.2)
-            d.lift(cx, cy, "m2", "m3")
-
-        # Tie the substrate at both ends. Keep the emitters' bar on Metal3: between each base
-        # and collector channel it shields them from each other, which Metal4 did not.
-        ends = (x0 - 3.35 - 1.1, x0 - 3.35 + size * HBT_PITCH + 1.1)
-        for tx in ends:
-            d.pcell("ptap1", tx - 0.5, cy - 0.39, w="1u", l="0.78u")
-            d.via1(tx, cy, m1_wide=False)
-            d.square("m2", tx, cy, 0.2)
-            d.via2(tx, cy)
-        d.box("m3", ends[0] - 0.25, cy - BAR / 2, ends[1] + 0.25, cy + BAR / 2)
-        pins[("gnd", round(cy, 3))] = [ends[0]]
-
-    # Join each side's bars of a kind through the array, at different cell boundaries
-    base_edge = join(order, 0)[1]
-    collector_edge = join(order, 1, avoid=(base_edge, size - 1 - base_edge))[1]
-    for rot, t in halves(x_mid, y_mid):
-        for kind, edge in ((0, base_edge), (1, collector_edge)):
-            net = nets["ab"[rot // 2]][1 - kind]
-            x = x0 + edge * HBT_PITCH
-            ys = sorted(y for n, y in pins if n == nets["a"][1 - kind])
-            for y in ys:
-                d.lift(*t(x, y), "m3", "m5")
-                pins[(net, round(t(x, y)[1], 3))].append(t(x, y)[0])
-            d.box("m5", *t(x - 0.25, ys[0]), *t(x + 0.25, ys[-1]))
-
-        # Put the base resistor in line with the lowest base bar, left of the rows
-        side = "ab"[rot // 2]
-        rb = parts["rb"][side]
-        y = min(y for n, y in pins if n == nets["a"][1])
-        px, py = x0 - 6.0, y - rb["w"] / 2
-        d.pcell("rsil", *t(px, py), rot=(1 + rot) % 4, w=f"{rb['w']:.3f}u", l=f"{rb['l']:.3f}u", b=0)
-        inner, outer = t(px + 0.2, y), t(px - rb["l"] - 0.2, y)
-        d.via1(*inner, m1_wide=False)
-        d.square("m2", *inner, 0.2)
-        d.via2(*inner)
-        pins[(nets[side][1], round(inner[1], 3))].append(inner[0])
-        d.via1(*outer, m1_wide=False)
-        d.square("m2", *outer, 0.2)
-        d.label("m2", *outer, rb["nets"][0])
-
-    # Put each Cneu and its series rsil beyond the outer bars, at the centre
-    cap, rn = parts["cneu"], parts["rn"]
-    highest = -math.inf
-    for rot, t in halves(x_mid, y_mid):
-        side = "ab"[rot // 2]
-        w, length = cap[side]["w"], cap[side]["l"]
-        bx, by = x_mid - (w + 2.7) / 2, middle[-1] + spread + 3.0
-        d.pcell("cmim", *t(bx, by), rot=rot, w=f"{w:.3f}u", l=f"{length:.3f}u")
-        d.label("tm1", *t(bx + w / 2, by + length / 2), cap[side]["nets"][0])
-
-        # Take the bottom plate down to the rsil's first contact
-        sx, sy = bx + w + 1.7, by + 0.5
-        d.box("m5", *t(bx + w, sy - 0.5), *t(sx + 0.5, sy + 0.5))
-        d.lift(*t(sx, sy), "m1", "m5")
-        r = rn[side]
-        d.pcell("rsil", *t(sx - r["w"] / 2, sy + 0.2), rot=rot, w=f"{r['w']:.3f}u", l=f"{r['l']:.3f}u", b=0)
-        far = t(sx, sy + 0.4 + r["l"])
-        d.via1(*far, m1_wide=False)
-        d.square("m2", *far, 0.2)
-        d.label("m2", *far, r["nets"][1])
-        highest = max(highest, by + length + 0.6, sy + r["l"] + 0.8)
-    lowest = 2 * y_mid - highest
-
-    # Draw the RF bars and label the collector ports
-    for (net, y), xs in pins.items():
-        if net not in bias:
-            d.box("m3", min(xs) - 0.3, y - BAR / 2, max(xs) + 0.3, y + BAR / 2)
-    for rot, t in halves(x_mid, y_mid):
-        y = max(y for n, y in pins if n == nets["a"][0])
-        xs = pins[(nets["a"][0], y)]
-        d.label("m3", *t(sum(xs) / len(xs), y), nets["ab"[rot // 2]][0])
-
-    # Leave the bias bars to the trunks, those on the right end round the rows' right and below
-    right = x0 + (size - 1) * HBT_PITCH
-    down = 0
-    for (net, y), found in pins.items():
-        if net not in bias:
-            continue
-        left = [x for x in found if x < x_mid]
-        if left:
-            d.bars.append((net, y, min(left), max(left)))
-        xs = [x for x in found if x >= x_mid]
-        if not xs:
-            continue
-        x = right + 3.35 + 2.6 + TRUNK_PITCH * down
-        low = lowest - 2.0 - BAR_PITCH * down
-        d.box("m3", min(xs) - 0.3, y - BAR / 2, x + 0.3, y + BAR / 2)
-        d.square("via3", x, y, VIA / 2)
-        d.square("via3", x, low, VIA / 2)
-        d.box("m4", x - 0.25, low - 0.25, x + 0.25, y + 0.25)
-        d.bars.append((net, low, x, x))
-        down += 1
-    lowest = min(lowest, lowest - 2.0 - BAR_PITCH * (down - 1)) - 0.6
-
-    # Lift the block onto the floor
-    shift = floor - lowest
-    d.top.insert(pya.DCellInstArray(d.target.cell_index(), pya.DTrans(0, shift)))
-    d.bars = bars + [(net, y + shift, x1, x2) for net, y, x1, x2 in d.bars]
-    d.labels[first_label:] = [(layer, x, y + shift, net) for layer, x, y, net in d.labels[first_label:]]
-    d.target = d.top
-
-
 def main():
     out = Path(sys.argv[1])
     devices = netlist()
@@ -569,8 +347,7 @@ def main():
         y = d.row(y, parts) + 1.5
 
     # Place the pair and reference units, and the RF parts around them
-    pattern = unit_order(hbt, ROWS)
-    pairs(d, y + 1.5, pattern, hbt_nets, rf)
+    pattern = core_pair.draw(d, y + 1.5, hbt, hbt_nets, rf)
 
     # Join the bars and label the bias ports
     trunk_x, spans = d.wire()

@@ -1,0 +1,626 @@
+"""Pair block"""
+import math
+from collections import defaultdict
+
+import pya
+
+LAYERS = dict(m1=(8, 0), via1=(19, 0), m2=(10, 0), via2=(29, 0), m3=(30, 0), via3=(49, 0), m4=(50, 0),
+              via4=(66, 0), m5=(67, 0), topvia1=(125, 0), tm1=(126, 0), topvia2=(133, 0), tm2=(134, 0))
+NOTE = (63, 0)
+CUT = dict(via1=0.19, via2=0.19, via3=0.19, via4=0.19, topvia1=0.42, topvia2=0.9)
+STEP = dict(via1=0.41, via2=0.41, via3=0.41, via4=0.41, topvia1=0.84, topvia2=1.96)
+GRID = 0.005
+
+# DC limits, the kit's technology LEF, layer definitions (DCCURRENTDENSITY AVERAGE)
+WIRE_LIMIT = dict(m1=1.0, m2=2.0, m3=2.0, m4=2.0, m5=2.0, tm1=15.0, tm2=16.0)  # mA/um
+CUT_LIMIT = dict(via1=0.4, via2=0.4, via3=0.4, via4=0.4, topvia1=1.4, topvia2=10.0)  # mA a cut
+UNIT_CURRENT = 1.25   # mA, a pair unit's collector or emitter at most
+SIDE_CURRENT = 10.0   # mA, one side's collectors
+GROUND_CURRENT = 25.0  # mA, every emitter of the block
+
+# Heights above Metal1's bottom, from the kit's typical interconnect table
+HEIGHT = dict(m1=(0.0, 0.42), m2=(0.92, 1.41), m3=(1.95, 2.44), m4=(2.98, 3.47), m5=(4.01, 4.50),
+              tm1=(5.35, 7.35), tm2=(10.15, 13.15))
+POLY = -0.6
+MU0 = 1.2566  # pH/um
+
+# Row, left end to centre: a dummy, the reference, then the pair. The right half is the left
+# one seen in a mirror with a and b swapped, so a, b and r have the row's centre as centroid.
+LEFT = "Drrabbabaab"
+PITCH = 6.7           # the kit cell's pSD edges abut
+BIAS_LINE = 2.6       # reference collector and base lines on Metal2
+
+# Channels, outwards from the row's centre line: inner and outer bar on Metal5 over gnd planes
+# on Metal4 and Metal3. A unit's stack rises right off its terminal into the inner bar.
+BAR = 6.0
+BAR_SPACE = 0.6
+NEAR = 1.155
+OUTER = NEAR + BAR + BAR_SPACE
+EDGE = OUTER + BAR
+CROSS = (BAR + BAR_SPACE) / 2    # the crossing's strips run at 45 degrees between the bar ends
+DIP_VIAS = 1.2
+WIDE = 3.85           # outer leads on Metal2
+PLANE_SPACE = 0.3
+DIP_SPACE = 0.6
+PLANE_EDGE = EDGE + 0.2
+CENTRE = round((CROSS + DIP_VIAS + DIP_SPACE + 0.925 + 0.025) / 0.05) * 0.05   # clear of the dips' Via4 rows
+
+# Ports: base and collector ports over the outer bars' ends, the neutralization's runs further out
+BASE_PORT = CROSS + 2.5
+PORT = CROSS + 1.5
+PIN = 2.1
+CROSSING = 10.0       # the branches' vertical runs and their crossing's corners
+STRIP = 0.81          # a 45 degree strip's corners lie this far off its centre line in x and y
+OVERLAP = 0.85        # strips overlap this far (in x and y) where they change layer
+RUN = 3.0
+GROUND_PAD = 20.5
+TOP = EDGE + 3.3
+BLOCK_LEFT = 6.0      # in the core, right of the trunks
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def swapped(line):
+    return line.translate(str.maketrans("ab", "ba"))
+
+
+ORDER = LEFT + swapped(LEFT[::-1])
+
+
+class Block:
+    def __init__(self, d, nets, parts):
+        self.d = d
+        self.cell = d.layout.create_cell("pairs")
+        self.shapes = defaultdict(pya.Region)   # (layer, net)
+        self.nets = nets
+        self.parts = parts
+        self.notes = []      # (layer, x, y, text), layer "note" for the 63/0 net names
+        self.handed = []     # (net, y, x)
+        self.flows = []      # (what, current, capacity)
+        self.units = []      # (x, letter)
+        self.dips = []
+        self.area = pya.Region()
+        self.bottom = -(EDGE + 4.59)
+
+    def rect(self, layer, net, x1, y1, x2, y2):
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.shapes[layer, net].insert(pya.Box(box.transformed(pya.DCplxTrans(1000))))
+
+    def poly(self, layer, net, points):
+        shape = pya.DPolygon([pya.DPoint(snap(x), snap(y)) for x, y in points])
+        self.shapes[layer, net].insert(pya.Polygon(shape.transformed(pya.DCplxTrans(1000))))
+
+    def strip(self, layer, net, x0, y0, x1, y1):
+        """A 45 degree strip from (x0, y0) to (x1, y1) with square ends, 2.29 um across."""
+        a = STRIP if (x1 - x0) * (y1 - y0) > 0 else -STRIP
+        self.poly(layer, net, [(x0 - a, y0 + STRIP), (x0 + a, y0 - STRIP), (x1 + a, y1 - STRIP),
+                               (x1 - a, y1 + STRIP)])
+
+    def cuts(self, layer, x, y, nx, ny, step=None, row_step=None):
+        """nx by ny cuts centred on (x, y); returns their count."""
+        step = step or STEP[layer]
+        row_step = row_step or step
+        half = CUT[layer] / 2
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = x + (i - (nx - 1) / 2) * step, y + (j - (ny - 1) / 2) * row_step
+                self.rect(layer, None, cx - half, cy - half, cx + half, cy + half)
+        return nx * ny
+
+    def instance(self, place):
+        target, self.d.target = self.d.target, self.cell
+        result = place()
+        self.d.target = target
+        return result
+
+    def flow(self, what, current, capacity):
+        self.flows.append((what, current, capacity))
+
+    # Row
+
+    def row(self):
+        """The kit cells, each emitter taken up to the gnd planes, the dummies shorted on Metal1."""
+        half = len(LEFT)
+        for i, letter in enumerate(ORDER):
+            k = half - 1 - (i if i < half else len(ORDER) - 1 - i)
+            x = math.copysign(CENTRE + k * PITCH, i - half + 0.5)
+            self.units.append((x, letter))
+            self.instance(lambda: self.d.kit_npn(x, 0.0))
+
+            # Take the emitter up to Metal4 through 12 cuts a level
+            for layer in ("via2", "via3"):
+                self.cuts(layer, x, 0.0, 4, 3)
+            for layer in ("m3", "m4"):
+                self.rect(layer, "gnd", x - 0.925, -0.56, x + 0.925, 0.56)
+
+            # Short a dummy's base and collector to its emitter; LVS drops a device whose terminals share one net
+            if letter == "D":
+                self.rect("m1", "gnd", x - 0.35, -1.26, x + 0.35, 1.25)
+        self.flow("emitter Via1, the kit cell's 8 cuts", UNIT_CURRENT, 8 * CUT_LIMIT["via1"])
+        self.flow("emitter Via2 and Via3, 12 cuts a level", UNIT_CURRENT, 12 * CUT_LIMIT["via2"])
+
+        # Tie the substrate beyond the dummies
+        self.end = max(x for x, _ in self.units) + 3.35 + 0.9
+        for x in (-self.end, self.end):
+            self.instance(lambda: self.d.pcell("ptap1", x - 0.5, -0.39, w="1u", l="0.78u"))
+            self.cuts("via1", x, 0.0, 1, 1)
+            self.rect("m2", "gnd", x - 0.2, -0.2, x + 0.2, 0.2)
+            self.cuts("via2", x, 0.0, 1, 1)
+            self.rect("m3", "gnd", x - 0.3, -0.3, x + 0.3, 0.3)
+
+    def terminal(self, x, side, net, top, wide=False):
+        """Widen a base (side -1) or collector (side 1) on Metal1 and take it onto Metal2 up to top.
+
+        A wide lead is 3.85 um from just past the terminal on, for the long run to an outer bar.
+        """
+        if side > 0:
+            self.rect("m1", net, x - 0.925, 1.01, x + 0.925, 1.70)
+        else:
+            self.rect("m1", net, x - 0.975, -1.70, x + 0.975, -1.02)
+        self.cuts("via1", x, side * 1.345, 4, 2)
+        self.rect("m2", net, x - 0.925, side * 1.025, x + 0.925, side * top)
+        if wide:
+            self.rect("m2", net, x - WIDE / 2, side * 1.9, x + WIDE / 2, side * top)
+
+    def rise(self, x, side, net, edge, wide=False):
+        """Cuts 2 rows deep a level from Metal2 up into a Metal5 bar whose near edge lies at edge."""
+        half = WIDE / 2 if wide else 0.925
+        for layer in ("via2", "via3", "via4"):
+            self.cuts(layer, x, side * (edge + 0.35), 8 if wide else 4, 2)
+        for layer in ("m3", "m4"):
+            self.rect(layer, net, x - half, side * edge, x + half, side * (edge + 0.7))
+
+    def leads(self):
+        """Each pair unit to its side's inner or outer bar, the reference units to their bias lines."""
+        for x, letter in self.units:
+            if letter in "ab":
+                inner = (x > 0) == (letter == "a")
+                edge = NEAR if inner else OUTER
+                for side, net in ((-1, self.nets[letter][1]), (1, self.nets[letter][0])):
+                    self.terminal(x, side, net, edge + 0.7 if inner else edge + 0.75, wide=not inner)
+                    self.rise(x, side, net, edge, wide=not inner)
+            elif letter == "r":
+                for side, net in ((-1, self.nets["r"][1]), (1, self.nets["r"][0])):
+                    self.terminal(x, side, net, BIAS_LINE + 0.25)
+        self.flow("collector Via1 to Via4, 8 cuts a level", UNIT_CURRENT, 8 * CUT_LIMIT["via1"])
+        self.flow("collector lead, Metal2 1.85 um", UNIT_CURRENT, 1.85 * WIRE_LIMIT["m2"])
+
+    # Bars
+
+    def channel(self, side, left_inner, left_outer):
+        """Four bars and their crossing: the left outer bar's net also has the right inner bar.
+
+        In the base channel that net crosses on a Metal5 strip over a Metal4 dip of the other; in
+        the collector channel the roles turn, so that each side dips once.
+        """
+        far = max(abs(x) for x, letter in self.units if letter in "ab") + WIDE / 2 + 0.3
+        for sign, near_net, far_net in ((-1, left_inner, left_outer), (1, left_outer, left_inner)):
+            for edge, net in ((NEAR, near_net), (OUTER, far_net)):
+                self.rect("m5", net, sign * CROSS, side * edge, sign * far, side * (edge + BAR))
+
+        # Cross the nets: one on a Metal5 strip, the other on a Metal4 dip under it
+        c, w = CROSS, BAR
+        inward = [(-c, OUTER), (-c, OUTER + w), (c, NEAR + w), (c, NEAR)]
+        outward = [(-c, NEAR), (-c, NEAR + w), (c, OUTER + w), (c, OUTER)]
+        if side < 0:
+            strip, dip, strip_net, dip_net, ends = inward, outward, left_outer, left_inner, (NEAR, OUTER)
+        else:
+            strip, dip, strip_net, dip_net, ends = outward, inward, left_inner, left_outer, (OUTER, NEAR)
+        self.poly("m5", strip_net, [(x, side * v) for x, v in strip])
+        self.poly("m4", dip_net, [(x, side * v) for x, v in dip])
+        rows = int((w - 0.6 - 0.19) / 0.41) + 1
+        for sign, edge in zip((-1, 1), ends):
+            x1, x2 = sign * c, sign * (c + DIP_VIAS)
+            self.rect("m4", dip_net, x1, side * edge, x2, side * (edge + w))
+            self.cuts("via4", (x1 + x2) / 2, side * (edge + w / 2), 2, rows, step=0.48, row_step=0.41)
+        self.dips.append((side, *ends))
+
+        across = w / math.sqrt(2)
+        half = SIDE_CURRENT / 2
+        self.flow(f"half bar, Metal5 {w:.1f} um", half, w * WIRE_LIMIT["m5"])
+        self.flow(f"crossing strip, Metal5 {across:.2f} um across", half, across * WIRE_LIMIT["m5"])
+        self.flow(f"crossing dip, Metal4 {across:.2f} um across", half, across * WIRE_LIMIT["m4"])
+        self.flow(f"dip Via4, {2 * rows} cuts", half, 2 * rows * CUT_LIMIT["via4"])
+        if side < 0:
+            self.notes += [("note", -far / 2, side * (OUTER + w / 2), left_outer),
+                           ("note", -far / 2, side * (NEAR + w / 2), left_inner)]
+
+    # Ports
+
+    def pad(self, x, y, net, low, high, cols=2, rows=1, deep=0.0):
+        """Cuts from low up to high at (x, y), cols by rows a level, with pads that enclose them.
+
+        Above Via1 the cuts may take a second row, deep um off (up or down), on larger pads.
+        """
+        order = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+        vias = ["via1", "via2", "via3", "via4", "topvia1", "topvia2"]
+        sx = (cols - 1) * 0.205 + 0.145
+        for i in range(order.index(low), order.index(high)):
+            via = vias[i]
+            y2 = y + deep if via != "via1" else y
+            if via == "topvia2":
+                self.cuts(via, x, y, 1, 1)
+                for layer in ("tm1", "tm2"):
+                    self.rect(layer, net, x - 0.95, y - 0.95, x + 0.95, y + 0.95)
+            elif via == "topvia1":
+                self.cuts(via, x, (y + y2) / 2, 2, 1)
+                self.rect("tm1", net, x - 1.05, (y + y2) / 2 - 0.95, x + 1.05, (y + y2) / 2 + 0.95)
+            else:
+                for row in sorted({y, y2}):
+                    self.cuts(via, x, row, cols, rows)
+                sy = (rows - 1) * 0.205 + 0.145
+                for layer in (order[i], order[i + 1]):
+                    if layer != "m1":
+                        self.rect(layer, net, x - sx, min(y, y2) - sy, x + sx, max(y, y2) + sy)
+        if "topvia1" in vias[order.index(low):order.index(high)]:
+            half = max(0.8, sx)
+            self.rect("m5", net, x - half, min(y, y + deep) - 0.31, x + half, max(y, y + deep) + 0.31)
+
+    def base_port(self, sign, part):
+        """The base resistor straddling the outer bar's far edge: near head under the bar, far head to the pin."""
+        w, length = part["w"], part["l"]
+        port, base = part["nets"]
+        x0 = sign * BASE_PORT - w / 2
+        head_near = -(EDGE - 0.5)
+        head_far = head_near - length - 0.4
+        self.instance(lambda: self.d.pcell("rsil", x0, head_far + 0.2, w=f"{w:.3f}u", l=f"{length:.3f}u", b=0))
+
+        # Join the near head to the bar and take the far head up to the Lg pin
+        x = sign * BASE_PORT
+        self.pad(x, head_near, base, "m1", "m5", cols=4, deep=0.41)
+        self.pad(x, head_far, port, "m1", "tm1", cols=4, deep=-0.41)
+        self.rect("tm1", port, x - PIN / 2, head_far + 0.63, x + PIN / 2, self.bottom)
+        self.notes.append(("tm1", x, self.bottom + 1.0, port))
+
+    def collector_port(self, sign, net):
+        """The pin over the outer bar's end, through 12 TopVia1 cuts.
+
+        The cuts stand on the bar itself, not on a tab: a tab narrow enough to fit would carry the
+        side's 10 mA above the Metal5 limit.
+        """
+        x = sign * PORT
+        count = self.cuts("topvia1", x, EDGE - 1.57, 3, 4)
+        self.rect("tm1", net, x - 1.47, EDGE - 3.46, x + 1.47, TOP)
+        self.notes.append(("tm1", x, TOP - 1.0, net))
+        self.flow(f"collector port TopVia1, {count} cuts", SIDE_CURRENT, count * CUT_LIMIT["topvia1"])
+        self.flow("collector port, TopMetal1 2.94 um", SIDE_CURRENT, 2.94 * WIRE_LIMIT["tm1"])
+
+    def capacitor(self, sign, part):
+        """Cneu with its top plate drawn out as the Lg pin and its bottom plate to the crossing's run."""
+        size = part["w"]
+        top, bottom = part["nets"]
+        x0 = -CROSSING - 0.95 - 1.64 - 2.805 - 0.5 if sign < 0 else CROSSING + 0.95 + 1.64 + 2.805 + 0.5 - size
+        y0 = -(EDGE + 0.3 + 0.6 + size)
+        self.instance(lambda: self.d.pcell("cmim", x0, y0, w=f"{size:.3f}u", l=f"{part['l']:.3f}u"))
+
+        # Draw the top plate out to the block's edge as the pin
+        centre = x0 + size / 2
+        self.rect("tm1", top, centre - PIN / 2, y0 + size / 2, centre + PIN / 2, self.bottom)
+        self.notes.append(("tm1", centre, self.bottom + 1.0, top))
+
+        # Take the bottom plate to a pickup under the run
+        x, y = sign * CROSSING, y0 + size / 2
+        near_plate = x0 + size + 0.5 if sign < 0 else x0 - 0.5
+        self.rect("m5", bottom, near_plate, y - 0.73, x - sign * 0.31, y + 0.73)
+        self.cuts("topvia1", x, y, 1, 2)
+        self.rect("tm1", bottom, x - 0.95, y - 1.05, x + 0.95, y + 1.05)
+        self.cuts("topvia2", x, y, 1, 1)
+        self.rect("tm2", bottom, x - RUN / 2, y - 0.95, x + RUN / 2, -CROSSING + 0.95)
+
+    def resistor(self, sign, part):
+        """The series rsil under the top edge: near head from the run, far head up to the Ld pin."""
+        w, length = part["w"], part["l"]
+        near_net, far_net = part["nets"]
+        y = EDGE + 0.65
+        x_near = sign * CROSSING
+        x_far = x_near + sign * (length + 0.4)
+        if sign > 0:
+            self.instance(lambda: self.d.pcell("rsil", x_near + 0.2, y + w / 2, rot=3, w=f"{w:.3f}u",
+                                               l=f"{length:.3f}u", b=0))
+        else:
+            self.instance(lambda: self.d.pcell("rsil", x_near - 0.2, y - w / 2, rot=1, w=f"{w:.3f}u",
+                                               l=f"{length:.3f}u", b=0))
+
+        # Take the near head up to the run and the far head to the Ld pin
+        self.pad(x_near, y, near_net, "m1", "tm2", cols=1, rows=2)
+        self.pad(x_far, y, far_net, "m1", "tm1", cols=1, rows=2)
+        self.rect("tm1", far_net, x_far - PIN / 2, y - 0.63, x_far + PIN / 2, TOP)
+        self.rect("tm2", near_net, x_near - RUN / 2, CROSSING - 0.95, x_near + RUN / 2, y + 0.95)
+        self.notes.append(("tm1", x_far, TOP - 1.0, far_net))
+
+    def crossing(self, neutp, neutn):
+        """The branches cross at the row's centre, each on TopMetal1 for half of its diagonal.
+
+        neutp runs on TopMetal1 through the middle and neutn on its two ends, so that the two use
+        each layer over equal lengths.
+        """
+        c, h, e = CROSSING, CROSSING / 2, OVERLAP
+
+        # Lay the diagonals in overlapping pieces and join the pieces through TopVia2
+        self.strip("tm2", neutp, -c, -c, -h + e, -h + e)
+        self.strip("tm1", neutp, -h - e, -h - e, h + e, h + e)
+        self.strip("tm2", neutp, h - e, h - e, c, c)
+        self.strip("tm1", neutn, c + e, -c - e, h - e, -h + e)
+        self.strip("tm2", neutn, h + e, -h - e, -h - e, h + e)
+        self.strip("tm1", neutn, -h + e, h - e, -c - e, c + e)
+        for x, y in ((-h, -h), (h, h), (h, -h), (-h, h), (c, -c), (-c, c)):
+            self.cuts("topvia2", x, y, 1, 1)
+
+    def ports(self):
+        """Base and collector pins, the neutralization's parts and their crossing."""
+        for sign, side in ((-1, "a"), (1, "b")):
+            self.base_port(sign, self.parts["rb"][side])
+            self.collector_port(sign, self.nets[side][0])
+        self.capacitor(-1, self.parts["cneu"]["a"])
+        self.capacitor(1, self.parts["cneu"]["b"])
+        self.resistor(1, self.parts["rn"]["a"])
+        self.resistor(-1, self.parts["rn"]["b"])
+        neutp, neutn = self.parts["cneu"]["a"]["nets"][1], self.parts["cneu"]["b"]["nets"][1]
+        self.crossing(neutp, neutn)
+        self.notes += [("note", -CROSSING, -CROSSING - 2.0, neutp), ("note", CROSSING, -CROSSING - 2.0, neutn)]
+
+    # Bias and ground
+
+    def bias(self):
+        """Reference lines out past the row's ends and down below the block, for the trunks' bars."""
+        rc, rb = self.nets["r"]
+        hand = {rc: self.bottom - 1.0, rb: self.bottom - 1.8}
+        for sign in (-1, 1):
+            units = [x for x, letter in self.units if letter == "r" and x * sign > 0]
+            inside = min(units, key=abs) - sign * 0.925
+            for net, side, offset in ((rb, -1, 1.5), (rc, 1, 2.5)):
+                # Run the line out to its own vertical, then down to the hand-off
+                x = sign * (self.end + offset)
+                self.rect("m2", net, inside, side * (BIAS_LINE - 0.25), x + sign * 0.25, side * (BIAS_LINE + 0.25))
+                self.rect("m2", net, x - 0.25, side * (BIAS_LINE + 0.25), x + 0.25, hand[net] - 0.25)
+                self.cuts("via2", x, hand[net], 1, 1)
+                self.rect("m3", net, x - 0.25, hand[net] - 0.25, x + 0.25, hand[net] + 0.25)
+                self.handed.append((net, hand[net], x))
+        self.handed.append(("gnd", 0.0, -self.end - 0.3))
+        self.lowest = hand[rb] - 0.25
+
+    def ground_pads(self):
+        """Four gnd pins beside the ports, each taking a quarter of the emitter current up to TopMetal1."""
+        share = GROUND_CURRENT / 4
+        for sign in (-1, 1):
+            for side in (-1, 1):
+                x, y = sign * GROUND_PAD, side * (EDGE + 1.6)
+                far = self.bottom if side < 0 else TOP
+
+                # Reach the Metal4 plane out under the pin and stack up to it
+
+                feed = pya.DBox(x - 3.0, side * PLANE_EDGE, x + 3.0, y + side * 1.25)
+                self.area.insert(pya.Box(feed.transformed(pya.DCplxTrans(1000))))
+                vias = self.cuts("via4", x, y, 6, 6, step=0.48, row_step=0.41)
+                self.rect("m5", "gnd", x - 1.8, y - 1.25, x + 1.8, y + 1.25)
+                pads = self.cuts("topvia1", x, y, 3, 3)
+                self.rect("tm1", "gnd", x - 2.2, y - side * 1.5, x + 2.2, far)
+                self.notes.append(("tm1", x, far - side * 1.0, "gnd"))
+        self.flow(f"gnd pin Via4, {vias} cuts", share, vias * CUT_LIMIT["via4"])
+        self.flow(f"gnd pin TopVia1, {pads} cuts", share, pads * CUT_LIMIT["topvia1"])
+        self.flow("gnd pin feed, Metal4 6 um", share, 6.0 * WIRE_LIMIT["m4"])
+
+    def planes(self):
+        """gnd on Metal3 and Metal4 under the bars and over the row, clear of every other net."""
+        edge = self.end + 0.6
+        self.area.insert(pya.Box(pya.DBox(-edge, -PLANE_EDGE, edge, PLANE_EDGE).transformed(
+            pya.DCplxTrans(1000))))
+        for layer in ("m3", "m4"):
+            # Clear every other net, then open and close the plane to drop slivers and notches
+            others = pya.Region()
+            for (name, net), region in self.shapes.items():
+                if name == layer and net not in ("gnd", None):
+                    others += region
+            clear = others.merged().sized(int(PLANE_SPACE * 1000))
+            plane = (self.area - clear).sized(-105).sized(105).sized(105).sized(-105) & self.area
+
+            # Cut the dips out last: sizing would take their 45 degree edges off the grid
+            if layer == "m4":
+                for side, left, right in self.dips:
+                    plane -= pya.Region(self.clearance(side, left, right))
+            self.shapes[layer, "gnd"] += plane
+
+    def clearance(self, side, left, right):
+        """The dip with its via rows, grown by DIP_SPACE, its 45 degree edges kept (mitred, on grid).
+
+        Where a 45 degree edge would run into the plane's outer edge, it turns square first, so
+        that the plane keeps no acute corner.
+        """
+        c, g, w, reach = CROSS, DIP_SPACE, BAR, CROSS + DIP_VIAS + DIP_SPACE
+        k = 0.25 if right > left else -0.25
+        stop = PLANE_EDGE - 0.5
+        top_left, top_right = (-c - k, left + w + g), (c - k, right + w + g)
+        if right > left:
+            turn = (top_right[0] - (top_right[1] - stop), stop)
+            top = [(reach, PLANE_EDGE + 1.0), (turn[0], PLANE_EDGE + 1.0), turn, top_left]
+        else:
+            turn = (top_left[0] + (top_left[1] - stop), stop)
+            top = [top_right, turn, (turn[0], PLANE_EDGE + 1.0), (-reach, PLANE_EDGE + 1.0)]
+        points = ([(-reach, left - g), (-c + k, left - g), (c + k, right - g), (reach, right - g)]
+                  + ([(reach, right + w + g)] if right < left else []) + top
+                  + ([(-reach, left + w + g)] if right > left else []))
+        shape = pya.DPolygon([pya.DPoint(snap(x), snap(side * v)) for x, v in points])
+        return pya.Polygon(shape.transformed(pya.DCplxTrans(1000)))
+
+    # Output
+
+    def write(self, floor, left):
+        """Insert the shapes, lift the block onto the floor and hand its bars and labels to the core.
+
+        The block keeps its shapes a net apart until the planes are cut, so it inserts them itself
+        rather than through Drawing.box.
+        """
+        for (layer, net), region in self.shapes.items():
+            self.cell.shapes(self.d.layout.layer(*LAYERS[layer])).insert(region.merged())
+        shift = pya.DVector(left - self.cell.dbbox().left, floor - self.lowest)
+        self.d.top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(shift)))
+        for net, y, x in self.handed:
+            self.d.bars.append((net, y + shift.y, x + shift.x, x + shift.x))
+        for layer, x, y, text in self.notes:
+            if layer == "note":
+                self.d.top.shapes(self.d.layout.layer(*NOTE)).insert(pya.DText(text, x + shift.x, y + shift.y))
+            else:
+                self.d.label(layer, x + shift.x, y + shift.y, text)
+        return self.cell.dbbox()
+
+
+# Estimates
+
+def partial(length, width, thickness):
+    """Grover's partial self inductance of a rectangular bar, pH."""
+    s = width + thickness
+    return MU0 * length / (2 * math.pi) * (math.log(2 * length / s) + 0.5 + 0.2235 * s / length)
+
+
+def mutual(length, distance):
+    """Grover's mutual inductance of two parallel filaments, pH."""
+    r = length / distance
+    return MU0 * length / (2 * math.pi) * (math.log(r + math.sqrt(1 + r * r)) - math.sqrt(1 + 1 / r / r) + 1 / r)
+
+
+def gmd(one, other, n=12):
+    """Geometric mean distance of two rectangles (x1, z1, x2, z2), by sampling."""
+    total = 0.0
+    points = [(i + 0.5) / n for i in range(n)]
+    for a in points:
+        for b in points:
+            x = one[0] + (one[2] - one[0]) * a
+            z = one[1] + (one[3] - one[1]) * b
+            for c in points:
+                for e in points:
+                    total += math.log(math.hypot(x - other[0] - (other[2] - other[0]) * c,
+                                                 z - other[1] - (other[3] - other[1]) * e))
+    return math.exp(total / n ** 4)
+
+
+def loop(length, one, other):
+    """Loop inductance of a bar over its return, L1 + L2 - 2M, pH."""
+    if length <= 0:
+        return 0.0
+    sizes = [(r[2] - r[0], r[3] - r[1]) for r in (one, other)]
+    return partial(length, *sizes[0]) + partial(length, *sizes[1]) - 2 * mutual(length, gmd(one, other))
+
+
+def over(layer, width, plane, margin=2.0):
+    """A bar's section on layer and its return's on plane, both centred."""
+    return ((-width / 2, *HEIGHT[layer][:1], width / 2, HEIGHT[layer][1]),
+            (-width / 2 - margin, HEIGHT[plane][0], width / 2 + margin, HEIGHT[plane][1]))
+
+
+def rising(height, width, depth, gap, other_depth):
+    """A vertical stack beside a parallel return stack, gap apart; sections in plan."""
+    return loop(height, (-width / 2, 0.0, width / 2, depth), (-width / 2, -gap - other_depth, width / 2, -gap))
+
+
+def estimates(units, nets, parts):
+    """Wiring inductance from each RF port to its farthest unit, leads included, pH, with its parts."""
+    per = {}
+    diagonal = BAR / math.sqrt(2)
+    across = 2 * STRIP * math.sqrt(2)
+    for layer, plane, width in (("m5", "m4", BAR), ("m5", "m3", diagonal), ("m5", "m4", diagonal),
+                                ("m4", "m3", diagonal), ("m2", "m3", WIDE), ("tm2", "m4", RUN),
+                                ("tm1", "m4", across), ("tm2", "m4", across)):
+        per[layer, plane, round(width, 2)] = loop(40.0, *over(layer, width, plane)) / 40.0
+
+    def along(layer, plane, width, length):
+        return per[layer, plane, round(width, 2)] * length
+
+    # Leads: a stack beside the emitter's into the inner bar, or a wide strap under Metal3 to the outer
+    inner_lead = rising(HEIGHT["m5"][0] - HEIGHT["m1"][1], 1.85, 0.7, NEAR - 0.56, 1.12)
+    outer_lead = (rising(HEIGHT["m2"][0] - HEIGHT["m1"][1], 1.85, 0.5, 0.47, 1.12)
+                  + along("m2", "m3", WIDE, OUTER + 0.375 - 1.025)
+                  + rising(HEIGHT["m5"][0] - HEIGHT["m2"][1], WIDE, 0.7, PLANE_SPACE, 1.0))
+
+    # Ports: the base port dives to the rsil and back up to the bar, the collector's is one TopVia1
+    base_port = (rising(HEIGHT["tm1"][0] - POLY, 1.6, 0.7, 0.5, 1.0)
+                 + rising(HEIGHT["m5"][0] - POLY, 1.6, 0.7, PLANE_SPACE, 1.0))
+    collector_port = rising(HEIGHT["tm1"][0] - HEIGHT["m5"][1], 2.1, 2.9, 1.5, 1.0)
+
+    # Crossing: the strip has Metal3 under it where the dip runs below, Metal4 elsewhere
+    length = math.hypot(2 * CROSS, BAR + BAR_SPACE)
+    cut = diagonal + 2 * DIP_SPACE
+    strip = along("m5", "m3", diagonal, cut) + along("m5", "m4", diagonal, length - cut)
+    dip = along("m4", "m3", diagonal, length)
+
+    results = {}
+    for letter, layers in (("a", (strip, dip)), ("b", (dip, strip))):
+        for kind, port, crossing, place in (("base", base_port, layers[0], BASE_PORT),
+                                            ("collector", collector_port, layers[1], PORT)):
+            worst = None
+            for x, unit in units:
+                if unit != letter:
+                    continue
+                inner = (x > 0) == (letter == "a")
+                if inner:
+                    path = dict(port=port, feed=along("m5", "m4", BAR, place - CROSS), crossing=crossing,
+                                bar=along("m5", "m4", BAR, abs(x) - CROSS), lead=inner_lead)
+                else:
+                    path = dict(port=port, bar=along("m5", "m4", BAR, abs(abs(x) - place)), lead=outer_lead)
+                total = sum(path.values())
+                if worst is None or total > worst[0]:
+                    worst = (total, f"to the unit at x = {x:.1f} on the {'inner' if inner else 'outer'} bar", path)
+            results[nets[letter][0 if kind == "collector" else 1]] = worst
+
+    # Neutralization runs, from the capacitor's pickup to the rsil, and the branch's pins
+    lower = EDGE + 0.9 + parts["cneu"]["a"]["w"] / 2 - CROSSING
+    upper = EDGE + 0.65 - CROSSING
+    half = CROSSING * math.sqrt(2)
+    run = dict(runs=along("tm2", "m4", RUN, lower + upper),
+               crossing=along("tm2", "m4", across, half) + along("tm1", "m4", across, half),
+               pickup=rising(HEIGHT["tm2"][0] - HEIGHT["m5"][1], 1.9, 1.9, 2.0, 1.0),
+               rsil=rising(HEIGHT["tm2"][0] - POLY, 0.96, 0.7, 2.0, 1.0))
+    pin = rising(HEIGHT["tm1"][0] - POLY, 0.96, 0.7, 2.0, 1.0)
+    total = sum(run.values())
+    for side in "ab":
+        where = f"pickup to rsil; {total + pin:.1f} pH with the rsil's pin lead"
+        results[parts["cneu"][side]["nets"][1]] = (total, where, run)
+    return results, per
+
+
+def draw(d, floor, counts, nets, parts):
+    """Draw the pair block, stand it on floor and return its unit order as one row."""
+
+    # Check the row against the netlist
+    found = {letter: ORDER.count(letter) for letter in "abr"}
+    if found != {letter: counts[letter] for letter in "abr"}:
+        raise SystemExit(f"core_pair: the row holds {found}, the netlist {counts}")
+    for letter in "abr":
+        places = [i for i, c in enumerate(ORDER) if c == letter]
+        if abs(sum(places) / len(places) - (len(ORDER) - 1) / 2) > 1e-9:
+            raise SystemExit(f"core_pair: {letter} is off the row's centre")
+    if swapped(ORDER[::-1]) != ORDER:
+        raise SystemExit("core_pair: the row's halves are no mirror images")
+
+    # Draw the row, its leads, the bars and the ports, then cut the planes
+    block = Block(d, nets, parts)
+    print(f"core_pair: row {' '.join(ORDER)}")
+    block.row()
+    block.leads()
+    (cp, qbp), (cn, qbn) = nets["a"], nets["b"]
+    block.channel(-1, qbn, qbp)
+    block.channel(1, cn, cp)
+    block.ports()
+    block.bias()
+    block.ground_pads()
+    block.planes()
+    box = block.write(floor, BLOCK_LEFT)
+    print(f"core_pair: block {box.width():.1f} x {box.height():.1f} um")
+
+    # Report the bars and the current density
+    print(f"core_pair: bars Metal5 {BAR:.1f} um ({qbp}, {qbn}, {cp}, {cn}), crossing strips "
+          f"{BAR / math.sqrt(2):.2f} um across, neutralization runs {RUN:.1f} um on TopMetal2, crossing "
+          f"{2 * STRIP * math.sqrt(2):.2f} um on TopMetal1 and TopMetal2")
+    worst = max(block.flows, key=lambda f: f[1] / f[2])
+    for what, current, capacity in block.flows:
+        print(f"core_pair:   {what}: {current:.2f} mA of {capacity:.2f}, {current / capacity:.2f}")
+    print(f"core_pair: worst current density {worst[1] / worst[2]:.2f} of the limit ({worst[0]})")
+
+    # Report the wiring inductance
+    results, per = estimates(block.units, nets, parts)
+    print("core_pair: loop inductance a um, " + ", ".join(f"{layer} {width:.2f} um over {plane} {value:.3f}"
+                                                         for (layer, plane, width), value in per.items()))
+    for net, (value, where, path) in results.items():
+        print(f"core_pair: {net} {value:.1f} pH {where} (" + ", ".join(f"{k} {v:.1f}" for k, v in path.items()) + ")")
+    return [ORDER]

@@ -163,39 +163,60 @@ passives at Q = 13.5 its top level once gave only 1.98 dBm out.
 ## Layout
 
 The core is drawn by `scripts/core_gds.py` from the sizes in the xschem netlist, so a new
-Cneu, base resistor or ballast value needs no edit of the script. The 16 pair units and the
-4 reference units are the kit's npn13G2 cell in four rows of five (`abbar abbar rbaab rbaab`
-from the bottom, with a for the p side, b for the n side and r for the reference). The upper
-rows are the lower ones turned half round with the sides swapped, so the two sides and the
-reference share one centroid, and every RF part of the n side is the p side's turned half
-round. Every other row is mirrored, so two neighbouring rows face their bases into one
-channel and their collectors into the channels beyond. A side's base bars lie in two such
-shared channels and its collector bars in three, and the bars of one net meet on a Metal5
-line through the array. A Metal3 bar through each row takes the emitters to gnd and shields
-the base bars from the collector bars. Each base resistor is in line with a base bar of its
-side, just beyond the rows' end, and each Cneu with its series rsil lies beyond the array,
-the p side's above and the n side's below. The reference units sit at row ends, and their
-bias wiring leaves the array sideways. The bias MOS, rppd, rhigh and MIM are the kit's
-PCells, every bias net leaves its row on a Metal3 bar, and bars of one net meet on a Metal4
-trunk at the left. The level shifter MLS, whose body is its source (ng), sits in an n-well
-of its own at the start of the first PMOS row, and the capacitors fill two rows no wider
-than the transistor rows.
+Cneu, base resistor or ballast value needs no edit of the script. `scripts/core_pair.py` draws
+its RF block: the 16 pair units and the 4 reference units are the kit's npn13G2 cell in one
+row between two dummy units (`D r r a b b a b a a b a b b a b a a b r r D`, with a for the p
+side, b for the n side, r for the reference and D for a unit whose base, emitter and
+collector are all on gnd, which LVS drops). The right half is the left half seen in a mirror
+with a and b swapped, so a, b and r share the row's centre. The bases face a channel below
+the row and the collectors one above. Each channel holds two 6 um Metal5 bars, an inner one
+over the units' terminals and an outer one beyond, over gnd planes on Metal4 and Metal3, and
+both bars are fed from the centre, where they swap inner and outer through a 45 degree
+crossing: one net on a Metal5 strip, the other on a Metal4 dip under it (qbn dips in the base
+channel and cp in the collector channel, so each side dips once). A unit's stack rises from
+its terminal into the inner bar, or a 3.85 um Metal2 strap under the planes takes it to the
+outer bar. Each emitter rises to the planes through 12 cuts a level, and the planes take the
+emitter current to four gnd pins on TopMetal1 beside the ports. The ports are TopMetal1 pins
+at the middle of the block's edges, inp, bp, bn, inn at the bottom and outp, cp, cn, outn at
+the top, so that each Lg and Ld joins two neighbouring pins. Each base resistor straddles the
+outer base bar's edge under its pin. Each Cneu lies under its Lg pin, and the two
+neutralization branches run up on TopMetal2, cross at the row's centre on 45 degree strips,
+each on TopMetal1 for half the diagonal, and end at their rsil under the Ld pins. The
+reference units' bias lines leave the row's ends on Metal2 and go down below the block to the
+trunks' bars. The bias MOS, rppd, rhigh and MIM are the kit's PCells, every bias net leaves its
+row on a Metal3 bar, and bars of one net meet on a Metal4 trunk at the left. The level
+shifter MLS, whose body is its source (ng), sits in an n-well of its own at the start of the
+first PMOS row, and the capacitors fill two rows no wider than the transistor rows.
 
 | figure | value |
 |---|---|
-| area | 59,568 um2 (195 by 306 um) |
+| area | 57,013 um2 (195 by 293 um); the pair block 160 by 38 um |
 | DRC (kit deck) | no errors |
 | LVS | matched (43 devices, 15 ports) |
-| wiring | 1,661 fF in all |
-| qbp, qbn | 8.0 fF each, 6.5 of it to gnd and 0.82 between them |
-| cp, cn | 10.5 fF each, 8.6 of it to gnd and 1.19 between them |
-| bp, bn / inp, inn / outp, outn / neutp, neutn | 0.46 / 0.55 / 0.27 / 1.35 fF each |
+| wiring | 2,073 fF in all |
+| qbp, qbn | 105.3 / 107.6 fF, 89 to 91 of it to gnd and 11.4 between them |
+| cp, cn | 106.8 / 103.9 fF, 89 to 91 of it to gnd and 11.5 between them |
+| bp, bn / inp, inn / outp, outn | 2.2 / 0.92 / 1.70 fF each |
+| neutp, neutn | 11.5 / 12.9 fF |
 | pair current (corebias) | 17.58 mA at tt, 16.67 at slow, 18.54 at fast |
 
-Each net's figure includes all its coupling, and the p and n nets agree within 0.02 fF.
-About 2.3 fF of each base and collector net lies inside the kit's npn13G2 cells. The
-constant `MIRRORED` in the script decides which kind of bar gets the shared channels. The
-other choice gives cp and cn 7.8 fF and qbp and qbn 10.9 fF, and S21 0.08 dB lower at tt.
+Each net's figure includes all its coupling. The wide feeds trade capacitance for
+inductance: the script's estimate (Grover's bars over their return, from the port to the
+farthest unit, leads included) is 12.8 pH for qbp, 12.2 for qbn, 9.0 for cp and 9.6 for cn,
+against the plan's 5 pH a net, and 32 pH for each neutralization run from its capacitor to
+its rsil. The base port's dive to the rsil and back up costs 3.3 pH, the crossing 1.6 to 2.2,
+the bar to the farthest unit 46 um out 5.9. The earlier Metal3 bars had 8 to 10.5 fF, and
+the design review put their wiring at 14 to 44 pH. With Metal3 alone under the Metal5 bars
+the nets drop to 70 to 75 fF and the bars' inductance rises from 0.136 to 0.23 pH a um. The two crossings differ by about 0.6 pH
+(the Metal5 strip over the Metal4 dip), and the neutralization runs couple unequally to the
+bars (neutn to cp 1.74 fF, neutp to cn 0.98 fF), since one branch takes TopMetal1 through the
+middle of the crossing and the other at its ends.
+
+The present networks were tuned for the earlier core's 8 to 10.5 fF buses. With this core and
+the same tuning and 5 pH wiring inductors, `signoff sim signoff/bayneut.toml sp --corner tt`
+gives S21 9.6 dB at the band's lowest (21.8 dB with the earlier core, the same command), and
+the same run on an extraction without the four buses' wiring capacitors gives 22.3 dB: the
+networks need `make embed` and `make tune` against this core and its inductance estimate.
 
 The figures above came from `make core` and `signoff run signoff/core.toml`, with the
 capacitance read from `build/extracted/core.spice`. The whole-circuit benches take that
