@@ -114,6 +114,16 @@ core: core-gds
 	signoff extract signoff/core.toml core
 	python3 scripts/merge_mos.py build/extracted/core.spice build/extracted/core_merged.spice
 
+# RF wiring inductance and DC current density of the drawn core, into spice/wiring.spice
+.PHONY: wiring wiring-check
+wiring: core
+	$(KLAYOUT_PY) scripts/wiring_estimate.py
+
+# The same figures without writing, for a sign-off command bench. It reads the GDS that
+# make core drew and does not draw it again, since other benches may be reading it.
+wiring-check:
+	$(KLAYOUT_PY) scripts/wiring_estimate.py --no-write
+
 # picture of the core for the docs
 core-png: core
 	$(KLAYOUT_PY) scripts/core_png.py build/gds/core.gds doc/core.png

@@ -130,6 +130,8 @@ that failed stands in `signoff/pending`.
 | `make netlist` | the xschem leaf cells to `build/netlist/` |
 | `make core` | draws the core (output stage and bias) to `build/gds/core.gds`, then matches and extracts it to `build/extracted/core.spice`; every target that simulates runs it first |
 | `make core-png` | redraws `doc/core.png`, the picture of the core's layout |
+| `make wiring` | estimates the core's RF wiring inductance and DC current density from `build/gds/core.gds` and writes `spice/wiring.spice` |
+| `make wiring-check` | the same figures (`lwire_max_ph`, `em_ratio`) without writing, on the GDS that `make core` drew |
 
 `.ci/run` installs the Python packages into `.venv` and calls `make check`. Every target
 that runs signoff takes `JOBS=N`, the cores to use (all of them by default). The crossings
@@ -218,6 +220,26 @@ its GDS. The global parameter `wire_scale` (default 1) scales all of them, and
 its nodes (inp, bp, cp, outp) and the core's ports (cinp, cbp, ccp, coutp), so that the
 network from the Cneu node to the pair is Lg = 5 + 10 = 15 pH and Ld = 2 + 10 = 12 pH at
 `wire_scale` 1.
+
+`make wiring` (`scripts/wiring_estimate.py`) makes that estimate. It traces each RF net of
+the GDS from its port label through the metal and via stack to every unit pin, resistor
+head and MIM plate, and sums each chain in its table: wire_bp is bp's port to the base
+resistor and qbp from the resistor to every base, for example. Each wire's inductance per
+length is its loop with the gnd metal beneath it (Grover, Inductance Calculations: the
+rectangular bar and parallel bars at their geometric mean distance), or, where no gnd
+metal lies beneath, the wire's own inductance, which is pessimistic. `spice/wiring.spice`
+takes each chain's equal-share inductance (every unit an equal share of the current), and
+the script prints the path to the farthest unit as `lwire_max_ph`. Mutual coupling between
+wires, a return in gnd metal on the wire's own layer and the kit npn13G2 cell's own metal
+are left out. The script also solves each net's DC currents (a pair unit's collector at
+1.25 mA, the other nets' totals from a table of the bias's branch currents rounded up) and
+prints `em_ratio`, the worst current density over the limits in the kit's technology LEF,
+layer definitions. The process specification's electromigration section could not be read
+on this machine (its PDF text is font-encoded and no PDF reader is installed), and the LEF
+names no temperature for its limits. Internal nets without a port label (qbp, qbn, neutp,
+neutn) need a text on layer 63/0 with the net's name on the net's highest metal. The core
+drawn today has no such marks, so `make wiring` stops there, and `spice/wiring.spice` still
+holds the plan's budget until the redrawn core carries them.
 
 The output stage holds K > 1 at fast only inside a window of base and collector
 inductance. Below it the chain regenerates near 87 GHz through the interstage, and above
