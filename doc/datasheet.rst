@@ -540,7 +540,7 @@ Layout
    The drawn core: 16 output-pair units and 4 reference units of the kit's npn13G2 cell in
    four rows of five, common-centroid, with Cneu beyond the array (``make core-png``).
 
-The core is 196 by 251 um (49,320 um2). The kit's DRC deck finds no error in it and LVS
+The core is 192 by 303 um (58,311 um2). The kit's DRC deck finds no error in it and LVS
 matches its schematic (``signoff run signoff/core.toml``).
 
 Open items

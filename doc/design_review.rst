@@ -220,20 +220,29 @@ and R33 to R37 come from ``signoff run signoff/bayneut.toml`` on the extracted c
    * - R21
      - 22 mA/um in a 0.4 um Metal3 bar and single vias at 1.1 mA an emitter.
      - high
-     - Open: widths and via arrays sized by DC current in the next drawing of the core.
-     - Pending row ``core-rf-layout``.
+     - Open in part. The bias's straps, bars, trunks and via arrays are drawn for at most
+       half the DC limit (worst 0.50 of it). The pair block's emitter bars and single vias
+       remain, and its ground leaves it on a 2 um Metal3 neck at 1.5 times the limit; both
+       go with the pair block's redraw.
+     - ``make core-gds`` prints each net's ratios; pending row ``core-rf-layout``.
    * - R22
      - The decoupling MIMs reach ground through 164 to 342 pH and self-resonate near 6 to
        8 GHz.
      - medium
-     - Open: decoupling beside the pair with short, wide straps in the next drawing of the
-       core, and cmkick with its estimate.
+     - Open in part. CDO and CDD are the bias's top row, under the pair: each pair of MIMs
+       reaches a 6 um TopMetal1 ground bus through 4.6 by 82.4 um of Metal5, and its rppd
+       through 2.2 by 40.8 um of TopMetal1. The loop inductance and cmkick with its
+       estimate are not yet redone.
      - Pending row ``core-rf-layout``.
    * - R23
      - Bias mirrors neither common-centroid nor dummied; reference units at row ends.
      - medium
-     - Open: interdigitated mirrors and dummy units in the next drawing of the core.
-     - Pending row ``core-rf-layout``.
+     - Open in part. MN1 and MN2 share one common-centroid order (their centroids
+       coincide) with a dummy unit at each row end, MPC sits at the centre of MPD's array
+       with dummies at both ends, and MS2, MB and MLS have a dummy at each end. The
+       reference units are still at the pair array's row ends.
+     - ``make core-gds`` prints the centroids; DRC and LVS in ``signoff/core.toml``;
+       pending row ``core-rf-layout``.
    * - R24
      - The IREF pin sits at 0.864 to 0.973 V; with a PMOS-mirror source iq_trimmed fails.
      - high

@@ -175,24 +175,38 @@ line through the array. A Metal3 bar through each row takes the emitters to gnd 
 the base bars from the collector bars. Each base resistor is in line with a base bar of its
 side, just beyond the rows' end, and each Cneu with its series rsil lies beyond the array,
 the p side's above and the n side's below. The reference units sit at row ends, and their
-bias wiring leaves the array sideways. The bias MOS, rppd, rhigh and MIM are the kit's
-PCells, every bias net leaves its row on a Metal3 bar, and bars of one net meet on a Metal4
-trunk at the left. The level shifter MLS, whose body is its source (ng), sits in an n-well
-of its own at the start of the first PMOS row, and the capacitors fill two rows no wider
-than the transistor rows.
+bias wiring leaves the array sideways. The bias below the pair block is drawn for this floorplan from the bottom up. Five rows
+hold the mirror, MN1 and MN2 interleaved in one order (`d1212121212121d` in each row, a
+palindrome, so both centroids fall on one point) with a dummy unit on gnd at each row end.
+The two compensation MIMs CZ come next, then three rows of MPD, 13 units each with MPC at the
+centre of the middle row and a two-finger dummy on vcc at each end, each row with a piece of
+MS2 beside it between dummy PCells on gnd. RZ, RPU and MLS (in an n-well of its own on ng,
+its dummies on ng) share the lowest of these rows, and RBO, RR, MB (dummies on vcc) and RBD
+the highest. The top row of the bias is the damped decoupling: each pair of CDO or CDD MIMs
+shares one Metal5 sheet, strapped 4.6 um to a 6 um TopMetal1 ground bus along the top of the
+bias, under the pair block, and one TopMetal1 sheet, strapped 2.2 um down to a via stack on
+the upper head of its rppd (RDO, RDD), whose lower head reaches down to vbo or vbd. Every
+bias net leaves its row on a Metal3 bar, and bars of one net meet on a Metal4 trunk at the
+left. Straps, bars, trunks and via arrays are drawn for at most half the DC limit of the
+kit's technology LEF (layer definitions), from each branch's current; the script prints
+each net's narrowest conductor and its worst ratio. The pair block's emitter bars leave it
+on a 2 um Metal3 neck to via stacks beside it and a 5 um TopMetal1 trunk down to the bus;
+the bias bars it brings to its floor drop on Metal4 to bars under the bus.
 
 | figure | value |
 |---|---|
-| area | 59,568 um2 (195 by 306 um) |
+| area | 58,311 um2 (192 by 303 um) |
 | DRC (kit deck) | no errors |
 | LVS | matched (43 devices, 15 ports) |
-| wiring | 1,661 fF in all |
-| qbp, qbn | 8.0 fF each, 6.5 of it to gnd and 0.82 between them |
+| wiring | 2,078 fF in all |
+| qbp, qbn | 8.06 and 7.95 fF, 6.62 and 6.51 of it to gnd, 0.82 between them |
 | cp, cn | 10.5 fF each, 8.6 of it to gnd and 1.19 between them |
-| bp, bn / inp, inn / outp, outn / neutp, neutn | 0.46 / 0.55 / 0.27 / 1.35 fF each |
+| bp, bn / inp, inn / outp, outn / neutp, neutn | 0.50 and 0.45 / 0.55 / 0.27 / 1.34 and 1.32 fF |
 | pair current (corebias) | 17.58 mA at tt, 16.67 at slow, 18.54 at fast |
 
-Each net's figure includes all its coupling, and the p and n nets agree within 0.02 fF.
+Each net's figure includes all its coupling. The p and n nets agree within 0.02 fF but for
+qbp, bp and neutp, 0.11, 0.05 and 0.02 fF above the n side's: the pair block's emitter bars
+leave it at its left end, the p side's, to the ground stacks beside it.
 About 2.3 fF of each base and collector net lies inside the kit's npn13G2 cells. The
 constant `MIRRORED` in the script decides which kind of bar gets the shared channels. The
 other choice gives cp and cn 7.8 fF and qbp and qbn 10.9 fF, and S21 0.08 dB lower at tt.
@@ -201,7 +215,8 @@ The figures above came from `make core` and `signoff run signoff/core.toml`, wit
 capacitance read from `build/extracted/core.spice`. The whole-circuit benches take that
 extraction with each bias mirror's fingers merged into one device with m copies
 (`scripts/merge_mos.py`, as the schematic has them), because 440 separate fingers made
-every transient about ten times slower. `signoff/core.toml` holds one
+every transient about ten times slower. The dummies come through as five more devices, each
+with every terminal on one net (gnd, vcc or ng). `signoff/core.toml` holds one
 row on the core alone, the pair's current with IREF at 100 uA and a fixed 20 uA trim sink,
 and a planted layout fault that LVS catches.
 
