@@ -246,10 +246,10 @@ def report(f, ym_by_corner, band, choice, k_held, l_min, out=sys.stdout) -> dict
               file=out)
 
     # Take the core's wiring off
-    wiring = window.wiring_values()
-    wg, wd = wiring["wire_inp"] + wiring["wire_bp"], wiring["wire_cp"] + wiring["wire_outp"]
+    wg, wd = window.paths(window.wiring_values())
     print(f"the core's wiring holds {wg * 1e12:.1f} pH of Lg and {wd * 1e12:.1f} pH of Ld at wire_scale 1"
-          f" (spice/wiring.spice), which leaves lumped Lg {(lg - wg) * 1e12:.1f} pH and Ld {(ld - wd) * 1e12:.1f} pH;"
+          " (spice/wiring.spice, the larger of the two sides),"
+          f" which leaves lumped Lg {(lg - wg) * 1e12:.1f} pH and Ld {(ld - wd) * 1e12:.1f} pH;"
           " the whole chain's window (--window) decides the top level's values", file=out)
     summary["lumped_lg_h"], summary["lumped_ld_h"] = lg - wg, ld - wd
 

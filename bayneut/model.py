@@ -446,9 +446,11 @@ class Decks:
         feed = FEED_SMALL if large is None else FEED_LARGE
 
         # Take the core alone at its eight ports for S, and drive the large-signal runs
-        # through Lg, the base damping and the core's wiring, as the top level does
+        # through Lg, the base damping and the core's wiring, as the top level does, its own
+        # vbo and vbd then being cvbo and cvbd behind the wiring
         ports8 = "inp inn bp bn cp cn outp outn" if large is None else "cinp cinn cbp cbn ccp ccn coutp coutn"
-        dut = [f"xcore {ports8} iref ng itrim vbo vbd vcc 0 core",
+        bias = "vbo vbd" if large is None else "cvbo cvbd"
+        dut = [f"xcore {ports8} iref ng itrim {bias} vcc 0 core",
                line_of(self.body, "xdet"), "rvdet vdet 0 1meg", "rvdref vdref 0 1meg",
                line_of(self.body, "xrcmo"),
                f"lip vbot inp {feed}", f"lin vbot inn {feed}", f"lop vcco outp {feed}", f"lon vcco outn {feed}"]
@@ -552,7 +554,7 @@ def wrapper(top_text, cards):
     replace = {"xdrv": ["ndrv dbp dbn dcp dcn gnd bayneut_driver"],
                "xcore": ["npair cbp cbn ccp ccn gnd bayneut_pair",
                          "nbridge cinp cinn coutp coutn bayneut_bridge",
-                         "nbias d3 d2 d1 d0 iref vcc ccp ccn vbo vbd gnd bayneut_bias"],
+                         "nbias d3 d2 d1 d0 iref vcc ccp ccn cvbo cvbd gnd bayneut_bias"],
                "xdet": ["* The model does not cover the detector's outputs; its tap is in the bridge.",
                         "rdet vdet gnd 1meg", "rdref vdref gnd 1meg"],
                "xdac": []}

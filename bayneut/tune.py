@@ -193,8 +193,8 @@ xlgn in bn ind_q15 L={lg} RDC=0.05
 xldp cp op ind_q15 L={ld} RDC=0.05
 xldn cn on ind_q15 L={ld} RDC=0.05
 {xrbt}
-xwire ip in bp bn cp cn op on cip cin cbp cbn ccp ccn cop con core_wiring
-xcore cip cin cbp cbn ccp ccn cop con iref ng itrim vbo vbd vcc 0 core
+xwire ip in bp bn cp cn op on vbo vbd cip cin cbp cbn ccp ccn cop con cvbo cvbd core_wiring
+xcore cip cin cbp cbn ccp ccn cop con iref ng itrim cvbo cvbd vcc 0 core
 lbp vbo ip 1
 lbn vbo in 1
 lcp vcc op 1

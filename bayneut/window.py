@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from bayneut import corners, model, nodal, passives, tune
+from bayneut import corners, model, nodal, passives, tune, wiring as wiring_file
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "window"
@@ -23,6 +23,10 @@ EXTRACTED = ROOT / "build" / "extracted" / "core_merged.spice"
 PORTS = ("rfin", "rfout", "inp", "inn", "bp", "bn", "cp", "cn", "outp", "outn",
          "cinp", "cinn", "cbp", "cbn", "ccp", "ccn", "coutp", "coutn")
 CUT = ("xlgp", "xlgn", "xldp", "xldn", "xwire")
+
+# The wiring's RF nets, both sides, and the decoupling straps that the fixture keeps in
+RF_WIRES = tuple(f"wire_{net}{side}" for net in ("in", "b", "c", "out") for side in "pn")
+STRAPS = (("lwvbo", "vbo", "cvbo", "wire_vbo"), ("lwvbd", "vbd", "cvbd", "wire_vbd"))
 
 # Keep DC on its path through 1 H where the fixture cuts Lg, Ld and the wiring, and reach each
 # cut node through 1 nF, whose impedance the Y-parameters then lose again
@@ -51,14 +55,24 @@ class WindowError(RuntimeError):
 
 
 def wiring_values(path: Path = WIRING) -> dict[str, float]:
-    """The planned inductance of each wiring net, in henry, from spice/wiring.spice."""
-    if not path.is_file():
-        raise WindowError(f"window: {path} not found")
-    found = dict(re.findall(r"\b(wire_(?:inp|bp|cp|outp))=([0-9.]+)p\b", path.read_text()))
-    missing = {"wire_inp", "wire_bp", "wire_cp", "wire_outp"} - set(found)
+    """The inductance of each wiring net, in henry, from spice/wiring.spice: both sides of
+    each RF net, and the decoupling straps where the file gives them."""
+    try:
+        found = wiring_file.parameters(path)
+    except wiring_file.ParameterError as error:
+        raise WindowError(f"window: {error}") from None
+    missing = set(RF_WIRES) - set(found)
     if missing:
         raise WindowError(f"window: {path} sets no {', '.join(sorted(missing))}")
-    return {name: float(value) * 1e-12 for name, value in found.items()}
+    return found
+
+
+def paths(wiring: dict[str, float]) -> tuple[float, float]:
+    """The wiring in the Lg path (input and base) and the Ld path (collector and output), each
+    the larger of the two sides."""
+    lg = max(wiring[f"wire_in{side}"] + wiring[f"wire_b{side}"] for side in "pn")
+    ld = max(wiring[f"wire_c{side}"] + wiring[f"wire_out{side}"] for side in "pn")
+    return lg, ld
 
 
 def lumped_values(top: Path = tune.TOP) -> dict[str, float]:
@@ -89,6 +103,13 @@ def cut_top(text: str) -> str:
     lines = [" ".join(words)]
     lines += [line for name, line in body.items() if name not in CUT]
 
+    # Keep the decoupling straps at their estimate: the sweep scales the RF wiring alone
+    core = body.get("xcore", "").split()
+    for name, near, far, value in STRAPS:
+        if far not in core:
+            raise WindowError(f"window: xcore does not take {near} through the wiring as {far}")
+        lines.append(f"{name} {near} {far} {{{value}}}")
+
     # Keep DC on the cut paths
     for side in "pn":
         for k, (a, b) in enumerate((("in", "b"), ("c", "out"), ("in", "cin"), ("b", "cb"),
@@ -109,7 +130,8 @@ def deck(corner: str, die: int, core: Path = EXTRACTED, code: int = CODE) -> str
     """The cut chain between its ports at a corner and mismatch die (0: the nominal die)."""
     lines = [corners.header(corner, die=die)]
     lines += [f'.include "{path}"' for path in cells(core)]
-    lines += [f'.include "{ROOT / "spice" / name}"' for name in ("passives.spice", "iref_source.spice")]
+    spice = ("passives.spice", "wiring.spice", "iref_source.spice")
+    lines += [f'.include "{ROOT / "spice" / name}"' for name in spice]
     lines.append(cut_top(tune.TOP.read_text()))
 
     # Feed it as the harness does, at a fixed code
@@ -189,14 +211,14 @@ def chain_s(f, y, lg, ld, scale, wiring, rdc, coeffs=None):
     jw = 2j * np.pi * np.asarray(f, dtype=float)
     c = passives.read_coefficients() if coeffs is None else coeffs
 
-    # Put back Lg, Ld and the wiring on each side
+    # Put back Lg, Ld and the wiring on each side, each side's wires their own
     for side in "pn":
         net.impedance(f"in{side}", f"b{side}", passives.z_ind(f, lg, rdc, c))
         net.impedance(f"c{side}", f"out{side}", passives.z_ind(f, ld, rdc, c))
-        for near, far, name in (("in", "cin", "wire_inp"), ("b", "cb", "wire_bp"), ("c", "cc", "wire_cp"),
-                                ("out", "cout", "wire_outp")):
+        for near in ("in", "b", "c", "out"):
             # A wire of no inductance is a short: give it a micro-ohm
-            net.impedance(f"{near}{side}", f"{far}{side}", jw * scale * wiring[name] + passives.RDC_MIN)
+            inductance = wiring[f"wire_{near}{side}"]
+            net.impedance(f"{near}{side}", f"c{near}{side}", jw * scale * inductance + passives.RDC_MIN)
     return skrf.network.y2s(net.port_y(["rfin", "rfout"]), 50.0)
 
 
@@ -251,8 +273,7 @@ def _pico(window):
 
 def report(corner, results, lumped, wiring, out):
     """Print one corner's windows on the nominal die and over every die. Returns its summary."""
-    path_g = wiring["wire_inp"] + wiring["wire_bp"]
-    path_d = wiring["wire_cp"] + wiring["wire_outp"]
+    path_g, path_d = paths(wiring)
     nominal, every = windows(results[:1], lumped), windows(results, lumped)
     dies = len(results) - 1
     print(f"\ncorner {corner}: K >= {K_MIN} and B1 > {B1_MIN} from 1 to 200 GHz; nominal die and "
@@ -279,7 +300,8 @@ def report(corner, results, lumped, wiring, out):
     width = None if every["scale"] is None else (every["scale"][1] - every["scale"][0]) * path_g
     summary["width_lg_h"] = None if width is None else float(width)
     summary["covers"] = bool(covers(every["scale"]))
-    print(f"  wiring {path_g * 1e12:.1f} pH on the Lg side and {path_d * 1e12:.1f} pH on the Ld side at its estimate;"
+    print(f"  wiring {path_g * 1e12:.1f} pH on the Lg side and {path_d * 1e12:.1f} pH on the Ld side at its estimate"
+          " (the larger of the two sides);"
           f" window {'none' if width is None else f'{width * 1e12:.1f} pH'} wide on the Lg side, against"
           f" {(NEED[1] - NEED[0]) * path_g * 1e12:.1f} pH for wire_scale {NEED[0]} to {NEED[1]}:"
           f" {'covered' if summary['covers'] else 'NOT covered'} on every die", file=out)

@@ -220,3 +220,42 @@ def stack(path, metals, cuts):
                 raise LefError(f"the technology LEF has no {', '.join(missing)} for {name}")
             found[name] = {k: values[k] for k in keys}
     return found
+
+
+# Wiring parameters
+
+SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def parameters(path):
+    """The wire_ values of a wiring.spice's .param lines in H, wire_scale left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"no {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not re.match(r"\s*\.param\b", line, flags=re.I):
+            continue
+        for name, value in re.findall(r"\b(wire_\w+)\s*=\s*(\S+)", line):
+            if name == "wire_scale":
+                continue
+            match = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)([fpnum]?)", value, flags=re.I)
+            if not match:
+                raise ParameterError(f"{path}: {name}={value} is not a number in H")
+            found[name] = float(match[1]) * SUFFIX[match[2].lower()]
+    return found
+
+
+def stale(figures, committed, tolerance):
+    """The names whose committed value is missing or further than tolerance (H) from the figure, with a reason each."""
+    found = []
+    for name, value in figures.items():
+        if name not in committed:
+            found.append((name, f"{name} is missing, {value * 1e12:.2f} pH from the drawing"))
+        elif abs(committed[name] - value) > tolerance:
+            found.append((name, f"{name} is {committed[name] * 1e12:.2f} pH there, {value * 1e12:.2f} pH from the drawing"))
+    return found

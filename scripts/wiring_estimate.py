@@ -36,9 +36,12 @@ NPN_PINS = {"base": ("Metal1", (-0.975, -1.26, 0.975, -1.02)),
             "emitter": ("Metal2", (-0.925, -0.785, 0.925, 0.77))}
 
 # Chains of the core: each wire row is the sum of its links, and each link is (net, from,
-# to). A link runs from the net's one terminal of the "from" kind ("port" is its label) to
-# every terminal of the "to" kind. Kinds: port, base, collector, emitter, resistor (a poly
-# resistor's head), plate top and plate bottom (a MIM capacitor's).
+# to) or (net, from, to, shared). A link runs from the net's one terminal of the "from" kind
+# ("port" is its label) to every terminal of the "to" kind; a link to "port" runs from every
+# terminal of the "from" kind to the label. With shared, the many end takes only the
+# terminals of devices that also have a terminal on the net shared. Kinds: port, base,
+# collector, emitter, resistor (a poly resistor's head), plate top and plate bottom (a MIM
+# capacitor's).
 CHAINS = {
     "wire_inp": [("inp", "port", "plate top"), ("neutp", "plate bottom", "resistor")],
     "wire_inn": [("inn", "port", "plate top"), ("neutn", "plate bottom", "resistor")],
@@ -49,9 +52,33 @@ CHAINS = {
     "wire_outp": [("outp", "port", "resistor")],
     "wire_outn": [("outn", "port", "resistor")],
 }
+
+# The bias cell's decoupling loops: vbo through RDO to the CDO top plates, and from their
+# bottom plates back to the gnd label; vbd the same through RDD and CDD. They are printed and
+# written, and their DC is checked, but lwire_max_ph stays the RF chains' farthest path.
+DECOUPLING = {
+    "wire_vbo": [("vbo", "port", "resistor", "do"), ("do", "resistor", "plate top"),
+                 ("gnd", "plate bottom", "port", "do")],
+    "wire_vbd": [("vbd", "port", "resistor", "dd"), ("dd", "resistor", "plate top"),
+                 ("gnd", "plate bottom", "port", "dd")],
+}
+ALL_CHAINS = {**CHAINS, **DECOUPLING}
 SPICE_NODES = {"wire_inp": ("inp", "cinp"), "wire_inn": ("inn", "cinn"), "wire_bp": ("bp", "cbp"),
                "wire_bn": ("bn", "cbn"), "wire_cp": ("cp", "ccp"), "wire_cn": ("cn", "ccn"),
-               "wire_outp": ("outp", "coutp"), "wire_outn": ("outn", "coutn")}
+               "wire_outp": ("outp", "coutp"), "wire_outn": ("outn", "coutn"),
+               "wire_vbo": ("vbo", "cvbo"), "wire_vbd": ("vbd", "cvbd")}
+
+# Where each net without a port label runs, for the message that asks for its 63/0 mark
+UNLABELLED = {"neutp": "outstage: Cneu's bottom plate to RN", "neutn": "outstage: Cneu's bottom plate to RN",
+              "qbp": "outstage: RB to the pair's bases", "qbn": "outstage: RB to the pair's bases",
+              "do": "bias: RDO's far head to the CDO top plates", "dd": "bias: RDD's far head to the CDD top plates"}
+
+# The MIM's capacitance per um2 of its area, cap_carea at tt in the kit's ngspice library
+# (cornerCAP.lib); the sidewall term adds well under 1 % to a 40 um plate and is left out.
+MIM_DENSITY = 1.5e-15
+
+# A committed parameter further than this from the drawing's figure makes the file stale
+SYNC_PH = 0.05
 
 # DC currents in A. A pair unit is one whose collector is on a pair net; its terminals take
 # the trimmed pair's most, 20 mA over 16 units. Every other net with a port takes its total
@@ -136,7 +163,7 @@ class Core:
         self.vmim = self.region(VMIM)
         self.contacts()
         self.labels = self.texts(LABELS)
-        chained = {link[0] for links in CHAINS.values() for link in links}
+        chained = {link[0] for links in ALL_CHAINS.values() for link in links}
         self.marks = [t for t in self.texts({MARK: None}) if t["net"] in chained]
         print(f"wiring_estimate: read {gds}, {len(self.pins) // 3} npn13G2 units, {len(self.labels)} port labels")
 
@@ -172,20 +199,29 @@ class Core:
         return pins
 
     def contacts(self):
-        """Each Cont cut's centre and what it lands on."""
+        """Each Cont cut's centre, what it lands on and, on a resistor's head, which resistor."""
         cont = self.region(CONT)
         activ, poly = self.region(ACTIV), self.region(POLY).merged()
         taps = activ & (self.region(PSD) ^ self.region(NWELL))
-        heads = poly.interacting(self.region(POLYRES).sized(1))
+        body = self.region(POLYRES).sized(1)
+        heads = poly.interacting(body)
         kinds = [("tap", cont.interacting(taps)), ("diffusion", cont.interacting(activ - taps)),
                  ("resistor", cont.interacting(heads)), ("gate", cont.interacting(poly - heads))]
-        centres, labels = [], []
+
+        # Number the resistors: both heads and the PolyRes body between them are one
+        resistor = {}
+        for number, shape in enumerate((heads + body).merged().each()):
+            for cut in boxes(cont.interacting(heads & pya.Region(shape)), self.dbu):
+                resistor[tuple(cut.round(4))] = ("resistor", number)
+        centres, labels, devices = [], [], []
         for kind, region in kinds:
             found = boxes(region, self.dbu)
             centres.append(np.column_stack([(found[:, 0] + found[:, 2]) / 2, (found[:, 1] + found[:, 3]) / 2]))
             labels += [kind] * len(found)
+            devices += [resistor.get(tuple(cut.round(4))) if kind == "resistor" else None for cut in found]
         self.cont_xy = np.vstack(centres) if centres else np.zeros((0, 2))
         self.cont_kind = np.array(labels)
+        self.cont_device = devices
 
     def texts(self, specs):
         found = []
@@ -243,7 +279,8 @@ class Net:
                 box = in_um(pin["box"], self.dbu)
                 node = self.new((box[:2] + box[2:]) / 2)
                 self.pin_nodes[pin["metal"]].append((box, node))
-                self.terminals.append(dict(kind=pin["kind"], node=node, unit=pin["unit"], box=box))
+                self.terminals.append(dict(kind=pin["kind"], node=node, unit=pin["unit"], box=box,
+                                           devices={("npn", pin["unit"])}))
 
         # Join rectangles that touch, and rectangles to pins
         for m in METALS:
@@ -351,24 +388,27 @@ class Net:
             centre = xy[chosen].mean(axis=0)
             node = self.attach("Metal1", centre, number=number)
             extent = np.concatenate([xy[chosen].min(axis=0), xy[chosen].max(axis=0)])
-            self.terminals.append(dict(kind=kind, node=node, unit=None, box=extent))
+            devices = {core.cont_device[i] for i in np.nonzero(chosen)[0]} - {None}
+            self.terminals.append(dict(kind=kind, node=node, unit=None, box=extent, devices=devices))
 
         top = self.found["TopMetal1"] & core.design["TopMetal1"]
         bottom = self.found["Metal5"] & core.design["Metal5"]
-        for plate in core.mims.each():
+        for number, plate in enumerate(core.mims.each()):
             area = pya.Region(plate)
+            mim = dict(unit=None, box=boxes(area, self.dbu)[0], devices={("mim", number)},
+                       area=area.area() * self.dbu**2)
             cuts = boxes(core.vmim.interacting(area).interacting(top), self.dbu)
             if len(cuts):
                 centre = np.array([(cuts[:, 0] + cuts[:, 2]).mean() / 2, (cuts[:, 1] + cuts[:, 3]).mean() / 2])
                 node = self.attach("TopMetal1", centre)
-                self.terminals.append(dict(kind="plate top", node=node, unit=None, box=boxes(area, self.dbu)[0]))
+                self.terminals.append(dict(mim, kind="plate top", node=node))
             under = bottom & area
             if not under.is_empty():
                 parts = np.array([in_um(b, self.dbu) for _, b in rectangles(under.merged())])
                 weight = (parts[:, 2] - parts[:, 0]) * (parts[:, 3] - parts[:, 1])
                 centre = ((parts[:, :2] + parts[:, 2:]) / 2 * weight[:, None]).sum(axis=0) / weight.sum()
                 node = self.attach("Metal5", centre)
-                self.terminals.append(dict(kind="plate bottom", node=node, unit=None, box=boxes(area, self.dbu)[0]))
+                self.terminals.append(dict(mim, kind="plate bottom", node=node))
 
     def chain(self):
         """Join each rectangle's nodes in order along its long axis."""
@@ -582,37 +622,82 @@ class Estimate:
         self.nets[name] = traced
         return traced
 
-    def link(self, name, start, end):
-        """Farthest and equal-share inductance of one link, in H."""
+    def check_marks(self, chains):
+        """Fail, naming them all, when nets of the chains have neither a port label nor a 63/0 mark."""
+        found = {t["net"] for t in self.core.labels} | {t["net"] for t in self.core.marks}
+        missing = list(dict.fromkeys(link[0] for links in chains.values() for link in links if link[0] not in found))
+        if missing:
+            named = ", ".join(f"{name} ({UNLABELLED[name]})" if name in UNLABELLED else name for name in missing)
+            raise Fail(f"no port label and no 63/0 mark for {len(missing)} nets: {named}; put a 63/0 text of "
+                       "each net's name on its metal")
+
+    def ends(self, traced, kind, shared):
+        """A net's terminals of a kind; with shared, only those of devices that have a terminal on that net too."""
+        found = traced.kind(kind)
+        if shared is not None:
+            theirs = set().union(*(t["devices"] for t in self.net(shared).terminals))
+            found = [t for t in found if t["devices"] & theirs]
+        return found
+
+    def link(self, name, start, end, shared=None):
+        """One link's farthest inductance to each device at its many end, its equal-share inductance
+        (both in H) and the terminals at its many end."""
         traced = self.net(name)
         if not hasattr(traced, "rf"):
             traced.rf = traced.network(rf=True)
-        if start == "port" and not traced.is_port:
-            raise Fail(f"{name} has a 63/0 mark but no port label to start from")
-        source = traced.root(traced.port if start == "port" else traced.one(start))
-        targets = [traced.root(t["node"]) for t in traced.kind(end)]
-        if not targets:
-            raise Fail(f"{name}: no {end} terminal to reach")
-        try:
-            paths = traced.rf.inductance(source, targets)
-            energy = traced.rf.energy_inductance(source, targets)
-        except wiring.NoPath as error:
-            raise Fail(f"{name}: no path from its {start} to a {end} terminal ({error})")
-        print(f"  {name}: {start} to {len(targets)} {end}, farthest {paths.max() * 1e12:.2f} pH, "
-              f"equal-share {energy * 1e12:.2f} pH")
-        return paths.max(), energy
+        if "port" in (start, end) and not traced.is_port:
+            raise Fail(f"{name} has a 63/0 mark but no port label to {'start from' if start == 'port' else 'end at'}")
 
-    def chains(self):
-        rows = {}
-        for row, links in CHAINS.items():
-            farthest = effective = 0.0
+        # Run a link that ends at the port from the port: the inductance between two nodes is
+        # the same either way, and the equal share is then each terminal's share of the port's current
+        if end == "port":
+            source, kind = traced.port, start
+        else:
+            source, kind = (traced.port if start == "port" else traced.one(start)), end
+        many = self.ends(traced, kind, shared)
+        of = f" of a device on {shared}" if shared else ""
+        if not many:
+            raise Fail(f"{name}: no {kind} terminal{of} to reach")
+        targets = [traced.root(t["node"]) for t in many]
+        try:
+            paths = traced.rf.inductance(traced.root(source), targets)
+            energy = traced.rf.energy_inductance(traced.root(source), targets)
+        except wiring.NoPath as error:
+            raise Fail(f"{name}: no path between its {start} and a {end} terminal{of} ({error})")
+        shown = f"{len(many)} {start}{of} to {end}" if end == "port" else f"{start} to {len(many)} {end}{of}"
+        print(f"  {name}: {shown}, farthest {paths.max() * 1e12:.2f} pH, equal-share {energy * 1e12:.2f} pH")
+        by_device = {}
+        for t, value in zip(many, paths):
+            key = frozenset(t["devices"])
+            by_device[key] = max(by_device.get(key, 0.0), value)
+        return by_device, energy, many
+
+    def chains(self, chains):
+        """Each row's farthest and equal-share inductance in H; the capacitance of the MIMs its links reach in F."""
+        self.check_marks(chains)
+        rows, capacitance = {}, {}
+        for row, links in chains.items():
+            # Keep the farthest path to each device at the joint between links
+            reach = {frozenset(): 0.0}
+            effective = 0.0
+            mims = {}
             for link in links:
-                far, energy = self.link(*link)
-                farthest += far
+                by_device, energy, many = self.link(*link)
                 effective += energy
+                # Go back to a port through the device that the link before reached, one MIM at a time
+                if link[2] == "port" and set(by_device) == set(reach):
+                    reach = {frozenset(): max(reach[d] + by_device[d] for d in reach)}
+                else:
+                    base = max(reach.values())
+                    reach = {d: base + value for d, value in by_device.items()}
+                for t in many:
+                    if t["kind"].startswith("plate"):
+                        mims[frozenset(t["devices"])] = t["area"]
+            farthest = max(reach.values())
             rows[row] = (farthest, effective)
+            capacitance[row] = MIM_DENSITY * sum(mims.values())
             print(f"{row}: farthest {farthest * 1e12:.2f} pH, equal-share {effective * 1e12:.2f} pH")
-        return rows
+        return rows, capacitance
 
     def dc(self):
         """Worst DC current density over every checked net, as a ratio to the LEF's limit."""
@@ -620,7 +705,7 @@ class Estimate:
         for name in PAIR_NETS:
             pair_units |= {t["unit"] for t in self.net(name).kind("collector")}
         names = list(dict.fromkeys([t["net"] for t in self.core.labels]))
-        internal = [link[0] for links in CHAINS.values() for link in links if link[0] not in names]
+        internal = [link[0] for links in ALL_CHAINS.values() for link in links if link[0] not in names]
         worst = (0.0, None)
         for name in names + list(dict.fromkeys(internal)):
             traced = self.net(name)
@@ -634,7 +719,7 @@ class Estimate:
                 source = traced.root(traced.port)
                 rest = max(NET_CURRENT.get(name, OTHER_CURRENT) - sum(i for _, i in unit_loads), 0.0)
             else:
-                start = next(link[1] for links in CHAINS.values() for link in links if link[0] == name)
+                start = next(link[1] for links in ALL_CHAINS.values() for link in links if link[0] == name)
                 source = traced.root(traced.one(start))
                 rest = 0.0
             shared = [(n, rest / len(others)) for n in others if rest > 0]
@@ -673,7 +758,7 @@ class Estimate:
 
 def write(path, gds, rows):
     shown = os.path.relpath(gds, ROOT) if Path(gds).resolve().is_relative_to(ROOT) else str(gds)
-    values = " ".join(f"{row}={rows[row][1] * 1e12:.2f}p" for row in CHAINS)
+    values = " ".join(f"{row}={rows[row][1] * 1e12:.2f}p" for row in ALL_CHAINS)
     lines = [
         "* core RF wiring",
         f"* Generated by scripts/wiring_estimate.py from {shown}: do not edit, run make wiring.",
@@ -683,29 +768,41 @@ def write(path, gds, rows):
         "* (lwire_max_ph from make wiring-check). Mutual coupling between branches other than a",
         "* wire and the ground metal beneath it is left out, so wire_scale scales every one of",
         "* them (signoff's --at wire_scale=0.5, for example).",
+        "* wire_vbo and wire_vbd are the bias cell's decoupling loops: vbo through RDO to the CDO",
+        "* top plates and from their bottom plates to the gnd port, vbd the same through RDD and",
+        "* CDD. The decoupling strap's inductance stands at the port, in series with everything the",
+        "* core hangs on that node, which overstates it for the DC path and is the conservative",
+        "* side for decoupling.",
     ]
-    for row in CHAINS:
+    for row in ALL_CHAINS:
         lines.append(f"* {row}: equal-share {rows[row][1] * 1e12:.2f} pH, farthest {rows[row][0] * 1e12:.2f} pH")
+    near = " ".join(pair[0] for pair in SPICE_NODES.values())
+    far = " ".join(pair[1] for pair in SPICE_NODES.values())
     lines += [
         ".param wire_scale=1",
         f".param {values}",
         "",
         "* Each side runs from the top level's node (inp) to the core's port (cinp).",
-        ".subckt core_wiring inp inn bp bn cp cn outp outn cinp cinn cbp cbn ccp ccn coutp coutn",
+        f".subckt core_wiring {near} {far}",
     ]
     for row, (near, far) in SPICE_NODES.items():
-        lines.append(f"lw{near:<5} {near:<4} {far:<5} {{wire_scale*{row}}}")
+        lines.append(f"lw{near:<4} {near:<4} {far:<5} {{wire_scale*{row}}}")
     lines.append(".ends core_wiring")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def resonance(inductance, capacitance):
+    return 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
 
 
 def main():
     parser = argparse.ArgumentParser(description="Estimate the drawn core's RF wiring inductance and DC current "
                                                  "density.")
     parser.add_argument("--gds", default=str(GDS))
-    parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--no-write", action="store_true", help="print the figures only")
+    parser.add_argument("--out", default=str(OUT), help="the wiring.spice to write, or with --no-write to "
+                                                        "compare with")
+    parser.add_argument("--no-write", action="store_true", help="print the figures and compare them with --out")
     parser.add_argument("--net", help="print one labelled net's figures from its port to each kind of terminal, "
                                       "and stop")
     args = parser.parse_args()
@@ -721,8 +818,8 @@ def main():
             return
 
         # Sum the chains
-        rows = estimate.chains()
-        longest = max(far for far, _ in rows.values())
+        rows, capacitance = estimate.chains(ALL_CHAINS)
+        longest = max(rows[row][0] for row in CHAINS)
 
         # Check DC current density
         ratio, spot = estimate.dc()
@@ -731,13 +828,37 @@ def main():
     except (Fail, wiring.LefError) as error:
         sys.exit(f"wiring_estimate: {error}")
 
+    # Print the decoupling loops' self-resonance
+    for row in DECOUPLING:
+        far, effective = rows[row]
+        c = capacitance[row]
+        print(f"{row}: {c * 1e12:.2f} pF of MIM at {MIM_DENSITY * 1e15:.1f} fF/um2, self-resonance "
+              f"{resonance(effective, c) / 1e9:.2f} GHz at the equal-share inductance, "
+              f"{resonance(far, c) / 1e9:.2f} GHz on the farthest path")
     print(f"em worst: {spot[0]} on {spot[1]} {where(spot[2])}; limits from the kit's technology LEF, "
           "layer definitions, which names no temperature")
     print(f"lwire_max_ph = {longest * 1e12:.2f}")
     print(f"em_ratio = {ratio:.3f}")
+    for row in DECOUPLING:
+        print(f"{row.replace('wire_', 'f_self_')}_ghz = {resonance(rows[row][1], capacitance[row]) / 1e9:.2f}")
     if not args.no_write:
         write(args.out, args.gds, rows)
         print(f"wiring_estimate: wrote {args.out}")
+        return
+
+    # Compare with the committed file
+    shown = os.path.relpath(args.out, ROOT) if Path(args.out).resolve().is_relative_to(ROOT) else args.out
+    try:
+        committed = wiring.parameters(args.out)
+    except wiring.ParameterError as error:
+        sys.exit(f"wiring_estimate: {error}; run make wiring")
+    found = wiring.stale({row: rows[row][1] for row in ALL_CHAINS}, committed, SYNC_PH * 1e-12)
+    for _, reason in found:
+        print(f"  stale: {reason}")
+    if found:
+        sys.exit(f"wiring_estimate: {shown} is stale ({', '.join(name for name, _ in found)} differ by more than "
+                 f"{SYNC_PH} pH): run make wiring")
+    print(f"wiring_estimate: {shown} agrees with the drawing within {SYNC_PH} pH")
 
 
 if __name__ == "__main__":

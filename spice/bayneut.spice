@@ -45,8 +45,10 @@ xldn  cn outn ind_q15 L={ld} RDC=0.05
 * damps most where the chain has the most gain. It carries no DC current.
 xrbt  bp bn gnd rsil w=0.5u l=32u m=1 b=0
 * drawn core and its wiring
-xwire inp inn bp bn cp cn outp outn cinp cinn cbp cbn ccp ccn coutp coutn core_wiring
-xcore cinp cinn cbp cbn ccp ccn coutp coutn iref ng itrim vbo vbd vcc gnd core
+* vbo and vbd reach the core (cvbo, cvbd) through its decoupling loops' inductance; the
+* common-mode damping (xrcmo, xrcmd) and the benches' probes stay on the top level's vbo and vbd.
+xwire inp inn bp bn cp cn outp outn vbo vbd cinp cinn cbp cbn ccp ccn coutp coutn cvbo cvbd core_wiring
+xcore cinp cinn cbp cbn ccp ccn coutp coutn iref ng itrim cvbo cvbd vcc gnd core
 * output balun
 xbo   outp outn vcco rfout gnd nbo_ct balun_q15 LP={lpo} LS={lso} KM={kmo} KH=0 RDCP={lpo*1e9} RDCS={lso*1e9}
 xcpo  outp outn cap_cmim w={sqrt(cpo/1.5e-3)} l={sqrt(cpo/1.5e-3)} m=1

@@ -10,7 +10,8 @@ from bayneut.window import PORTS, WindowError
 CASES = Path(__file__).resolve().parent / "cases"
 F = np.array([1e9, 40e9, 79e9, 150e9])
 N = len(PORTS)
-WIRING = {"wire_inp": 5e-12, "wire_bp": 5e-12, "wire_cp": 5e-12, "wire_outp": 5e-12}
+WIRING = {"wire_inp": 5e-12, "wire_inn": 5e-12, "wire_bp": 5e-12, "wire_bn": 5e-12, "wire_cp": 5e-12,
+          "wire_cn": 5e-12, "wire_outp": 5e-12, "wire_outn": 5e-12, "wire_vbo": 419.88e-12, "wire_vbd": 583.02e-12}
 RDC = 0.05
 RNG = np.random.default_rng(20261223)
 
@@ -82,6 +83,21 @@ def test_chain_puts_lg_ld_and_the_wiring_in_series():
         assert np.allclose(s[:, 0, 1], s[:, 1, 0])
 
 
+def test_chain_takes_each_sides_own_wiring():
+    # The two sides run in parallel between the ports, so the series impedance is zp || zn
+    coeffs = passives.read_coefficients()
+    lg, ld, scale = 6e-12, 3e-12, 1.0
+    jw = 2j * np.pi * F
+    wiring = dict(WIRING, wire_bn=20e-12, wire_cn=12e-12)
+    s = window.chain_s(F, series_block(), lg, ld, scale, wiring, RDC, coeffs)
+    lumped = passives.z_ind(F, lg, RDC, coeffs) + passives.z_ind(F, ld, RDC, coeffs) + 3e-3
+    zp = lumped + jw * scale * (wiring["wire_bp"] + wiring["wire_cp"])
+    zn = lumped + jw * scale * (wiring["wire_bn"] + wiring["wire_cn"])
+    want = 2 * 50 / (2 * 50 + zp * zn / (zp + zn))
+    assert np.allclose(s[:, 1, 0], want, rtol=1e-3)
+    assert window.paths(wiring) == pytest.approx((25e-12, 17e-12))
+
+
 def test_chain_tells_the_wire_scale_apart():
     coeffs = passives.read_coefficients()
     y = series_block()
@@ -135,8 +151,8 @@ def test_lumped_values_read_the_top_level(tmp_path):
 def test_wiring_values_read_the_file(tmp_path):
     assert window.wiring_values() == pytest.approx(WIRING)
     path = tmp_path / "wiring.spice"
-    path.write_text(".param wire_scale=1\n.param wire_inp=5p wire_bp=5p wire_cp=5p\n")
-    with pytest.raises(WindowError, match="wire_outp"):
+    path.write_text(".param wire_scale=1\n.param wire_inp=5p wire_bp=5p wire_cp=5p wire_outp=5p\n")
+    with pytest.raises(WindowError, match="wire_bn, wire_cn, wire_inn, wire_outn"):
         window.wiring_values(path)
 
 
@@ -148,6 +164,13 @@ def test_cut_top_makes_the_cut_nodes_ports():
     for name in window.CUT:
         assert f"\n{name} " not in text
     assert "lfeed0p inp bp 1" in text and "lfeed5n outn coutn 1" in text
+    assert "\nlwvbo vbo cvbo {wire_vbo}\n" in text and "\nlwvbd vbd cvbd {wire_vbd}\n" in text
+
+
+def test_cut_top_needs_the_core_behind_the_straps():
+    text = window.tune.TOP.read_text().replace("itrim cvbo cvbd vcc", "itrim vbo cvbd vcc")
+    with pytest.raises(WindowError, match="vbo through the wiring as cvbo"):
+        window.cut_top(text)
 
 
 def test_cut_top_needs_every_cut_instance():

@@ -131,7 +131,7 @@ that failed stands in `signoff/pending`.
 | `make core` | draws the core (output stage and bias) to `build/gds/core.gds`, then matches and extracts it to `build/extracted/core.spice`; every target that simulates runs it first |
 | `make core-png` | redraws `doc/core.png`, the picture of the core's layout |
 | `make wiring` | estimates the core's RF wiring inductance and DC current density from `build/gds/core.gds` and writes `spice/wiring.spice` |
-| `make wiring-check` | the same figures (`lwire_max_ph`, `em_ratio`) without writing, on the GDS that `make core` drew |
+| `make wiring-check` | the same figures (`lwire_max_ph`, `em_ratio`, `f_self_vbo_ghz`, `f_self_vbd_ghz`) without writing, on the GDS that `make core` drew; fails, naming each value, where `spice/wiring.spice` differs by more than 0.05 pH |
 
 `.ci/run` installs the Python packages into `.venv` and calls `make check`. Every target
 that runs signoff takes `JOBS=N`, the cores to use (all of them by default). The crossings
@@ -219,7 +219,13 @@ its GDS. The global parameter `wire_scale` (default 1) scales all of them, and
 `signoff sim ... --at wire_scale=2` reaches it. The top level places the wiring between
 its nodes (inp, bp, cp, outp) and the core's ports (cinp, cbp, ccp, coutp), so that the
 network from the Cneu node to the pair is Lg = 5 + 10 = 15 pH and Ld = 2 + 10 = 12 pH at
-`wire_scale` 1.
+`wire_scale` 1. `core_wiring` also takes vbo and vbd to the core (cvbo, cvbd) through the
+inductance of the bias cell's decoupling loops, wire_vbo and wire_vbd: 420 and 583 pH from
+a copy of today's core with the do and dd marks added by hand, which put the loops'
+self-resonance with their 4.8 pF of MIM at 3.55 and 3.01 GHz. Each strap stands at the
+port, in series with everything the core hangs on that node, which overstates it for the
+DC path and is the conservative side for decoupling. The common-mode damping (xrcmo,
+xrcmd) and the benches' probes stay on the top level's vbo and vbd.
 
 `make wiring` (`scripts/wiring_estimate.py`) makes that estimate. It traces each RF net of
 the GDS from its port label through the metal and via stack to every unit pin, resistor
@@ -236,10 +242,18 @@ are left out. The script also solves each net's DC currents (a pair unit's colle
 prints `em_ratio`, the worst current density over the limits in the kit's technology LEF,
 layer definitions. The process specification's electromigration section could not be read
 on this machine (its PDF text is font-encoded and no PDF reader is installed), and the LEF
-names no temperature for its limits. Internal nets without a port label (qbp, qbn, neutp,
-neutn) need a text on layer 63/0 with the net's name on the net's highest metal. The core
-drawn today has no such marks, so `make wiring` stops there, and `spice/wiring.spice` still
-holds the plan's budget until the redrawn core carries them.
+names no temperature for its limits. The decoupling chains run from vbo's port to RDO's
+head (only the resistor whose other head is on do), from RDO's far head to the CDO top
+plates, and from the CDO bottom plates back to the gnd label (vbd the same through RDD and
+CDD); the script prints each with its self-resonance (`f_self_vbo_ghz`, from the MIM area
+at 1.5 fF/um2), and `lwire_max_ph` stays the RF chains' farthest path. The gnd step ends
+at gnd's label, which `scripts/core_gds.py` puts at the top of the gnd trunk. Internal nets
+without a port label (qbp, qbn, neutp, neutn, do, dd) need a text on layer 63/0 with the
+net's name on the net's highest metal. The core drawn today has no such marks, so `make
+wiring` stops there, naming every net that lacks one, and `spice/wiring.spice` still holds
+the plan's budget for the RF nets until the redrawn core carries them. `make wiring-check`
+compares its figures with `spice/wiring.spice` and fails while any differs by more than
+0.05 pH.
 
 The output stage holds K > 1 at fast only inside a window of base and collector
 inductance. Below it the chain regenerates near 87 GHz through the interstage, and above
