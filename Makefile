@@ -116,13 +116,14 @@ core: core-gds
 
 # RF wiring inductance and DC current density of the drawn core, into spice/wiring.spice
 .PHONY: wiring wiring-check
+# numpy's threads are held to one, so that the estimate takes one core beside other runs
 wiring: core
-	$(KLAYOUT_PY) scripts/wiring_estimate.py
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(KLAYOUT_PY) scripts/wiring_estimate.py
 
 # The same figures without writing, for a sign-off command bench. It reads the GDS that
 # make core drew and does not draw it again, since other benches may be reading it.
 wiring-check:
-	$(KLAYOUT_PY) scripts/wiring_estimate.py --no-write
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(KLAYOUT_PY) scripts/wiring_estimate.py --no-write
 
 # picture of the core for the docs
 core-png: core

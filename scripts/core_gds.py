@@ -604,6 +604,9 @@ def decoupling(d, floor, groups, ties):
             d.pcell("cmim", gx + k * (w + 1.2), y_m, w=f"{w}u", l=f"{length}u")
         d.box("tm1", gx + 0.47, y_m + 0.47, gx + span_x - 0.47, y_m + length - 0.47)
         d.box("tm1", rx - 0.4, s0 - 0.4, rx + rw + 0.4, y_m + 1.0)
+
+        # Mark the top plates' net for the wiring estimate
+        d.target.shapes(d.layout.layer(63, 0)).insert(pya.DText(top, gx + span_x / 2, y_m + length / 2))
         bus0 = snap(y_m + length + 1.6)
         bus1 = bus0 + BUS_WIDTH
         d.box("m5", gx - 0.6, y_m + length, gx + span_x + 0.6, bus1)
