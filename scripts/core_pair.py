@@ -29,6 +29,7 @@ MU0 = 1.2566  # pH/um
 LEFT = "Drrabbabaab"
 PITCH = 6.7           # the kit cell's pSD edges abut
 BIAS_LINE = 2.6       # reference collector and base lines on Metal2
+RC_LINE = 2.2
 
 # Channels, outwards from the row's centre line: inner and outer bar on Metal5 over gnd planes
 # on Metal4 and Metal3. A unit's stack rises right off its terminal into the inner bar.
@@ -364,43 +365,56 @@ class Block:
     # Bias and ground
 
     def bias(self):
-        """Reference lines out past the row's ends and down below the block, for the trunks' bars."""
+        """Reference lines out past the row's ends and down below the block, for the trunks' drops.
+
+        The collector line carries half the reference's 4.4 mA a side, so it is 2.2 um wide and
+        hands off through 16 cuts a level; the base line's 0.1 mA takes one.
+        """
         rc, rb = self.nets["r"]
-        hand = {rc: self.bottom - 1.0, rb: self.bottom - 1.8}
+        hand = {rc: self.bottom - 1.3, rb: self.bottom - 1.8}
         for sign in (-1, 1):
             units = [x for x, letter in self.units if letter == "r" and x * sign > 0]
             inside = min(units, key=abs) - sign * 0.925
-            for net, side, offset in ((rb, -1, 1.5), (rc, 1, 2.5)):
+            for net, side, offset, width, cuts in ((rb, -1, 1.0, 0.5, 1), (rc, 1, 3.5, RC_LINE, 4)):
                 # Run the line out to its own vertical, then down to the hand-off
-                x = sign * (self.end + offset)
-                self.rect("m2", net, inside, side * (BIAS_LINE - 0.25), x + sign * 0.25, side * (BIAS_LINE + 0.25))
-                self.rect("m2", net, x - 0.25, side * (BIAS_LINE + 0.25), x + 0.25, hand[net] - 0.25)
-                self.cuts("via2", x, hand[net], 1, 1)
-                self.rect("m3", net, x - 0.25, hand[net] - 0.25, x + 0.25, hand[net] + 0.25)
-                self.handed.append((net, hand[net], x))
-        self.handed.append(("gnd", 0.0, -self.end - 0.3))
-        self.lowest = hand[rb] - 0.25
+                x, y = sign * (self.end + offset), hand[net]
+                line = side * (BIAS_LINE - 0.25), side * (BIAS_LINE - 0.25 + width)
+                self.rect("m2", net, inside, line[0], x + sign * width / 2, line[1])
+                self.rect("m2", net, x - width / 2, line[1], x + width / 2, y)
 
-    def ground_pads(self):
-        """Four gnd pins beside the ports, each taking a quarter of the emitter current up to TopMetal1."""
-        share = GROUND_CURRENT / 4
+                # Take it up to Metal4 for the drop to the bias
+                half = max(0.25, width / 2)
+                for layer in ("m2", "m3", "m4"):
+                    self.rect(layer, net, x - half, y - half, x + half, y + half)
+                for layer in ("via2", "via3"):
+                    self.cuts(layer, x, y, cuts, cuts, step=0.48)
+                self.handed.append((net, y, x))
+        share = 4.4 / 2
+        self.flow(f"reference collector line, Metal2 {RC_LINE:.1f} um", share, RC_LINE * WIRE_LIMIT["m2"])
+        self.flow("reference collector hand-off, 16 cuts a level", share, 16 * CUT_LIMIT["via2"])
+        self.lowest = min(hand[rb] - 0.25, hand[rc] - RC_LINE / 2)
+
+    def ground_pads(self, bus):
+        """Two gnd straps from the planes down onto the ground bus, bus um below the block's lowest line.
+
+        Each takes half the emitter current up to TopMetal1 beside the base ports and down across
+        the block's lower edge to the middle of the bias's 6 um TopMetal1 bus.
+        """
+        share = GROUND_CURRENT / 2
         for sign in (-1, 1):
-            for side in (-1, 1):
-                x, y = sign * GROUND_PAD, side * (EDGE + 1.6)
-                far = self.bottom if side < 0 else TOP
+            x, y = sign * GROUND_PAD, -(EDGE + 1.6)
 
-                # Reach the Metal4 plane out under the pin and stack up to it
-
-                feed = pya.DBox(x - 3.0, side * PLANE_EDGE, x + 3.0, y + side * 1.25)
-                self.area.insert(pya.Box(feed.transformed(pya.DCplxTrans(1000))))
-                vias = self.cuts("via4", x, y, 6, 6, step=0.48, row_step=0.41)
-                self.rect("m5", "gnd", x - 1.8, y - 1.25, x + 1.8, y + 1.25)
-                pads = self.cuts("topvia1", x, y, 3, 3)
-                self.rect("tm1", "gnd", x - 2.2, y - side * 1.5, x + 2.2, far)
-                self.notes.append(("tm1", x, far - side * 1.0, "gnd"))
-        self.flow(f"gnd pin Via4, {vias} cuts", share, vias * CUT_LIMIT["via4"])
-        self.flow(f"gnd pin TopVia1, {pads} cuts", share, pads * CUT_LIMIT["topvia1"])
-        self.flow("gnd pin feed, Metal4 6 um", share, 6.0 * WIRE_LIMIT["m4"])
+            # Reach the Metal4 plane out under the strap and stack up to it
+            feed = pya.DBox(x - 4.0, -PLANE_EDGE, x + 4.0, y - 1.25)
+            self.area.insert(pya.Box(feed.transformed(pya.DCplxTrans(1000))))
+            vias = self.cuts("via4", x, y, 6, 6, step=0.48, row_step=0.41)
+            self.rect("m5", "gnd", x - 1.8, y - 1.25, x + 1.8, y + 1.25)
+            pads = self.cuts("topvia1", x, y, 4, 3)
+            self.rect("tm1", "gnd", x - 2.2, y + 1.5, x + 2.2, self.lowest - bus)
+        self.flow(f"gnd strap Via4, {vias} cuts", share, vias * CUT_LIMIT["via4"])
+        self.flow(f"gnd strap TopVia1, {pads} cuts", share, pads * CUT_LIMIT["topvia1"])
+        self.flow("gnd strap feed, Metal4 8 um", share, 8.0 * WIRE_LIMIT["m4"])
+        self.flow("gnd strap, TopMetal1 4.4 um", share, 4.4 * WIRE_LIMIT["tm1"])
 
     def planes(self):
         """gnd on Metal3 and Metal4 under the bars and over the row, clear of every other net."""
@@ -456,6 +470,7 @@ class Block:
             self.cell.shapes(self.d.layout.layer(*LAYERS[layer])).insert(region.merged())
         shift = pya.DVector(left - self.cell.dbbox().left, floor - self.lowest)
         self.d.top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(shift)))
+        self.d.pair_ground = shift.x
         for net, y, x in self.handed:
             self.d.bars.append((net, y + shift.y, x + shift.x, x + shift.x))
         for layer, x, y, text in self.notes:
@@ -603,7 +618,7 @@ def draw(d, floor, counts, nets, parts):
     block.channel(1, cn, cp)
     block.ports()
     block.bias()
-    block.ground_pads()
+    block.ground_pads(floor - (d.bus[1] + d.bus[3]) / 2)
     block.planes()
     box = block.write(floor, BLOCK_LEFT)
     print(f"core_pair: block {box.width():.1f} x {box.height():.1f} um")

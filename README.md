@@ -130,6 +130,8 @@ that failed stands in `signoff/pending`.
 | `make netlist` | the xschem leaf cells to `build/netlist/` |
 | `make core` | draws the core (output stage and bias) to `build/gds/core.gds`, then matches and extracts it to `build/extracted/core.spice`; every target that simulates runs it first |
 | `make core-png` | redraws `doc/core.png`, the picture of the core's layout |
+| `make wiring` | estimates the core's RF wiring inductance and DC current density from `build/gds/core.gds` and writes `spice/wiring.spice` |
+| `make wiring-check` | the same figures (`lwire_max_ph`, `em_ratio`, `f_self_vbo_ghz`, `f_self_vbd_ghz`) without writing, on the GDS that `make core` drew; fails, naming each value, where `spice/wiring.spice` differs by more than 0.05 pH |
 
 `.ci/run` installs the Python packages into `.venv` and calls `make check`. Every target
 that runs signoff takes `JOBS=N`, the cores to use (all of them by default). The crossings
@@ -176,26 +178,40 @@ crossing: one net on a Metal5 strip, the other on a Metal4 dip under it (qbn dip
 channel and cp in the collector channel, so each side dips once). A unit's stack rises from
 its terminal into the inner bar, or a 3.85 um Metal2 strap under the planes takes it to the
 outer bar. Each emitter rises to the planes through 12 cuts a level, and the planes take the
-emitter current to four gnd pins on TopMetal1 beside the ports. The ports are TopMetal1 pins
+emitter current to the two ground straps described below. The ports are TopMetal1 pins
 at the middle of the block's edges, inp, bp, bn, inn at the bottom and outp, cp, cn, outn at
 the top, so that each Lg and Ld joins two neighbouring pins. Each base resistor straddles the
 outer base bar's edge under its pin. Each Cneu lies under its Lg pin, and the two
 neutralization branches run up on TopMetal2, cross at the row's centre on 45 degree strips,
 each on TopMetal1 for half the diagonal, and end at their rsil under the Ld pins. The
-reference units' bias lines leave the row's ends on Metal2 and go down below the block to the
-trunks' bars. The bias MOS, rppd, rhigh and MIM are the kit's PCells, every bias net leaves its
-row on a Metal3 bar, and bars of one net meet on a Metal4 trunk at the left. The level
-shifter MLS, whose body is its source (ng), sits in an n-well of its own at the start of the
-first PMOS row, and the capacitors fill two rows no wider than the transistor rows.
+reference units' bias lines leave the row's ends on Metal2 and go down below the block. The bias below the pair block is drawn for this floorplan from the bottom up. Five rows
+hold the mirror, MN1 and MN2 interleaved in one order (`d1212121212121d` in each row, a
+palindrome, so both centroids fall on one point) with a dummy unit on gnd at each row end.
+The two compensation MIMs CZ come next, then three rows of MPD, 13 units each with MPC at the
+centre of the middle row and a two-finger dummy on vcc at each end, each row with a piece of
+MS2 beside it between dummy PCells on gnd. RZ, RPU and MLS (in an n-well of its own on ng,
+its dummies on ng) share the lowest of these rows, and RBO, RR, MB (dummies on vcc) and RBD
+the highest. The top row of the bias is the damped decoupling: each pair of CDO or CDD MIMs
+shares one Metal5 sheet, strapped 4.6 um to a 6 um TopMetal1 ground bus along the top of the
+bias, under the pair block, and one TopMetal1 sheet, strapped 2.2 um down to a via stack on
+the upper head of its rppd (RDO, RDD), whose lower head reaches down to vbo or vbd. Every
+bias net leaves its row on a Metal3 bar, and bars of one net meet on a Metal4 trunk at the
+left. Straps, bars, trunks and via arrays are drawn for at most half the DC limit of the
+kit's technology LEF (layer definitions), from each branch's current; the script prints
+each net's narrowest conductor and its worst ratio. The pair block's emitter current leaves its
+planes through two stacks beside the base ports (36 Via4 and 12 TopVia1 cuts each) and two
+4.4 um TopMetal1 straps straight down onto the bus below the block; gnd is labelled on the
+bus at the block's centre. The reference lines leave the row's ends on Metal2 (the collector
+line 2.2 um wide for its 2.2 mA a side) and hand off through Via2 and Via3 arrays to Metal4
+drops to bars under the bus.
 
 | figure | value |
 |---|---|
-| area | 57,013 um2 (195 by 293 um); the pair block 160 by 38 um |
+| area | 56,188 um2 (193 by 291 um); the pair block 164 by 42 um |
 | DRC (kit deck) | no errors |
 | LVS | matched (43 devices, 15 ports) |
-| wiring | 2,073 fF in all |
-| qbp, qbn | 105.3 / 107.6 fF, 89 to 91 of it to gnd and 11.4 between them |
-| cp, cn | 106.8 / 103.9 fF, 89 to 91 of it to gnd and 11.5 between them |
+| qbp, qbn | 105.4 / 107.6 fF |
+| cp, cn | 106.0 / 103.1 fF |
 | bp, bn / inp, inn / outp, outn | 2.2 / 0.92 / 1.70 fF each |
 | neutp, neutn | 11.5 / 12.9 fF |
 | pair current (corebias) | 17.58 mA at tt, 16.67 at slow, 18.54 at fast |
@@ -222,7 +238,8 @@ The figures above came from `make core` and `signoff run signoff/core.toml`, wit
 capacitance read from `build/extracted/core.spice`. The whole-circuit benches take that
 extraction with each bias mirror's fingers merged into one device with m copies
 (`scripts/merge_mos.py`, as the schematic has them), because 440 separate fingers made
-every transient about ten times slower. `signoff/core.toml` holds one
+every transient about ten times slower. The dummies come through as five more devices, each
+with every terminal on one net (gnd, vcc or ng). `signoff/core.toml` holds one
 row on the core alone, the pair's current with IREF at 100 uA and a fixed 20 uA trim sink,
 and a planted layout fault that LVS catches.
 
@@ -238,7 +255,41 @@ its GDS. The global parameter `wire_scale` (default 1) scales all of them, and
 `signoff sim ... --at wire_scale=2` reaches it. The top level places the wiring between
 its nodes (inp, bp, cp, outp) and the core's ports (cinp, cbp, ccp, coutp), so that the
 network from the Cneu node to the pair is Lg = 5 + 10 = 15 pH and Ld = 2 + 10 = 12 pH at
-`wire_scale` 1.
+`wire_scale` 1. `core_wiring` also takes vbo and vbd to the core (cvbo, cvbd) through the
+inductance of the bias cell's decoupling loops, wire_vbo and wire_vbd: 420 and 583 pH from
+a copy of today's core with the do and dd marks added by hand, which put the loops'
+self-resonance with their 4.8 pF of MIM at 3.55 and 3.01 GHz. Each strap stands at the
+port, in series with everything the core hangs on that node, which overstates it for the
+DC path and is the conservative side for decoupling. The common-mode damping (xrcmo,
+xrcmd) and the benches' probes stay on the top level's vbo and vbd.
+
+`make wiring` (`scripts/wiring_estimate.py`) makes that estimate. It traces each RF net of
+the GDS from its port label through the metal and via stack to every unit pin, resistor
+head and MIM plate, and sums each chain in its table: wire_bp is bp's port to the base
+resistor and qbp from the resistor to every base, for example. Each wire's inductance per
+length is its loop with the gnd metal beneath it (Grover, Inductance Calculations: the
+rectangular bar and parallel bars at their geometric mean distance), or, where no gnd
+metal lies beneath, the wire's own inductance, which is pessimistic. `spice/wiring.spice`
+takes each chain's equal-share inductance (every unit an equal share of the current), and
+the script prints the path to the farthest unit as `lwire_max_ph`. Mutual coupling between
+wires, a return in gnd metal on the wire's own layer and the kit npn13G2 cell's own metal
+are left out. The script also solves each net's DC currents (a pair unit's collector at
+1.25 mA, the other nets' totals from a table of the bias's branch currents rounded up) and
+prints `em_ratio`, the worst current density over the limits in the kit's technology LEF,
+layer definitions. The process specification's electromigration section could not be read
+on this machine (its PDF text is font-encoded and no PDF reader is installed), and the LEF
+names no temperature for its limits. The decoupling chains run from vbo's port to RDO's
+head (only the resistor whose other head is on do), from RDO's far head to the CDO top
+plates, and from the CDO bottom plates back to the gnd label (vbd the same through RDD and
+CDD); the script prints each with its self-resonance (`f_self_vbo_ghz`, from the MIM area
+at 1.5 fF/um2), and `lwire_max_ph` stays the RF chains' farthest path. The gnd step ends
+at gnd's label, which `scripts/core_gds.py` puts at the top of the gnd trunk. Internal nets
+without a port label (qbp, qbn, neutp, neutn, do, dd) need a text on layer 63/0 with the
+net's name on the net's highest metal. The core drawn today has no such marks, so `make
+wiring` stops there, naming every net that lacks one, and `spice/wiring.spice` still holds
+the plan's budget for the RF nets until the redrawn core carries them. `make wiring-check`
+compares its figures with `spice/wiring.spice` and fails while any differs by more than
+0.05 pH.
 
 The output stage holds K > 1 at fast only inside a window of base and collector
 inductance. Below it the chain regenerates near 87 GHz through the interstage, and above
