@@ -108,6 +108,12 @@ class Network:
                     queue.append(m)
         return seen
 
+    def reaches(self, source, name):
+        """Whether name joins source through the branches."""
+        if source not in self.index or name not in self.index:
+            return False
+        return self.index[name] in self._reach(self.index[source])
+
     def _solve(self, source, loads, column):
         """Node values with source held at 0, for each load (a list of (node, current into the node))."""
         if source not in self.index:

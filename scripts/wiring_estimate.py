@@ -722,6 +722,15 @@ class Estimate:
                 start = next(link[1] for links in ALL_CHAINS.values() for link in links if link[0] == name)
                 source = traced.root(traced.one(start))
                 rest = 0.0
+            network = traced.network(rf=False)
+
+            # Leave out terminals that meet the net through poly or diffusion alone, such as a
+            # dummy's, since no metal carries their current
+            joined = [n for n in others if network.reaches(source, n)]
+            if len(joined) < len(others):
+                print(f"  dc {name}: {len(others) - len(joined)} terminals joined through poly or diffusion"
+                      " alone take no share")
+            others = joined
             shared = [(n, rest / len(others)) for n in others if rest > 0]
             loads = unit_loads + shared
             total = sum(i for _, i in loads)
@@ -732,7 +741,6 @@ class Estimate:
                     why = "the table gives it none" if others else "no current-carrying terminal"
                 print(f"  dc {name}: {why}, no DC current")
                 continue
-            network = traced.network(rf=False)
             try:
                 flow = np.abs(network.currents(source, loads)) * 1e3
             except wiring.NoPath as error:
