@@ -254,17 +254,45 @@ Core layout: shorter collector join, less gain
    (0.24 and 0.20 fF).
 
 Core layout: centre-fed wide buses over 5 pH and detuning the chain
-   What failed: the single-row pair block with 6 um Metal5 buses over gnd planes estimates
-   9.0 to 12.8 pH from each base and collector port to its farthest unit (the plan: 5 pH),
-   and each bus carries 104 to 108 fF. With the networks tuned for the earlier core, sp at tt
-   gave S21 9.6 dB at the band's lowest against 21.8 dB, and 22.3 dB once the four buses'
-   wiring capacitors were taken out of the extraction.
+   What failed: the single-row pair block with 6 um Metal5 buses over gnd planes on Metal4
+   and Metal3 carried 104 to 108 fF a bus (``make core``, capacitors summed from
+   ``build/extracted/core.spice``), and with the networks tuned for the earlier core sp at
+   tt gave S21 9.6 dB at the band's lowest against 21.8 dB. ``make wiring-check`` stopped at
+   its 45 degree crossings. Redrawn Manhattan over Metal3 alone and measured the same way
+   (qbp, qbn, cp, cn, then neutp, neutn; ``make wiring-check`` equal-share / farthest for
+   wire_bp, wire_bn, wire_cp, wire_cn, then wire_inp, wire_inn and wire_outp, wire_outn):
+
+   - 6 um bars: 69.3, 74.3, 73.8, 68.8 fF; 13.1, 13.2 fF; 5.73 / 17.45, 5.58 / 17.41, 4.21 /
+     16.45, 4.36 / 16.45 pH; 38.04, 38.18 and 2.36 pH; lwire_max_ph 38.18.
+   - 3 um bars (drawn): 54.1, 56.9, 56.4, 53.6 fF; 11.8, 12.1 fF; 6.76 / 21.61, 6.54 /
+     21.60, 5.05 / 21.20, 5.28 / 21.20 pH; 31.01, 31.11 and 2.36 pH; lwire_max_ph 31.11.
+
+   Neither comes near the 30 fF a bus aimed at, nor the 5 pH row. With the 3 um bars and
+   ``make wiring``, ``signoff sim signoff/bayneut.toml sp --corner tt --samples 0`` gives
+   S21 15.0 dB at the band's lowest, ripple 2.22 dB (row: 2 dB).
    Cause: sixteen units at the kit cell's 6.7 um pitch put the farthest unit 46 um from the
-   centre, and a line's inductance and capacitance a um trade at a fixed product (0.136
-   pH/um goes with about 0.35 fF/um). The base port's dive to its rsil and back costs 3.3 pH
-   and the buses' crossing 1.6 to 2.2 pH on top of the bar's 5.9.
-   Fix: open (pending row core-rf-layout): retune with ``make embed`` and ``make tune``
-   against this core; a shorter array (two rows) would roughly halve the bar's share of both.
+   centre, and a line's inductance and capacitance a um trade at a fixed product. Of each 3
+   um bus about 37 fF is to gnd and 12 fF to the other side's bus (qbp to qbn 12.2 fF, cp to
+   cn 12.5 fF), whose bars run 0.6 um apart and overlap it in the crossing. The farthest
+   paths are the 3 um bar's 0.345 pH a um; the inputs' figure is the neutralization run,
+   2 um on TopMetal2 and TopMetal1 from Cneu to its rsil.
+   Fix: open (pending row core-rf-layout): the 3 um bars are drawn; retune with ``make
+   embed`` and ``make tune`` against this core; a shorter array (two rows) would roughly
+   halve the bar's share of both, and a wider space between the sides would cut their 12 fF.
+
+Core layout: a thin band of the gnd plane in the wiring estimate
+   What failed: the first Manhattan drawing gave em_ratio 10.3 (6 um bars) and 6.8 (3 um
+   bars) from ``make wiring-check``, on a Metal3 gnd rectangle 0.26 or 0.64 um tall along
+   the whole row.
+   Cause: the estimate cuts each polygon into horizontal bands at every vertex height. The
+   base ports' holes lay just inside the plane's edge, and the band between them and the
+   edge, or between them and the outer leads' holes, took the emitter current to the ground
+   straps in its model.
+   Fix: the plane stops flush with the bars' far edges, and each base port notches it from
+   the edge up to the outer leads' holes. Its narrowest section across the row is 10.9 um
+   (0.57 of the limit for 12.5 mA, the script's own figure). em_ratio is now 4.66, on the
+   bias's 1 um Metal4 gnd trunk left of the rows, to which the estimate gives an even share
+   of 10 mA over 94 bias terminals; the block's own wiring stays within 0.87 of the limit.
 
 Crossings not rerun
    The three entries marked "first circuit" come from ``make crossings`` on the circuit

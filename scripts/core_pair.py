@@ -31,30 +31,34 @@ PITCH = 6.7           # the kit cell's pSD edges abut
 BIAS_LINE = 2.6       # reference collector and base lines on Metal2
 RC_LINE = 2.2
 
-# Channels, outwards from the row's centre line: inner and outer bar on Metal5 over gnd planes
-# on Metal4 and Metal3. A unit's stack rises right off its terminal into the inner bar.
-BAR = 6.0
+# Channels, outwards from the row's centre line: inner and outer bar on Metal5 over the gnd
+# plane on Metal3. A unit's stack rises right off its terminal into the inner bar.
+BAR = 3.0
 BAR_SPACE = 0.6
 NEAR = 1.155
 OUTER = NEAR + BAR + BAR_SPACE
 EDGE = OUTER + BAR
-CROSS = (BAR + BAR_SPACE) / 2    # the crossing's strips run at 45 degrees between the bar ends
-DIP_VIAS = 1.2
+ARM = 1.5             # half the crossing's verticals' width: 3 um for half a side's 5 mA
+CROSS = ARM + BAR_SPACE
+DIP_ROWS = int((BAR - 0.6 - 0.19) / 0.41) + 1
+DIP_COLS = math.ceil(SIDE_CURRENT / 2 / (DIP_ROWS * CUT_LIMIT["via4"] * 0.8))   # at most 0.8 of the limit
+DIP_VIAS = (DIP_COLS - 1) * 0.48 + 0.72
 WIDE = 3.85           # outer leads on Metal2
 PLANE_SPACE = 0.3
 DIP_SPACE = 0.6
-PLANE_EDGE = EDGE + 0.2
+PLANE_EDGE = EDGE     # flush with the bars, see notches
 CENTRE = round((CROSS + DIP_VIAS + DIP_SPACE + 0.925 + 0.025) / 0.05) * 0.05   # clear of the dips' Via4 rows
 
 # Ports: base and collector ports over the outer bars' ends, the neutralization's runs further out
-BASE_PORT = CROSS + 2.5
+BASE_PORT = CROSS + DIP_VIAS + 1.3   # the pad clear of the dip's Via4 rows
 PORT = CROSS + 1.5
+PORT_ROWS = min(4, int((BAR - 0.62) / 0.84) + 1)
 PIN = 2.1
-CROSSING = 10.0       # the branches' vertical runs and their crossing's corners
-STRIP = 0.81          # a 45 degree strip's corners lie this far off its centre line in x and y
-OVERLAP = 0.85        # strips overlap this far (in x and y) where they change layer
-RUN = 3.0
-GROUND_PAD = 20.5
+CROSSING = 12.0       # the branches' outer verticals, over the capacitors
+INSIDE = CROSSING - 4.0   # their inner verticals, over the resistors, 2 um of TopMetal2 apart
+LEVEL = 2.0           # the branches' TopMetal1 runs, above and below the row's centre line
+RUN = 2.0             # the branches' width on both layers
+GROUND_PAD = 22.0
 TOP = EDGE + 3.3
 BLOCK_LEFT = 6.0      # in the core, right of the trunks
 
@@ -81,23 +85,13 @@ class Block:
         self.handed = []     # (net, y, x)
         self.flows = []      # (what, current, capacity)
         self.units = []      # (x, letter)
-        self.dips = []
         self.area = pya.Region()
+        self.notches = []
         self.bottom = -(EDGE + 4.59)
 
     def rect(self, layer, net, x1, y1, x2, y2):
         box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.shapes[layer, net].insert(pya.Box(box.transformed(pya.DCplxTrans(1000))))
-
-    def poly(self, layer, net, points):
-        shape = pya.DPolygon([pya.DPoint(snap(x), snap(y)) for x, y in points])
-        self.shapes[layer, net].insert(pya.Polygon(shape.transformed(pya.DCplxTrans(1000))))
-
-    def strip(self, layer, net, x0, y0, x1, y1):
-        """A 45 degree strip from (x0, y0) to (x1, y1) with square ends, 2.29 um across."""
-        a = STRIP if (x1 - x0) * (y1 - y0) > 0 else -STRIP
-        self.poly(layer, net, [(x0 - a, y0 + STRIP), (x0 + a, y0 - STRIP), (x1 + a, y1 - STRIP),
-                               (x1 - a, y1 + STRIP)])
 
     def cuts(self, layer, x, y, nx, ny, step=None, row_step=None):
         """nx by ny cuts centred on (x, y); returns their count."""
@@ -122,7 +116,7 @@ class Block:
     # Row
 
     def row(self):
-        """The kit cells, each emitter taken up to the gnd planes, the dummies shorted on Metal1."""
+        """The kit cells, each emitter taken up to the gnd plane, the dummies shorted on Metal1."""
         half = len(LEFT)
         for i, letter in enumerate(ORDER):
             k = half - 1 - (i if i < half else len(ORDER) - 1 - i)
@@ -193,40 +187,40 @@ class Block:
     def channel(self, side, left_inner, left_outer):
         """Four bars and their crossing: the left outer bar's net also has the right inner bar.
 
-        In the base channel that net crosses on a Metal5 strip over a Metal4 dip of the other; in
-        the collector channel the roles turn, so that each side dips once.
+        In the base channel that net crosses on Metal5 over a Metal4 dip of the other; in the
+        collector channel the roles turn, so that each side dips once.
         """
         far = max(abs(x) for x, letter in self.units if letter in "ab") + WIDE / 2 + 0.3
         for sign, near_net, far_net in ((-1, left_inner, left_outer), (1, left_outer, left_inner)):
             for edge, net in ((NEAR, near_net), (OUTER, far_net)):
                 self.rect("m5", net, sign * CROSS, side * edge, sign * far, side * (edge + BAR))
 
-        # Cross the nets: one on a Metal5 strip, the other on a Metal4 dip under it
-        c, w = CROSS, BAR
-        inward = [(-c, OUTER), (-c, OUTER + w), (c, NEAR + w), (c, NEAR)]
-        outward = [(-c, NEAR), (-c, NEAR + w), (c, OUTER + w), (c, OUTER)]
+        # Cross the nets: one on Metal5, the other on a Metal4 dip under it
         if side < 0:
-            strip, dip, strip_net, dip_net, ends = inward, outward, left_outer, left_inner, (NEAR, OUTER)
+            top, dip, top_net, dip_net = (OUTER, NEAR), (NEAR, OUTER), left_outer, left_inner
         else:
-            strip, dip, strip_net, dip_net, ends = outward, inward, left_inner, left_outer, (OUTER, NEAR)
-        self.poly("m5", strip_net, [(x, side * v) for x, v in strip])
-        self.poly("m4", dip_net, [(x, side * v) for x, v in dip])
-        rows = int((w - 0.6 - 0.19) / 0.41) + 1
-        for sign, edge in zip((-1, 1), ends):
-            x1, x2 = sign * c, sign * (c + DIP_VIAS)
-            self.rect("m4", dip_net, x1, side * edge, x2, side * (edge + w))
-            self.cuts("via4", (x1 + x2) / 2, side * (edge + w / 2), 2, rows, step=0.48, row_step=0.41)
-        self.dips.append((side, *ends))
+            top, dip, top_net, dip_net = (NEAR, OUTER), (OUTER, NEAR), left_inner, left_outer
+        self.zigzag("m5", top_net, side, *top, CROSS)
+        self.zigzag("m4", dip_net, side, *dip, CROSS + DIP_VIAS)
+        for sign, edge in zip((-1, 1), dip):
+            x = sign * (CROSS + DIP_VIAS / 2)
+            self.cuts("via4", x, side * (edge + BAR / 2), DIP_COLS, DIP_ROWS, step=0.48, row_step=0.41)
 
-        across = w / math.sqrt(2)
         half = SIDE_CURRENT / 2
-        self.flow(f"half bar, Metal5 {w:.1f} um", half, w * WIRE_LIMIT["m5"])
-        self.flow(f"crossing strip, Metal5 {across:.2f} um across", half, across * WIRE_LIMIT["m5"])
-        self.flow(f"crossing dip, Metal4 {across:.2f} um across", half, across * WIRE_LIMIT["m4"])
-        self.flow(f"dip Via4, {2 * rows} cuts", half, 2 * rows * CUT_LIMIT["via4"])
+        self.flow(f"half bar, Metal5 {BAR:.1f} um", half, BAR * WIRE_LIMIT["m5"])
+        self.flow(f"crossing, Metal5 {2 * ARM:.1f} um vertical", half, 2 * ARM * WIRE_LIMIT["m5"])
+        self.flow(f"crossing dip, Metal4 {2 * ARM:.1f} um vertical", half, 2 * ARM * WIRE_LIMIT["m4"])
+        self.flow(f"dip Via4, {DIP_COLS * DIP_ROWS} cuts", half, DIP_COLS * DIP_ROWS * CUT_LIMIT["via4"])
         if side < 0:
-            self.notes += [("note", -far / 2, side * (OUTER + w / 2), left_outer),
-                           ("note", -far / 2, side * (NEAR + w / 2), left_inner)]
+            self.notes += [("note", -far / 2, side * (OUTER + BAR / 2), left_outer),
+                           ("note", -far / 2, side * (NEAR + BAR / 2), left_inner)]
+
+    def zigzag(self, layer, net, side, left, right, reach):
+        """From the left bar level to the right one: across to ARM, over the vertical, on from -ARM to reach."""
+        low, high = min(left, right), max(left, right) + BAR
+        self.rect(layer, net, -reach, side * left, ARM, side * (left + BAR))
+        self.rect(layer, net, -ARM, side * low, ARM, side * high)
+        self.rect(layer, net, -ARM, side * right, reach, side * (right + BAR))
 
     # Ports
 
@@ -275,15 +269,22 @@ class Block:
         self.rect("tm1", port, x - PIN / 2, head_far + 0.63, x + PIN / 2, self.bottom)
         self.notes.append(("tm1", x, self.bottom + 1.0, port))
 
+        # Notch the plane from its edge up to the outer leads' pads, clear of the near head's stack.
+        # A hole just inside the edge would leave a thin band along the row, which the wiring
+        # estimate then takes for the plane's whole section.
+        self.notches.append(pya.DBox(x - 0.76 - PLANE_SPACE, -PLANE_EDGE - 1.0, x + 0.76 + PLANE_SPACE,
+                                     -(OUTER + 0.7 + PLANE_SPACE)))
+
     def collector_port(self, sign, net):
-        """The pin over the outer bar's end, through 12 TopVia1 cuts.
+        """The pin over the outer bar's end, through TopVia1 cuts on the bar's far rows.
 
         The cuts stand on the bar itself, not on a tab: a tab narrow enough to fit would carry the
         side's 10 mA above the Metal5 limit.
         """
         x = sign * PORT
-        count = self.cuts("topvia1", x, EDGE - 1.57, 3, 4)
-        self.rect("tm1", net, x - 1.47, EDGE - 3.46, x + 1.47, TOP)
+        y = EDGE - 0.31 - (PORT_ROWS - 1) * 0.42
+        count = self.cuts("topvia1", x, y, 3, PORT_ROWS)
+        self.rect("tm1", net, x - 1.47, y - (PORT_ROWS - 1) * 0.42 - 0.63, x + 1.47, TOP)
         self.notes.append(("tm1", x, TOP - 1.0, net))
         self.flow(f"collector port TopVia1, {count} cuts", SIDE_CURRENT, count * CUT_LIMIT["topvia1"])
         self.flow("collector port, TopMetal1 2.94 um", SIDE_CURRENT, 2.94 * WIRE_LIMIT["tm1"])
@@ -308,14 +309,14 @@ class Block:
         self.cuts("topvia1", x, y, 1, 2)
         self.rect("tm1", bottom, x - 0.95, y - 1.05, x + 0.95, y + 1.05)
         self.cuts("topvia2", x, y, 1, 1)
-        self.rect("tm2", bottom, x - RUN / 2, y - 0.95, x + RUN / 2, -CROSSING + 0.95)
+        self.pickup = y - RUN / 2
 
     def resistor(self, sign, part):
         """The series rsil under the top edge: near head from the run, far head up to the Ld pin."""
         w, length = part["w"], part["l"]
         near_net, far_net = part["nets"]
         y = EDGE + 0.65
-        x_near = sign * CROSSING
+        x_near = sign * INSIDE
         x_far = x_near + sign * (length + 0.4)
         if sign > 0:
             self.instance(lambda: self.d.pcell("rsil", x_near + 0.2, y + w / 2, rot=3, w=f"{w:.3f}u",
@@ -328,26 +329,22 @@ class Block:
         self.pad(x_near, y, near_net, "m1", "tm2", cols=1, rows=2)
         self.pad(x_far, y, far_net, "m1", "tm1", cols=1, rows=2)
         self.rect("tm1", far_net, x_far - PIN / 2, y - 0.63, x_far + PIN / 2, TOP)
-        self.rect("tm2", near_net, x_near - RUN / 2, CROSSING - 0.95, x_near + RUN / 2, y + 0.95)
         self.notes.append(("tm1", x_far, TOP - 1.0, far_net))
 
     def crossing(self, neutp, neutn):
-        """The branches cross at the row's centre, each on TopMetal1 for half of its diagonal.
+        """The branches cross at the row's centre: up on TopMetal2, across on TopMetal1, up again.
 
-        neutp runs on TopMetal1 through the middle and neutn on its two ends, so that the two use
-        each layer over equal lengths.
+        neutp runs across below the centre line from its capacitor at -CROSSING to its resistor
+        at INSIDE, neutn above it from CROSSING to -INSIDE; the two use each layer over equal lengths.
         """
-        c, h, e = CROSSING, CROSSING / 2, OVERLAP
-
-        # Lay the diagonals in overlapping pieces and join the pieces through TopVia2
-        self.strip("tm2", neutp, -c, -c, -h + e, -h + e)
-        self.strip("tm1", neutp, -h - e, -h - e, h + e, h + e)
-        self.strip("tm2", neutp, h - e, h - e, c, c)
-        self.strip("tm1", neutn, c + e, -c - e, h - e, -h + e)
-        self.strip("tm2", neutn, h + e, -h - e, -h - e, h + e)
-        self.strip("tm1", neutn, -h + e, h - e, -c - e, c + e)
-        for x, y in ((-h, -h), (h, h), (h, -h), (-h, h), (c, -c), (-c, c)):
-            self.cuts("topvia2", x, y, 1, 1)
+        w, top = RUN / 2, EDGE + 0.65 + 0.95
+        for net, sign, level in ((neutp, -1, -LEVEL), (neutn, 1, LEVEL)):
+            start, end = sign * CROSSING, -sign * INSIDE
+            self.rect("tm2", net, start - w, self.pickup, start + w, level + w)
+            self.rect("tm1", net, min(start, end) - w, level - w, max(start, end) + w, level + w)
+            self.rect("tm2", net, end - w, level - w, end + w, top)
+            for x in (start, end):
+                self.cuts("topvia2", x, level, 1, 1)
 
     def ports(self):
         """Base and collector pins, the neutralization's parts and their crossing."""
@@ -360,7 +357,7 @@ class Block:
         self.resistor(-1, self.parts["rn"]["b"])
         neutp, neutn = self.parts["cneu"]["a"]["nets"][1], self.parts["cneu"]["b"]["nets"][1]
         self.crossing(neutp, neutn)
-        self.notes += [("note", -CROSSING, -CROSSING - 2.0, neutp), ("note", CROSSING, -CROSSING - 2.0, neutn)]
+        self.notes += [("note", -CROSSING, -LEVEL - 2.0, neutp), ("note", CROSSING, -LEVEL - 2.0, neutn)]
 
     # Bias and ground
 
@@ -395,7 +392,7 @@ class Block:
         self.lowest = min(hand[rb] - 0.25, hand[rc] - RC_LINE / 2)
 
     def ground_pads(self, bus):
-        """Two gnd straps from the planes down onto the ground bus, bus um below the block's lowest line.
+        """Two gnd straps from the plane down onto the ground bus, bus um below the block's lowest line.
 
         Each takes half the emitter current up to TopMetal1 beside the base ports and down across
         the block's lower edge to the middle of the bias's 6 um TopMetal1 bus.
@@ -404,66 +401,54 @@ class Block:
         for sign in (-1, 1):
             x, y = sign * GROUND_PAD, -(EDGE + 1.6)
 
-            # Reach the Metal4 plane out under the strap and stack up to it
+            # Reach the Metal3 plane out under the strap and stack up to it
             feed = pya.DBox(x - 4.0, -PLANE_EDGE, x + 4.0, y - 1.25)
             self.area.insert(pya.Box(feed.transformed(pya.DCplxTrans(1000))))
-            vias = self.cuts("via4", x, y, 6, 6, step=0.48, row_step=0.41)
-            self.rect("m5", "gnd", x - 1.8, y - 1.25, x + 1.8, y + 1.25)
+            for layer in ("via3", "via4"):
+                vias = self.cuts(layer, x, y, 6, 6, step=0.48, row_step=0.41)
+            for layer in ("m4", "m5"):
+                self.rect(layer, "gnd", x - 1.8, y - 1.25, x + 1.8, y + 1.25)
             pads = self.cuts("topvia1", x, y, 4, 3)
             self.rect("tm1", "gnd", x - 2.2, y + 1.5, x + 2.2, self.lowest - bus)
-        self.flow(f"gnd strap Via4, {vias} cuts", share, vias * CUT_LIMIT["via4"])
+        self.flow(f"gnd strap Via3 and Via4, {vias} cuts a level", share, vias * CUT_LIMIT["via4"])
         self.flow(f"gnd strap TopVia1, {pads} cuts", share, pads * CUT_LIMIT["topvia1"])
-        self.flow("gnd strap feed, Metal4 8 um", share, 8.0 * WIRE_LIMIT["m4"])
+        self.flow("gnd strap feed, Metal3 8 um", share, 8.0 * WIRE_LIMIT["m3"])
         self.flow("gnd strap, TopMetal1 4.4 um", share, 4.4 * WIRE_LIMIT["tm1"])
 
-    def planes(self):
-        """gnd on Metal3 and Metal4 under the bars and over the row, clear of every other net."""
+    def plane(self):
+        """gnd on Metal3 under the bars and over the row, clear of every other net."""
         edge = self.end + 0.6
         self.area.insert(pya.Box(pya.DBox(-edge, -PLANE_EDGE, edge, PLANE_EDGE).transformed(
             pya.DCplxTrans(1000))))
-        for layer in ("m3", "m4"):
-            # Clear every other net, then open and close the plane to drop slivers and notches
-            others = pya.Region()
-            for (name, net), region in self.shapes.items():
-                if name == layer and net not in ("gnd", None):
-                    others += region
-            clear = others.merged().sized(int(PLANE_SPACE * 1000))
-            plane = (self.area - clear).sized(-105).sized(105).sized(105).sized(-105) & self.area
 
-            # Cut the dips out last: sizing would take their 45 degree edges off the grid
-            if layer == "m4":
-                for side, left, right in self.dips:
-                    plane -= pya.Region(self.clearance(side, left, right))
-            self.shapes[layer, "gnd"] += plane
+        # Clear every other net, then open and close the plane to drop slivers and notches
+        others = pya.Region()
+        for (name, net), region in self.shapes.items():
+            if name == "m3" and net not in ("gnd", None):
+                others += region
+        clear = others.merged().sized(int(PLANE_SPACE * 1000))
+        for notch in self.notches:
+            clear.insert(pya.Box(notch.transformed(pya.DCplxTrans(1000))))
+        plane = (self.area - clear).sized(-105).sized(105).sized(105).sized(-105) & self.area
+        self.shapes["m3", "gnd"] += plane
 
-    def clearance(self, side, left, right):
-        """The dip with its via rows, grown by DIP_SPACE, its 45 degree edges kept (mitred, on grid).
-
-        Where a 45 degree edge would run into the plane's outer edge, it turns square first, so
-        that the plane keeps no acute corner.
-        """
-        c, g, w, reach = CROSS, DIP_SPACE, BAR, CROSS + DIP_VIAS + DIP_SPACE
-        k = 0.25 if right > left else -0.25
-        stop = PLANE_EDGE - 0.5
-        top_left, top_right = (-c - k, left + w + g), (c - k, right + w + g)
-        if right > left:
-            turn = (top_right[0] - (top_right[1] - stop), stop)
-            top = [(reach, PLANE_EDGE + 1.0), (turn[0], PLANE_EDGE + 1.0), turn, top_left]
-        else:
-            turn = (top_left[0] + (top_left[1] - stop), stop)
-            top = [top_right, turn, (turn[0], PLANE_EDGE + 1.0), (-reach, PLANE_EDGE + 1.0)]
-        points = ([(-reach, left - g), (-c + k, left - g), (c + k, right - g), (reach, right - g)]
-                  + ([(reach, right + w + g)] if right < left else []) + top
-                  + ([(-reach, left + w + g)] if right > left else []))
-        shape = pya.DPolygon([pya.DPoint(snap(x), snap(side * v)) for x, v in points])
-        return pya.Polygon(shape.transformed(pya.DCplxTrans(1000)))
+        # Find the plane's narrowest section between the row's ends, for half the emitter current
+        narrowest = None
+        for x, _ in self.units:
+            for dx in (-PITCH / 2, 0.0):
+                line = pya.Region(pya.Box(int((x + dx) * 1000), int(-PLANE_EDGE * 1000) - 1000,
+                                          int((x + dx) * 1000) + 1, int(PLANE_EDGE * 1000) + 1000))
+                across = sum(p.bbox().height() for p in (plane.merged() & line).each()) / 1000
+                narrowest = across if narrowest is None else min(narrowest, across)
+        self.flow(f"gnd plane, Metal3 {narrowest:.1f} um at its narrowest", GROUND_CURRENT / 2,
+                  narrowest * WIRE_LIMIT["m3"])
 
     # Output
 
     def write(self, floor, left):
         """Insert the shapes, lift the block onto the floor and hand its bars and labels to the core.
 
-        The block keeps its shapes a net apart until the planes are cut, so it inserts them itself
+        The block keeps its shapes a net apart until the plane is cut, so it inserts them itself
         rather than through Drawing.box.
         """
         for (layer, net), region in self.shapes.items():
@@ -532,11 +517,9 @@ def rising(height, width, depth, gap, other_depth):
 def estimates(units, nets, parts):
     """Wiring inductance from each RF port to its farthest unit, leads included, pH, with its parts."""
     per = {}
-    diagonal = BAR / math.sqrt(2)
-    across = 2 * STRIP * math.sqrt(2)
-    for layer, plane, width in (("m5", "m4", BAR), ("m5", "m3", diagonal), ("m5", "m4", diagonal),
-                                ("m4", "m3", diagonal), ("m2", "m3", WIDE), ("tm2", "m4", RUN),
-                                ("tm1", "m4", across), ("tm2", "m4", across)):
+    for layer, plane, width in (("m5", "m3", BAR), ("m5", "m3", 2 * ARM), ("m4", "m3", BAR),
+                                ("m4", "m3", 2 * ARM), ("m2", "m3", WIDE), ("tm2", "m3", RUN),
+                                ("tm1", "m3", RUN)):
         per[layer, plane, round(width, 2)] = loop(40.0, *over(layer, width, plane)) / 40.0
 
     def along(layer, plane, width, length):
@@ -553,11 +536,9 @@ def estimates(units, nets, parts):
                  + rising(HEIGHT["m5"][0] - POLY, 1.6, 0.7, PLANE_SPACE, 1.0))
     collector_port = rising(HEIGHT["tm1"][0] - HEIGHT["m5"][1], 2.1, 2.9, 1.5, 1.0)
 
-    # Crossing: the strip has Metal3 under it where the dip runs below, Metal4 elsewhere
-    length = math.hypot(2 * CROSS, BAR + BAR_SPACE)
-    cut = diagonal + 2 * DIP_SPACE
-    strip = along("m5", "m3", diagonal, cut) + along("m5", "m4", diagonal, length - cut)
-    dip = along("m4", "m3", diagonal, length)
+    # Crossing: across to the vertical, over it and on, on Metal5 or on the Metal4 dip
+    strip, dip = (along(layer, "m3", BAR, 2 * (CROSS + ARM)) + along(layer, "m3", 2 * ARM, BAR + BAR_SPACE)
+                  for layer in ("m5", "m4"))
 
     results = {}
     for letter, layers in (("a", (strip, dip)), ("b", (dip, strip))):
@@ -569,21 +550,20 @@ def estimates(units, nets, parts):
                     continue
                 inner = (x > 0) == (letter == "a")
                 if inner:
-                    path = dict(port=port, feed=along("m5", "m4", BAR, place - CROSS), crossing=crossing,
-                                bar=along("m5", "m4", BAR, abs(x) - CROSS), lead=inner_lead)
+                    path = dict(port=port, feed=along("m5", "m3", BAR, place - CROSS), crossing=crossing,
+                                bar=along("m5", "m3", BAR, abs(x) - CROSS), lead=inner_lead)
                 else:
-                    path = dict(port=port, bar=along("m5", "m4", BAR, abs(abs(x) - place)), lead=outer_lead)
+                    path = dict(port=port, bar=along("m5", "m3", BAR, abs(abs(x) - place)), lead=outer_lead)
                 total = sum(path.values())
                 if worst is None or total > worst[0]:
                     worst = (total, f"to the unit at x = {x:.1f} on the {'inner' if inner else 'outer'} bar", path)
             results[nets[letter][0 if kind == "collector" else 1]] = worst
 
     # Neutralization runs, from the capacitor's pickup to the rsil, and the branch's pins
-    lower = EDGE + 0.9 + parts["cneu"]["a"]["w"] / 2 - CROSSING
-    upper = EDGE + 0.65 - CROSSING
-    half = CROSSING * math.sqrt(2)
-    run = dict(runs=along("tm2", "m4", RUN, lower + upper),
-               crossing=along("tm2", "m4", across, half) + along("tm1", "m4", across, half),
+    lower = EDGE + 0.9 + parts["cneu"]["a"]["w"] / 2
+    upper = EDGE + 0.65
+    run = dict(runs=along("tm2", "m3", RUN, lower + upper),
+               crossing=along("tm1", "m3", RUN, CROSSING + INSIDE),
                pickup=rising(HEIGHT["tm2"][0] - HEIGHT["m5"][1], 1.9, 1.9, 2.0, 1.0),
                rsil=rising(HEIGHT["tm2"][0] - POLY, 0.96, 0.7, 2.0, 1.0))
     pin = rising(HEIGHT["tm1"][0] - POLY, 0.96, 0.7, 2.0, 1.0)
@@ -608,7 +588,7 @@ def draw(d, floor, counts, nets, parts):
     if swapped(ORDER[::-1]) != ORDER:
         raise SystemExit("core_pair: the row's halves are no mirror images")
 
-    # Draw the row, its leads, the bars and the ports, then cut the planes
+    # Draw the row, its leads, the bars and the ports, then cut the plane
     block = Block(d, nets, parts)
     print(f"core_pair: row {' '.join(ORDER)}")
     block.row()
@@ -619,14 +599,13 @@ def draw(d, floor, counts, nets, parts):
     block.ports()
     block.bias()
     block.ground_pads(floor - (d.bus[1] + d.bus[3]) / 2)
-    block.planes()
+    block.plane()
     box = block.write(floor, BLOCK_LEFT)
     print(f"core_pair: block {box.width():.1f} x {box.height():.1f} um")
 
     # Report the bars and the current density
-    print(f"core_pair: bars Metal5 {BAR:.1f} um ({qbp}, {qbn}, {cp}, {cn}), crossing strips "
-          f"{BAR / math.sqrt(2):.2f} um across, neutralization runs {RUN:.1f} um on TopMetal2, crossing "
-          f"{2 * STRIP * math.sqrt(2):.2f} um on TopMetal1 and TopMetal2")
+    print(f"core_pair: bars Metal5 {BAR:.1f} um ({qbp}, {qbn}, {cp}, {cn}) over Metal3, crossing verticals "
+          f"{2 * ARM:.1f} um on Metal5 and Metal4, neutralization runs {RUN:.1f} um on TopMetal2 and TopMetal1")
     worst = max(block.flows, key=lambda f: f[1] / f[2])
     for what, current, capacity in block.flows:
         print(f"core_pair:   {what}: {current:.2f} mA of {capacity:.2f}, {current / capacity:.2f}")

@@ -10,8 +10,10 @@ from bayneut.window import PORTS, WindowError
 CASES = Path(__file__).resolve().parent / "cases"
 F = np.array([1e9, 40e9, 79e9, 150e9])
 N = len(PORTS)
-WIRING = {"wire_inp": 5e-12, "wire_inn": 5e-12, "wire_bp": 5e-12, "wire_bn": 5e-12, "wire_cp": 5e-12,
-          "wire_cn": 5e-12, "wire_outp": 5e-12, "wire_outn": 5e-12, "wire_vbo": 419.88e-12, "wire_vbd": 583.02e-12}
+WIRING = {"wire_inp": 31.01e-12, "wire_inn": 31.11e-12, "wire_bp": 6.76e-12, "wire_bn": 6.54e-12,
+          "wire_cp": 5.05e-12, "wire_cn": 5.28e-12, "wire_outp": 2.36e-12, "wire_outn": 2.36e-12,
+          "wire_vbo": 76.33e-12, "wire_vbd": 47.33e-12}
+BUDGET = {name: 5e-12 for name in WIRING}
 RDC = 0.05
 RNG = np.random.default_rng(20261223)
 
@@ -88,7 +90,7 @@ def test_chain_takes_each_sides_own_wiring():
     coeffs = passives.read_coefficients()
     lg, ld, scale = 6e-12, 3e-12, 1.0
     jw = 2j * np.pi * F
-    wiring = dict(WIRING, wire_bn=20e-12, wire_cn=12e-12)
+    wiring = dict(BUDGET, wire_bn=20e-12, wire_cn=12e-12)
     s = window.chain_s(F, series_block(), lg, ld, scale, wiring, RDC, coeffs)
     lumped = passives.z_ind(F, lg, RDC, coeffs) + passives.z_ind(F, ld, RDC, coeffs) + 3e-3
     zp = lumped + jw * scale * (wiring["wire_bp"] + wiring["wire_cp"])

@@ -171,19 +171,24 @@ row between two dummy units (`D r r a b b a b a a b a b b a b a a b r r D`, with
 side, b for the n side, r for the reference and D for a unit whose base, emitter and
 collector are all on gnd, which LVS drops). The right half is the left half seen in a mirror
 with a and b swapped, so a, b and r share the row's centre. The bases face a channel below
-the row and the collectors one above. Each channel holds two 6 um Metal5 bars, an inner one
-over the units' terminals and an outer one beyond, over gnd planes on Metal4 and Metal3, and
-both bars are fed from the centre, where they swap inner and outer through a 45 degree
-crossing: one net on a Metal5 strip, the other on a Metal4 dip under it (qbn dips in the base
-channel and cp in the collector channel, so each side dips once). A unit's stack rises from
-its terminal into the inner bar, or a 3.85 um Metal2 strap under the planes takes it to the
-outer bar. Each emitter rises to the planes through 12 cuts a level, and the planes take the
-emitter current to the two ground straps described below. The ports are TopMetal1 pins
+the row and the collectors one above. Each channel holds two 3 um Metal5 bars, an inner one
+over the units' terminals and an outer one beyond, over a gnd plane on Metal3 alone, and
+both bars are fed from the centre, where they swap inner and outer through a Manhattan
+crossing: one net on Metal5, the other on a Metal4 dip under it, each as a piece along its
+left bar's level, a 3 um vertical across both levels and a piece along its right bar's level
+(qbn dips in the base channel and cp in the collector channel, so each side dips once). A
+unit's stack rises from its terminal into the inner bar, or a 3.85 um Metal2 strap under the
+plane takes it to the outer bar. Each emitter rises to the plane through 12 cuts a level
+(its Metal4 pad stays, on Via3), and the plane takes the emitter current to the two ground
+straps described below. The plane stops flush with the bars' far edges and is notched at
+each base port up to the outer leads' pads. The ports are TopMetal1 pins
 at the middle of the block's edges, inp, bp, bn, inn at the bottom and outp, cp, cn, outn at
 the top, so that each Lg and Ld joins two neighbouring pins. Each base resistor straddles the
 outer base bar's edge under its pin. Each Cneu lies under its Lg pin, and the two
-neutralization branches run up on TopMetal2, cross at the row's centre on 45 degree strips,
-each on TopMetal1 for half the diagonal, and end at their rsil under the Ld pins. The
+neutralization branches, 2 um wide, run up on TopMetal2 from their capacitors 12 um off the
+centre, across on TopMetal1 2 um below (neutp) or above (neutn) the row's centre line, and up
+on TopMetal2 8 um off the centre to their rsil under the Ld pins, so that each crosses the
+other's TopMetal2 run on TopMetal1 and both use each layer over equal lengths. The
 reference units' bias lines leave the row's ends on Metal2 and go down below the block. The bias below the pair block is drawn for this floorplan from the bottom up. Five rows
 hold the mirror, MN1 and MN2 interleaved in one order (`d1212121212121d` in each row, a
 palindrome, so both centroids fall on one point) with a dummy unit on gnd at each row end.
@@ -199,7 +204,7 @@ bias net leaves its row on a Metal3 bar, and bars of one net meet on a Metal4 tr
 left. Straps, bars, trunks and via arrays are drawn for at most half the DC limit of the
 kit's technology LEF (layer definitions), from each branch's current; the script prints
 each net's narrowest conductor and its worst ratio. The pair block's emitter current leaves its
-planes through two stacks beside the base ports (36 Via4 and 12 TopVia1 cuts each) and two
+plane through two stacks beside the base ports (36 Via3, 36 Via4 and 12 TopVia1 cuts each) and two
 4.4 um TopMetal1 straps straight down onto the bus below the block; gnd is labelled on the
 bus at the block's centre. The reference lines leave the row's ends on Metal2 (the collector
 line 2.2 um wide for its 2.2 mA a side) and hand off through Via2 and Via3 arrays to Metal4
@@ -207,32 +212,31 @@ drops to bars under the bus.
 
 | figure | value |
 |---|---|
-| area | 56,188 um2 (193 by 291 um); the pair block 164 by 42 um |
+| area | 53,479 um2 (192 by 279 um); the pair block 162 by 30 um |
 | DRC (kit deck) | no errors |
 | LVS | matched (43 devices, 15 ports) |
-| qbp, qbn | 105.4 / 107.6 fF |
-| cp, cn | 106.0 / 103.1 fF |
-| bp, bn / inp, inn / outp, outn | 2.2 / 0.92 / 1.70 fF each |
-| neutp, neutn | 11.5 / 12.9 fF |
+| qbp, qbn | 54.1 / 56.9 fF |
+| cp, cn | 56.4 / 53.6 fF |
+| bp, bn / inp, inn / outp, outn | 1.9 / 1.0 / 1.5 to 1.6 fF each |
+| neutp, neutn | 11.8 / 12.1 fF |
 | pair current (corebias) | 17.58 mA at tt, 16.67 at slow, 18.54 at fast |
 
-Each net's figure includes all its coupling. The wide feeds trade capacitance for
-inductance: the script's estimate (Grover's bars over their return, from the port to the
-farthest unit, leads included) is 12.8 pH for qbp, 12.2 for qbn, 9.0 for cp and 9.6 for cn,
-against the plan's 5 pH a net, and 32 pH for each neutralization run from its capacitor to
-its rsil. The base port's dive to the rsil and back up costs 3.3 pH, the crossing 1.6 to 2.2,
-the bar to the farthest unit 46 um out 5.9. The earlier Metal3 bars had 8 to 10.5 fF, and
-the design review put their wiring at 14 to 44 pH. With Metal3 alone under the Metal5 bars
-the nets drop to 70 to 75 fF and the bars' inductance rises from 0.136 to 0.23 pH a um. The two crossings differ by about 0.6 pH
-(the Metal5 strip over the Metal4 dip), and the neutralization runs couple unequally to the
-bars (neutn to cp 1.74 fF, neutp to cn 0.98 fF), since one branch takes TopMetal1 through the
-middle of the crossing and the other at its ends.
+Each net's figure includes all its coupling: about 37 fF of each bus is to gnd and 12 fF to
+its other side's bus (qbp to qbn 12.2 fF, cp to cn 12.5 fF), where the bars of the two sides
+run 0.6 um apart and overlap in the crossing. The wiring estimate (`make wiring-check`, the
+equal-share figure with the farthest path after it) gives 6.8 / 21.6 pH for wire_bp, 6.5 /
+21.6 for wire_bn, 5.1 / 21.2 for wire_cp, 5.3 / 21.2 for wire_cn, 2.4 for each output, and 31
+pH for each input through its neutralization run, which sets lwire_max_ph at 31.1 against
+the row's 5 pH. 6 um bars over the same plane gave 69 to 74 fF a bus and 4.2 to 5.7 pH
+equal-share (failures list). The script's own estimate puts the bar to the farthest unit,
+46 um out, at 15.0 pH (0.345 pH a um) and the crossing at 2.4 to 3.7 pH.
 
-The present networks were tuned for the earlier core's 8 to 10.5 fF buses. With this core and
-the same tuning and 5 pH wiring inductors, `signoff sim signoff/bayneut.toml sp --corner tt`
-gives S21 9.6 dB at the band's lowest (21.8 dB with the earlier core, the same command), and
-the same run on an extraction without the four buses' wiring capacitors gives 22.3 dB: the
-networks need `make embed` and `make tune` against this core and its inductance estimate.
+The present networks were tuned for the earlier core's 8 to 10.5 fF buses. With this core,
+the same tuning and `spice/wiring.spice` from `make wiring`, `signoff sim
+signoff/bayneut.toml sp --corner tt --samples 0` gives S21 15.0 dB at the band's lowest
+(s21_79_db 15.9, k_min 54, s11_max_db -12.3, ripple 2.22 dB against the row's 2 dB), where
+the 6 um bars over Metal4 and Metal3 with 5 pH inductors gave 9.6 dB and the earlier core
+21.8 dB: the networks need `make embed` and `make tune` against this core and its estimate.
 
 The figures above came from `make core` and `signoff run signoff/core.toml`, with the
 capacitance read from `build/extracted/core.spice`. The whole-circuit benches take that
@@ -249,16 +253,14 @@ and a planted layout fault that LVS catches.
 
 Magic extracts capacitance only, so the series inductance of the core's RF wiring is in
 every bench as inductors at the core's eight RF ports (`spice/wiring.spice`, subcircuit
-`core_wiring`). Each is the plan's budget of 5 pH a net, from the lumped element's terminal
-to the farthest unit, and the next drawing of the core replaces them with an estimate from
-its GDS. The global parameter `wire_scale` (default 1) scales all of them, and
+`core_wiring`). Each is `make wiring`'s estimate from the drawn core's GDS (below), the
+equal-share inductance from the lumped element's terminal to the units, against the plan's
+budget of 5 pH a net. The global parameter `wire_scale` (default 1) scales all of them, and
 `signoff sim ... --at wire_scale=2` reaches it. The top level places the wiring between
-its nodes (inp, bp, cp, outp) and the core's ports (cinp, cbp, ccp, coutp), so that the
-network from the Cneu node to the pair is Lg = 5 + 10 = 15 pH and Ld = 2 + 10 = 12 pH at
-`wire_scale` 1. `core_wiring` also takes vbo and vbd to the core (cvbo, cvbd) through the
-inductance of the bias cell's decoupling loops, wire_vbo and wire_vbd: 420 and 583 pH from
-a copy of today's core with the do and dd marks added by hand, which put the loops'
-self-resonance with their 4.8 pF of MIM at 3.55 and 3.01 GHz. Each strap stands at the
+its nodes (inp, bp, cp, outp) and the core's ports (cinp, cbp, ccp, coutp), so that each
+wire adds to the Lg or Ld network between the Cneu node and the pair. `core_wiring` also takes vbo and vbd to the core (cvbo, cvbd) through the
+inductance of the bias cell's decoupling loops, wire_vbo and wire_vbd: 76 and 47 pH on the
+drawn core, which put the loops' self-resonance with their 4.8 pF of MIM at 8.3 and 10.6 GHz. Each strap stands at the
 port, in series with everything the core hangs on that node, which overstates it for the
 DC path and is the conservative side for decoupling. The common-mode damping (xrcmo,
 xrcmd) and the benches' probes stay on the top level's vbo and vbd.
@@ -285,9 +287,8 @@ CDD); the script prints each with its self-resonance (`f_self_vbo_ghz`, from the
 at 1.5 fF/um2), and `lwire_max_ph` stays the RF chains' farthest path. The gnd step ends
 at gnd's label, which `scripts/core_gds.py` puts at the top of the gnd trunk. Internal nets
 without a port label (qbp, qbn, neutp, neutn, do, dd) need a text on layer 63/0 with the
-net's name on the net's highest metal. The core drawn today has no such marks, so `make
-wiring` stops there, naming every net that lacks one, and `spice/wiring.spice` still holds
-the plan's budget for the RF nets until the redrawn core carries them. `make wiring-check`
+net's name on the net's highest metal; `make wiring` stops at a net without one, naming
+every net that lacks one. `make wiring-check`
 compares its figures with `spice/wiring.spice` and fails while any differs by more than
 0.05 pH.
 
