@@ -81,14 +81,22 @@ MIM_DENSITY = 1.5e-15
 SYNC_PH = 0.05
 
 # DC currents in A. A pair unit is one whose collector is on a pair net; its terminals take
-# the trimmed pair's most, 20 mA over 16 units. Every other net with a port takes its total
-# at the port, shared equally by its other current-carrying terminals; these totals are the
-# bias's branch currents rounded up. bp and bn feed eight bases each (33 uA), and outp and
+# the trimmed pair's most, 20 mA over 16 units. A reference unit (an npn13G2 with its emitter
+# on gnd and its collector elsewhere) takes the same, above its 1.1 mA. Every other net with
+# a port takes its total at the port, shared equally by its other current-carrying terminals;
+# these totals are the bias's branch currents rounded up, gnd's being the pair's 20 mA, the
+# reference's 5 mA and 1 mA of mirrors. bp and bn feed eight bases each (33 uA), and outp and
 # outn end on Cneu through the crossing resistor, so they carry none.
 PAIR_NETS = ("cp", "cn")
 UNIT_CURRENT = {"collector": 1.25e-3, "base": 1.25e-3 / 300, "emitter": 1.25e-3 * (1 + 1 / 300)}
-NET_CURRENT = {"vcc": 6e-3, "gnd": 30e-3, "cp": 10e-3, "cn": 10e-3, "bp": 0.05e-3, "bn": 0.05e-3,
+NET_CURRENT = {"vcc": 6e-3, "gnd": 26e-3, "cp": 10e-3, "cn": 10e-3, "bp": 0.05e-3, "bn": 0.05e-3,
                "outp": 0.0, "outn": 0.0}
+
+# RF nets whose capacitance the extraction gives, with the extraction's name of each inner net
+CAPACITANCE_NETS = {"inp": "inp", "inn": "inn", "bp": "bp", "bn": "bn", "cp": "cp", "cn": "cn",
+                    "outp": "outp", "outn": "outn", "qbp": "xout_qbp", "qbn": "xout_qbn",
+                    "neutp": "xout_neutp", "neutn": "xout_neutn"}
+EXTRACTED = ROOT / "build/extracted/core.spice"
 OTHER_CURRENT = 0.5e-3
 CARRYING = ("base", "collector", "emitter", "resistor", "diffusion")
 
@@ -704,6 +712,9 @@ class Estimate:
         pair_units = set()
         for name in PAIR_NETS:
             pair_units |= {t["unit"] for t in self.net(name).kind("collector")}
+        ground = self.net("gnd")
+        dummies = {t["unit"] for t in ground.kind("collector")}
+        reference = {t["unit"] for t in ground.kind("emitter")} - pair_units - dummies
         names = list(dict.fromkeys([t["net"] for t in self.core.labels]))
         internal = [link[0] for links in ALL_CHAINS.values() for link in links if link[0] not in names]
         worst = (0.0, None)
@@ -711,7 +722,7 @@ class Estimate:
             traced = self.net(name)
             unit_loads, others = [], []
             for t in traced.terminals:
-                if t["unit"] in pair_units:
+                if t["unit"] in pair_units or (name == "gnd" and t["unit"] in reference):
                     unit_loads.append((traced.root(t["node"]), UNIT_CURRENT[t["kind"]]))
                 elif t["kind"] in CARRYING:
                     others.append(traced.root(t["node"]))
@@ -800,6 +811,30 @@ def write(path, gds, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def extracted_capacitance(path):
+    """Each RF net's capacitance in the extraction, every capacitor on it summed, in F."""
+    if not Path(path).is_file():
+        raise Fail(f"no extracted netlist at {path}: run make core")
+    total = dict.fromkeys(CAPACITANCE_NETS, 0.0)
+    names = {inner: net for net, inner in CAPACITANCE_NETS.items()}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0][0] in "cC":
+            continue
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise Fail(f"{path}: can't read the capacitor line {line!r}")
+        for node in words[1:3]:
+            net = names.get(node.replace(".", "_"))
+            if net:
+                total[net] += value
+    missing = [net for net, value in total.items() if value == 0.0]
+    if missing:
+        raise Fail(f"{path}: no capacitance on {', '.join(missing)}")
+    return total
+
+
 def resonance(inductance, capacitance):
     return 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
 
@@ -811,6 +846,9 @@ def main():
     parser.add_argument("--out", default=str(OUT), help="the wiring.spice to write, or with --no-write to "
                                                         "compare with")
     parser.add_argument("--no-write", action="store_true", help="print the figures and compare them with --out")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", str(EXTRACTED)),
+                        help="the core's extraction, for each RF net's capacitance (default: signoff's "
+                             "$SIGNOFF_NETLIST, else build/extracted/core.spice)")
     parser.add_argument("--net", help="print one labelled net's figures from its port to each kind of terminal, "
                                       "and stop")
     args = parser.parse_args()
@@ -833,6 +871,9 @@ def main():
         ratio, spot = estimate.dc()
         if spot is None:
             raise Fail("no net carries DC current, so the current density check did not run")
+
+        # Read the same nets' capacitance, the other half of each bus's trade
+        loads = extracted_capacitance(args.netlist)
     except (Fail, wiring.LefError) as error:
         sys.exit(f"wiring_estimate: {error}")
 
@@ -845,6 +886,8 @@ def main():
               f"{resonance(far, c) / 1e9:.2f} GHz on the farthest path")
     print(f"em worst: {spot[0]} on {spot[1]} {where(spot[2])}; limits from the kit's technology LEF, "
           "layer definitions, which names no temperature")
+    for net, value in loads.items():
+        print(f"c_{net}_ff = {value * 1e15:.2f}")
     print(f"lwire_max_ph = {longest * 1e12:.2f}")
     print(f"em_ratio = {ratio:.3f}")
     for row in DECOUPLING:
