@@ -392,10 +392,11 @@ class Block:
         self.lowest = min(hand[rb] - 0.25, hand[rc] - RC_LINE / 2)
 
     def ground_pads(self, bus):
-        """Two gnd straps from the plane down onto the ground bus, bus um below the block's lowest line.
+        """Four gnd straps from the plane down onto the ground bus, bus um below the block's lowest line.
 
-        Each takes half the emitter current up to TopMetal1 beside the base ports and down across
-        the block's lower edge to the middle of the bias's 6 um TopMetal1 bus.
+        Two take the inner units' emitters up to TopMetal1 beside the base ports and down across
+        the block's lower edge to the middle of the bias's 6 um TopMetal1 bus; two more rise
+        between the reference units, where no bar runs, and drop straight onto the bus.
         """
         share = GROUND_CURRENT / 2
         for sign in (-1, 1):
@@ -404,16 +405,50 @@ class Block:
             # Reach the Metal3 plane out under the strap and stack up to it
             feed = pya.DBox(x - 4.0, -PLANE_EDGE, x + 4.0, y - 1.25)
             self.area.insert(pya.Box(feed.transformed(pya.DCplxTrans(1000))))
-            for layer in ("via3", "via4"):
-                vias = self.cuts(layer, x, y, 6, 6, step=0.48, row_step=0.41)
-            for layer in ("m4", "m5"):
-                self.rect(layer, "gnd", x - 1.8, y - 1.25, x + 1.8, y + 1.25)
-            pads = self.cuts("topvia1", x, y, 4, 3)
-            self.rect("tm1", "gnd", x - 2.2, y + 1.5, x + 2.2, self.lowest - bus)
+            vias, pads = self.strap(x, y, bus)
+
+            # Stack up between the reference units
+            rises, lands = self.column(sign * (CENTRE + (len(LEFT) - 2.5) * PITCH), bus)
         self.flow(f"gnd strap Via3 and Via4, {vias} cuts a level", share, vias * CUT_LIMIT["via4"])
         self.flow(f"gnd strap TopVia1, {pads} cuts", share, pads * CUT_LIMIT["topvia1"])
         self.flow("gnd strap feed, Metal3 8 um", share, 8.0 * WIRE_LIMIT["m3"])
         self.flow("gnd strap, TopMetal1 4.4 um", share, 4.4 * WIRE_LIMIT["tm1"])
+        self.flow(f"gnd column Via3 and Via4, {rises} cuts a level", share, rises * CUT_LIMIT["via3"])
+        self.flow(f"gnd column TopVia1, {lands} cuts", share, lands * CUT_LIMIT["topvia1"])
+
+    def strap(self, x, y, bus):
+        """Cuts from the Metal3 plane up to a 4.4 um TopMetal1 strap down to the bus; returns the counts."""
+        for layer in ("via3", "via4"):
+            vias = self.cuts(layer, x, y, 6, 6, step=0.48, row_step=0.41)
+        for layer in ("m4", "m5"):
+            self.rect(layer, "gnd", x - 1.8, y - 1.25, x + 1.8, y + 1.25)
+        pads = self.cuts("topvia1", x, y, 4, 3)
+        self.rect("tm1", "gnd", x - 2.2, y + 1.5, x + 2.2, self.lowest - bus)
+        return vias, pads
+
+    def column(self, x, bus):
+        """A gnd stack across the plane's height; returns its Via3 and TopVia1 cut counts.
+
+        The wiring estimate cuts the plane into bands at the slits' edges and joins neighbouring
+        bands at one point each, so each band gets its own Via3 group, 0.6 um clear of the next.
+        """
+        edges = [NEAR - PLANE_SPACE, NEAR + 0.7 + PLANE_SPACE, OUTER - PLANE_SPACE, OUTER + 0.7 + PLANE_SPACE,
+                 PLANE_EDGE]
+        bands = [(-edges[0], edges[0])]
+        for low, high in zip(edges, edges[1:]):
+            bands += [(low, high), (-high, -low)]
+        count = 0
+        for low, high in bands:
+            rows = int((high - low - 0.6 - 0.19) / 0.41) + 1
+            for layer in ("via3", "via4"):
+                count += self.cuts(layer, x, (low + high) / 2, 6, rows, step=0.48, row_step=0.41)
+        top = PLANE_EDGE - 0.35
+        for layer in ("m4", "m5"):
+            self.rect(layer, "gnd", x - 1.8, -top, x + 1.8, top)
+        rows = int((2 * top - 0.6 - 0.42) / 0.84) + 1
+        pads = self.cuts("topvia1", x, 0.0, 4, rows)
+        self.rect("tm1", "gnd", x - 2.2, top + 0.2, x + 2.2, self.lowest - bus)
+        return count // 2, pads
 
     def plane(self):
         """gnd on Metal3 under the bars and over the row, clear of every other net."""
