@@ -34,7 +34,7 @@ RC_LINE = 2.2
 # Channels, outwards from the row's centre line: inner and outer bar on Metal5 over the gnd
 # plane on Metal3. A unit's stack rises right off its terminal into the inner bar.
 BAR = 3.0
-BAR_SPACE = 0.6
+BAR_SPACE = 2.0
 NEAR = 1.155
 OUTER = NEAR + BAR + BAR_SPACE
 EDGE = OUTER + BAR
@@ -54,11 +54,11 @@ BASE_PORT = CROSS + DIP_VIAS + 1.3   # the pad clear of the dip's Via4 rows
 PORT = CROSS + 1.5
 PORT_ROWS = min(4, int((BAR - 0.62) / 0.84) + 1)
 PIN = 2.1
-CROSSING = 12.0       # the branches' outer verticals, over the capacitors
+CROSSING = 13.4       # the branches' outer verticals, over the capacitors
 INSIDE = CROSSING - 4.0   # their inner verticals, over the resistors, 2 um of TopMetal2 apart
 LEVEL = 2.0           # the branches' TopMetal1 runs, above and below the row's centre line
 RUN = 2.0             # the branches' width on both layers
-GROUND_PAD = 22.0
+GROUND_PAD = 23.4
 TOP = EDGE + 3.3
 BLOCK_LEFT = 6.0      # in the core, right of the trunks
 
@@ -174,8 +174,8 @@ class Block:
                 inner = (x > 0) == (letter == "a")
                 edge = NEAR if inner else OUTER
                 for side, net in ((-1, self.nets[letter][1]), (1, self.nets[letter][0])):
-                    self.terminal(x, side, net, edge + 0.7 if inner else edge + 0.75, wide=not inner)
-                    self.rise(x, side, net, edge, wide=not inner)
+                    self.terminal(x, side, net, edge + 0.7 if inner else edge + 0.75, wide=False)
+                    self.rise(x, side, net, edge, wide=False)
             elif letter == "r":
                 for side, net in ((-1, self.nets["r"][1]), (1, self.nets["r"][0])):
                     self.terminal(x, side, net, BIAS_LINE + 0.25)
