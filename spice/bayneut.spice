@@ -6,10 +6,10 @@
 * to 81 GHz over the locked corners and tt at -40 and 125 C, holding K >= 1.5, B1 >= 0.05
 * and S11 <= -10 dB there, on the stages' ngspice data; the sp bench judges the result.
 .subckt bayneut rfin rfout vdet vdref iref d3 d2 d1 d0 vcc vcco gnd
-+ lpi=31p lsi=79.7p kmi=0.75 cpi=54.4f csi=15.8f
-+ lpm=120p lsm=32.4p kmm=0.75 cpm=2.66f csm=13.4f
-+ lpo=132p lso=292p kmo=0.75 cpo=6.14f cso=2.63f
-+ lg=5p ld=2p
++ lpi=37.9p lsi=117p kmi=0.75 cpi=52.3f csi=2.5f
++ lpm=147p lsm=21.4p kmm=0.75 cpm=2.63f csm=35.2f
++ lpo=92.6p lso=278p kmo=0.75 cpo=2.4f cso=2.81f
++ lg=2.8p ld=1.6p
 * input balun
 * Each winding's DC resistance is 1 ohm per nH, from TopMetal2 at about 11 mohm a square and
 * 8 um wide (100 pH is about 70 um of a one-turn winding, 9 squares, 0.1 ohm).
