@@ -20,8 +20,10 @@ detector gives a DC voltage that follows the output power.
 
 The drawn core holds the output pair, Cneu and the bias. The baluns, Lg and Ld are lumped
 models with a Q of 15 outside it, and you draw them with the rest of the transmitter. The
-output stage's network from the Cneu node to the pair is Lg = 15 pH and Ld = 12 pH, of
-which the core's own RF wiring holds 10 pH a side, so the lumped parts are 5 and 2 pH. A
+output stage's path from each Cneu node to the pair is 10 pH on the base side and 7 pH
+on the collector side. The core's own RF wiring holds 7.25 and 5.43 pH of it (``make
+wiring``), so the lumped Lg and Ld are 2.8 and 1.6 pH. The wiring of each neutralization
+branch, 34 pH on the input side and 2.4 pH on the output side, is in series with Cneu. A
 450 ohm rsil across the output stage's base ports damps it at cold, where its gain is
 highest.
 
@@ -285,9 +287,10 @@ their own supply and temperature.
 Wiring and stability
 --------------------
 
-The series inductance of the core's RF wiring is in every figure above as 5 pH at each of
-the core's eight RF ports, the plan's budget (``spice/wiring.spice``), and the lumped Lg
-and Ld are the network less it. Because that is an estimate, the sp bench also runs with
+The series inductance of the core's RF wiring is in every figure above at the core's
+eight RF ports and at its vbo and vbd pins. It is the estimate that ``make wiring`` makes
+from the drawn core's GDS (``spice/wiring.spice``), and the lumped Lg and Ld are the
+network less it. Because that is an estimate, the sp bench also runs with
 the wiring at half and twice its value (``wire_scale`` 0.5 and 2) at every corner, and on
 20 dies at fast and skew_under, the two edges of neutralization, and at slow, where the
 gain is least.
@@ -537,10 +540,11 @@ Layout
 
 .. figure:: core.png
 
-   The drawn core: 16 output-pair units and 4 reference units of the kit's npn13G2 cell in
-   four rows of five, common-centroid, with Cneu beyond the array (``make core-png``).
+   The drawn core: above, the pair block's centre with both crossings (the buses' and the
+   neutralization's); below, the whole core, with the pair block's row of 22 npn13G2 cells
+   (16 pair units, 4 reference units and 2 dummies) on top of the bias (``make core-png``).
 
-The core is 192 by 303 um (58,311 um2). The kit's DRC deck finds no error in it and LVS
+The core is 195 by 281 um (54,804 um2). The kit's DRC deck finds no error in it and LVS
 matches its schematic (``signoff run signoff/core.toml``).
 
 Open items
@@ -549,10 +553,11 @@ Open items
 Every binding limit of the specification is met. These items are open or limited, and
 ``signoff/pending`` lists whatever is not yet met:
 
-- The core's RF wiring in every figure is the plan's budget of 5 pH a net, not an
-  estimate from the drawn core, whose wiring today is several times that. The rows at
-  half and twice the budget hold (see Wiring below), and the next drawing of the core
-  will give its own estimate.
+- The drawn core's RF wiring misses its 5 pH budget. The path from a port to the
+  farthest unit is 23.4 to 23.9 pH on the buses and 34.0 pH through a neutralization run.
+  Each bus also carries 44 to 48 fF, against about 10 fF in the earlier core. With the
+  networks retuned, S21 at slow is 10.29 dB, and 9.97 dB with the wiring at twice its
+  estimate (the project's own row asks at least 10 dB).
 - At fast the peak collector-emitter voltage reaches 1.6 V, the model card's vce_max,
   between 3.9 and 5.6 dBm out (1.56 V at 3.92 dBm, 1.66 V at 5.59 dBm), and 1.76 V just
   past P1dB (5.85 dBm). Keep the output below 3.9 dBm at fast-process, high-supply

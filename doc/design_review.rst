@@ -211,38 +211,55 @@ and R33 to R37 come from ``signoff run signoff/bayneut.toml`` on the extracted c
      - The drawn core's RF wiring (14 to 44 pH a collector net, 17 to 35 pH a base net,
        ports on opposite sides) is in no netlist.
      - high
-     - Open in part. Every bench now has series inductors at the core's eight RF ports
-       (``spice/wiring.spice``, the plan's 5 pH a net, scaled by ``wire_scale``), and the
-       lumped Lg and Ld are the network less them. The estimate from a GDS comes with
-       the next drawing of the core as an RF layout.
-     - Rows ``k_1_200_wire``, ``b1_1_200_wire``, ``s21_band_wire`` and ``s11_band_wire``
-       (every corner at wire_scale 0.5 and 2); pending row ``core-rf-layout``.
+     - Open in part. The pair block is redrawn as one centre-fed row
+       (``scripts/core_pair.py``). Bases face the bottom edge and collectors the top, with
+       inp, bp, bn and inn, then outp, cp, cn and outn, as neighbouring TopMetal1 pins. The
+       buses are 3 um Metal5 bars over a Metal3 gnd plane, and the Cneu crossing is inside,
+       on TopMetal1 and TopMetal2. ``make wiring`` estimates each chain from the GDS and
+       writes ``spice/wiring.spice``. The equal-share values are 7.25 / 6.92 pH for the
+       bases, 5.43 / 5.77 pH for the collectors, 33.9 / 34.0 pH for the inputs through their
+       neutralization runs and 2.36 pH for the outputs. The lumped Lg and Ld keep 10 and
+       7 pH from each Cneu node to the pair, and the networks are retuned (``make tune``).
+       The farthest paths stay over 5 pH, and each bus carries 44 to 48 fF.
+     - Row ``lwire_max`` in ``signoff/core.toml``: 34.0 pH, in ``signoff/pending``. Rows
+       ``k_1_200_wire``, ``b1_1_200_wire``, ``s21_band_wire`` and ``s11_band_wire`` and
+       the mismatch rows at wire_scale 0.5, 1 and 2 run with the estimate. sp with
+       ``--samples 0`` at every corner gives S21 10.29 dB at slow and 9.97 dB at slow with
+       the wiring at 2x (row s21_band_wire missed, in ``signoff/pending``), and K at least
+       6.26 (skew_under, 2x).
    * - R21
      - 22 mA/um in a 0.4 um Metal3 bar and single vias at 1.1 mA an emitter.
      - high
-     - Open in part. The bias's straps, bars, trunks and via arrays are drawn for at most
-       half the DC limit (worst 0.50 of it). The pair block's emitter bars and single vias
-       remain, and its ground leaves it on a 2 um Metal3 neck at 1.5 times the limit; both
-       go with the pair block's redraw.
-     - ``make core-gds`` prints each net's ratios; pending row ``core-rf-layout``.
+     - Every wire and via is sized from its DC current. A pair unit takes at least 8 cuts a
+       level. The emitters reach the bias's TopMetal1 ground bus through a Metal3 plane,
+       two straps and a ground column at each row end.
+     - Row ``em_ratio`` in ``signoff/core.toml`` (``make wiring-check``, every net, layer
+       and via against the kit's technology LEF): 0.833, on cp's Metal5 bar. gnd's worst
+       is 0.79. ``make core-gds`` prints the bias's own ratios, with a worst of 0.50.
    * - R22
      - The decoupling MIMs reach ground through 164 to 342 pH and self-resonate near 6 to
        8 GHz.
      - medium
-     - Open in part. CDO and CDD are the bias's top row, under the pair: each pair of MIMs
-       reaches a 6 um TopMetal1 ground bus through 4.6 by 82.4 um of Metal5, and its rppd
-       through 2.2 by 40.8 um of TopMetal1. The loop inductance and cmkick with its
-       estimate are not yet redone.
-     - Pending row ``core-rf-layout``.
+     - CDO and CDD are the bias's top row, under the pair. Each pair of MIMs reaches a 6 um
+       TopMetal1 ground bus through 4.6 by 82.4 um of Metal5, and its rppd through 2.2 by
+       40.8 um of TopMetal1. The estimate takes each loop from the vbo or vbd port through
+       its rppd and MIMs back to the gnd label. It gives 68.3 and 42.0 pH, for a
+       self-resonance of 8.8 and 11.2 GHz with 4.8 pF. ``core_wiring`` puts these in series
+       with the core's vbo and vbd in every bench.
+     - cmkick at every corner with the decoupling loops' inductance (row
+       ``cm_stability``); ``make wiring-check`` prints ``f_self_vbo_ghz`` and
+       ``f_self_vbd_ghz``.
    * - R23
      - Bias mirrors neither common-centroid nor dummied; reference units at row ends.
      - medium
-     - Open in part. MN1 and MN2 share one common-centroid order (their centroids
-       coincide) with a dummy unit at each row end, MPC sits at the centre of MPD's array
-       with dummies at both ends, and MS2, MB and MLS have a dummy at each end. The
-       reference units are still at the pair array's row ends.
-     - ``make core-gds`` prints the centroids; DRC and LVS in ``signoff/core.toml``;
-       pending row ``core-rf-layout``.
+     - MN1 and MN2 share one common-centroid order, and their centroids coincide, with a
+       dummy unit at each row end. MPC sits at the centre of MPD's array, with dummies at
+       both ends, and MS2, MB and MLS have a dummy at each end. The reference units sit
+       two at each end of the pair's row, inside a dummy npn13G2 unit. The trim DAC's
+       sinks are not drawn, since the DAC is not part of the drawn core.
+     - ``make core-gds`` prints the centroids. DRC and LVS run in ``signoff/core.toml``.
+       The iq_pre_err_pct spread on 20 dies is in ``doc/records/mc.rst``. The DAC's
+       layout is in ``signoff/pending``.
    * - R24
      - The IREF pin sits at 0.864 to 0.973 V; with a PMOS-mirror source iq_trimmed fails.
      - high

@@ -253,46 +253,54 @@ Core layout: shorter collector join, less gain
    Fix: the joins stay where each base net couples about equally to both collector nets
    (0.24 and 0.20 fF).
 
-Core layout: centre-fed wide buses over 5 pH and detuning the chain
-   What failed: the single-row pair block with 6 um Metal5 buses over gnd planes on Metal4
-   and Metal3 carried 104 to 108 fF a bus (``make core``, capacitors summed from
-   ``build/extracted/core.spice``), and with the networks tuned for the earlier core sp at
-   tt gave S21 9.6 dB at the band's lowest against 21.8 dB. ``make wiring-check`` stopped at
-   its 45 degree crossings. Redrawn Manhattan over Metal3 alone and measured the same way
-   (qbp, qbn, cp, cn, then neutp, neutn; ``make wiring-check`` equal-share / farthest for
-   wire_bp, wire_bn, wire_cp, wire_cn, then wire_inp, wire_inn and wire_outp, wire_outn):
+Core layout: the pair block's buses over 5 pH and their capacitance
+   What failed: the pair block drawn as one centre-fed row misses the row lwire_max (at
+   most 5 pH from a port to the farthest unit), and its buses' capacitance costs the chain
+   its gain at slow. Four drawings were measured. Each bus's capacitance is the sum of the
+   capacitors on qbp, qbn, cp and cn in ``build/extracted/core.spice`` after ``make core``.
+   Each inductance is equal-share / farthest from ``make wiring-check`` (wire_bp and
+   wire_cp). The S21 figures are ``signoff sim signoff/bayneut.toml sp --samples 0``.
 
-   - 6 um bars: 69.3, 74.3, 73.8, 68.8 fF; 13.1, 13.2 fF; 5.73 / 17.45, 5.58 / 17.41, 4.21 /
-     16.45, 4.36 / 16.45 pH; 38.04, 38.18 and 2.36 pH; lwire_max_ph 38.18.
-   - 3 um bars (drawn): 54.1, 56.9, 56.4, 53.6 fF; 11.8, 12.1 fF; 6.76 / 21.61, 6.54 /
-     21.60, 5.05 / 21.20, 5.28 / 21.20 pH; 31.01, 31.11 and 2.36 pH; lwire_max_ph 31.11.
+   1. 6 um Metal5 bars over gnd planes on Metal4 and Metal3, 45 degree crossings: 104 to
+      108 fF. The estimate could not read the 45 degree shapes. The script's own estimate
+      was 9.0 to 12.8 pH to the farthest unit. With the networks tuned for the earlier core,
+      S21 was 9.6 dB at tt.
+   2. The same bars made Manhattan, over Metal3 alone: 69 to 74 fF, 5.7 / 17.5 and 4.2 /
+      16.5 pH. This one was not simulated.
+   3. 3 um bars, the two sides' bars 0.6 um apart: 54 to 57 fF, 6.8 / 21.6 and 5.1 /
+      21.2 pH. After ``make tune``, the stages' cascade gave 9.68 dB at slow.
+   4. 3 um bars 2 um apart, every lead 1.85 um on Metal2, as drawn now: 44.3 to 48.2 fF,
+      7.25 / 23.9 and 5.43 / 23.4 pH. After ``make tune``, sp gives S21 19.50 dB at tt and
+      10.29 dB at slow (10.45 in the cascade). At slow with the wiring at 2x it gives
+      9.97 dB, so the row s21_band_wire (at least 10 dB) is missed. Ripple at slow_cold is
+      2.13 dB, so the stretch row (at most 2 dB) is missed too.
 
-   Neither comes near the 30 fF a bus aimed at, nor the 5 pH row. With the 3 um bars and
-   ``make wiring``, ``signoff sim signoff/bayneut.toml sp --corner tt --samples 0`` gives
-   S21 15.0 dB at the band's lowest, ripple 2.22 dB (row: 2 dB).
+   lwire_max_ph is 34.0 pH. That is wire_inn, whose neutralization run is 2 um wide on
+   TopMetal2 and TopMetal1 from Cneu to its rsil.
    Cause: sixteen units at the kit cell's 6.7 um pitch put the farthest unit 46 um from the
-   centre, and a line's inductance and capacitance a um trade at a fixed product. Of each 3
-   um bus about 37 fF is to gnd and 12 fF to the other side's bus (qbp to qbn 12.2 fF, cp to
-   cn 12.5 fF), whose bars run 0.6 um apart and overlap it in the crossing. The farthest
-   paths are the 3 um bar's 0.345 pH a um; the inputs' figure is the neutralization run,
-   2 um on TopMetal2 and TopMetal1 from Cneu to its rsil.
-   Fix: open (pending row core-rf-layout): the 3 um bars are drawn; retune with ``make
-   embed`` and ``make tune`` against this core; a shorter array (two rows) would roughly
-   halve the bar's share of both, and a wider space between the sides would cut their 12 fF.
+   centre. A line's inductance and capacitance a um trade at a fixed product, so a bus fed
+   along half a 150 um row cannot be both near 5 pH and near the earlier core's 10 fF. The
+   gnd plane under the bars is what makes the estimate's inductance low, and it is also
+   most of each bus's 34 to 38 fF to gnd.
+   Fix: open. The fourth drawing stands, the networks are retuned to it, and the missed
+   rows are listed in ``signoff/pending`` with these figures. A pair array in two rows
+   would halve the bus length, and with it both the inductance and the capacitance.
 
 Core layout: a thin band of the gnd plane in the wiring estimate
    What failed: the first Manhattan drawing gave em_ratio 10.3 (6 um bars) and 6.8 (3 um
-   bars) from ``make wiring-check``, on a Metal3 gnd rectangle 0.26 or 0.64 um tall along
-   the whole row.
-   Cause: the estimate cuts each polygon into horizontal bands at every vertex height. The
-   base ports' holes lay just inside the plane's edge, and the band between them and the
-   edge, or between them and the outer leads' holes, took the emitter current to the ground
-   straps in its model.
+   bars) from ``make wiring-check``. The worst spot was a Metal3 gnd rectangle 0.26 or
+   0.64 um tall along the whole row. Once the reference units' emitters had their own
+   current, the figure was 2.01, in a 2 um band of the plane between the slits around the
+   units' via landings.
+   Cause: the estimate cuts each polygon into horizontal bands at every vertex height, and
+   joins neighbouring bands at one point each. The base ports' holes and the slits left
+   thin bands, and in the estimate's model those bands carried the emitter current to the
+   two ground straps.
    Fix: the plane stops flush with the bars' far edges, and each base port notches it from
-   the edge up to the outer leads' holes. Its narrowest section across the row is 10.9 um
-   (0.57 of the limit for 12.5 mA, the script's own figure). em_ratio is now 4.66, on the
-   bias's 1 um Metal4 gnd trunk left of the rows, to which the estimate gives an even share
-   of 10 mA over 94 bias terminals; the block's own wiring stays within 0.87 of the limit.
+   the edge. A ground column sits at each row end, between the two reference units. It is
+   a Metal3 to TopMetal1 stack with 150 Via3 and 150 Via4 cuts split by band and 68
+   TopVia1 cuts, and a 4.4 um TopMetal1 strap down to the bias's ground bus. em_ratio is
+   0.833, on cp's Metal5 bar. gnd's worst is 0.79.
 
 Crossings not rerun
    The three entries marked "first circuit" come from ``make crossings`` on the circuit

@@ -151,8 +151,9 @@ def test_lumped_values_read_the_top_level(tmp_path):
 
 
 def test_wiring_values_read_the_file(tmp_path):
-    assert window.wiring_values() == pytest.approx(WIRING)
     path = tmp_path / "wiring.spice"
+    path.write_text(".param wire_scale=1\n.param " + " ".join(f"{k}={v * 1e12:.2f}p" for k, v in WIRING.items()) + "\n")
+    assert window.wiring_values(path) == pytest.approx(WIRING)
     path.write_text(".param wire_scale=1\n.param wire_inp=5p wire_bp=5p wire_cp=5p wire_outp=5p\n")
     with pytest.raises(WindowError, match="wire_bn, wire_cn, wire_inn, wire_outn"):
         window.wiring_values(path)

@@ -177,8 +177,8 @@ both bars are fed from the centre, where they swap inner and outer through a Man
 crossing: one net on Metal5, the other on a Metal4 dip under it, each as a piece along its
 left bar's level, a 3 um vertical across both levels and a piece along its right bar's level
 (qbn dips in the base channel and cp in the collector channel, so each side dips once). A
-unit's stack rises from its terminal into the inner bar, or a 3.85 um Metal2 strap under the
-plane takes it to the outer bar. Each emitter rises to the plane through 12 cuts a level
+unit's stack rises from its terminal into the inner bar, or a 1.85 um Metal2 strap under the
+plane takes it to the outer bar. The two sides' bars are 2 um apart. Each emitter rises to the plane through 12 cuts a level
 (its Metal4 pad stays, on Via3), and the plane takes the emitter current to the two ground
 straps described below. The plane stops flush with the bars' far edges and is notched at
 each base port up to the outer leads' pads. The ports are TopMetal1 pins
@@ -204,7 +204,9 @@ bias net leaves its row on a Metal3 bar, and bars of one net meet on a Metal4 tr
 left. Straps, bars, trunks and via arrays are drawn for at most half the DC limit of the
 kit's technology LEF (layer definitions), from each branch's current; the script prints
 each net's narrowest conductor and its worst ratio. The pair block's emitter current leaves its
-plane through two stacks beside the base ports (36 Via3, 36 Via4 and 12 TopVia1 cuts each) and two
+plane through a ground column at each row end, between the two reference units (150 Via3,
+150 Via4 and 68 TopVia1 cuts, and a 4.4 um TopMetal1 strap down to the bus), and through
+two stacks beside the base ports (36 Via3, 36 Via4 and 12 TopVia1 cuts each) and two
 4.4 um TopMetal1 straps straight down onto the bus below the block; gnd is labelled on the
 bus at the block's centre. The reference lines leave the row's ends on Metal2 (the collector
 line 2.2 um wide for its 2.2 mA a side) and hand off through Via2 and Via3 arrays to Metal4
@@ -212,40 +214,34 @@ drops to bars under the bus.
 
 | figure | value |
 |---|---|
-| area | 53,479 um2 (192 by 279 um); the pair block 162 by 30 um |
+| area | 54,804 um2 (195 by 281 um) |
 | DRC (kit deck) | no errors |
 | LVS | matched (43 devices, 15 ports) |
-| qbp, qbn | 54.1 / 56.9 fF |
-| cp, cn | 56.4 / 53.6 fF |
-| bp, bn / inp, inn / outp, outn | 1.9 / 1.0 / 1.5 to 1.6 fF each |
-| neutp, neutn | 11.8 / 12.1 fF |
-| pair current (corebias) | 17.58 mA at tt, 16.67 at slow, 18.54 at fast |
+| qbp, qbn | 44.9 / 48.4 fF |
+| cp, cn | 47.7 / 44.2 fF |
+| bp, bn / inp, inn / outp, outn | 1.9 / 1.0 / 1.5 fF each |
+| neutp, neutn | 12.7 / 12.9 fF |
+| pair current (corebias) | 16.67 mA at slow |
 
-Each net's figure includes all its coupling: about 37 fF of each bus is to gnd and 12 fF to
-its other side's bus (qbp to qbn 12.2 fF, cp to cn 12.5 fF), where the bars of the two sides
-run 0.6 um apart and overlap in the crossing. The wiring estimate (`make wiring-check`, the
-equal-share figure with the farthest path after it) gives 6.8 / 21.6 pH for wire_bp, 6.5 /
-21.6 for wire_bn, 5.1 / 21.2 for wire_cp, 5.3 / 21.2 for wire_cn, 2.4 for each output, and 31
-pH for each input through its neutralization run, which sets lwire_max_ph at 31.1 against
-the row's 5 pH. 6 um bars over the same plane gave 69 to 74 fF a bus and 4.2 to 5.7 pH
-equal-share (failures list). The script's own estimate puts the bar to the farthest unit,
-46 um out, at 15.0 pH (0.345 pH a um) and the crossing at 2.4 to 3.7 pH.
-
-The present networks were tuned for the earlier core's 8 to 10.5 fF buses. With this core,
-the same tuning and `spice/wiring.spice` from `make wiring`, `signoff sim
-signoff/bayneut.toml sp --corner tt --samples 0` gives S21 15.0 dB at the band's lowest
-(s21_79_db 15.9, k_min 54, s11_max_db -12.3, ripple 2.22 dB against the row's 2 dB), where
-the 6 um bars over Metal4 and Metal3 with 5 pH inductors gave 9.6 dB and the earlier core
-21.8 dB: the networks need `make embed` and `make tune` against this core and its estimate.
+Each net's figure includes all its coupling. About 34 to 38 fF of each bus is to gnd,
+mostly to the plane under its bars, and 5.4 to 5.5 fF to the other side's bus. The wiring
+estimate (`make wiring-check`) gives the equal-share figure first and the farthest path
+after it. It gives 7.25 / 23.9 pH for wire_bp, 6.92 / 23.9 for wire_bn, 5.43 / 23.4 for
+wire_cp and 5.77 / 23.4 for wire_cn. Each output is 2.36 pH. Each input is 33.9 or 34.0 pH
+through its neutralization run, which sets lwire_max_ph against the row's 5 pH. The worst
+current density is 0.833 of the kit's limit, on cp's Metal5 bar. The failures list holds the
+four drawings of the pair block that were measured, with their capacitance, inductance and
+S21.
 
 The figures above came from `make core` and `signoff run signoff/core.toml`, with the
 capacitance read from `build/extracted/core.spice`. The whole-circuit benches take that
 extraction with each bias mirror's fingers merged into one device with m copies
 (`scripts/merge_mos.py`, as the schematic has them), because 440 separate fingers made
 every transient about ten times slower. The dummies come through as five more devices, each
-with every terminal on one net (gnd, vcc or ng). `signoff/core.toml` holds one
-row on the core alone, the pair's current with IREF at 100 uA and a fixed 20 uA trim sink,
-and a planted layout fault that LVS catches.
+with every terminal on one net (gnd, vcc or ng). `signoff/core.toml` holds the
+pair's current with IREF at 100 uA and a fixed 20 uA trim sink, the rows lwire_max (at most
+5 pH) and em_ratio (at most 1) on `make wiring-check`, and a planted layout fault that LVS
+catches.
 
 ![core layout](doc/core.png)
 
@@ -257,10 +253,12 @@ every bench as inductors at the core's eight RF ports (`spice/wiring.spice`, sub
 equal-share inductance from the lumped element's terminal to the units, against the plan's
 budget of 5 pH a net. The global parameter `wire_scale` (default 1) scales all of them, and
 `signoff sim ... --at wire_scale=2` reaches it. The top level places the wiring between
-its nodes (inp, bp, cp, outp) and the core's ports (cinp, cbp, ccp, coutp), so that each
-wire adds to the Lg or Ld network between the Cneu node and the pair. `core_wiring` also takes vbo and vbd to the core (cvbo, cvbd) through the
-inductance of the bias cell's decoupling loops, wire_vbo and wire_vbd: 76 and 47 pH on the
-drawn core, which put the loops' self-resonance with their 4.8 pF of MIM at 8.3 and 10.6 GHz. Each strap stands at the
+its nodes (inp, bp, cp, outp) and the core's ports (cinp, cbp, ccp, coutp). wire_bp and
+wire_cp lie between each Cneu node and the pair, in series with the lumped Lg and Ld, which
+are 2.8 and 1.6 pH so that those paths stay 10 and 7 pH at `wire_scale` 1. wire_inp and
+wire_outp lie in the neutralization branch, in series with Cneu. `core_wiring` also takes vbo and vbd to the core (cvbo, cvbd) through the
+inductance of the bias cell's decoupling loops, wire_vbo and wire_vbd: 68 and 42 pH on the
+drawn core, which put the loops' self-resonance with their 4.8 pF of MIM at 8.8 and 11.2 GHz. Each strap stands at the
 port, in series with everything the core hangs on that node, which overstates it for the
 DC path and is the conservative side for decoupling. The common-mode damping (xrcmo,
 xrcmd) and the benches' probes stay on the top level's vbo and vbd.
@@ -285,7 +283,7 @@ head (only the resistor whose other head is on do), from RDO's far head to the C
 plates, and from the CDO bottom plates back to the gnd label (vbd the same through RDD and
 CDD); the script prints each with its self-resonance (`f_self_vbo_ghz`, from the MIM area
 at 1.5 fF/um2), and `lwire_max_ph` stays the RF chains' farthest path. The gnd step ends
-at gnd's label, which `scripts/core_gds.py` puts at the top of the gnd trunk. Internal nets
+at gnd's label, on the ground bus at the pair block's centre. Internal nets
 without a port label (qbp, qbn, neutp, neutn, do, dd) need a text on layer 63/0 with the
 net's name on the net's highest metal; `make wiring` stops at a net without one, naming
 every net that lacks one. `make wiring-check`
