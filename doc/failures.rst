@@ -286,6 +286,20 @@ Core layout: the pair block's buses over 5 pH and their capacitance
    rows are listed in ``signoff/pending`` with these figures. A pair array in two rows
    would halve the bus length, and with it both the inductance and the capacitance.
 
+Networks retuned to the redrawn core: S11 at fast and ripple at slow_cold
+   What failed: after ``make tune`` on the fourth drawing of the pair block, ``make mc``
+   gives S11 -5.31 dB at fast with the wiring at 0.5x on die 19 (row s11_band_edges_mc, at
+   most -7 dB). The nominal die's S11 at fast is -8.10 dB. ``signoff sim
+   signoff/bayneut.toml sp --corner slow_cold --samples 0`` gives ripple 2.13 dB (stretch row,
+   at most 2 dB).
+   Cause: the tuning holds S11 at -10 dB and ripple at 2 dB on the stages' cascade. The
+   whole-circuit sp reads S11 at fast about 2 dB higher than the cascade, and the tuning
+   weighs ripple at tt alone. The buses' 44 to 48 fF leave the matching networks little
+   room, since the interstage secondary falls to 21 pH against 32 pH before.
+   Fix: open. One tuning was made on this drawing, and both rows are in
+   ``signoff/pending``. A tuning with margin on S11 at fast and ripple at every condition,
+   or a shorter pair array, is next.
+
 Core layout: a thin band of the gnd plane in the wiring estimate
    What failed: the first Manhattan drawing gave em_ratio 10.3 (6 um bars) and 6.8 (3 um
    bars) from ``make wiring-check``. The worst spot was a Metal3 gnd rectangle 0.26 or

@@ -313,8 +313,11 @@ the wiring back at any value. The run takes about 40 s on 8 cores.
 The window at fast is 32.5 pH of wiring wide on each side, against the 15 pH that
 `wire_scale` 0.5 to 2 spans (1.5 times the 10 pH estimate), and the 20 dies are inside
 it. Its upper edge is the 58 GHz mode, at 3.5 on the nominal die. These figures are from
-`make window` at code 1000 with the drawn core's extraction, and K is judged at 1.05, the
-plan's margin.
+`make window` at code 1000 with the earlier drawing of the core and its plan's 5 pH a net,
+and K is judged at 1.05, the plan's margin. On the redrawn core `make window` was run once,
+on 2 cores beside the records, and stopped at its 15-minute limit for one ngspice run (fast,
+die 14), so the window has not been measured on it. The sp rows below judge the redrawn
+core directly.
 
 The sp rows at `wire_scale` 0.5, 1 and 2 (`k_1_200_edges_mc`, `k_1_200_wire` and the
 others in the table of results) judge the trimmed dies in the sp bench itself.
