@@ -214,6 +214,7 @@ Rd0 sd0 d0 1k
 _ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|"
                     r"no such (command|vector)|is not a valid .* line|^\s*undefined parameter|unable to open|"
                     r"cannot open|^\s*too (few|many) parameters for subcircuit|unknown subckt")
+_OP_FAILED = re.compile(r"Transient op failed|initial timepoint", re.I)
 # d_cosim's Icarus shim prints "Error: time reversal (a->b) in Icarus Shim VPI!" and goes on
 # when the analog solver rejects a step after the logic has run to its end: the logic then
 # leads the analog time by a - b seconds. A lead under LEAD_LIMIT moves no edge that the
@@ -313,17 +314,23 @@ def plan(vdd, temp, wait=WAIT):
     return Plan(search_end, trim_window, None, None, trim_window[1] + 2e-9)
 
 
-def cosim_control(schedule, vdd):
-    """The .control block of the co-simulated search and the points in the same transient."""
+def cosim_control(schedule, vdd, ramp=False):
+    """The .control block of the co-simulated search and the points in the same transient.
+
+    With ramp the rails rise from 0 in 1 ns, well before the search starts.
+    """
     lines = [".control", "set num_threads=1",
              "* Keep the usual truncation tolerance, which XSPICE parts would cut to 1",
              "set xtrtol=7",
              "save vvcco#branch vvcc#branch iref svcc d3 d2 d1 d0 areq avalid acmp adone"]
 
     # Step the rails to the run's supply
+    points = [f"0 {0 if ramp else TRIM_VDD:g}", f"1e-9 {TRIM_VDD:g}"]
     if schedule.supply_step is not None:
         step = schedule.supply_step
-        pwl = f"[ 0 {TRIM_VDD:g} 1e-9 {TRIM_VDD:g} {step:g} {TRIM_VDD:g} {step + 1e-9:g} {vdd:g} ]"
+        points += [f"{step:g} {TRIM_VDD:g}", f"{step + 1e-9:g} {vdd:g}"]
+    if ramp or schedule.supply_step is not None:
+        pwl = f"[ {' '.join(points)} ]"
         lines += [f"alter @vvcc[pwl] = {pwl}", f"alter @vvcco[pwl] = {pwl}"]
 
     # Search and write the waveform
@@ -728,12 +735,18 @@ class CosimBench(Bench):
         """
         schedule = plan(vdd, temp)
 
-        # Run the search
+        # Run the search, from rails ramped up from 0 if the operating point at full supply fails
         self.runs += 1
-        (self.folder / WAVE).unlink(missing_ok=True)
-        text = _ngspice(self.folder, "trim_cosim",
-                        f"* Trim bench (bayneut.trim): trimseq through d_cosim at 27 C and 1.1 V\n"
-                        f"{self.circuit}{cosim_control(schedule, vdd)}")
+        for ramp in (False, True):
+            (self.folder / WAVE).unlink(missing_ok=True)
+            text = _ngspice(self.folder, "trim_cosim",
+                            f"* Trim bench (bayneut.trim): trimseq through d_cosim at 27 C and 1.1 V"
+                            f"{', rails ramped from 0' if ramp else ''}\n"
+                            f"{self.circuit}{cosim_control(schedule, vdd, ramp)}")
+            if ramp or not _OP_FAILED.search(text):
+                break
+            print(f"trim: the co-simulated run's operating point failed; ramped from 0 ({self.folder})",
+                  file=sys.stderr, flush=True)
         try:
             read_log(text, 0)
             answers, done = read_answers(text)

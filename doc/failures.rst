@@ -534,3 +534,15 @@ Trim reach on the model's dies
    the DAC reaches down only to dies 16.5 % low. Which device of the new IREF branch adds
    the spread has not been traced.
    Fix: none yet. The row iq_trimmed, on 20 transistor dies a corner, holds (2.57 %).
+
+Trim bench's co-simulated run stopped at its operating point
+   What failed: on the redrawn core, ``make mc`` lost die 8 at fast in the trim bench. The
+   co-simulated search stopped with "Transient op failed, timestep too small", with
+   initial-timepoint trouble in the driver's Q1a1, at all three supply points.
+   Cause: the operating point at full supply did not converge for that die. The static
+   bench already falls back to rails ramped from 0, but the co-simulated run had no
+   fallback.
+   Fix: when the co-simulated run's operating point fails, it runs again with VCC and VCCO
+   ramped from 0 in 1 ns, long before the search starts at 200 ns (pytest
+   ``test_cosim_rails_ramp_from_zero``). ``signoff sim signoff/bayneut.toml trim --corner
+   fast --samples 8`` then trims die 8, and iq_trimmed holds within 2.15 % over the 8 dies.

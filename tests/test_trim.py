@@ -533,3 +533,11 @@ def test_control_ramps_every_source_from_zero_when_asked():
     text = control([Point(0b1000, 1.155, 125)], ramp=True)
     starts = dict(re.findall(r"alter @(v\w+)\[pwl\] = \[ 0 0 1e-9 (\S+) \]", text))
     assert starts == {"vvcc": "1.155", "vvcco": "1.155", "vd3": "1.155", "vd2": "0", "vd1": "0", "vd0": "0"}
+
+
+def test_cosim_rails_ramp_from_zero():
+    schedule = trim.plan(trim.TRIM_VDD, trim.TRIM_TEMP)
+    assert "alter @vvcc[pwl] = [ 0 0 1e-9 1.1 ]" in trim.cosim_control(schedule, trim.TRIM_VDD, ramp=True)
+    assert "alter @vvcc" not in trim.cosim_control(schedule, trim.TRIM_VDD)
+    stepped = trim.plan(1.155, 27)
+    assert "alter @vvcc[pwl] = [ 0 0 1e-9 1.1 " in trim.cosim_control(stepped, 1.155, ramp=True)

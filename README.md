@@ -30,32 +30,32 @@ that are not met stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
-| s21_band_typ: S21, 76 to 81 GHz | at least 10 dB at tt | 21.8 dB | | sp | met |
-| s21_band: S21, 76 to 81 GHz | at least 10 dB | 21.8 dB | 12.3 dB at slow | sp | met |
-| k_1_200: Rollett K, 1 to 200 GHz | above 1 | 23.7 | 7.50 at fast | sp | met |
-| b1_1_200: B1, 1 to 200 GHz | above 0 | 0.052 | 0.052 at every corner | sp | met |
-| s11_band: S11, 76 to 81 GHz | at most -7 dB | -11.5 dB | -9.41 dB at slow_cold | sp | met |
-| compression_79g: at 2 dBm out | under 1 dB at tt | 0.42 dB | | compress | met |
-| iq_trimmed: I(VCCO) after trim, 20 dies, both supply ends | within 4 % of 18 mA | 2.03 % | 2.57 % at fast, 1.045 V, die 11 | trim | met |
+| s21_band_typ: S21, 76 to 81 GHz | at least 10 dB at tt | 19.5 dB | | sp | met |
+| s21_band: S21, 76 to 81 GHz | at least 10 dB | 19.5 dB | 10.29 dB at slow | sp | met |
+| k_1_200: Rollett K, 1 to 200 GHz | above 1 | 32.8 | 8.81 at skew_under | sp | met |
+| b1_1_200: B1, 1 to 200 GHz | above 0 | 0.050 | 0.050 at every corner | sp | met |
+| s11_band: S11, 76 to 81 GHz | at most -7 dB | -14.5 dB | -8.10 dB at fast | sp | met |
+| compression_79g: at 2 dBm out | under 1 dB at tt | 0.45 dB | | compress | met |
+| iq_trimmed: I(VCCO) after trim, 20 dies, both supply ends | within 4 % of 18 mA | 1.96 % | 2.44 % at tt, 1.045 V | trim | met |
 | pdc_typ: DC power | at most 62 mW at tt | 37.0 mW | | dc | met |
-| bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.00005 | 0.019 at fast | codestep | met |
-| cm_stability: kick decay | at most 0.1 | 1.3e-4 | 1.3e-4 at skew_under | cmkick | met |
-| k_1_200_temp: K at tt, -40 and 125 C | above 1 | 23.7 at 27 C | 13.7 at -40 C (46.1 at 125 C) | sp | met |
-| s21_band_mc: S21, 20 dies at tt | at least 10 dB | 21.8 dB nominal | 21.58 dB on die 8 | sp | met |
-| k_1_200_mc: K, 20 dies at tt | above 1 | 23.7 nominal | 18.9 on die 7 | sp | met |
-| s11_band_mc: S11, 20 dies at tt | at most -7 dB | -11.5 dB nominal | -10.23 dB on die 7 | sp | met |
-| k_1_200_wire: K, wiring at 0.5x and 2x | above 1 | 18.3 at 2x | 6.64 at fast, 0.5x | sp | met |
-| b1_1_200_wire: B1, wiring at 0.5x and 2x | above 0 | 0.052 | 0.052 at every corner | sp | met |
-| s21_band_wire: S21, wiring at 0.5x and 2x | at least 10 dB | 21.68 dB at 0.5x | 12.11 dB at slow, 2x | sp | met |
-| s11_band_wire: S11, wiring at 0.5x and 2x | at most -7 dB | -11.37 dB at 0.5x | -9.31 dB at slow_cold, 2x | sp | met |
-| k_1_200_edges_mc: K, fast and skew_under, 20 dies, wiring at 0.5x, 1x and 2x | above 1 | | 3.84 at fast, 0.5x, die 12 | sp | met |
-| b1_1_200_edges_mc: B1, the same runs | above 0 | | 0.052 in every run | sp | met |
-| s11_band_edges_mc: S11, the same runs | at most -7 dB | | -8.91 dB at fast, 2x, die 7 | sp | met |
-| s21_band_slow_mc: S21, slow, 20 dies, wiring at 2x | at least 10 dB | | 11.81 dB on die 7 | sp | met |
-| k_1_200_temp_wire: K at tt, -40 and 125 C, wiring at 2x | above 1 | | 10.1 at -40 C (36.9 at 125 C) | sp | met |
+| bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.0002 | 0.020 at fast | codestep | met |
+| cm_stability: kick decay | at most 0.1 | 1.8e-4 | 1.8e-4 at skew_under | cmkick | met |
+| k_1_200_temp: K at tt, -40 and 125 C | above 1 | 32.8 at 27 C | 16.7 at -40 C (71.6 at 125 C) | sp | met |
+| s21_band_mc: S21, 20 dies at tt | at least 10 dB | 19.5 dB nominal | 19.02 dB on die 13 | sp | met |
+| k_1_200_mc: K, 20 dies at tt | above 1 | 32.8 nominal | 24.9 on die 13 | sp | met |
+| s11_band_mc: S11, 20 dies at tt | at most -7 dB | -14.5 dB nominal | -12.41 dB on die 7 | sp | met |
+| k_1_200_wire: K, wiring at 0.5x and 2x | above 1 | 20.8 at 2x | 6.26 at skew_under, 2x | sp | met |
+| b1_1_200_wire: B1, wiring at 0.5x and 2x | above 0 | 0.050 | 0.050 at every corner | sp | met |
+| s21_band_wire: S21, wiring at 0.5x and 2x | at least 10 dB | 18.88 dB at 2x | 9.97 dB at slow, 2x | sp | missed, pending |
+| s11_band_wire: S11, wiring at 0.5x and 2x | at most -7 dB | -13.62 dB at 2x | -7.92 dB at fast, 0.5x | sp | met |
+| k_1_200_edges_mc: K, fast and skew_under, 20 dies, wiring at 0.5x, 1x and 2x | above 1 | | 5.20 at skew_under, 2x, die 13 (5.61 at fast, 2x, die 19) | sp | met |
+| b1_1_200_edges_mc: B1, the same runs | above 0 | | 0.050 in every run | sp | met |
+| s11_band_edges_mc: S11, the same runs | at most -7 dB | | -5.31 dB at fast, 0.5x, die 19 | sp | missed, pending |
+| s21_band_slow_mc: S21, slow, 20 dies, wiring at 2x | at least 10 dB | | 9.53 dB on die 13 | sp | missed, pending |
+| k_1_200_temp_wire: K at tt, -40 and 125 C, wiring at 2x | above 1 | | 10.3 at -40 C (46.2 at 125 C) | sp | met |
 | trim_sequence: codes on D[3:0] that differ from the search, 4 corners, 20 dies, both supply ends | none | 0 | 0 in every run | trim | met |
 | trim_sequence_nominal: the same on the nominal die | none | 0 | 0 in every run | trim | met |
-| model_s21_79g: \|model - transistors\| at 79 GHz | at most 1 dB | 0.015 dB | 0.019 dB at slow_cold | model | met |
+| model_s21_79g: \|model - transistors\| at 79 GHz | at most 1 dB | 0.24 dB | 0.49 dB at fast | model | met |
 | logic_bench: failed checks of the sequencer's bench and reset test | none | 0 | | logic | met |
 | logic_setup_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 13.97 ns at slow | flow | met |
 | logic_hold_slack: routed trimseq, slow and fast, 5 % derate | at least 0 ns | | 0.0995 ns at fast | flow | met |
@@ -64,18 +64,20 @@ that are not met stand in `signoff/pending` with their reasons.
 | sat_margin: least Vds - Vdsat of the bias's mirrors, sources and sinks, codes 0000 and 1111, IREF 120 uA | at least 50 mV | 110 mV | 98 mV at slow | dc | met |
 | sw_drop: largest on steering switch drop, code 1111 | at most 10 mV | 3.3 mV | 19.3 mV at fast | dc | missed, pending |
 | iq_vccdrop: trimmed I(VCCO) with VCC alone 30 mV low | at most 1 % | 0.075 % | 0.295 % at fast | dc | met |
-| iq_vccdrop_mc: the same, 20 dies at slow_cold | at most 1 % | | 0.202 % on die 6 | dc | met |
-| d_open: I(VCCO) with D[3:0] open against code 0000 | at most 0.1 % | 0.0001 % | 0.0003 % at slow_cold | dc | met |
-| dac_steps: worst bit weight or carry step from nominal | at most 0.1 LSB | 0.012 LSB | 0.043 LSB at fast | codestep | met |
-| dac_steps_mc: the same, 20 dies at tt | at most 0.1 LSB | | 0.036 LSB on die 18 | codestep | met |
+| iq_vccdrop_mc: the same, 20 dies at slow_cold | at most 1 % | | 0.201 % on die 7 | dc | met |
+| d_open: I(VCCO) with D[3:0] open against code 0000 | at most 0.1 % | 0.0000 % | 0.0002 % at slow_cold | dc | met |
+| dac_steps: worst bit weight or carry step from nominal | at most 0.1 LSB | 0.012 LSB | 0.044 LSB at fast | codestep | met |
+| dac_steps_mc: the same, 20 dies at tt | at most 0.1 LSB | | 0.042 LSB on die 20 | codestep | met |
+| lwire_max (core): largest RF net's path from its port to the farthest unit | at most 5 pH | 34.0 pH | | wiring | missed, pending |
+| em_ratio (core): worst DC current density over the kit's limit | at most 1 | 0.833 | | wiring | met |
 
-Printed figures at tt: S21 at 79 GHz 22.2 dB, gain ripple 0.75 dB (1.20 dB at
-skew_under, within the stretch limit of 2 dB), small-signal gain in the compress bench
-22.2 dB with a peak collector voltage of 1.43 V at 2 dBm out, output-stage current
-18.30 mA at code 8, driver current 11.19 mA, IREF pin at 0.340 V with 100 uA from the
+Printed figures at tt: S21 at 79 GHz 20.3 dB, gain ripple 1.72 dB (2.13 dB at
+slow_cold, over the stretch limit of 2 dB and in `signoff/pending`), small-signal gain in the compress bench
+20.2 dB with a peak collector voltage of 1.39 V at 2 dBm out, output-stage current
+17.78 mA at the trimmed code 7, driver current 11.19 mA, IREF pin at 0.340 V with 100 uA from the
 PMOS source, and the trimmed current 1.49 % higher at 1.155 V than at 1.045 V. Over 20
 dies at each of tt, slow, fast and skew_under the current at code 1000 before trim spans
--14.4 % to +26.5 % (-11.6 % to +21.2 % at tt) of 18 mA, inside the DAC's reach of -16.5 %
+-12.7 % to +18.9 % (-9.8 % to +14.0 % at tt) of 18 mA (`make mc`, 19 dies at fast), inside the DAC's reach of -16.5 %
 to +29 % (codes 1111 and 0000 give 1.198 and 0.775 times the current at code 1000 at tt,
 codestep). The nominal die's trimmed current drifts 1.26 % from 27 C to the ends of the
 temperature range at tt. The trim's first step, 0000 to 1000, settles to 0.25 % in 75.1 ns
@@ -502,7 +504,7 @@ ends (worst 2.79 % at fast). At slow and skew_under 99.0 % do at 1.045 V and 99.
 1.155 V (worst 8.97 % and 11.11 %): the current at code 1000 now spreads with a sigma of
 6.9 to 7.8 % (it was 5.1 to 5.7 % with the ideal IREF source), and the dies that miss sit
 at code 1111, below the DAC's reach of -16.5 % (`doc/records/yield.rst`). The 20
-transistor dies of iq_trimmed all end within 2.57 %.
+transistor dies of iq_trimmed end within 2.44 % in `make mc` (die 8 at fast stopped there, and ended within 2.15 % once the co-simulated run could ramp its rails).
 
 The planted fault `fault-model-differential-current` takes each pair's differential
 current as Ip - In in the fits, which doubles every admittance handed to the model. It
