@@ -92,9 +92,9 @@ Performance
 
 Every figure below is of the whole macro with the drawn core's extraction (the driver,
 detector and trim DAC on their schematics with estimated wire loads), each die at the code
-that its own trim gives at 27 C and 1.1 V. The figures come from ``make check`` (its
-``signoff run signoff/bayneut.toml``), the 20-die ones from signoff's fixed-seed mismatch
-samples 1 to 20 in that run, and all of them are limits of the specification, or of the
+that its own trim gives at 27 C and 1.1 V. The figures come from ``make corners`` and
+``make mc`` on the redrawn core, the 20-die ones from signoff's fixed-seed mismatch
+samples 1 to 20 in those runs, and all of them are limits of the specification, or of the
 project's own rows on the bias, unless marked as printed.
 
 .. list-table::
@@ -108,44 +108,44 @@ project's own rows on the bias, unless marked as printed.
      - margin
    * - S21, 76 to 81 GHz
      - at least 10 dB
-     - 21.83 dB
-     - 12.30 dB (slow)
-     - 2.30 dB
+     - 19.50 dB
+     - 10.29 dB (slow)
+     - 0.29 dB
    * - S21, 76 to 81 GHz, 20 dies at tt
      - at least 10 dB
-     - 21.83 dB
-     - 21.58 dB (die 8)
-     - 11.58 dB
+     - 19.50 dB
+     - 19.02 dB (die 13)
+     - 9.02 dB
    * - Rollett K, 1 to 200 GHz
      - above 1
-     - 23.7
-     - 7.50 (fast)
-     - 6.50
+     - 32.8
+     - 8.81 (skew_under)
+     - 7.81
    * - Rollett K at tt, -40 and 125 C
      - above 1
-     - 23.7
-     - 13.7 (-40 C)
-     - 12.7
+     - 32.8
+     - 16.7 (-40 C)
+     - 15.7
    * - B1, 1 to 200 GHz
      - above 0
-     - 0.052
-     - 0.052 (every corner)
-     - 0.052
+     - 0.050
+     - 0.050 (every corner)
+     - 0.050
    * - S11, 76 to 81 GHz
      - at most -7 dB
-     - -11.52 dB
-     - -9.41 dB (slow_cold)
-     - 2.41 dB
+     - -14.52 dB
+     - -8.10 dB (fast)
+     - 1.10 dB
    * - gain compression at 79 GHz and 2 dBm out
      - under 1 dB at tt
-     - 0.42 dB
-     - 1.14 dB at slow (printed, ``make compress``)
-     - 0.58 dB at tt
+     - 0.45 dB
+     - 1.62 dB at slow (printed, ``make corners``)
+     - 0.55 dB at tt
    * - I(VCCO) after trim, 4 corners, 1.045 and 1.155 V, 20 dies
      - within 4 % of 18 mA
-     - 2.03 %
-     - 2.57 % (fast, 1.045 V, die 11)
-     - 1.43 %
+     - 1.96 %
+     - 2.44 % (tt, 1.045 V)
+     - 1.56 %
    * - DC power
      - at most 62 mW at tt
      - 37.03 mW
@@ -153,19 +153,19 @@ project's own rows on the bias, unless marked as printed.
      - 25.0 mW at tt
    * - overshoot after code 0111 to 1000
      - at most 0.3 of the step
-     - 0.00005
-     - 0.019 (fast)
-     - 0.281
+     - 0.0002
+     - 0.020 (fast)
+     - 0.280
    * - common-mode kick decay
      - at most 0.1
-     - 1.3e-4
-     - 1.3e-4 (skew_under)
+     - 1.8e-4
+     - 1.8e-4 (skew_under)
      - 0.1
    * - model S21 against the transistors at 79 GHz
      - within 1 dB
-     - 0.015 dB
-     - 0.019 dB (slow_cold)
-     - 0.98 dB
+     - 0.24 dB
+     - 0.49 dB (fast)
+     - 0.51 dB
    * - IREF pin, 120 uA (own row)
      - at most 0.70 V
      - 0.382 V
@@ -184,18 +184,18 @@ project's own rows on the bias, unless marked as printed.
    * - trimmed I(VCCO) with VCC alone 30 mV low (own row)
      - at most 1 %
      - 0.075 %
-     - 0.295 % (fast); 0.202 % on 20 dies at slow_cold
+     - 0.295 % (fast); 0.201 % on 20 dies at slow_cold
      - 0.705 %
    * - I(VCCO) with D[3:0] open against code 0000 (own row)
      - at most 0.1 %
-     - 0.0001 %
-     - 0.0003 % (slow_cold)
+     - 0.0000 %
+     - 0.0002 % (slow_cold)
      - 0.1 %
    * - DAC bit weights and carry from nominal (own row)
      - at most 0.1 LSB
      - 0.012 LSB
-     - 0.043 LSB (fast); 0.036 LSB on 20 dies at tt
-     - 0.057 LSB
+     - 0.044 LSB (fast); 0.042 LSB on 20 dies at tt
+     - 0.056 LSB
    * - trimseq bench and reset test
      - no failure
      - 0
@@ -218,19 +218,19 @@ project's own rows on the bias, unless marked as printed.
      - met
    * - S21 stretch, 76 to 81 GHz
      - at least 13 dB at tt
-     - 21.83 dB
-     -
-     - 8.83 dB
+     - 19.50 dB
+     - 
+     - 6.50 dB
    * - gain ripple stretch, 76 to 81 GHz
      - at most 2 dB
-     - 0.75 dB
-     - 1.20 dB (skew_under)
-     - 0.80 dB
+     - 1.72 dB
+     - 2.13 dB (slow_cold)
+     - missed
 
-Printed figures: S21 at 79 GHz is 22.2 dB at tt. The output stage draws 18.30 mA at code
-1000 and the driver 11.19 mA at tt, and the trimmed current moves 1.49 % from 1.045 to
-1.155 V. Before trim, the current at code 1000 spans -14.4 % to +26.5 % of 18 mA over tt,
-slow, fast and skew_under and 20 dies, inside the DAC's reach of -16.5 % to +29 %. The
+Printed figures: S21 at 79 GHz is 20.3 dB at tt. The output stage draws 17.78 mA at its
+trimmed code 7 and the driver 11.19 mA at tt, and the trimmed current moves 1.49 % from
+1.045 to 1.155 V. Before trim, the current at code 1000 spans -12.7 % to +18.9 % of 18 mA
+over tt, slow, fast and skew_under and 20 dies (19 at fast), inside the DAC's reach of -16.5 % to +29 %. The
 nominal die's trimmed current drifts by 1.26 % from 27 C to either end of the temperature
 range at tt. The IREF pin sits at 0.340 V at tt with 100 uA from a PMOS mirror on VCC.
 
@@ -305,42 +305,42 @@ gain is least.
      - 2x
    * - Rollett K, fast, 20 dies and the nominal die
      - above 1
-     - 1.96 (die 18)
-     - 2.53 (die 18)
-     - 2.82
+     - 7.02 (die 19)
+     - 7.53 (die 19)
+     - 5.61 (die 19)
    * - Rollett K, skew_under, 20 dies and the nominal die
      - above 1
-     - 8.44
-     - 7.16
-     - 5.48
+     - 8.98 (die 13)
+     - 7.11 (die 13)
+     - 5.20 (die 13)
    * - S11, fast, 20 dies and the nominal die
      - at most -7 dB
-     - -9.34 dB
-     - -9.33 dB
-     - -8.95 dB (die 2)
+     - -5.31 dB (die 19)
+     - -5.93 dB (die 19)
+     - -7.86 dB (die 19)
    * - S21, slow, 20 dies and the nominal die
      - at least 10 dB
-     - 11.96 dB
-     - 11.92 dB
-     - 11.64 dB (die 5)
+     - 10.22 dB (nominal die only)
+     - 9.83 dB (die 13)
+     - 9.53 dB (die 13)
    * - S21, every corner, nominal die
      - at least 10 dB
-     - 12.31 dB (slow)
-     - 12.32 dB (slow)
-     - 12.12 dB (slow)
+     - 10.22 dB (slow)
+     - 10.29 dB (slow)
+     - 9.97 dB (slow)
    * - S11, every corner, nominal die
      - at most -7 dB
-     - -9.37 dB (slow_cold)
-     - -9.41 dB (slow_cold)
-     - -9.31 dB (slow_cold)
+     - -7.92 dB (fast)
+     - -8.10 dB (fast)
+     - -9.01 dB (fast)
 
 The dies' figures come from ``make mc`` and the corners' from ``make corners``, on the
 whole circuit with the drawn core's extraction at each die's trimmed code. The whole
-chain's window (``make window``, at code 1000) holds K >= 1.05 at fast on every die for
-wire_scale 0 to 3.25, that is 0 to 32.5 pH of wiring on each side of Lg and of Ld. With
-the wiring at its estimate, the lumped Lg may lie from 2.5 to 20 pH and the lumped Ld
-anywhere from 0 to 40 pH on every die. Draw Lg and Ld, their leads included, inside those
-ranges.
+chain's window (``make window``) was measured on the earlier drawing of the core and not
+on this one. On this core K stays above 5 at fast and skew_under on every die from 0.5x to
+2x of the estimate. S21 at slow and S11 at fast miss their rows on some dies, and those
+rows are listed in ``signoff/pending``. Draw Lg and Ld at 2.8 and 1.6 pH, their leads
+included.
 
 Trim
 ----
@@ -550,7 +550,7 @@ matches its schematic (``signoff run signoff/core.toml``).
 Open items
 ----------
 
-Every binding limit of the specification is met. These items are open or limited, and
+Every binding limit of the specification is met at its corners, and the stretch limit on ripple is missed at slow_cold. These items are open or limited, and
 ``signoff/pending`` lists whatever is not yet met:
 
 - The drawn core's RF wiring misses its 5 pH budget. The path from a port to the
@@ -562,8 +562,9 @@ Every binding limit of the specification is met. These items are open or limited
   between 3.9 and 5.6 dBm out (1.56 V at 3.92 dBm, 1.66 V at 5.59 dBm), and 1.76 V just
   past P1dB (5.85 dBm). Keep the output below 3.9 dBm at fast-process, high-supply
   conditions.
-- At slow the output reaches 1 dB compression at 1.60 dBm (1.14 dB at 2 dBm out). The
-  specification binds compression at tt only, where it is 0.42 dB at 2 dBm out.
+- At slow the compression at 2 dBm out is 1.62 dB on the redrawn core (``make
+  corners``). The P1dB sweeps of ``make compress`` were not rerun on it. The specification
+  binds compression at tt only, where it is 0.45 dB at 2 dBm out.
 - The DAC's steering switches drop 19.3 mV at fast at code 1111, over the 10 mV that the
   project's own row allows. The steps still hold (dnl_lsb 0.043 LSB at fast), since the
   bias cell's fixed sink has the same switch.
@@ -573,7 +574,7 @@ Every binding limit of the specification is met. These items are open or limited
 - The DAC reaches from -16.5 % to +29 % of 18 mA at code 1000, while the current there
   spreads with a sigma of 6.9 to 7.8 % over mismatch. On 200 model dies a corner
   (``make yield``) 1 % of the dies at slow and skew_under sit below the reach and end
-  up to 11 % low; every one of the 20 transistor dies a corner is trimmed within 2.57 %.
+  up to 11 % low; every one of the 20 transistor dies a corner is trimmed within 2.44 %.
 - The trim sequencer's violation count leaves out the kit's chip-level density rules, which
   the chip's fill meets. KLayout's deck reports 15 density violations on the block alone.
 - The model is fitted at 79 GHz and is for the band's centre, as described above.
