@@ -12,12 +12,15 @@ from bayneut import wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "wiring_estimate.py"
+CAPACITANCE = Path(__file__).parent / "cases" / "core_capacitance.spice"
 PYTHON = os.environ.get("PYTHON_EXE", "python3")
 LEF = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 
-def run_script(*args):
-    done = subprocess.run([PYTHON, str(SCRIPT), *map(str, args)], capture_output=True, text=True, timeout=300)
+def run_script(*args, netlist=CAPACITANCE):
+    extra = ["--netlist", str(netlist)] if netlist else []
+    done = subprocess.run([PYTHON, str(SCRIPT), *map(str, args), *extra], capture_output=True, text=True,
+                          timeout=300)
     print(done.stdout, done.stderr, sep="\n")
     return done
 
@@ -346,3 +349,12 @@ def test_stale_names_what_moved_and_what_is_missing():
     committed = {"wire_a": 10.04e-12, "wire_b": 20.06e-12}
     assert [name for name, _ in wiring.stale(figures, committed, 0.05e-12)] == ["wire_b", "wire_c"]
 
+
+def test_the_capacitance_comes_from_the_netlist(tmp_path):
+    gds = make_gds(tmp_path / "mini.gds", MINI)
+    done = run_script("--gds", gds, "--out", tmp_path / "wiring.spice")
+    assert done.returncode == 0
+    assert "c_cp_ff = 45.00" in done.stdout
+    done = run_script("--gds", gds, "--no-write", netlist=tmp_path / "none.spice")
+    assert done.returncode != 0
+    assert "no extracted netlist" in done.stderr
