@@ -296,8 +296,9 @@ Networks retuned to the redrawn core: S11 at fast and ripple at slow_cold
    whole-circuit sp reads S11 at fast about 2 dB higher than the cascade, and the tuning
    weighs ripple at tt alone. The buses' 44 to 48 fF leave the matching networks little
    room, since the interstage secondary falls to 21 pH against 32 pH before.
-   Fix: open. One tuning was made on this drawing, and both rows are in
-   ``signoff/pending``. A tuning with margin on S11 at fast and ripple at every condition,
+   Fix: open. One tuning was made on this drawing. s11_band_edges_mc is in
+   ``signoff/pending``. The ripple row is a stretch row, which ``signoff run`` judges as a
+   goal and does not fail, so it has no pending row. A tuning with margin on S11 at fast and ripple at every condition,
    or a shorter pair array, is next.
 
 Core layout: a thin band of the gnd plane in the wiring estimate

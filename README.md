@@ -72,7 +72,7 @@ that are not met stand in `signoff/pending` with their reasons.
 | em_ratio (core): worst DC current density over the kit's limit | at most 1 | 0.833 | | wiring | met |
 
 Printed figures at tt: S21 at 79 GHz 20.3 dB, gain ripple 1.72 dB (2.13 dB at
-slow_cold, over the stretch limit of 2 dB and in `signoff/pending`), small-signal gain in the compress bench
+slow_cold, over the stretch limit of 2 dB, which signoff judges as a goal and does not fail), small-signal gain in the compress bench
 20.2 dB with a peak collector voltage of 1.39 V at 2 dBm out, output-stage current
 17.78 mA at the trimmed code 7, driver current 11.19 mA, IREF pin at 0.340 V with 100 uA from the
 PMOS source, and the trimmed current 1.49 % higher at 1.155 V than at 1.045 V. Over 20
