@@ -17,7 +17,8 @@ DOC = ROOT / "doc"
 CORNERS = ("tt", "slow", "fast", "slow_cold", "skew_under")
 BAND = (76, 81)
 
-COMPRESS_STEP = re.compile(r"(?m)^step: pin (\S+) dBm, pout (\S+) dBm, compression (\S+) dB, vce peak (\S+) V\s*$")
+COMPRESS_STEP = re.compile(r"(?m)^step: pin (\S+) dBm, pout (\S+) dBm, compression (\S+) dB, vce peak (\S+) V, "
+                           r"moved (\S+) dB in the last ns\s*$")
 BIAS_POINT = re.compile(r"([01]{4}) 1\.1 27: (\S+) (\S+)")
 BIAS_FIT = re.compile(r"(?m)^bias \(bayneut_bias\): (.*)$")
 THRESHOLD_MA = 18.24
@@ -122,6 +123,8 @@ def compress(args):
             steps = np.array(COMPRESS_STEP.findall(log.read_text(errors="replace")) if log.is_file() else [], dtype=float)
             if len(steps) < 2:
                 raise PlotError(f"{log}: fewer than two sweep steps")
+            # A second staircase repeats its first level, so order the levels by drive
+            steps = steps[np.argsort(steps[:, 0], kind="stable")]
             pin, pout = steps[:, 0], steps[:, 1]
             axes[0].plot(pin, pout, "o-", ms=3, label=corner_of(name))
             axes[1].plot(pout, pout - pin, "o-", ms=3, label=corner_of(name))

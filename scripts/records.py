@@ -17,7 +17,8 @@ BLOCKS = {"sp": "driver, output stage", "dc": "bias", "codestep": "trim DAC", "d
           "trim": "bias, trim DAC", "cmkick": "driver, output stage", "compress": "output stage"}
 
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$")
-SWEEP = re.compile(r"(?m)^step: pin (\S+) dBm, pout (\S+) dBm, compression (\S+) dB, vce peak (\S+) V\s*$")
+SWEEP = re.compile(r"(?m)^step: pin (\S+) dBm, pout (\S+) dBm, compression (\S+) dB, vce peak (\S+) V, "
+                   r"moved (\S+) dB in the last ns\s*$")
 STEP = re.compile(r"(?m)^\s*step (\d): code ([01]{4})\s+I\(VCCO\) (\S+) mA\s+compare ([01])\s*$")
 
 
@@ -337,12 +338,13 @@ def compress(args):
         raise RecordError(f"{args.folder}: no compress run")
     mark_missing([result])
     text = preamble("Record: compression at 79 GHz", "make compress", [result],
-                    "The compress bench drives RFIN with a 79 GHz tone at the die's trimmed code and "
-                    "steps the input power from 0.5 dB below the level that gives 2 dBm out in small "
-                    "signal, 1 dB a step and 2 dB a step once 2 dBm out is passed, to 1 dB of gain "
-                    "compression. Output power is the fundamental at RFOUT over 40 cycles, and the "
-                    "peak collector voltage is the highest of the output pair's collectors (cp, cn) "
-                    "over the same window.")
+                    "The compress bench drives RFIN with a 79 GHz tone at the die's trimmed code. One "
+                    "transient holds the input power at levels 1 dB apart, from the level that gives "
+                    "2 dBm out in small signal, each for 8 ns, so that the bias loop and the pair's "
+                    "self-heating settle. Output power is the fundamental at RFOUT over the last 40 "
+                    "cycles of each level, and the bench fails a level read for a figure whose output "
+                    "moved by more than 0.01 dB over its last ns. The peak collector voltage is the "
+                    "highest of the output pair's collectors (cp, cn) over the same 40 cycles.")
     text += "\n" + heading("Figures", "-") + "\n" + table(*figures_by_where(runs)) + "\n"
 
     # Each run's sweep, or why it stopped
@@ -352,7 +354,8 @@ def compress(args):
         log = run.folder / "run.log"
         steps = SWEEP.findall(log.read_text(errors="replace")) if log.is_file() else []
         if steps:
-            text += table(["input (dBm)", "output (dBm)", "compression (dB)", "peak Vce (V)"],
+            text += table(["input (dBm)", "output (dBm)", "compression (dB)", "peak Vce (V)",
+                           "moved in the last ns (dB)"],
                           [[number(float(value)) for value in step] for step in steps]) + "\n"
         if run.stopped:
             text += f"The run stopped: {stop_reason(run)}\n\n"

@@ -98,18 +98,18 @@ def test_trim_record_refuses_two_searches(tmp_path, monkeypatch):
 
 
 def test_compress_record_keeps_the_sweep_and_the_stop(tmp_path, monkeypatch):
-    done = ("step: pin -22.5 dBm, pout 1.5 dBm, compression 0.2 dB, vce peak 1.5 V\n"
-            "step: pin -21.5 dBm, pout 2.4 dBm, compression 0.35 dB, vce peak 1.52 V\n"
+    done = ("step: pin -22.5 dBm, pout 1.5 dBm, compression 0.2 dB, vce peak 1.5 V, moved 0.004 dB in the last ns\n"
+            "step: pin -21.5 dBm, pout 2.4 dBm, compression 0.35 dB, vce peak 1.52 V, moved -0.007 dB in the last ns\n"
             "comp_db = 0.3\nvce_2dbm_v = 1.52\nop1db_dbm = 4.1\nvce_peak_v = 1.61\n")
-    stopped = ("step: pin -12 dBm, pout 1.9 dBm, compression 0.1 dB, vce peak 1.4 V\n"
-               "compress: 1 dB compression not reached in 10 levels\n")
+    stopped = ("step: pin -12 dBm, pout 1.9 dBm, compression 0.1 dB, vce peak 1.4 V, moved 0.02 dB in the last ns\n"
+               "compress: the level at -12 dBm in moved 0.02 dB in its last ns, so it has not settled\n")
     out = out_folder(tmp_path, {"compress/slow_sweep_1": ("run.log", done),
                                 "compress/fast_sweep_1": ("run.log", stopped)})
     monkeypatch.setattr(records, "RECORDS", tmp_path / "records")
     assert records.main(["compress", str(out)]) == 0
     text = (tmp_path / "records" / "compress.rst").read_text()
-    assert "- -21.5\n     - 2.4\n     - 0.35\n     - 1.52\n" in text
-    assert "stopped: compress: 1 dB compression not reached" in text
+    assert "- -21.5\n     - 2.4\n     - 0.35\n     - 1.52\n     - -0.007\n" in text
+    assert "stopped: compress: the level at -12 dBm in moved 0.02 dB" in text
     assert "4.1" in text
 
 
