@@ -91,7 +91,7 @@ end
 echo "gss_db = $&gss_db"
 let const.p2 = 2 - gss_db
 
-* --- one staircase, then single levels above it until the figures are bracketed
+* --- one staircase, then two levels at a time above it until the figures are bracketed
 while tries lt 6
   let k = 0
   while k lt 8
@@ -166,9 +166,11 @@ while tries lt 6
     quit 1
   end
 
-  * next, one level above the highest, held as long as a first level
-  let const.lv[0] = lv[nlev - 1] + 1 + full_sweep
-  let const.nlev = 1
+  * Next, the highest level again and one above it. A level alone from rest settles more
+  * slowly than a step from a held level.
+  let const.lv[0] = lv[nlev - 1]
+  let const.lv[1] = lv[0] + 1 + full_sweep
+  let const.nlev = 2
   let const.tries = tries + 1
 end
 
