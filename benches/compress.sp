@@ -2,7 +2,7 @@
 * Hold the time step to 0.1 ps, because gear's own step choice damps
 * the 79 GHz carrier and reads 1.7 dB low against .sp (0.2 ps: 0.17 dB, 0.1 ps: 0.03 dB).
 .include benches/harness.inc
-.param frf=79e9 rfon=0 sweep=0 tfirst=45n thold=30n
+.param frf=79e9 rfon=0 sweep=0 tfirst=45n thold={30n * (1 + sweep)}
 .param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0 a6=0 a7=0
 * sweep = 0 stops once 2 dBm out is bracketed; sweep = 1 (make compress) goes on to P1dB
 .csparam full_sweep={sweep}
@@ -10,8 +10,10 @@
 .csparam hold_next={thold}
 * One transient holds the drive at amplitudes a0..a7 (V, open circuit). The drive shifts
 * the pair's DC current, and the bias loop takes it back with time constants of 2 to about
-* 20 ns, so the first level is held 45 ns from rest and each step after it 30 ns. The first
-* level starts 0.1 ns in, and the steps between levels take 20 ps.
+* 20 ns, so the first level is held 45 ns from rest and each step after it 30 ns. The
+* deeper levels and 2 dB steps of sweep = 1 are held 60 ns, because at fast a 2 dB step
+* past 2 dBm out still moved 0.004 dB in the last ns of 30. The first level starts 0.1 ns
+* in, and the steps between levels take 20 ps.
 * A B source's pwl takes one parameter a point, not an expression.
 .param te0={0.1n + tfirst} te1={te0 + thold} te2={te1 + thold} te3={te2 + thold}
 .param te4={te3 + thold} te5={te4 + thold} te6={te5 + thold} te7={te6 + thold + 1n}
@@ -52,19 +54,18 @@ let gss_db = 0
 let p2 = 0
 
 * Levels in dB over the input that gives 2 dBm out in small signal: two 1 dB apart for
-* the row, and for P1dB eight from 3 dB below, 2 dB apart above 2 dB over
+* the row, and for P1dB seven from 2 dB below, 2 dB apart above 2 dB over
 let lv = vector(8)
 let nlev = 2
 if full_sweep eq 1
-  let lv[0] = -3
-  let lv[1] = -2
-  let lv[2] = -1
-  let lv[3] = 0
-  let lv[4] = 1
-  let lv[5] = 2
-  let lv[6] = 4
-  let lv[7] = 6
-  let nlev = 8
+  let lv[0] = -2
+  let lv[1] = -1
+  let lv[2] = 0
+  let lv[3] = 1
+  let lv[4] = 2
+  let lv[5] = 4
+  let lv[6] = 6
+  let nlev = 7
 end
 
 * --- small-signal gain, -40 dBm in
