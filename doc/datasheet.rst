@@ -76,7 +76,9 @@ Operating conditions
    * - temperature
      - -40 to 125 C
    * - IREF
-     - 100 uA +-20 %, from a source that stays in saturation down to 0.55 V below VCC
+     - 100 uA, from a source that stays in saturation down to 0.55 V below VCC. The trim
+       holds 18 mA within 4 % with 100 uA. With IREF 20 % low it fails the 4 % at slow
+       and skew_under.
    * - D[3:0]
      - 0 or the supply, static after trim
    * - band
@@ -432,34 +434,35 @@ VDET - VDREF rises with the output power at 79 GHz. Read it into at least 100 ko
      - 2 dBm out
      - VDREF
    * - tt
-     - 13.7 mV
-     - 78.9 mV
-     - 109.0 mV
+     - 9.93 mV
+     - 60.8 mV
+     - 84.4 mV
      - 98.9 mV
    * - slow
-     - 9.9 mV
-     - 65.1 mV
-     - 91.3 mV
+     - 7.03 mV
+     - 49.8 mV
+     - 71.2 mV
      - 110.9 mV
    * - fast
-     - 19.4 mV
-     - 98.0 mV
-     - 132.7 mV
+     - 14.3 mV
+     - 75.7 mV
+     - 102.8 mV
      - 95.5 mV
    * - slow_cold
-     - 15.4 mV
-     - 82.3 mV
-     - 112.1 mV
+     - 11.3 mV
+     - 63.8 mV
+     - 87.2 mV
      - 64.3 mV
    * - skew_under
-     - 14.7 mV
-     - 78.7 mV
-     - 107.0 mV
+     - 10.7 mV
+     - 60.9 mV
+     - 83.0 mV
      - 92.5 mV
 
 The table gives VDET - VDREF at each output power on the nominal die (det bench in
-``make corners``). The spread over the corners is about +-25 % at 0 dBm, so calibrate the
-detector in the system if you need its reading as an absolute power.
+``make corners``). At 0 dBm it spreads from 18 % below the tt figure (slow) to 24 % above
+it (fast), so calibrate the detector in the system if you need its reading as an absolute
+power.
 
 .. figure:: det.png
 
@@ -486,44 +489,40 @@ afresh at each corner on the die's trimmed code.
      - model S21
      - transistors S21
      - error at 79 GHz
-     - largest error, 77 to 81 GHz
    * - tt
-     - 8
-     - 22.34 dB
-     - 22.32 dB
-     - 0.016 dB
-     - 0.68 dB
+     - 7
+     - 20.02 dB
+     - 20.26 dB
+     - 0.24 dB
    * - slow
      - 9
-     - 12.79 dB
-     - 12.77 dB
-     - 0.021 dB
-     - 0.82 dB
+     - 10.86 dB
+     - 10.98 dB
+     - 0.12 dB
    * - fast
-     - 7
-     - 32.04 dB
-     - 32.03 dB
-     - 0.007 dB
-     - 0.65 dB
+     - 6
+     - 30.76 dB
+     - 31.25 dB
+     - 0.49 dB
    * - slow_cold
      - 9
-     - 21.71 dB
-     - 21.69 dB
-     - 0.020 dB
-     - 0.66 dB
+     - 19.17 dB
+     - 19.40 dB
+     - 0.23 dB
    * - skew_under
-     - 9
-     - 21.32 dB
-     - 21.30 dB
-     - 0.014 dB
-     - 0.64 dB
+     - 8
+     - 18.78 dB
+     - 19.01 dB
+     - 0.23 dB
 
 The figures come from the model bench in ``make corners`` (nominal die, extracted core on
 the transistor side).
 
-The fit is exact at 79 GHz only. Across 77 to 81 GHz the model's S21 rises about 1.3 dB
-more than the transistors', so use it at the band's centre, not for ripple. It models
-differential signals only, and VDET and VDREF are plain resistive loads in it.
+The model is fitted at 79 GHz. Its S21 is nearly flat across the band while the
+transistors' falls about 1.4 dB from 77 to 81 GHz, so it is off by up to 0.83 to 1.14 dB
+at the band's edges over the corners (``model_report.txt`` of each model run). Use it at
+the band's centre, not for ripple. It models differential signals only, and VDET and
+VDREF are plain resistive loads in it.
 
 .. figure:: iq_code.png
 
@@ -533,7 +532,10 @@ differential signals only, and VDET and VDREF are plain resistive loads in it.
 
 The 200-die trim-yield record (``make yield``) trims 200 model dies at each trim corner,
 with the spread of the current at code 1000 taken from the 20 transistor dies of
-``make mc``. Every one of the 200 dies ends within 4 % of 18 mA at both supply ends at each of tt, slow, fast and skew_under. The worst is 2.51 % at fast.
+``make mc``. At tt and fast every die ends within 4 % of 18 mA at both supply ends (worst
+2.79 % at fast). At slow and skew_under 99.0 % of the dies do at 1.045 V and 99.5 % at
+1.155 V, and the worst ends 8.97 % and 11.11 % off. The dies that miss sit at code 1111,
+below the DAC's reach.
 
 Layout
 ------
@@ -572,9 +574,9 @@ Every binding limit of the specification is met at its corners, and the stretch 
   100 uA, -63 mV with 120 uA, at code 1111), because its drain sits at Vbe. The loop
   still holds the trimmed current within 0.28 % with VCC alone 30 mV low there.
 - The DAC reaches from -16.5 % to +29 % of 18 mA at code 1000, while the current there
-  spreads with a sigma of 6.9 to 7.8 % over mismatch. On 200 model dies a corner
-  (``make yield``) 1 % of the dies at slow and skew_under sit below the reach and end
-  up to 11 % low; every one of the 20 transistor dies a corner is trimmed within 2.44 %.
+  spreads with a sigma of 6.9 to 7.8 % over mismatch, so a few model dies at slow and
+  skew_under end outside 4 % (Model above). Every one of the 20 transistor dies a corner
+  is trimmed within 2.44 %.
 - The trim sequencer's violation count leaves out the kit's chip-level density rules, which
   the chip's fill meets. KLayout's deck reports 15 density violations on the block alone.
 - The model is fitted at 79 GHz and is for the band's centre, as described above.

@@ -81,8 +81,8 @@ dies at each of tt, slow, fast and skew_under the current at code 1000 before tr
 to +29 % (codes 1111 and 0000 give 1.198 and 0.775 times the current at code 1000 at tt,
 codestep). The nominal die's trimmed current drifts 1.26 % from 27 C to the ends of the
 temperature range at tt. The trim's first step, 0000 to 1000, settles to 0.25 % in 75.1 ns
-at tt (25.6 to 107.6 ns over all 249 trim runs). VDET - VDREF reads 13.7 mV at -10 dBm
-output power, 79.1 mV at 0 dBm and 108.6 mV at 2 dBm (det). The stretch row s21_band_13
+at tt (25.6 to 107.6 ns over all 249 trim runs). VDET - VDREF reads 9.93 mV at -10 dBm
+output power, 60.8 mV at 0 dBm and 84.4 mV at 2 dBm (det). The stretch row s21_band_13
 (13 dB at tt) is met at tt (21.8 dB); it is printed as missed at the other corners, where
 the specification does not set it. The bias loop's pass device MB, whose drain sits at
 Vbe, has pass_margin_mv -40 mV at slow_cold with 100 uA (-63 mV with 120 uA at 1111),
@@ -476,21 +476,23 @@ One corner takes about 40 s on one thread.
 
 | corner | trim code | model S21 | transistors S21 | error at 79 GHz | largest error, 77 to 81 GHz |
 |---|---|---|---|---|---|
-| tt | 7 | 22.260 dB | 22.245 dB | 0.015 dB | 0.68 dB |
-| slow | 9 | 12.768 dB | 12.757 dB | 0.011 dB | 0.83 dB |
-| fast | 6 | 32.008 dB | 31.997 dB | 0.011 dB | 0.65 dB |
-| slow_cold | 9 | 21.686 dB | 21.667 dB | 0.019 dB | 0.66 dB |
-| skew_under | 8 | 21.255 dB | 21.242 dB | 0.014 dB | 0.64 dB |
+| tt | 7 | 20.02 dB | 20.26 dB | 0.24 dB | 0.93 dB |
+| slow | 9 | 10.86 dB | 10.98 dB | 0.12 dB | 0.96 dB |
+| fast | 6 | 30.76 dB | 31.25 dB | 0.49 dB | 1.14 dB |
+| slow_cold | 9 | 19.17 dB | 19.40 dB | 0.23 dB | 0.88 dB |
+| skew_under | 8 | 18.78 dB | 19.01 dB | 0.23 dB | 0.83 dB |
 
-These come from the model bench in `make check`, on the nominal die with the extracted
-core.
+These come from the model bench in `make corners` (`doc/records/corners.rst`, and the
+largest error across the band from each run's `model_report.txt`), on the nominal die with
+the extracted core.
 
-The fit is exact at 79 GHz, so the error there is what the split of the output stage and
-the common mode leave out (the coupling between the pair and the bridge is below 0.03 %
-of the pair's y21). Away from 79 GHz a constant conductance and capacitance can't follow
-the stages' phase, and the model's S21 climbs about 1.3 dB more than the transistors' from
-77 to 81 GHz, up to 0.83 dB off at the band's edges. The model does not drive VDET and VDREF, which are
-held by 1 Mohm, and its IREF pin is a resistor.
+Each stage is fitted at 79 GHz, so the error there is what the split of the output stage
+into pair and bridge and the common mode leave out (at tt the coupling between the pair
+and the bridge that the split drops is 0.7 % of the pair's y21). Away from 79 GHz a
+constant conductance and capacitance can't follow the stages' phase. At tt the
+transistors' S21 falls 1.4 dB from 77 to 81 GHz and the model's only 0.1 dB, so the model
+reads 0.93 dB low at 77 GHz and 0.39 dB high at 81 GHz. The model does not drive VDET and
+VDREF, which are held by 1 Mohm, and its IREF pin is a resistor.
 
 `make yield` fits the model's bias at tt, slow, fast and skew_under on the nominal die,
 tabulates the compiled model's I(VCCO) against code at 1.1, 1.045 and 1.155 V, and
