@@ -140,9 +140,9 @@ project's own rows on the bias, unless marked as printed.
      - 1.10 dB
    * - gain compression at 79 GHz and 2 dBm out
      - under 1 dB at tt
-     - 0.45 dB
-     - 1.62 dB at slow (printed, ``make corners``)
-     - 0.55 dB at tt
+     - 0.42 dB
+     - 1.56 dB at slow (printed)
+     - 0.58 dB at tt
    * - I(VCCO) after trim, 4 corners, 1.045 and 1.155 V, 20 dies
      - within 4 % of 18 mA
      - 1.96 %
@@ -562,11 +562,11 @@ Every binding limit of the specification is met at its corners, and the stretch 
   estimate (the project's own row asks at least 10 dB).
 - At fast the peak collector-emitter voltage reaches 1.6 V, the model card's vce_max,
   between 3.9 and 5.6 dBm out (1.56 V at 3.92 dBm, 1.66 V at 5.59 dBm), and 1.76 V just
-  past P1dB (5.85 dBm). Keep the output below 3.9 dBm at fast-process, high-supply
-  conditions.
-- At slow the compression at 2 dBm out is 1.62 dB on the redrawn core (``make
+  past P1dB (5.85 dBm), in ``make compress`` on the earlier core. Keep the output below
+  3.9 dBm at fast-process, high-supply conditions.
+- At slow the compression at 2 dBm out is 1.56 dB on the redrawn core (``make
   corners``). The P1dB sweeps of ``make compress`` were not rerun on it. The specification
-  binds compression at tt only, where it is 0.45 dB at 2 dBm out.
+  binds compression at tt only, where it is 0.42 dB at 2 dBm out.
 - The DAC's steering switches drop 19.3 mV at fast at code 1111, over the 10 mV that the
   project's own row allows. The steps still hold (dnl_lsb 0.043 LSB at fast), since the
   bias cell's fixed sink has the same switch.

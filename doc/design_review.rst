@@ -90,10 +90,10 @@ unprinted.
      - A 130 ohm load swings the collectors past 1.6 V at fast.
      - medium
      - Differential collector load at most about 115 ohm; compress prints peak Vce.
-     - compress at every corner prints vce_2dbm_v (1.48 V at fast); ``make compress``
-       runs slow and fast to P1dB: 1.39 V at slow, and at fast 1.56 V at 3.92 dBm out,
-       1.66 V at 5.59 dBm and 1.76 V just past P1dB (5.85 dBm), beyond the 2 dBm
-       operating point. The datasheet says so.
+     - compress at every corner prints vce_2dbm_v (1.455 V at fast, ``make corners``);
+       ``make compress`` on the earlier core ran slow and fast to P1dB: 1.39 V at slow,
+       and at fast 1.56 V at 3.92 dBm out, 1.66 V at 5.59 dBm and 1.76 V just past P1dB
+       (5.85 dBm), beyond the 2 dBm operating point. The datasheet says so.
    * - R12
      - The whole amplifier is unstable at fast although each output half circuit holds
        K >= 2.
@@ -368,3 +368,9 @@ and R33 to R37 come from ``signoff run signoff/bayneut.toml`` on the extracted c
        pull-downs are resistors.
      - Row ``sat_margin`` (at least 98 mV at slow); row ``sw_drop`` (pending: 19.3 mV at
        fast against 10 mV).
+   * - R38
+     - Compression read 0.6 ns after the drive starts, before the bias settles.
+     - medium
+     - Each level held 45 ns from rest, 30 ns a step; a level read moving over 0.002 dB
+       in its last ns fails.
+     - Row ``compression_79g``: 0.42 dB at tt (``make corners``).

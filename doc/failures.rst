@@ -547,3 +547,16 @@ Trim bench's co-simulated run stopped at its operating point
    ramped from 0 in 1 ns, long before the search starts at 200 ns (pytest
    ``test_cosim_rails_ramp_from_zero``). ``signoff sim signoff/bayneut.toml trim --corner
    fast --samples 8`` then trims die 8, and iq_trimmed holds within 2.15 % over the 8 dies.
+
+Compression read before the bias settled
+   What failed: the compress bench read each drive level over 0.7 to 1.21 ns, 0.6 ns
+   after the drive started, while the output stage's current was still moving.
+   Cause: the drive shifts the pair's DC current, and the bias loop takes it back with
+   time constants from about 2 to 20 ns. At tt, with 1 dB steps held 45 ns, the output
+   fell 0.13 dB over the first 8 ns and then rose 0.19 dB over the next 37 ns (a
+   diagnostic copy of the bench). The 2 dBm figure read early was 0.45 dB, and an 8 ns
+   hold would have read it high.
+   Fix: one transient holds the first level 45 ns and each step 30 ns and reads the last
+   40 cycles of each. A level read for a figure fails when its output moved more than
+   0.002 dB in its last ns. A single level from rest still moved 0.00225 dB after 45 ns
+   at slow, so a staircase that falls short starts again from its highest level.

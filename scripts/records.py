@@ -339,11 +339,12 @@ def compress(args):
     mark_missing([result])
     text = preamble("Record: compression at 79 GHz", "make compress", [result],
                     "The compress bench drives RFIN with a 79 GHz tone at the die's trimmed code. One "
-                    "transient holds the input power at levels 1 dB apart, from the level that gives "
-                    "2 dBm out in small signal, each for 8 ns, so that the bias loop and the pair's "
+                    "transient holds the input power at seven levels, 2 and 1 dB below, at, and 1, 2, 4 "
+                    "and 6 dB above the level that gives 2 dBm out in small signal, the first for 45 ns "
+                    "from rest and each step after it for 60 ns, so that the bias loop and the pair's "
                     "self-heating settle. Output power is the fundamental at RFOUT over the last 40 "
                     "cycles of each level, and the bench fails a level read for a figure whose output "
-                    "moved by more than 0.01 dB over its last ns. The peak collector voltage is the "
+                    "moved by more than 0.002 dB over its last ns. The peak collector voltage is the "
                     "highest of the output pair's collectors (cp, cn) over the same 40 cycles.")
     text += "\n" + heading("Figures", "-") + "\n" + table(*figures_by_where(runs)) + "\n"
 

@@ -35,7 +35,7 @@ that are not met stand in `signoff/pending` with their reasons.
 | k_1_200: Rollett K, 1 to 200 GHz | above 1 | 32.8 | 8.81 at skew_under | sp | met |
 | b1_1_200: B1, 1 to 200 GHz | above 0 | 0.050 | 0.050 at every corner | sp | met |
 | s11_band: S11, 76 to 81 GHz | at most -7 dB | -14.5 dB | -8.10 dB at fast | sp | met |
-| compression_79g: at 2 dBm out | under 1 dB at tt | 0.45 dB | | compress | met |
+| compression_79g: at 2 dBm out | under 1 dB at tt | 0.42 dB | | compress | met |
 | iq_trimmed: I(VCCO) after trim, 20 dies, both supply ends | within 4 % of 18 mA | 1.96 % | 2.44 % at tt, 1.045 V | trim | met |
 | pdc_typ: DC power | at most 62 mW at tt | 37.0 mW | | dc | met |
 | bias_step: overshoot after 0111 to 1000 | at most 0.3 of the step | 0.0002 | 0.020 at fast | codestep | met |
@@ -73,7 +73,7 @@ that are not met stand in `signoff/pending` with their reasons.
 
 Printed figures at tt: S21 at 79 GHz 20.3 dB, gain ripple 1.72 dB (2.13 dB at
 slow_cold, over the stretch limit of 2 dB, which signoff judges as a goal and does not fail), small-signal gain in the compress bench
-20.2 dB with a peak collector voltage of 1.39 V at 2 dBm out, output-stage current
+20.2 dB with a peak collector voltage of 1.40 V at 2 dBm out, output-stage current
 17.78 mA at the trimmed code 7, driver current 11.19 mA, IREF pin at 0.340 V with 100 uA from the
 PMOS source, and the trimmed current 1.49 % higher at 1.155 V than at 1.045 V. Over 20
 dies at each of tt, slow, fast and skew_under the current at code 1000 before trim spans
@@ -93,7 +93,7 @@ the schematic". The decks it ran hold the core's extraction (the `core` subcircu
 run's `cells.spice`), so the figures are those of the extracted core.
 
 The same figures come from the records (`make corners`, `make mc`), which also hold every
-figure at every corner. The P1dB sweeps (`make compress`) give 1.60 dBm at slow and
+figure at every corner. The P1dB sweeps (`make compress`, last run on the earlier core) give 1.60 dBm at slow and
 5.85 dBm at fast, with a peak collector voltage of 1.39 V at slow and 1.76 V at fast at
 the first level past 1 dB. At fast the collector reaches the model card's 1.6 V between
 3.9 and 5.6 dBm out (1.56 V at 3.92 dBm, 1.66 V at 5.59 dBm). The 0000 to 1000 step of
@@ -330,7 +330,7 @@ others in the table of results) judge the trimmed dies in the sp bench itself.
 |---|---|---|
 | sp | .sp from 1 to 200 GHz in 0.5 GHz steps, 50 ohm ports | s21_min_db, s11_max_db, ripple_db, s21_79_db in the band; k_min, b1_min from 1 to 200 GHz |
 | dc | idle currents from a transient | pdc_mw (both supplies and IREF), iq_ma (VCCO), idrv_ma, icc_ma, v_iref, iq_dvdd_pct (trimmed I(VCCO) from 1.045 to 1.155 V), iq_vccdrop_pct (its change with VCC alone 30 mV low), sat_margin_mv (least Vds - Vdsat of the bias's mirrors, sources and sinks at codes 0000 and 1111), pass_margin_mv (the same for the loop's pass device MB), sw_drop_mv (largest on steering switch drop at 1111), iq_open_err_pct (D[3:0] open against code 0000) |
-| compress | 79 GHz transients at rising drive, 1 dB then 2 dB steps from just below 2 dBm out | gss_db, comp_db at 2 dBm out, vce_2dbm_v there; with `sweep=1` (`make compress`) also op1db_dbm and vce_peak_v at the first level past 1 dB |
+| compress | one 79 GHz transient holding the drive at levels 1 dB apart from the small-signal 2 dBm point, the first 45 ns and each step after it 30 ns, read over each level's last 40 cycles; a level read for a figure fails if its output moved over 0.002 dB in its last ns | gss_db, comp_db at 2 dBm out, vce_2dbm_v there; with `sweep=1` (`make compress`, seven levels from 2 dB below, 2 dB apart above 2 dB over, each step held 60 ns) also op1db_dbm and vce_peak_v at the first level past 1 dB |
 | codestep | D[3:0] from 0111 to 1000 at 400 ns, then codes 0000, 0001, 0010, 0100 and 1111 each from its own operating point | overshoot (beyond the final current, as a share of the step), settle_ns (to within 10 % of the step), step_ma; bit0_lsb to bit3_lsb and carry_lsb in end-point LSB, lsb_pct, dnl_lsb (their worst deviation from 1, 2, 4, 8 and 1) |
 | cmkick | a 20 ps, 200 uA kick into each stage's bases, in common mode and differentially | cm_decay, the worst late (2.0 to 2.5 ns after) over early peak-to-peak of the kicked stage's collectors |
 | det | six 79 GHz drive levels | vdet_m10dbm_mv, vdet_0dbm_mv, vdet_2dbm_mv (VDET - VDREF at the output power named), vdref_mv |
